@@ -1,0 +1,53 @@
+import re
+import sys
+
+import klayout.db as db
+
+PSD = (14, 0)
+BOUNDARY = (189, 4)
+
+
+def read_template(path):
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            line = line.strip()
+            if not line or line.startswith("#"):
+                continue
+            match = re.fullmatch(r"set\s+(\w+)\s+(\{[^{}]*\}|\S+)", line)
+            if not match:
+                raise ValueError(f"{path}:{number}: cannot read '{line}'")
+            values[match.group(1)] = match.group(2).strip("{}")
+    return values
+
+
+def main(template_path, source, target):
+    template = read_template(template_path)
+    layout = db.Layout()
+    layout.read(source)
+    top = layout.top_cell()
+    boundary = db.Region(top.shapes(layout.layer(*BOUNDARY)))
+    if boundary.count() != 1:
+        sys.exit(f"band: {source} has {boundary.count()} boundary shapes, not one")
+    box = boundary.bbox()
+
+    # band over the whole cell width, merged with the pSD that magic wrote
+    dbu = layout.dbu
+    bottom = round(float(template["psd_band_bottom"]) / dbu)
+    top_edge = round(float(template["psd_band_top"]) / dbu)
+    psd_layer = layout.layer(*PSD)
+    psd = db.Region(top.shapes(psd_layer))
+    psd.insert(db.Box(box.left, bottom, box.right, top_edge))
+    psd.merge()
+    top.shapes(psd_layer).clear()
+    top.shapes(psd_layer).insert(psd)
+
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(target, options)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        sys.exit("usage: band.py TEMPLATE SOURCE TARGET")
+    main(*sys.argv[1:])
