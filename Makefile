@@ -25,7 +25,7 @@ build/gds/raw/%.gds: mag/%.mag
 	CELL=$* OUT=$@ $(MAGIC) scripts/gds.tcl > build/log/gds_$*.log 2>&1 || { cat build/log/gds_$*.log; exit 1; }
 	@test -s $@
 
-build/gds/%.gds: build/gds/raw/%.gds $(TEMPLATE) scripts/band.py
+build/gds/%.gds: build/gds/raw/%.gds $(TEMPLATE) scripts/band.py scripts/template.py
 	$(PYTHON) scripts/band.py $(TEMPLATE) $< $@
 
 build/lef/%.lef: build/gds/%.gds cdl/%.cdl $(TEMPLATE) scripts/lef.tcl
@@ -37,7 +37,7 @@ build/lef/%.lef: build/gds/%.gds cdl/%.cdl $(TEMPLATE) scripts/lef.tcl
 copies: $(LEF)
 	cp $(LEF) lef/
 
-check: $(GDS)
+check: $(GDS) scripts/template.py
 	$(PYTHON) scripts/template.py $(TEMPLATE) $(GDS)
 
 signoff: views

@@ -1,28 +1,18 @@
-import re
 import sys
 
 import klayout.db as db
+
+from template import TemplateError, read_template
 
 PSD = (14, 0)
 BOUNDARY = (189, 4)
 
 
-def read_template(path):
-    values = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            line = line.strip()
-            if not line or line.startswith("#"):
-                continue
-            match = re.fullmatch(r"set\s+(\w+)\s+(\{[^{}]*\}|\S+)", line)
-            if not match:
-                raise ValueError(f"{path}:{number}: cannot read '{line}'")
-            values[match.group(1)] = match.group(2).strip("{}")
-    return values
-
-
 def main(template_path, source, target):
-    template = read_template(template_path)
+    try:
+        template = read_template(template_path)
+    except TemplateError as error:
+        sys.exit(f"band: {error}")
     layout = db.Layout()
     layout.read(source)
     top = layout.top_cell()

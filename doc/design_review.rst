@@ -1,0 +1,135 @@
+Design review
+=============
+
+The first table holds the findings of the review of the first plan, which were fixed in the plan before any cell was drawn. The second holds the cases of the second review of the plan, each of which held for the plan as written. The third holds faults found while building. Each row names the test or run that covers it, or says that none exists yet and why. Open items are also rows of signoff/pending.
+
+Review of the first plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Fault and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - PMOS active up to 3.00 um put the gate's pSD at 3.30, above the 3.18 band, so flipped rows left 0.12 um of pSD space (pSD.b 0.31) and pSD landed on a TAP's n-tap. NMOS gates from 0.36 um sat 0.18 um from the p-tap pSD (pSD.j 0.30).
+     - high
+     - PMOS active 1.99 to 2.88 um, NMOS active 0.48 to 1.37 um.
+     - Signoff's abutment check passes INV_X1 and TAP in every pair and flip, in rows that share rails. Its array (build/signoff/retally/abutment/placed.gds, read by its prBoundary shapes) holds a TAP at x = 6.72 to 7.68 um in the lower row under a flipped INV_X1 at x = 6.24 to 7.68 um in the row above. tests/test_template.py holds the cases just past each active edge (PMOS top 2.89, PMOS bottom 1.98, NMOS 0.475 and 1.375), each of which fails the template check.
+   * - 2
+     - OpenROAD's ``tapcell -distance 36`` starts one or two distances into a row, so a cell at x = 0.5 um was 35.5 um from a tie (LU.b 20) and a short row had none. The macro's encoder rows had no TAP.
+     - high
+     - ``-endcap_master TAP`` with ``-distance 36``, and a TAP in the middle of every macro row and slice.
+     - Signoff's DRC of the routed block and the macro (LU.a and LU.b of the kit's maximal deck). Neither exists yet, so no test covers it. The spacing rule is in the row template page.
+   * - 3
+     - The macro benches needed about 120 CPU-minutes before parasitics, against the CI budget.
+     - high
+     - Encoder bench at 150 MHz with 17 codes, binding rows at tt and ss only, fmax and the large bubble draw in make targets, C-only flat extraction, benches timed before the list is fixed.
+     - Measured bench times in the README and ``signoff run signoff/pvtmon.toml`` within budget. The macro is not built, so no test exists yet.
+   * - 4
+     - The global placer's ``remove_buffers`` deletes DLY_X1 and BUF_X2 from rowblock, so the block stops using every row cell.
+     - high
+     - ``set_dont_touch`` on those instances.
+     - Signoff's routed check. The routed block is not built, so no test exists yet.
+   * - 5
+     - LEF and Verilog written straight into their committed folders made ``[[rebuilt]]`` compare a file with itself, and the layout faults patched a ``.mag`` that signoff never reads without a rebuild.
+     - medium
+     - Every view is built under build/. ``make copies`` refreshes the committed copies and is never run by CI. The layout faults give ``build = "make gds"``.
+     - Signoff's rebuilt check compares lef/ with build/lef/ in CI and passes for INV_X1 and TAP. Liberty, Verilog and datasheets and the layout faults do not exist yet.
+   * - 6
+     - Kit-like cell widths gave a 24 um slice and about 70 um of encoder row against 54, a TAP at one end of a slice left active over 20 um from a tie, and the second CMP42's CIN needed a TIE.
+     - medium
+     - About 24 x 47 um with six encoder rows, TAP mid-row, a TIE in the encoder, LEF size from the tiled layout.
+     - Signoff's lef and drc checks on PVTMON8. The macro is not built, so no test exists yet.
+   * - 7
+     - Kit clock-to-Q, XOR2 and setup gave a launch overhead of 0.40 ns at tt and 0.61 ns at ss, which put the tt sample on tap 5 and cut the ss wrap margin.
+     - medium
+     - DLY_X1 target 0.38 ns, so tt reaches 5.5 taps, ss 3.2 and ff 8.2. Overheads are taken again from DFF_X1 and XOR2_X1 once characterised.
+     - The measure bench (count_tt 4 to 6) and the taps-reached figure against a hand calculation from the Liberty. Neither exists yet.
+   * - 8
+     - The first P edge loads a count of 8 and COUNT holds an arbitrary value before it, and an unset latch can sit at mid-rail in the operating point.
+     - medium
+     - ``.ic`` on every flip-flop, nothing read before the third P edge, and the datasheet states when CODE is valid.
+     - The encoder and measure benches. Neither exists yet. The rule is in the PVTMON8 page.
+   * - 9
+     - One table per side state gave CMP42_X1 SUM 80 groups, windows needed up to 15 ns, and setup and hold were left out of the characterisation budget.
+     - medium
+     - One table per related pin and sense, 5 by 5 tables, windows sized per point, 15 minutes per corner, measured.
+     - The characterisation time in the README and signoff's arcs check. The characteriser is not built yet. Second-review case 1 adds a fastest-state group to this fix.
+   * - 10
+     - Corner configurations holding only ff, sf and fs stopped at validation, and a ``[[rebuilt]]`` over all five Liberty files failed CI.
+     - medium
+     - Corner configurations carry all five corners and their own ``[[rebuilt]]``. CI compares tt and ss only.
+     - ``make corners`` and ``signoff validate`` on both corner configurations. Neither exists yet.
+   * - 11
+     - The plan asked for an own LU.a check, which the kit's maximal deck already holds.
+     - low
+     - No own latch-up check is written.
+     - Signoff's DRC of the routed block, which is not built yet.
+   * - 12
+     - Two cells placed two sites apart leave 0.48 um between their NWells (NW.b 0.62), so a block of the central cells alone cannot pass DRC.
+     - medium
+     - FILL (one site) is drawn with the routed block.
+     - Signoff's routed check. FILL and the routed block are not built yet.
+
+Second review of the plan
+-------------------------
+
+The cases were found by reading the plan. Each held for the plan as written, and each concerns a part that is not built yet, so none could be simulated. The rule of each fix is written into the page of the part, and each case is a row of signoff/pending until its part is built with the test named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Fault and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Each XOR-type arc holds only its slowest side state, and its ``when`` claims every state of its sense, so timing analysis also takes the slow delay as the minimum. CMP42_X1 X1 to SUM with X2 to X4 and CIN low passes straight through both sum stages, two stages faster than with X2 and X4 high. A hold check through the fast state is reported clean and fails in silicon.
+     - high
+     - Each pin and sense gets a group for its slowest side state and a group of its own for its fastest one (Characterisation, Side states).
+     - None yet. The XOR-type characteriser is not built. Its test must show two groups for FA_X1 S with different delays, and signoff's arcs check must pass each at its own ``when``.
+   * - 2
+     - Setup and hold bisection had no pass criterion, so it could converge on the edge of metastability, where Q captures but leaves far later than the delay table says, and a zero-slack path would miss at the next stage.
+     - high
+     - A step passes only with correct capture and clock-to-Q at most 10 % above its settled value, and the passing end of the last interval is written (Characterisation, Setup and hold).
+     - None yet. DFF_X1 and its bisection are not built. The bisection's tests must include a case that captures with a clock-to-Q 11 % above its settled value, which must count as a failing step.
+   * - 3
+     - P has no reset, so it rises on odd or even CLK edges. A self test that changes TEST once per P period races the samplers in one of the two phases, and a good macro fails on some power-ups. The encoder bench sets P with ``.ic`` and never meets the bad phase.
+     - medium
+     - Each TEST word is held for six CLK periods and COUNT is read at their end, and the self test is simulated from both initial states of P (PVTMON8, TEST timing).
+     - None yet. The macro and pvtmon_top are not built.
+   * - 4
+     - PVTMON8 had no Liberty view, so a path from CODE into a user's register was never timed. CODE follows CLK by about 1.1 ns at ss, and a register fed through 1.6 ns of logic at 400 MHz fails, mixing two counts.
+     - high
+     - A PVTMON8 Liberty at tt and ss with CLK to COUNT and CODE delays and TEST setup and hold from the flat netlist, used in pvtmon_top (PVTMON8, Timing views).
+     - None yet. The macro is not built.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Fault and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The first TAP let Magic place its tap contacts on its own 0.34 um grid. A tap strip is shared with the flipped row, so two TAPs one site apart in neighbouring rows overlapped their cuts partly, and the merged cuts failed CntB.a1, CntB.b, CntB.b2 and CntB.h1 in signoff's abutment check.
+     - high
+     - Single cuts centred on the Metal2 columns, so the cuts of two TAPs coincide or stand 0.32 um apart (Row template, TAP and tap spacing).
+     - Signoff's abutment check, which passes on the present TAP in every pair and flip.
+   * - B2
+     - The two-site goal for INV_X1 cannot be met with a vertical gate, which needs 0.81 um of Activ against the 0.75 um that Act.b leaves in two sites. Horizontal gates fit but limit both transistors to about 0.40 um.
+     - medium
+     - INV_X1 is three sites (4.84 um2), within its limit. The goal stays open.
+     - The goals of signoff/retally.toml: ``INV_X1.area_um2`` at most 4.84 passes, ``INV_X1_sites`` at most 2 fails and is a row of signoff/pending.

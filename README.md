@@ -1,0 +1,52 @@
+# retally
+
+retally is a standard-cell library and a tiled PVT-monitor macro (PVTMON8) for the IHP SG13G2 process at 1.2 V on its sg13_lv devices. Every layout is a Magic `.mag` file drawn by hand with the kit's tech file, every cell has one hand-written CDL schematic, and Tcl scripts drive Magic, Netgen, KLayout and ngspice to write the other views. The cells sit on an eight-track row template of their own, described in doc/template.md.
+
+The library so far holds INV_X1 and TAP. Everything else that the library and the macro will hold is listed, with its reason, in signoff/pending.
+
+## Setting up
+
+A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`, else `python3`) and the `signoff` command, which is the project's sign-off tool for DRC, abutment, LVS, extraction, LEF, logic, Liberty and arcs. Then:
+
+    make         # builds every view and runs the sign-off
+    make test    # runs the tests; CI calls it
+
+Only a run of `signoff run signoff/retally.toml` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, and is not a sign-off.
+
+`bash .ci/run` is what CI runs: it installs the Debian packages it needs, checks for the tools above, runs `make views check`, `make signoff` and `make test`, and prints signoff/pending at the end.
+
+## Targets
+
+| Target | What it does |
+|---|---|
+| `make gds` | exports mag/CELL.mag with Magic and adds the pSD band with KLayout, into build/gds/CELL.gds |
+| `make lef` | writes build/lef/CELL.lef with Magic from the exported GDS |
+| `make check` | holds every exported GDS to the row template (scripts/template.py) |
+| `make signoff` | `signoff run signoff/retally.toml` on what was just built |
+| `make copies` | copies the built LEF into lef/, before a commit; CI never runs it, so the rebuilt check compares the committed copy with a fresh build |
+| `make test` | runs tests/run, whose last line reads 'N passed, N failed' |
+
+`scripts/lvs.sh CELL` runs Netgen on one exported cell against its CDL while drawing. It ties the cell's wells to its rails as a row's TAP cells do, and it cannot judge a cell without devices, such as TAP. Sign-off LVS is signoff's.
+
+## Folders
+
+| Folder | Holds |
+|---|---|
+| mag/ | the layouts |
+| cdl/ | the schematics |
+| verilog/ | the Verilog models |
+| lef/ | the committed LEF, copied from build/lef/ |
+| template/ | the site LEF, the OpenROAD track definitions and template.tcl with every template number |
+| scripts/ | the export, band, LEF, template-check and LVS scripts |
+| spec/ | the locked specification, a copy of the project's lock |
+| signoff/ | the sign-off configuration and the pending list |
+| tests/ | the test runner, the tests and their cases |
+| doc/ | the reference pages and the design review |
+
+## Step times
+
+| Step | Budget on 2 cores | Measured |
+|---|---|---|
+| GDS, LEF, template check (`make views check`) | 3 min | |
+| `signoff run signoff/retally.toml` (`make signoff`) | 15 min | |
+| project tests (`make test`) | 3 min | |

@@ -1,0 +1,53 @@
+# Row template
+
+Every retally row cell is drawn on one template of eight Metal1 tracks. The site is `retally_site` (CLASS CORE, 0.48 x 3.36 um, SYMMETRY Y), and a cell is a whole number of sites wide. Rows are flipped in turn and share their rails, so the template is symmetric about each rail in everything that two rows share. The numbers below are held once in template/template.tcl, which the export, LEF and check scripts read.
+
+## Layers
+
+| Item | Value | Reason |
+|---|---|---|
+| Site | 0.48 x 3.36 um | one Metal2 pitch by eight Metal1 pitches |
+| Metal1 tracks | horizontal, pitch 0.42, offset 0 | rails on tracks 0 and 8, signals on tracks 1 to 7 |
+| Metal2 tracks | vertical, pitch 0.48, offset 0.24 | one access column in the middle of each site |
+| Metal3 to Metal5 tracks | 0.42 horizontal, 0.48 vertical, alternating | the grid of the kit's technology LEF |
+| VSS rail | Metal1, y = -0.12 to 0.12, full width | under the 0.30 um wide-metal width, so track 1 keeps 0.22 um of space |
+| VDD rail | Metal1, y = 3.24 to 3.48, full width | as VSS |
+| NWell | y = 1.68 to 3.75, x = -0.24 to width + 0.24 | the wells of flipped rows merge over the VDD rail |
+| pSD band | y = 1.68 to 3.18, full width | one pSD edge height in every cell |
+| PMOS active | y = 1.99 to 2.88 | 0.31 inside the well (NW.c) and 0.33 from a TAP's n-tap strip (pSD.i plus pSD.d1) |
+| NMOS active | y = 0.48 to 1.37 | 0.31 outside the well (NW.d) and 0.33 from a TAP's p-tap strip (pSD.j plus pSD.c1) |
+
+The OpenROAD track definitions are in template/make_tracks.tcl and the site in template/retally_site.lef.
+
+## pSD band
+
+Magic writes no implant of its own drawing. It derives pSD from p-diffusion (0.18 um around it) and from PMOS gates (0.30 um around them) when it writes GDS, so the derived lower edge steps by 0.12 um between gates and plain diffusion, and two abutting cells can leave slivers. The export therefore adds the band (y = 1.68 to 3.18 over the full cell width) to each GDS in a KLayout step (scripts/band.py) and merges it with Magic's pSD. The band's lower edge at 1.68 is then the only pSD edge in the lower half of the PMOS region. With PMOS active ending at 2.88, the pSD around a gate ends at 3.18, level with the band top, so the bands of two flipped rows stay 0.36 um apart (pSD.b asks 0.31) and a TAP's n-tap strip keeps the 0.03 um of pSD.d1.
+
+Sign-off reads the exported GDS and never the `.mag`, because a `.mag` is judged as Magic's own GDS without the band.
+
+## Pins
+
+A signal pin is Metal1. Its metal must hold a Via1 landing (0.29 x 0.21 um, either way round) centred on a Metal2 track column and on a Metal1 track from 1 to 7, so that the router reaches it from Metal2 without a Metal1 jog. The rails are the VDD and VSS pins and carry SHAPE ABUTMENT in the LEF. Pin directions in the LEF come from the `*.PININFO` line of the cell's CDL.
+
+Inside the cell, every drawn layer except the rails, the tap strips, the NWell and the pSD band keeps at least half its spacing rule from the left and right sides (0.105 um for Activ, 0.09 um for GatPoly and Metal1), so that any two cells abut in any flip.
+
+## TAP and tap spacing
+
+Row cells hold no well or substrate ties. TAP is two sites wide (0.96 um) and holds an n-tap strip under VDD and a p-tap strip under VSS, each 0.30 um of Activ centred on its rail and running the full cell width, so that abutted TAPs merge their strips (Act.b). The strips are drawn with Magic's nsd and nsc, and psd and psc types. The kit's Magic tech writes nBuLay under an NWell that holds its ntap type (NBL.a then asks 1.0 um of width and NBL.b 1.5 um between TAPs) and SUBCUT under its ptap type, and neither belongs in a digital cell. A one-site TAP fails pSD.k, because the p-tap's pSD would cover 0.19 um2 against 0.25 um2.
+
+The contacts of both strips are single 0.16 um cuts centred on the Metal2 columns (x = 0.24 and 0.72 in the cell). A tap strip lies under a shared rail, so it meets the strip of a TAP in the flipped neighbouring row, which may sit any number of sites to the side. Cuts that repeat with the site pitch either coincide or stand 0.32 um apart. Cuts on Magic's default 0.34 um grid overlapped partly at a one-site offset and merged into bars, which failed CntB.a1, CntB.b, CntB.b2 and CntB.h1 in signoff's abutment check of the first TAP.
+
+The kit's latch-up rules LU.a and LU.b allow 20 um from any P+ or N+ active to its tie. TAP cells are placed at both ends of every row and at most 36 um apart along it, so that no active lies more than 18 um from a tie along its own rail and 2 um are left for the distance across the row. OpenROAD's `tapcell` gets `-distance 36` and `-endcap_master TAP`, because without end caps it starts the first tap one or two distances into the row and a short row gets none. The kit's maximal deck, which signoff runs, checks LU.a and LU.b on the routed block and on the macro. No cell-level check of the spacing is made.
+
+## Cells on the template
+
+| Cell | Sites | Area (um2) | Devices |
+|---|---|---|---|
+| INV_X1 | 3 | 4.84 | sg13_lv_nmos 0.64/0.13, sg13_lv_pmos 0.89/0.13 |
+| TAP | 2 | 3.23 | none |
+
+INV_X1 meets its limit of 4.84 um2 (the kit's sg13g2_inv_1 scaled to the 3.36 um row) but not the two-site goal of 3.23 um2. With a vertical gate, contact, gate and contact need 0.81 um of Activ (0.07 + 0.16 + 0.11 + 0.13 + 0.11 + 0.16 + 0.07), while two sites leave 0.75 um once each side keeps 0.105 um for Act.b. Horizontal gates fit in two sites but limit both transistors to about 0.40 um of width, about half of the kit's inverter (0.74 and 1.12 um). The goal stays open in signoff/pending. Areas are the `area_um2` figures of `signoff run signoff/retally.toml`.
+
+## Template check
+
+scripts/template.py holds every exported GDS to this page: width a multiple of 0.48, rails exactly 0.24 um wide on y = 0 and 3.36 with their labels, NWell exactly as above, the pSD band covered with its only edges in the PMOS half at 1.68 and 3.18, PMOS and NMOS active inside their heights, any other Activ a full-width tap strip on a rail, and each signal pin on Metal1 over a track point as above. `make check` runs it on every exported cell.
