@@ -22,13 +22,16 @@ load $cell
 select top cell
 
 # the wells join the rails through the row's taps, so tie them here
-box 0 2.0um 0.1um 2.1um
-label VDD c nwell
-port make [port VDD index]
-box 0 0.2um 0.1um 0.3um
+source $root/template/template.tcl
+set well_y [expr {(\$nwell_bottom + \$nwell_top) / 2}]
+box 0 \${well_y}um 0.1um [expr {\$well_y + 0.1}]um
+label \$power_net c nwell
+port make [port \$power_net index]
+set substrate_y [expr {\$nmos_active_bottom / 2}]
+box 0 \${substrate_y}um 0.1um [expr {\$substrate_y + 0.1}]um
 paint pwell
-label VSS c pwell
-port make [port VSS index]
+label \$ground_net c pwell
+port make [port \$ground_net index]
 
 extract all
 ext2spice lvs
@@ -40,8 +43,10 @@ TCL
 # the kit's transistors are subcircuits, as magic writes them
 sed -E 's/^M/XM/I' "$cdl" > schematic.spice
 
-netgen -batch lvs "schematic.spice $cell" "layout.spice $cell" "$setup" lvs.out > netgen.log 2>&1 || true
-grep "Final result" lvs.out || { echo "lvs: netgen gave no result, see $work/netgen.log" >&2; exit 1; }
+# netgen's exit status does not tell a mismatch, so its report decides
+status=0
+netgen -batch lvs "schematic.spice $cell" "layout.spice $cell" "$setup" lvs.out > netgen.log 2>&1 || status=$?
+grep "Final result" lvs.out 2> /dev/null || { echo "lvs: netgen gave no result (exit $status), see $work/netgen.log" >&2; exit 1; }
 if grep -q "Not checked" lvs.out; then
   echo "lvs: netgen compares nothing in $cell, which has no devices" >&2
   exit 1
