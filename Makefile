@@ -20,7 +20,7 @@ gds: $(GDS)
 
 lef: $(LEF)
 
-build/gds/raw/%.gds: mag/%.mag
+build/gds/raw/%.gds: mag/%.mag scripts/gds.tcl
 	@mkdir -p build/log
 	CELL=$* OUT=$@ $(MAGIC) scripts/gds.tcl > build/log/gds_$*.log 2>&1 || { cat build/log/gds_$*.log; exit 1; }
 	@test -s $@
