@@ -19,7 +19,7 @@ Review of the first plan
      - PMOS active up to 3.00 um put the gate's pSD at 3.30, above the 3.18 band, so flipped rows left 0.12 um of pSD space (pSD.b 0.31) and pSD landed on a TAP's n-tap. NMOS gates from 0.36 um sat 0.18 um from the p-tap pSD (pSD.j 0.30).
      - high
      - PMOS active 1.99 to 2.88 um, NMOS active 0.48 to 1.37 um.
-     - Signoff's abutment check passes INV_X1 and TAP in every pair and flip, in rows that share rails. Its array (build/signoff/retally/abutment/placed.gds, read by its prBoundary shapes) holds a TAP at x = 6.72 to 7.68 um in the lower row under a flipped INV_X1 at x = 6.24 to 7.68 um in the row above. tests/test_template.py holds the cases just past each active edge (PMOS top 2.89, PMOS bottom 1.98, NMOS 0.475 and 1.375), each of which fails the template check.
+     - Signoff's abutment check passes INV_X1 and TAP in every pair and flip, in rows that share rails. In the run of ``bash .ci/run`` on a clean clone of commit e5aa028, its array (build/signoff/retally/abutment/placed.gds, read by its prBoundary shapes) holds a TAP at x = 6.72 to 7.68 um in the lower row under a flipped INV_X1 at x = 6.24 to 7.68 um in the row above, and flipped TAPs over INV_X1 at x = 0.96 to 3.84 um. tests/test_template.py holds the cases just past each active edge (PMOS top 2.89, PMOS bottom 1.98, NMOS 0.475 and 1.375), each of which fails the template check.
    * - 2
      - OpenROAD's ``tapcell -distance 36`` starts one or two distances into a row, so a cell at x = 0.5 um was 35.5 um from a tie (LU.b 20) and a short row had none. The macro's encoder rows had no TAP.
      - high
