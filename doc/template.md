@@ -37,7 +37,7 @@ Row cells hold no well or substrate ties. TAP is two sites wide (0.96 um) and ho
 
 The contacts of both strips are single 0.16 um cuts centred on the Metal2 columns (x = 0.24 and 0.72 in the cell). A tap strip lies under a shared rail, so it meets the strip of a TAP in the flipped neighbouring row, which may sit any number of sites to the side. Cuts that repeat with the site pitch either coincide or stand 0.32 um apart. Cuts on Magic's default 0.34 um grid overlapped partly at a one-site offset and merged into bars, which failed CntB.a1, CntB.b, CntB.b2 and CntB.h1 in signoff's abutment check of the first TAP.
 
-The kit's latch-up rules LU.a and LU.b allow 20 um from any P+ or N+ active to its tie. TAP cells are placed at both ends of every row and at most 36 um apart along it, so that no active lies more than 18 um from a tie along its own rail and 2 um are left for the distance across the row. OpenROAD's `tapcell` gets `-distance 36` and `-endcap_master TAP`, because without end caps it starts the first tap one or two distances into the row and a short row gets none. The kit's maximal deck, which signoff runs, checks LU.a and LU.b on the routed block and on the macro. No cell-level check of the spacing is made.
+The kit's latch-up rules LU.a and LU.b allow 20 um from any P+ or N+ active to its tie. TAP cells are placed at both ends of every row and at most 36 um apart along it, so that no active lies more than 18 um from a tie along its own rail. The distance across a row, under 3.4 um, raises that to at most 18.4 um. OpenROAD's `tapcell` gets `-distance 36` and `-endcap_master TAP`, because without end caps it starts the first tap one or two distances into the row and a short row gets none. The kit's maximal deck, which signoff runs, checks LU.a and LU.b on the routed block and on the macro. No cell-level check of the spacing is made.
 
 ## Cells on the template
 
