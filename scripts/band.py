@@ -2,10 +2,7 @@ import sys
 
 import klayout.db as db
 
-from template import TemplateError, read_template
-
-PSD = (14, 0)
-BOUNDARY = (189, 4)
+from template import BOUNDARY, PSD, TemplateError, read_template
 
 
 def main(template_path, source, target):

@@ -9,6 +9,7 @@ status=0
 scripts/lvs.sh INV_X1 > "$work/good.txt" 2>&1 || { echo "INV_X1 against its own schematic should match"; cat "$work/good.txt"; status=1; }
 
 sed 's/W=0.64u/W=0.60u/' cdl/INV_X1.cdl > "$work/narrow.cdl"
+cmp -s cdl/INV_X1.cdl "$work/narrow.cdl" && { echo "the narrow schematic equals cdl/INV_X1.cdl"; exit 1; }
 if scripts/lvs.sh INV_X1 "$work/narrow.cdl" > "$work/narrow.txt" 2>&1; then
   echo "a 0.60 um NMOS in the schematic should not match"; status=1
 fi

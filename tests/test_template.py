@@ -120,10 +120,9 @@ def run_case(case):
 
 def run_real_cells():
     cells = [Path("build/gds/INV_X1.gds"), Path("build/gds/TAP.gds")]
-    if not all(path.exists() for path in cells):
-        build = subprocess.run(["make", "gds"], capture_output=True, text=True)
-        if build.returncode:
-            return f"make gds failed:\n{build.stdout}{build.stderr}"
+    build = subprocess.run(["make", "gds"], capture_output=True, text=True)
+    if build.returncode:
+        return f"make gds failed:\n{build.stdout}{build.stderr}"
     status, output = run_check(TEMPLATE, *cells)
     wanted = "".join(f"template: {path.stem} passed\n" for path in cells)
     if status != 0 or output != wanted:
