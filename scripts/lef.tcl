@@ -50,7 +50,7 @@ if {$cell eq $tap_cell} { set class "CORE WELLTAP" }
 if {$cell eq $fill_cell} { set class "CORE SPACER" }
 property LEFclass $class
 property LEFsite $site_name
-property LEFsymmetry Y
+property LEFsymmetry "X Y"
 
 file mkdir [file dirname $out]
 lef write $out -nomaster

@@ -1,0 +1,147 @@
+# openroad -no_init -no_splash -exit -threads 1 tests/placement.tcl, with CELLS, LEF_DIR and WORK set
+source template/template.tcl
+
+proc fail {message} {
+  puts "placement: $message"
+  exit 1
+}
+
+set rows 8
+set copies 60
+set utilisation 0.3
+set tech_lef $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+set work $env(WORK)
+file mkdir $work
+
+# libraries
+foreach lef [list $tech_lef template/retally_site.lef] {
+  if {![file exists $lef]} { fail "no $lef" }
+  read_lef $lef
+}
+if {[llength $env(CELLS)] == 0} { fail "no cells named" }
+foreach cell $env(CELLS) {
+  set lef $env(LEF_DIR)/$cell.lef
+  if {![file exists $lef]} { fail "no LEF for $cell at $lef" }
+  if {[catch {read_lef $lef} message]} { fail "cannot read $lef: $message" }
+}
+
+set db [ord::get_db]
+foreach cell $env(CELLS) {
+  set master [$db findMaster $cell]
+  if {$master eq "NULL"} { fail "$env(LEF_DIR)/$cell.lef holds no macro $cell" }
+  set type [$master getType]
+  if {$cell eq $tap_cell} {
+    if {$type ne "CORE_WELLTAP"} { fail "$cell is $type, not CORE_WELLTAP" }
+  } elseif {$type eq "CORE"} {
+    lappend logic $master
+  } elseif {$type eq "CORE_SPACER"} {
+    lappend spacers $cell
+  } else {
+    fail "$cell is $type, not a row cell"
+  }
+}
+if {[lsearch $env(CELLS) $tap_cell] < 0} { fail "no $tap_cell among the cells" }
+if {![info exists logic]} { fail "no logic cell among the cells" }
+
+# a chain of every logic cell, each output driving all inputs of the next instance
+set netlist $work/chain.v
+set handle [open $netlist w]
+puts $handle "module chain (chain_in, chain_out);"
+puts $handle "  input chain_in;"
+puts $handle "  output chain_out;"
+set net chain_in
+set index 0
+set area 0.0
+for {set copy 0} {$copy < $copies} {incr copy} {
+  foreach master $logic {
+    set pins {}
+    set output ""
+    foreach term [$master getMTerms] {
+      if {[$term getSigType] ne "SIGNAL"} { continue }
+      set name [$term getName]
+      if {[$term getIoType] eq "INPUT"} {
+        lappend pins ".$name\($net\)"
+      } elseif {$output eq "" && [$term getIoType] eq "OUTPUT"} {
+        set output $name
+      }
+    }
+    if {$output ne ""} {
+      set net net_$index
+      puts $handle "  wire $net;"
+      lappend pins ".$output\($net\)"
+    }
+    puts $handle "  [$master getName] cell_$index ([join $pins {, }]);"
+    set area [expr {$area + [$master getWidth] * [$master getHeight] / 1e6}]
+    incr index
+  }
+}
+puts $handle "  assign chain_out = $net;"
+puts $handle "endmodule"
+close $handle
+read_verilog $netlist
+link_design chain
+
+# eight rows for the chain at 30 percent, so that a library usable only in R0 rows still fits
+set core_width [expr {ceil($area / ($utilisation * $rows * $row_height) / $site_width) * $site_width}]
+set core_height [expr {$rows * $row_height}]
+set margin [expr {2 * $row_height}]
+initialize_floorplan -site $site_name \
+  -die_area [list 0 0 [expr {$core_width + 2 * $margin}] [expr {$core_height + 2 * $margin}]] \
+  -core_area [list $margin $margin [expr {$core_width + $margin}] [expr {$core_height + $margin}]]
+source template/make_tracks.tcl
+tapcell -distance $tap_distance -tapcell_master $tap_cell -endcap_master $tap_cell
+place_pins -hor_layers Metal3 -ver_layers Metal2
+global_placement -density $utilisation
+if {[catch {detailed_placement} message]} { fail "detailed_placement: $message" }
+if {[info exists spacers]} { filler_placement $spacers }
+if {[catch {check_placement -verbose} message]} { fail "check_placement: $message" }
+
+# orientations by row
+set block [ord::get_db_block]
+set row_list [$block getRows]
+if {[llength $row_list] != $rows} { fail "[llength $row_list] rows, not $rows" }
+foreach row $row_list {
+  set bottom [[$row getBBox] yMin]
+  set row_orient($bottom) [$row getOrient]
+  set row_name($bottom) [$row getName]
+  set row_count($bottom,CORE) 0
+  set row_count($bottom,CORE_WELLTAP) 0
+}
+foreach cell $env(CELLS) {
+  set count($cell,R0) 0
+  set count($cell,MX) 0
+}
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  set bottom [lindex [$inst getLocation] 1]
+  if {![info exists row_orient($bottom)]} { fail "[$inst getName] stands in no row, at y = $bottom" }
+  set orient [$inst getOrient]
+  set legal [dict get {R0 {R0 MY} MX {MX R180}} $row_orient($bottom)]
+  if {[lsearch $legal $orient] < 0} {
+    fail "[$inst getName] ([$master getName]) is $orient in $row_name($bottom), a $row_orient($bottom) row"
+  }
+  incr count([$master getName],$row_orient($bottom))
+  incr row_count($bottom,[$master getType])
+}
+
+set status 0
+foreach cell $env(CELLS) {
+  foreach orient {R0 MX} {
+    if {$count($cell,$orient) == 0} {
+      puts "placement: no $cell in an $orient row"
+      set status 1
+    }
+  }
+  puts "placement: $cell stands $count($cell,R0) times in R0 rows and $count($cell,MX) times in MX rows"
+}
+foreach bottom [lsort -real [array names row_name]] {
+  foreach {type label} [list CORE "logic cell" CORE_WELLTAP $tap_cell] {
+    if {$row_count($bottom,$type) == 0} {
+      puts "placement: $row_name($bottom) ($row_orient($bottom)) holds no $label"
+      set status 1
+    }
+  }
+}
+if {$status} { fail "failed" }
+puts "placement: passed, $index logic cells in $rows rows"
+exit 0

@@ -6,7 +6,7 @@ The library so far holds INV_X1 and TAP. Everything else that the library and th
 
 ## Setting up
 
-A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`, else `python3`) and the `signoff` command, which is the project's sign-off tool for DRC, abutment, LVS, extraction, LEF, logic, Liberty and arcs. Then:
+A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen, OpenROAD, KLayout's Python module (`$PYTHON_EXE`, else `python3`) and the `signoff` command, which is the project's sign-off tool for DRC, abutment, LVS, extraction, LEF, logic, Liberty and arcs. Then:
 
     make         # builds every view and runs the sign-off
     make test    # runs the tests; CI calls it
@@ -28,6 +28,8 @@ Only a run of `signoff run signoff/retally.toml` whose last line reads SIGNOFF P
 
 `scripts/lvs.sh CELL` runs Netgen on one exported cell against its CDL while drawing. It ties the cell's wells to its rails as a row's TAP cells do, and it cannot judge a cell without devices, such as TAP. Sign-off LVS is signoff's.
 
+tests/placement.tcl places every cell of the Makefile's CELLS from the committed LEF in eight OpenROAD rows, and fails unless each cell stands in both R0 and MX rows (Row template, Placement). `make test` runs it through tests/test_placement.sh.
+
 ## Folders
 
 | Folder | Holds |
@@ -40,7 +42,7 @@ Only a run of `signoff run signoff/retally.toml` whose last line reads SIGNOFF P
 | scripts/ | the export, band, LEF, template-check and LVS scripts |
 | spec/ | the locked specification, a copy of the project's lock |
 | signoff/ | the sign-off configuration and the pending list |
-| tests/ | the test runner, the tests and their cases |
+| tests/ | the test runner, the tests, the OpenROAD placement script and the test cases |
 | doc/ | the reference pages and the design review |
 
 ## Step times
