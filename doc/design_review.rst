@@ -131,5 +131,10 @@ Found while building
    * - B2
      - The two-site goal for INV_X1 cannot be met with a vertical gate, which needs 0.81 um of Activ against the 0.75 um that Act.b leaves in two sites. Horizontal gates fit but limit both transistors to about 0.40 um.
      - medium
-     - INV_X1 is three sites (4.84 um2), within its limit. The goal stays open.
-     - The goals of signoff/retally.toml: ``INV_X1.area_um2`` at most 4.84 passes, ``INV_X1_sites`` at most 2 fails and is a row of signoff/pending.
+     - INV_X1 is three sites (4.84 um2), within its limit. The two-site goal is retired, and the density goal is ``area_vs_kit``, the area of six cells over that of the kit's nearest six, at most 0.70 (Row template, Cells on the template).
+     - The goals of signoff/retally.toml. ``INV_X1.area_um2`` at most 4.84 passes. ``area_vs_kit`` needs five cells that are not drawn yet and is a row of signoff/pending.
+   * - B3
+     - Row cell LEF declared ``SYMMETRY Y``, which forbids the flip about the x axis that a cell needs in an MX row. OpenROAD, with eight rows on retally_site, ``tapcell -distance 36`` with TAP as tap and end cap, and global and detailed placement of 60 chained INV_X1, put every INV_X1, end cap and tap into the four R0 rows and left the MX rows empty. A block placed so can pass every sign-off check while using half its rows, and its MX rows hold no tie.
+     - high
+     - scripts/lef.tcl writes ``SYMMETRY X Y`` for every row cell, and the site keeps ``SYMMETRY Y`` (Row template, Placement).
+     - tests/test_placement.sh, run by ``make test``. The committed LEF places INV_X1 and TAP in both R0 and MX rows with a logic cell and a TAP in every row. Copies that declare only ``SYMMETRY Y`` for every cell, for INV_X1 alone and for TAP alone fail, as do a missing and a garbled LEF. Signoff's lef and rebuilt checks pass on the rebuilt LEF.

@@ -31,6 +31,12 @@ A signal pin is Metal1. Its metal must hold a Via1 landing (0.29 x 0.21 um, eith
 
 Inside the cell, every drawn layer except the rails, the tap strips, the NWell and the pSD band keeps at least half its spacing rule from the left and right sides (0.105 um for Activ, 0.09 um for GatPoly and Metal1), so that any two cells abut in any flip.
 
+## Placement
+
+Every cell LEF declares SYMMETRY X Y, and the site keeps SYMMETRY Y as the kit's CoreSite does. Rows alternate between R0 and MX, so a cell that declares only SYMMETRY Y can stand only in the R0 rows. OpenROAD then leaves every other row empty, and `tapcell` puts no TAP into an MX row.
+
+tests/placement.tcl places the library in OpenROAD. It reads the kit's technology LEF, the site and the committed LEF of every cell in the Makefile's CELLS, makes a core of eight rows at 30 % utilisation with the tracks of template/make_tracks.tcl, runs `tapcell` as below, and places a chain of 60 copies of each logic cell with global and detailed placement (and FILL as filler once it exists). It fails unless `check_placement` passes, every instance has an orientation of its row, every cell stands in both R0 and MX rows, and every row holds a logic cell and a TAP. `make test` runs it on the committed LEF, which must pass, and on copies that must fail: every cell with only SYMMETRY Y, INV_X1 alone, TAP alone, a missing LEF and a garbled one.
+
 ## TAP and tap spacing
 
 Row cells hold no well or substrate ties. TAP is two sites wide (0.96 um) and holds an n-tap strip under VDD and a p-tap strip under VSS, each 0.30 um of Activ centred on its rail and running the full cell width, so that abutted TAPs merge their strips (Act.b). The strips are drawn with Magic's nsd and nsc, and psd and psc types. The kit's Magic tech writes nBuLay under an NWell that holds its ntap type (NBL.a then asks 1.0 um of width and NBL.b 1.5 um between TAPs) and SUBCUT under its ptap type, and neither belongs in a digital cell. A one-site TAP fails pSD.k, because the p-tap's pSD would cover 0.19 um2 against 0.25 um2.
@@ -46,7 +52,9 @@ The kit's latch-up rules LU.a and LU.b allow 20 um from any P+ or N+ active to i
 | INV_X1 | 3 | 4.84 | sg13_lv_nmos 0.64/0.13, sg13_lv_pmos 0.89/0.13 |
 | TAP | 2 | 3.23 | none |
 
-INV_X1 meets its limit of 4.84 um2 (the kit's sg13g2_inv_1 scaled to the 3.36 um row) but not the two-site goal of 3.23 um2. With a vertical gate, contact, gate and contact need 0.81 um of Activ (0.07 + 0.16 + 0.11 + 0.13 + 0.11 + 0.16 + 0.07), while two sites leave 0.75 um once each side keeps 0.105 um for Act.b. Horizontal gates fit in two sites but limit both transistors to about 0.40 um of width, about half of the kit's inverter (0.74 and 1.12 um). The goal stays open in signoff/pending. Areas are the `area_um2` figures of `signoff run signoff/retally.toml`.
+INV_X1 meets its limit of 4.84 um2 (the kit's sg13g2_inv_1 scaled to the 3.36 um row). Two sites (3.23 um2) cannot hold it under the kit's rules. A vertical gate with a contact on each side needs 0.81 um of Activ, because Cnt.c keeps 0.07 um of Activ around each 0.16 um contact and Cnt.f keeps 0.11 um between a contact and the gate (0.07 + 0.16 + 0.11 + 0.13 + 0.11 + 0.16 + 0.07). Two sites leave 0.75 um once each side keeps 0.105 um, half of Act.b. The 0.05 um enclosure that Cnt.c.digibnd allows inside DigiBnd would still need 0.77 um. Horizontal gates fit in two sites but limit both transistors to about 0.40 um of width, about half of the kit's inverter (0.74 and 1.12 um). The two-site goal is therefore retired.
+
+The density goal is the library's area against the kit's nearest cells. The figure `area_vs_kit` in signoff/retally.toml is the summed area of INV_X1, XOR2_X1, XNOR2_X1, BUF_X2, DLY_X1 and DFF_X1 over that of sg13g2_inv_1, sg13g2_xor2_1, sg13g2_xnor2_1, sg13g2_buf_2, sg13g2_dlygate4sd3_1 and sg13g2_dfrbpq_1 (108.864 um2 in the kit's LEF), and its goal is at most 0.70. It stays open in signoff/pending until all six cells are drawn. Areas are the `area_um2` figures of `signoff run signoff/retally.toml`.
 
 ## Template check
 
