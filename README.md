@@ -47,12 +47,12 @@ tests/placement.tcl places every cell of the Makefile's CELLS from the committed
 
 ## Step times
 
-Measured by `bash .ci/run` on a clean clone of commit e5aa028, held to two cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-19. The whole run took 40 s.
+Measured by `bash .ci/run` on a clean clone of commit 2c92e05, held to two cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-19. The whole run took 43 s.
 
 | Step | Budget on 2 cores | Measured |
 |---|---|---|
-| GDS, LEF, template check (`make views check`) | 3 min | 3 s |
-| `signoff run signoff/retally.toml` (`make signoff`) | 15 min | 24 s |
-| project tests (`make test`) | 3 min | 13 s |
+| GDS, LEF, template check (`make views check`) | 3 min | 4 s |
+| `signoff run signoff/retally.toml` (`make signoff`) | 15 min | 26 s |
+| project tests (`make test`) | 3 min | 14 s |
 
 Characterisation, the macro and the routed block are not built yet, so their steps have no time.
