@@ -35,21 +35,26 @@ copy_lef() {
   for cell in $cells; do cp "lef/$cell.lef" "$work/$name/"; done
 }
 
+# a copy of lef/ in which the named cells declare only SYMMETRY Y
+y_only() {
+  local name=$1 cell
+  shift
+  copy_lef "$name"
+  for cell in "$@"; do
+    sed -i 's/^  SYMMETRY X Y ;$/  SYMMETRY Y ;/' "$work/$name/$cell.lef"
+    cmp -s "lef/$cell.lef" "$work/$name/$cell.lef" && { echo "$name: the copy of lef/$cell.lef is unchanged"; exit 1; }
+  done
+}
+
 expect_pass committed lef
 
-copy_lef symmetry_y
-for cell in $cells; do sed -i 's/^  SYMMETRY X Y ;$/  SYMMETRY Y ;/' "$work/symmetry_y/$cell.lef"; done
-cmp -s lef/INV_X1.lef "$work/symmetry_y/INV_X1.lef" && { echo "the SYMMETRY Y copy equals lef/INV_X1.lef"; exit 1; }
+y_only symmetry_y $cells
 expect_fail symmetry_y "$work/symmetry_y" "no INV_X1 in an MX row"
 
-copy_lef inv_symmetry_y
-sed -i 's/^  SYMMETRY X Y ;$/  SYMMETRY Y ;/' "$work/inv_symmetry_y/INV_X1.lef"
-cmp -s lef/INV_X1.lef "$work/inv_symmetry_y/INV_X1.lef" && { echo "the INV_X1 SYMMETRY Y copy equals lef/INV_X1.lef"; exit 1; }
+y_only inv_symmetry_y INV_X1
 expect_fail inv_symmetry_y "$work/inv_symmetry_y" "no INV_X1 in an MX row"
 
-copy_lef tap_symmetry_y
-sed -i 's/^  SYMMETRY X Y ;$/  SYMMETRY Y ;/' "$work/tap_symmetry_y/TAP.lef"
-cmp -s lef/TAP.lef "$work/tap_symmetry_y/TAP.lef" && { echo "the TAP SYMMETRY Y copy equals lef/TAP.lef"; exit 1; }
+y_only tap_symmetry_y TAP
 expect_fail tap_symmetry_y "$work/tap_symmetry_y" "no TAP in an MX row"
 
 copy_lef missing
