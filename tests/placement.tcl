@@ -26,6 +26,7 @@ foreach cell $env(CELLS) {
 }
 
 set db [ord::get_db]
+set units [[$db getTech] getDbUnitsPerMicron]
 foreach cell $env(CELLS) {
   set master [$db findMaster $cell]
   if {$master eq "NULL"} { fail "$env(LEF_DIR)/$cell.lef holds no macro $cell" }
@@ -71,7 +72,7 @@ for {set copy 0} {$copy < $copies} {incr copy} {
       lappend pins ".$output\($net\)"
     }
     puts $handle "  [$master getName] cell_$index ([join $pins {, }]);"
-    set area [expr {$area + [$master getWidth] * [$master getHeight] / 1e6}]
+    set area [expr {$area + double([$master getWidth]) * [$master getHeight] / $units / $units}]
     incr index
   }
 }

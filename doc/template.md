@@ -35,7 +35,7 @@ Inside the cell, every drawn layer except the rails, the tap strips, the NWell a
 
 Every cell LEF declares SYMMETRY X Y, and the site keeps SYMMETRY Y as the kit's CoreSite does. Rows alternate between R0 and MX, so a cell that declares only SYMMETRY Y can stand only in the R0 rows. OpenROAD then leaves every other row empty, and `tapcell` puts no TAP into an MX row.
 
-tests/placement.tcl places the library in OpenROAD. It reads the kit's technology LEF, the site and the committed LEF of every cell in the Makefile's CELLS, makes a core of eight rows at 30 % utilisation with the tracks of template/make_tracks.tcl, runs `tapcell` as below, and places a chain of 60 copies of each logic cell with global and detailed placement (and FILL as filler once it exists). It fails unless `check_placement` passes, every instance has an orientation of its row, every cell stands in both R0 and MX rows, and every row holds a logic cell and a TAP. `make test` runs it on the committed LEF, which must pass, and on copies that must fail: every cell with only SYMMETRY Y, INV_X1 alone, TAP alone, a missing LEF and a garbled one.
+tests/placement.tcl places the library in OpenROAD. It reads the kit's technology LEF, the site and the committed LEF of every cell in the Makefile's CELLS, makes a core of eight rows at 30 % utilisation with the tracks of template/make_tracks.tcl, runs `tapcell` as below, and places a chain of 60 copies of each logic cell with global and detailed placement (and FILL as filler once it exists). It fails unless `check_placement` passes, every instance has an orientation that its row allows, every cell stands in both R0 and MX rows, and every row holds a logic cell and a TAP. `make test` runs it on the committed LEF, which must pass, and on copies that must fail: every cell with only SYMMETRY Y, INV_X1 alone, TAP alone, a missing LEF and a garbled one.
 
 ## TAP and tap spacing
 
