@@ -3,18 +3,36 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON := $(or $(PYTHON_EXE),python3)
 
 CELLS := INV_X1 TAP
+KIT_CELLS := sg13g2_inv_1
+KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 TEMPLATE := template/template.tcl
+CHAR := scripts/char/lib.tcl scripts/char/cells.tcl scripts/char/corners.tcl
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+LIB_tt := build/lib/retally_tt_1p20V_25C.lib
+LIB_ss := build/lib/retally_ss_1p08V_125C.lib
+LIBS := $(LIB_tt) $(LIB_ss)
+KIT_LIB := build/kit/retally_kit_tt_1p20V_25C.lib
+VERILOG := $(CELLS:%=build/verilog/%.v)
+DATASHEETS := $(CELLS:%=build/datasheets/%.md)
 
-.PHONY: all gds lef views check signoff copies test clean
+.PHONY: all gds lef views check extract models libs verilog datasheets signoff copies test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
+.SECONDEXPANSION:
 
-all: views check signoff
+all: views check models signoff
 
 views: gds lef
+
+models: libs verilog datasheets
+
+libs: $(LIBS) $(KIT_LIB)
+
+verilog: $(VERILOG)
+
+datasheets: $(DATASHEETS)
 
 gds: $(GDS)
 
@@ -33,14 +51,44 @@ build/lef/%.lef: build/gds/%.gds cdl/%.cdl $(TEMPLATE) scripts/lef.tcl
 	CELL=$* GDS=$< CDL=cdl/$*.cdl OUT=$@ $(MAGIC) scripts/lef.tcl > build/log/lef_$*.log 2>&1 || { cat build/log/lef_$*.log; exit 1; }
 	@test -s $@
 
+extract: build/extracted/cells.stamp
+
+build/extracted/cells.stamp: $(GDS) $(CELLS:%=cdl/%.cdl) signoff/retally.toml
+	@mkdir -p build/log
+	signoff extract signoff/retally.toml $(CELLS) $(KIT_CELLS) > build/log/extract.log 2>&1 || { cat build/log/extract.log; exit 1; }
+	touch $@
+
+# one session for each corner; make -j2 runs tt and ss side by side
+build/char/tt/results.tcl: build/extracted/cells.stamp scripts/char/session.tcl $(CHAR)
+	tclsh scripts/char/session.tcl tt build/char/tt build/extracted $(CELLS) $(KIT_CELLS)
+
+build/char/ss/results.tcl: build/extracted/cells.stamp scripts/char/session.tcl $(CHAR)
+	tclsh scripts/char/session.tcl ss build/char/ss build/extracted $(CELLS)
+
+build/lib/retally_%.lib: build/char/$$(firstword $$(subst _, ,$$*))/results.tcl $(LEF) scripts/char/liberty.tcl $(CHAR)
+	tclsh scripts/char/liberty.tcl $(firstword $(subst _, ,$*)) $< $@ retally_$* $(LEF) -- $(CELLS)
+
+$(KIT_LIB): build/char/tt/results.tcl scripts/char/liberty.tcl $(CHAR)
+	tclsh scripts/char/liberty.tcl tt $< $@ retally_kit_tt_1p20V_25C $(KIT_LEF) -- $(KIT_CELLS)
+
+build/verilog/%.v: $(LIB_tt) scripts/char/verilog.tcl scripts/char/libread.tcl $(CHAR)
+	tclsh scripts/char/verilog.tcl $(LIB_tt) build/verilog $*
+
+build/datasheets/%.md: $(LIBS) $(KIT_LIB) scripts/char/datasheet.tcl scripts/char/libread.tcl $(CHAR)
+	tclsh scripts/char/datasheet.tcl build/datasheets $(LIBS) $(KIT_LIB) $*
+
 # committed copies, refreshed before a commit and never in CI
-copies: $(LEF)
+copies: $(LEF) $(LIBS) $(VERILOG) $(DATASHEETS)
 	cp $(LEF) lef/
+	mkdir -p lib doc/datasheets
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
+	cp $(DATASHEETS) doc/datasheets/
 
 check: $(GDS) scripts/template.py
 	$(PYTHON) scripts/template.py $(TEMPLATE) $(GDS)
 
-signoff: views
+signoff: views models
 	signoff run signoff/retally.toml
 
 test:

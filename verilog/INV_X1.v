@@ -1,9 +1,14 @@
+// written by scripts/char/verilog.tcl from the tt Liberty
 `timescale 1ns / 1ps
 `celldefine
 module INV_X1 (A, Y);
   input A;
   output Y;
 
-  not (Y, A);
+  assign Y = ~A;
+
+  specify
+    (A => Y) = (0.162, 0.146);
+  endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,20 @@
+# functions in Liberty syntax with ! & | ^ and parentheses
+# drive is the expected output resistance at tt in kohm, which sets the transient length
+set cell_table {
+  INV_X1 {
+    function "Y = !A" footprint inv drive 5 kit sg13g2_inv_1
+    inputs {A} outputs {Y {!A}}
+  }
+  TAP {
+    function "Well and substrate ties" footprint tap physical 1
+    inputs {} outputs {}
+  }
+}
+
+# kit cells run through the same characteriser for the comparison with the kit
+set kit_table {
+  sg13g2_inv_1 {
+    function "Y = !A" footprint inv drive 4
+    inputs {A} outputs {Y {!A}}
+  }
+}

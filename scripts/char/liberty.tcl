@@ -1,0 +1,232 @@
+# usage: tclsh scripts/char/liberty.tcl CORNER RESULTS OUT LIBRARY_NAME LEF... -- CELL...
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
+set tables {cell_rise rise_transition cell_fall fall_transition}
+set energies {rise_power fall_power}
+
+proc read_results {path} {
+  set text [read_file $path]
+  regsub -all -line {^#.*$} $text "" text
+  set results [dict create]
+  foreach {key name body} [lrange $text 2 end] {
+    if {$key ne "cell"} { error "$path: '$key' where a cell was expected" }
+    dict set results $name $body
+  }
+  if {[lindex $text 0] ne "meta"} { error "$path: no meta line" }
+  dict set results "" [lindex $text 1]
+  return $results
+}
+
+# cell area from the SIZE of its LEF macro
+proc lef_area {lef_files cell} {
+  foreach path $lef_files {
+    set inside 0
+    foreach line [split [read_file $path] \n] {
+      if {[regexp "^\\s*MACRO\\s+$cell\\s*$" $line]} { set inside 1 }
+      if {$inside && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> width height]} {
+        return [expr {$width * $height}]
+      }
+      if {$inside && [regexp "^\\s*END\\s+$cell\\s*$" $line]} { set inside 0 }
+    }
+  }
+  error "no LEF macro $cell with a SIZE in [join $lef_files ", "]"
+}
+
+proc number {value} { format %.6g $value }
+
+proc table_text {indent name template values rows columns} {
+  set text "$indent$name ($template) \{\n$indent  values ( \\\n"
+  set lines {}
+  for {set i 0} {$i < $rows} {incr i} {
+    set row {}
+    for {set j 0} {$j < $columns} {incr j} {
+      if {![dict exists $values $i $j]} { error "table $name lacks the value at slew $i, load $j" }
+      set value [dict get $values $i $j]
+      if {![string is double -strict $value]} { error "table $name has '$value' at slew $i, load $j" }
+      lappend row [number $value]
+    }
+    lappend lines "$indent    \"[join $row ", "]\""
+  }
+  append text "[join $lines ", \\\n"] \\\n$indent  );\n$indent\}\n"
+}
+
+# one group for each pin, output and sense; each entry from the slowest side state at that point and edge
+proc merge_arcs {arcs output pin sense} {
+  global tables energies
+  set members [lmap arc $arcs {
+    if {[dict get $arc output] ne $output || [dict get $arc pin] ne $pin || [dict get $arc sense] ne $sense} continue
+    set arc
+  }]
+  if {![llength $members]} { error "no arc from $pin to $output ($sense)" }
+  set merged [dict create]
+  foreach edge {rise fall} {
+    for {set i 0} {$i < 5} {incr i} {
+      for {set j 0} {$j < 5} {incr j} {
+        set delays {}
+        foreach arc $members {
+          if {![dict exists $arc table cell_$edge $i $j]} { error "arc $pin to $output lacks cell_$edge at slew $i, load $j" }
+          lappend delays [dict get $arc table cell_$edge $i $j]
+        }
+        set slowest [lindex $members [index_of_max $delays]]
+        foreach name [list cell_$edge ${edge}_transition ${edge}_power] {
+          if {![dict exists $slowest table $name $i $j]} { error "arc $pin to $output lacks $name at slew $i, load $j" }
+          dict set merged $name $i $j [dict get $slowest table $name $i $j]
+        }
+      }
+    }
+  }
+  return $merged
+}
+
+proc pin_capacitance {arcs pin edge} {
+  set values {}
+  foreach arc $arcs {
+    if {[dict get $arc pin] ne $pin} continue
+    if {![dict exists $arc table ${edge}_capacitance 2 0]} { error "pin $pin has no ${edge}_capacitance" }
+    lappend values [dict get $arc table ${edge}_capacitance 2 0]
+  }
+  if {![llength $values]} { error "pin $pin has no arc to measure its capacitance" }
+  max_of $values
+}
+
+proc cell_text {cell data area} {
+  global tables energies
+  set info [cell_info $cell]
+  set text "  cell ($cell) \{\n"
+  append text "    area : [number $area];\n"
+  append text "    cell_footprint : \"[dict get $info footprint]\";\n"
+  if {![dict exists $data leakage] || ![dict size [dict get $data leakage]]} {
+    error "$cell has no leakage"
+  }
+  set leakage [dict get $data leakage]
+  set sum 0.0
+  dict for {when value} $leakage { set sum [expr {$sum + $value}] }
+  append text "    cell_leakage_power : [number [expr {$sum / [dict size $leakage]}]];\n"
+  if {[is_physical $cell]} {
+    append text "    dont_touch : true;\n    dont_use : true;\n  \}\n"
+    return $text
+  }
+  dict for {when value} $leakage {
+    append text "    leakage_power () \{\n      value : [number $value];\n      when : \"$when\";\n    \}\n"
+  }
+  if {![dict exists $data arcs]} { error "$cell has no arcs" }
+  set arcs [dict get $data arcs]
+  foreach pin [dict get $info inputs] {
+    set rise [pin_capacitance $arcs $pin rise]
+    set fall [pin_capacitance $arcs $pin fall]
+    append text "    pin ($pin) \{\n      direction : \"input\";\n"
+    append text "      capacitance : [number [expr {($rise + $fall) / 2}]];\n"
+    append text "      rise_capacitance : [number $rise];\n      fall_capacitance : [number $fall];\n"
+    append text "      max_transition : [lindex [slew_index] end];\n    \}\n"
+  }
+  foreach {output function} [dict get $info outputs] {
+    append text "    pin ($output) \{\n      direction : \"output\";\n      function : \"$function\";\n"
+    append text "      max_capacitance : [lindex [load_index] end];\n"
+    set groups {}
+    foreach arc $arcs {
+      if {[dict get $arc output] ne $output} continue
+      set key [list [dict get $arc pin] [dict get $arc sense]]
+      if {$key ni $groups} { lappend groups $key }
+    }
+    if {![llength $groups]} { error "$cell output $output has no arcs" }
+    set senses [dict create]
+    foreach key $groups { dict lappend senses [lindex $key 0] [lindex $key 1] }
+    foreach key $groups {
+      lassign $key pin sense
+      if {[llength [dict get $senses $pin]] > 1} {
+        error "$cell: $pin to $output is not unate, and the side-state groups are not written yet"
+      }
+      set merged [merge_arcs $arcs $output $pin $sense]
+      append text "      timing () \{\n        related_pin : \"$pin\";\n"
+      append text "        timing_sense : $sense;\n        timing_type : combinational;\n"
+      foreach name $tables {
+        append text [table_text "        " $name delay_5x5 [dict get $merged $name] 5 5]
+      }
+      append text "      \}\n"
+      append text "      internal_power () \{\n        related_pin : \"$pin\";\n"
+      foreach name $energies {
+        append text [table_text "        " $name energy_5x5 [dict get $merged $name] 5 5]
+      }
+      append text "      \}\n"
+    }
+    append text "    \}\n"
+  }
+  append text "  \}\n"
+}
+
+proc library_text {name corner_name results cells lef_files} {
+  set corner [corner_info $corner_name]
+  set slews [join [slew_index] ", "]
+  set loads [join [load_index] ", "]
+  set vdd [dict get $corner vdd]
+  set temp [dict get $corner temp]
+  set text "library ($name) \{
+  comment : \"characterised by scripts/char/session.tcl with [dict get $results "" simulator] on the netlists of signoff extract\";
+  delay_model : table_lookup;
+  time_unit : \"1ns\";
+  voltage_unit : \"1V\";
+  current_unit : \"1uA\";
+  pulling_resistance_unit : \"1kohm\";
+  leakage_power_unit : \"1pW\";
+  capacitive_load_unit (1, pf);
+  nom_process : 1;
+  nom_voltage : $vdd;
+  nom_temperature : $temp;
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  default_max_transition : [lindex [slew_index] end];
+  default_max_capacitance : [lindex [load_index] end];
+  default_input_pin_cap : 0.003;
+  default_output_pin_cap : 0;
+  default_inout_pin_cap : 0.003;
+  default_leakage_power_density : 0;
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  operating_conditions ($name) \{
+    process : 1;
+    voltage : $vdd;
+    temperature : $temp;
+  \}
+  default_operating_conditions : $name;
+  lu_table_template (delay_5x5) \{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 (\"$slews\");
+    index_2 (\"$loads\");
+  \}
+  power_lut_template (energy_5x5) \{
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 (\"$slews\");
+    index_2 (\"$loads\");
+  \}
+"
+  foreach cell $cells {
+    if {![dict exists $results $cell]} { error "the results hold no $cell" }
+    append text [cell_text $cell [dict get $results $cell] [lef_area $lef_files $cell]]
+  }
+  append text "\}\n"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+  set split [lsearch -exact $argv --]
+  if {$split < 4} {
+    puts stderr "usage: tclsh scripts/char/liberty.tcl CORNER RESULTS OUT LIBRARY_NAME LEF... -- CELL..."
+    exit 2
+  }
+  lassign $argv corner_name results_path out name
+  set lef_files [lrange $argv 4 [expr {$split - 1}]]
+  set cells [lrange $argv [expr {$split + 1}] end]
+  set results [read_results $results_path]
+  if {[dict get $results {} corner] ne $corner_name} {
+    error "$results_path was characterised at [dict get $results "" corner], not $corner_name"
+  }
+  write_file $out [library_text $name $corner_name $results $cells $lef_files]
+}
