@@ -54,4 +54,11 @@ property LEFsymmetry "X Y"
 
 file mkdir [file dirname $out]
 lef write $out -nomaster
+
+set channel [open $out r]
+set text [read $channel]
+close $channel
+set channel [open $out w]
+puts -nonewline $channel "# written by scripts/lef.tcl with Magic from the exported GDS\n$text"
+close $channel
 quit -noprompt
