@@ -39,7 +39,7 @@ Review of the first plan
      - LEF and Verilog written straight into their committed folders made ``[[rebuilt]]`` compare a file with itself, and the layout faults patched a ``.mag`` that signoff never reads without a rebuild.
      - medium
      - Every view is built under build/. ``make copies`` refreshes the committed copies and is never run by CI. The layout faults give ``build = "make gds"``.
-     - Signoff's rebuilt check compares lef/ with build/lef/ in CI and passes for INV_X1 and TAP. Liberty, Verilog and datasheets and the layout faults do not exist yet.
+     - Signoff's rebuilt check compares lef/, lib/, verilog/ and doc/datasheets/ with their builds in CI and passes for INV_X1 and TAP. The layout faults do not exist yet.
    * - 6
      - Kit-like cell widths gave a 24 um slice and about 70 um of encoder row against 54, a TAP at one end of a slice left active over 20 um from a tie, and the second CMP42's CIN needed a TIE.
      - medium
@@ -59,7 +59,7 @@ Review of the first plan
      - One table per side state gave CMP42_X1 SUM 80 groups, windows needed up to 15 ns, and setup and hold were left out of the characterisation budget.
      - medium
      - One table per related pin and sense, 5 by 5 tables, windows sized per point, 15 minutes per corner, measured.
-     - The characterisation time in the README and signoff's arcs check. The characteriser is not built yet. Second-review case 1 adds a fastest-state group to this fix.
+     - The characterisation time per corner in the README and signoff's arcs check, which passes INV_X1 at tt and ss. The XOR-type groups are not built yet. Second-review case 1 adds a fastest-state group to this fix.
    * - 10
      - Corner configurations holding only ff, sf and fs stopped at validation, and a ``[[rebuilt]]`` over all five Liberty files failed CI.
      - medium

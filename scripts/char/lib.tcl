@@ -35,16 +35,113 @@ proc is_physical {cell} {
   expr {[dict exists $info physical] && [dict get $info physical]}
 }
 
-# logic
+# logic functions in Liberty syntax: ! binds tightest, then ^, then &, then |
+proc function_parse {function} {
+  set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()]|\S} $function]
+  set position 0
+  set tree [function_or $function $tokens position]
+  if {$position != [llength $tokens]} {
+    error "function '$function' has '[lindex $tokens $position]' where it should end"
+  }
+  return $tree
+}
+
+proc function_or {function tokens positionVar} {
+  upvar $positionVar position
+  set terms [list [function_and $function $tokens position]]
+  while {[lindex $tokens $position] eq "|"} {
+    incr position
+    lappend terms [function_and $function $tokens position]
+  }
+  expr {[llength $terms] == 1 ? [lindex $terms 0] : [list or {*}$terms]}
+}
+
+proc function_and {function tokens positionVar} {
+  upvar $positionVar position
+  set terms [list [function_xor $function $tokens position]]
+  while {[lindex $tokens $position] eq "&"} {
+    incr position
+    lappend terms [function_xor $function $tokens position]
+  }
+  expr {[llength $terms] == 1 ? [lindex $terms 0] : [list and {*}$terms]}
+}
+
+proc function_xor {function tokens positionVar} {
+  upvar $positionVar position
+  set terms [list [function_unary $function $tokens position]]
+  while {[lindex $tokens $position] eq "^"} {
+    incr position
+    lappend terms [function_unary $function $tokens position]
+  }
+  expr {[llength $terms] == 1 ? [lindex $terms 0] : [list xor {*}$terms]}
+}
+
+proc function_unary {function tokens positionVar} {
+  upvar $positionVar position
+  set token [lindex $tokens $position]
+  incr position
+  if {$token eq "!"} {
+    return [list not [function_unary $function $tokens position]]
+  }
+  if {$token eq "("} {
+    set tree [function_or $function $tokens position]
+    if {[lindex $tokens $position] ne ")"} { error "function '$function' lacks a closing parenthesis" }
+    incr position
+    return $tree
+  }
+  if {$token in {0 1}} { return [list const $token] }
+  if {[regexp {^[A-Za-z_][A-Za-z0-9_]*$} $token]} { return [list pin $token] }
+  error "function '$function' has '$token' where a pin was expected"
+}
+
+proc function_value {tree values} {
+  set operands [lrange $tree 1 end]
+  switch [lindex $tree 0] {
+    const { return [lindex $tree 1] }
+    pin {
+      set pin [lindex $tree 1]
+      if {![dict exists $values $pin]} { error "pin $pin has no value" }
+      return [dict get $values $pin]
+    }
+    not { return [expr {![function_value [lindex $tree 1] $values]}] }
+    and { set result 1; foreach operand $operands { set result [expr {$result & [function_value $operand $values]}] } }
+    or { set result 0; foreach operand $operands { set result [expr {$result | [function_value $operand $values]}] } }
+    xor { set result 0; foreach operand $operands { set result [expr {$result ^ [function_value $operand $values]}] } }
+  }
+  return $result
+}
+
 proc logic_eval {function values} {
-  set expression $function
-  foreach {pin value} $values {
-    regsub -all "\\m${pin}\\M" $expression $value expression
+  set tree [function_parse $function]
+  if {[catch {function_value $tree $values} result]} {
+    error "function '$function' has pins with no value: [lindex $result 1]"
   }
-  if {![regexp {^[01!&|^() ]+$} $expression]} {
-    error "function '$function' has pins with no value: $expression"
+  return $result
+}
+
+# fully parenthesised, because Verilog ranks & above ^ where Liberty ranks ^ above &
+proc function_verilog {tree} {
+  switch [lindex $tree 0] {
+    const { return "1'b[lindex $tree 1]" }
+    pin { return [lindex $tree 1] }
+    not { return "~[function_verilog_operand [lindex $tree 1]]" }
+    and { set operator " & " }
+    or { set operator " | " }
+    xor { set operator " ^ " }
   }
-  expr "($expression) ? 1 : 0"
+  join [lmap operand [lrange $tree 1 end] { function_verilog_operand $operand }] $operator
+}
+
+proc function_verilog_operand {tree} {
+  set text [function_verilog $tree]
+  expr {[lindex $tree 0] in {and or xor} ? "($text)" : $text}
+}
+
+# a measured or written figure must be a finite number
+proc is_finite {value} {
+  if {![string is double -strict $value]} { return 0 }
+  if {[catch {expr {abs(double($value))}} magnitude]} { return 0 }
+  expr {$magnitude < 1e300}
 }
 
 proc input_vectors {inputs} {
@@ -123,8 +220,8 @@ proc read_measures {text expected} {
       error "ngspice output line $number is garbled or a measurement failed: $line"
     }
     lassign $fields - key value
-    if {![string is double -strict $value]} {
-      error "ngspice output line $number has no number for $key: $line"
+    if {![is_finite $value]} {
+      error "ngspice output line $number has no finite number for $key: $line"
     }
     if {[dict exists $values $key]} {
       error "ngspice output line $number repeats $key"

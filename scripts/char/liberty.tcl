@@ -42,7 +42,7 @@ proc table_text {indent name template values rows columns} {
     for {set j 0} {$j < $columns} {incr j} {
       if {![dict exists $values $i $j]} { error "table $name lacks the value at slew $i, load $j" }
       set value [dict get $values $i $j]
-      if {![string is double -strict $value]} { error "table $name has '$value' at slew $i, load $j" }
+      if {![is_finite $value]} { error "table $name has '$value' at slew $i, load $j" }
       lappend row [number $value]
     }
     lappend lines "$indent    \"[join $row ", "]\""

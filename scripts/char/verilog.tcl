@@ -7,10 +7,7 @@ source [file join $here libread.tcl]
 set middle 2
 
 proc verilog_expression {function} {
-  if {![regexp {^[A-Za-z0-9_!&|^() ]+$} $function]} {
-    error "function '$function' uses operators that the writer does not translate"
-  }
-  string map {! ~} $function
+  function_verilog [function_parse $function]
 }
 
 proc cell_verilog {library cell} {

@@ -1,0 +1,525 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set char $root/scripts/char
+set cases $root/tests/cases/char
+set work $root/build/tests/char
+source $char/lib.tcl
+source $char/liberty.tcl
+source $char/libread.tcl
+source $char/datasheet.tcl
+file delete -force $work
+file mkdir $work
+
+# case runner
+set failures 0
+
+set count 0
+
+proc report {name problem} {
+  global failures count
+  incr count
+  if {$problem eq ""} {
+    puts "pass $name"
+  } else {
+    puts "FAIL $name: $problem"
+    incr failures
+  }
+}
+
+proc case {name body} {
+  if {[catch {apply [list {} $body]} message]} {
+    report $name $message
+  } else {
+    report $name ""
+  }
+}
+
+proc fails {name pattern body} {
+  if {![catch {apply [list {} $body]} message]} {
+    report $name "no error"
+  } elseif {![string match $pattern $message]} {
+    report $name "failed for another reason: $message"
+  } else {
+    report $name ""
+  }
+}
+
+proc same {actual expected} {
+  if {$actual ne $expected} { error "got '$actual', expected '$expected'" }
+}
+
+proc near {actual expected {tolerance 1e-9}} {
+  if {![string is double -strict $actual] || abs($actual - $expected) > $tolerance} {
+    error "got '$actual', expected $expected"
+  }
+}
+
+proc case_text {name} {
+  read_file $::cases/$name
+}
+
+# edits of case text, each of which must change something
+proc edited {text from to} {
+  set result [string map [list $from $to] $text]
+  if {$result eq $text} { error "the edit '$from' changed nothing" }
+  return $result
+}
+
+proc without_lines {text pattern} {
+  set lines [lsearch -all -inline -not -regexp [split $text \n] $pattern]
+  set result [join $lines \n]
+  if {$result eq $text} { error "no line matches '$pattern'" }
+  return $result
+}
+
+proc scale_table {text table factor} {
+  set lines {}
+  set count 0
+  foreach line [split $text \n] {
+    if {[regexp {^(\s*)(\w+) (\(\w+\)) \{ values \((.*)\); \}$} $line -> indent name template rows] && $name eq $table} {
+      set scaled {}
+      foreach {- row} [regexp -all -inline {"([^"]*)"} $rows] {
+        set numbers [lmap value [split $row ,] { format %.6g [expr {[string trim $value] * $factor}] }]
+        lappend scaled "\"[join $numbers {, }]\""
+      }
+      set line "$indent$name $template { values ([join $scaled {, }]); }"
+      incr count
+    }
+    lappend lines $line
+  }
+  if {$count != 1} { error "$count one-line $table tables to scale" }
+  join $lines \n
+}
+
+# 5x5 tables of results
+proc grid {formula} {
+  set table [dict create]
+  for {set i 0} {$i < 5} {incr i} {
+    for {set j 0} {$j < 5} {incr j} {
+      dict set table $i $j [expr $formula]
+    }
+  }
+  return $table
+}
+
+proc arc {pin side sense tables} {
+  dict create output Y pin $pin sense $sense side $side table $tables
+}
+
+proc inverter_arc {} {
+  arc A {} negative_unate [dict create \
+    cell_rise [grid {0.02 + 0.01 * $i + 0.1 * $j}] cell_fall [grid {0.015 + 0.01 * $i + 0.08 * $j}] \
+    rise_transition [grid {0.03 + 0.02 * $i + 0.2 * $j}] fall_transition [grid {0.025 + 0.02 * $i + 0.15 * $j}] \
+    rise_power [grid {0.001 + 0.0001 * $i}] fall_power [grid {0.0005 + 0.0001 * $i}] \
+    rise_capacitance [grid 0.0021] fall_capacitance [grid 0.0019]]
+}
+
+# read_measures
+set planned {INV_X1_l1.i INV_X1_l2.i INV_X1_f1.0.0.drise INV_X1_f1.0.0.srise INV_X1_f1.0.0.dfall INV_X1_f1.0.0.sfall}
+set clean [case_text measures.out]
+set dfall "@m INV_X1_f1.0.0.dfall 8.410337e-12"
+
+case "read_measures: a clean output returns every value" {
+  set values [read_measures $::clean $::planned]
+  same [lsort [dict keys $values]] [lsort $::planned]
+  same [dict get $values INV_X1_l2.i] -5.434142e-11
+  same [dict get $values INV_X1_f1.0.0.dfall] 8.410337e-12
+}
+
+fails "read_measures: a key with no value" "*garbled or a measurement failed*" {
+  read_measures [edited $::clean $::dfall "@m INV_X1_f1.0.0.dfall "] $::planned
+}
+
+fails "read_measures: a non-numeric value" "*no finite number for INV_X1_f1.0.0.dfall*" {
+  read_measures [edited $::clean $::dfall "@m INV_X1_f1.0.0.dfall failed"] $::planned
+}
+
+fails "read_measures: a NaN value" "*no finite number for INV_X1_f1.0.0.dfall*" {
+  read_measures [edited $::clean $::dfall "@m INV_X1_f1.0.0.dfall nan"] $::planned
+}
+
+fails "read_measures: -INF, as ngspice echoes the log of zero" "*no finite number for INV_X1_f1.0.0.dfall*" {
+  read_measures [edited $::clean $::dfall "@m INV_X1_f1.0.0.dfall -INF"] $::planned
+}
+
+fails "read_measures: a repeated key" "*repeats INV_X1_f1.0.0.dfall" {
+  read_measures [edited $::clean $::dfall "$::dfall\n$::dfall"] $::planned
+}
+
+fails "read_measures: a missing key" "*lacks 1 measurements, first INV_X1_f1.0.0.srise" {
+  read_measures [without_lines $::clean {^@m INV_X1_f1\.0\.0\.srise }] $::planned
+}
+
+fails "read_measures: an unplanned key" "*unplanned measurement INV_X1_f1.0.0.erise" {
+  read_measures [edited $::clean $::dfall "$::dfall\n@m INV_X1_f1.0.0.erise 1.52e-14"] $::planned
+}
+
+fails "read_measures: an ngspice error line" "*: Error: measure  m5*" {
+  read_measures [edited $::clean $::dfall "Error: measure  m5  trig(TARG) : out of interval\n$::dfall"] $::planned
+}
+
+fails "read_measures: an empty file" "*lacks 6 measurements*" {
+  write_file $::work/empty.out ""
+  read_measures [read_file $::work/empty.out] $::planned
+}
+
+# picks
+case "index_of_max: largest first and largest last" {
+  same [index_of_max {0.9 0.1 0.5}] 0
+  same [index_of_max {0.1 0.5 0.9}] 2
+  same [index_of_max {9 10}] 1
+}
+
+case "index_of_min: least first and least last" {
+  same [index_of_min {0.1 0.9 0.5}] 0
+  same [index_of_min {0.9 0.5 0.1}] 2
+  same [index_of_min {10 9}] 1
+}
+
+case "max_of: largest first and largest last" {
+  same [max_of {0.9 0.1 0.5}] 0.9
+  same [max_of {0.1 0.5 0.9}] 0.9
+}
+
+fails "index_of_max: an empty list" "no values to pick from" { index_of_max {} }
+fails "index_of_min: an empty list" "no values to pick from" { index_of_min {} }
+fails "max_of: an empty list" "no values to pick from" { max_of {} }
+
+# merge_arcs, where side B=0 has the slower rise and the faster fall wherever i > j
+set low_side [arc A {B 0} positive_unate [dict create \
+  cell_rise [grid {0.10 + 0.01 * $i}] rise_transition [grid {0.30 + 0.01 * $i + 0.001 * $j}] rise_power [grid {0.0030 + 0.0001 * $i + 0.00001 * $j}] \
+  cell_fall [grid {0.085 + 0.01 * $j}] fall_transition [grid {0.20 + 0.01 * $i + 0.001 * $j}] fall_power [grid {0.0020 + 0.0001 * $i + 0.00001 * $j}]]]
+set high_side [arc A {B 1} positive_unate [dict create \
+  cell_rise [grid {0.105 + 0.01 * $j}] rise_transition [grid {0.50 + 0.01 * $i + 0.001 * $j}] rise_power [grid {0.0050 + 0.0001 * $i + 0.00001 * $j}] \
+  cell_fall [grid {0.08 + 0.01 * $i}] fall_transition [grid {0.40 + 0.01 * $i + 0.001 * $j}] fall_power [grid {0.0040 + 0.0001 * $i + 0.00001 * $j}]]]
+set other_pin [arc B {A 0} positive_unate [dict create \
+  cell_rise [grid 9.0] rise_transition [grid 9.0] rise_power [grid 9.0] cell_fall [grid 9.0] fall_transition [grid 9.0] fall_power [grid 9.0]]]
+
+proc check_merged {merged} {
+  for {set i 0} {$i < 5} {incr i} {
+    for {set j 0} {$j < 5} {incr j} {
+      set slower(rise) [expr {$i > $j ? $::low_side : $::high_side}]
+      set slower(fall) [expr {$i > $j ? $::high_side : $::low_side}]
+      foreach edge {rise fall} {
+        foreach name [list cell_$edge ${edge}_transition ${edge}_power] {
+          set expected [dict get $slower($edge) table $name $i $j]
+          if {[dict get $merged $name $i $j] != $expected} {
+            error "$name at slew $i, load $j is [dict get $merged $name $i $j], expected $expected from the slower side"
+          }
+        }
+      }
+    }
+  }
+}
+
+case "merge_arcs: each entry from the slower side, B=0 arc first" {
+  check_merged [merge_arcs [list $::low_side $::other_pin $::high_side] Y A positive_unate]
+}
+
+case "merge_arcs: each entry from the slower side, B=1 arc first" {
+  check_merged [merge_arcs [list $::high_side $::other_pin $::low_side] Y A positive_unate]
+}
+
+fails "merge_arcs: an arc lacking a table entry" "*lacks cell_rise at slew 3, load 1" {
+  set lacking $::high_side
+  dict unset lacking table cell_rise 3 1
+  merge_arcs [list $::low_side $lacking] Y A positive_unate
+}
+
+# pin_capacitance
+set small_load [arc A {B 0} positive_unate [dict create rise_capacitance [grid 0.0021] fall_capacitance [grid 0.0020]]]
+set large_load [arc A {B 1} positive_unate [dict create rise_capacitance [grid 0.0025] fall_capacitance [grid 0.0019]]]
+
+case "pin_capacitance: the larger rise capacitance, smaller first" {
+  same [pin_capacitance [list $::small_load $::large_load] A rise] 0.0025
+}
+
+case "pin_capacitance: the larger rise capacitance, larger first" {
+  same [pin_capacitance [list $::large_load $::small_load] A rise] 0.0025
+}
+
+fails "pin_capacitance: a pin without arcs" "pin B has no arc*" {
+  pin_capacitance [list $::small_load $::large_load] B rise
+}
+
+# liberty writer
+set table_values [grid {0.01 * ($i + 1) + 0.001 * $j}]
+
+case "table_text: a complete 5x5 table" {
+  set text [table_text "    " cell_rise delay_5x5 $::table_values 5 5]
+  set library [lib_parse "library (written) \{\n  cell (C) \{\n$text  \}\n\}\n"]
+  set group [lib_group [lib_group $library cell C] cell_rise delay_5x5]
+  set rows [lmap row [lib_attribute $group values] { lib_numbers $row }]
+  same [llength $rows] 5
+  for {set i 0} {$i < 5} {incr i} {
+    same [llength [lindex $rows $i]] 5
+    for {set j 0} {$j < 5} {incr j} {
+      near [lindex $rows $i $j] [dict get $::table_values $i $j]
+    }
+  }
+}
+
+fails "table_text: a missing entry" "table cell_rise lacks the value at slew 4, load 2" {
+  set values $::table_values
+  dict unset values 4 2
+  table_text "" cell_rise delay_5x5 $values 5 5
+}
+
+fails "table_text: a non-numeric entry" "table cell_rise has 'x' at slew 1, load 3" {
+  set values $::table_values
+  dict set values 1 3 x
+  table_text "" cell_rise delay_5x5 $values 5 5
+}
+
+fails "table_text: a NaN entry" "table cell_rise has 'nan' at slew 1, load 3" {
+  set values $::table_values
+  dict set values 1 3 nan
+  table_text "" cell_rise delay_5x5 $values 5 5
+}
+
+fails "table_text: an infinite entry" "table cell_rise has 'inf' at slew 1, load 3" {
+  set values $::table_values
+  dict set values 1 3 inf
+  table_text "" cell_rise delay_5x5 $values 5 5
+}
+
+set leakage {!A 30.0 A 65.0}
+set meta {corner tt simulator ngspice-45}
+
+case "library_text: INV_X1 from complete results" {
+  set arc [inverter_arc]
+  set results [dict create "" $::meta INV_X1 [dict create leakage $::leakage arcs [list $arc]]]
+  set library [lib_parse [library_text written tt $results INV_X1 [list $::cases/INV_X1.lef]]]
+  set cell [lib_group $library cell INV_X1]
+  near [lib_attribute $cell area] 4.8384
+  near [lib_attribute $cell cell_leakage_power] 47.5
+  near [lib_attribute [lib_group $cell pin A] capacitance] 0.002
+  set timing [lib_groups [lib_group $cell pin Y] timing]
+  same [llength $timing] 1
+  set table [lib_table $library [lib_group [lindex $timing 0] cell_fall delay_5x5]]
+  near [lindex [dict get $table values] 3 2] [dict get $arc table cell_fall 3 2]
+}
+
+fails "cell_text: a cell without leakage" "INV_X1 has no leakage" {
+  cell_text INV_X1 [dict create arcs [list [inverter_arc]]] 4.8384
+}
+
+fails "cell_text: a logic cell without arcs" "INV_X1 has no arcs" {
+  cell_text INV_X1 [dict create leakage $::leakage] 4.8384
+}
+
+fails "library_text: a cell the results do not hold" "the results hold no INV_X1" {
+  library_text written tt [dict create "" $::meta] INV_X1 [list $::cases/INV_X1.lef]
+}
+
+# liberty reader
+set small [case_text small.lib]
+
+proc cell_rise_of {text} {
+  set library [lib_parse $text]
+  set timing [lib_group [lib_group [lib_group $library cell BUF_TEST] pin Y] timing *]
+  lib_table $library [lib_group $timing cell_rise *]
+}
+
+case "lib_parse: small.lib and its attributes" {
+  set library [lib_parse $::small]
+  same [dict get $library name] small
+  same [lib_attribute $library capacitive_load_unit] {1 pf}
+  set cell [lib_group $library cell BUF_TEST]
+  same [lib_attribute $cell area] 1.5
+  same [lib_attribute [lib_group $cell pin A] capacitance] 0.002
+  same [lib_attribute [lib_group $cell pin Y] function] A
+}
+
+case "lib_table: index and values of cell_rise" {
+  set table [cell_rise_of $::small]
+  same [dict get $table index_1] {0.1 0.2 0.4}
+  same [dict get $table index_2] {0.01 0.02 0.04}
+  same [dict get $table values] {{0.10 0.14 0.20} {0.12 0.18 0.30} {0.16 0.26 0.44}}
+}
+
+case "lib_table: the table's own index_2 over the template's" {
+  set library [lib_parse $::small]
+  set timing [lib_group [lib_group [lib_group $library cell BUF_TEST] pin Y] timing *]
+  set table [lib_table $library [lib_group $timing cell_fall *]]
+  same [dict get $table index_1] {0.1 0.2 0.4}
+  same [dict get $table index_2] {0.01 0.03 0.09}
+}
+
+case "lib_lookup: grid points return their entries" {
+  set table [cell_rise_of $::small]
+  near [lib_lookup $table 0.1 0.01] 0.10
+  near [lib_lookup $table 0.2 0.02] 0.18
+  near [lib_lookup $table 0.4 0.04] 0.44
+  near [lib_lookup $table 0.4 0.01] 0.16
+}
+
+case "lib_lookup: bilinear between points (0.2675 in small.lib)" {
+  near [lib_lookup [cell_rise_of $::small] 0.25 0.03] 0.2675
+}
+
+fails "lib_lookup: a slew below the index" "*0.05 lies outside the index 0.1 to 0.4" {
+  lib_lookup [cell_rise_of $::small] 0.05 0.02
+}
+
+fails "lib_lookup: a load above the index" "*0.05 lies outside the index 0.01 to 0.04" {
+  lib_lookup [cell_rise_of $::small] 0.2 0.05
+}
+
+fails "lib_parse: a missing closing brace" "liberty: expected '\}'*" {
+  lib_parse [string range $::small 0 [string last "\}" $::small]-1]
+}
+
+fails "lib_parse: an extra closing brace" "liberty: unmatched closing brace" {
+  lib_parse [edited $::small "area : 1.5;" "area : 1.5; \}"]
+}
+
+fails "lib_parse: a missing semicolon" "liberty: expected ';'*" {
+  lib_parse [edited $::small "area : 1.5;" "area : 1.5"]
+}
+
+fails "lib_table: a row of the wrong length" "*has a row of 2 for 3 loads" {
+  cell_rise_of [edited $::small {"0.12, 0.18, 0.30"} {"0.12, 0.18"}]
+}
+
+# fo4 on linear tables, worked out in fo4.lib
+case "cell_fo4: load, slew, delay and energy of fo4.lib" {
+  set fo4 [cell_fo4 [lib_parse [case_text fo4.lib]] INV_TEST A Y 1.2]
+  near [dict get $fo4 load] 0.008
+  near [dict get $fo4 slew] 0.05875 1e-6
+  near [dict get $fo4 delay] 0.04475 1e-6
+  near [dict get $fo4 internal] 0.0044625 1e-7
+  near [dict get $fo4 total] 0.0159825 1e-7
+}
+
+# kit_compare.tcl as a command, on copies of kit_inv.lib
+set kit [case_text kit_inv.lib]
+
+proc run_compare {name own_text} {
+  set own $::work/[regsub -all {[^\w.]+} $name _].lib
+  if {$own_text ne ""} { write_file $own $own_text }
+  set status [catch {
+    exec [info nameofexecutable] $::char/kit_compare.tcl $own $::cases/kit_inv.lib sg13g2_inv_1 A Y 0.1 0.01 2>@1
+  } output options]
+  if {!$status} { return [list 0 $output] }
+  set code [dict get $options -errorcode]
+  if {[lindex $code 0] ne "CHILDSTATUS"} { error "kit_compare.tcl did not run: $output" }
+  list [lindex $code 2] $output
+}
+
+proc compare_passes {name own_text row} {
+  case "kit_compare: $name" [list apply {{name own_text row} {
+    lassign [run_compare $name $own_text] code output
+    if {$code != 0 || [string match "*out of bounds*" $output]} { error "exit $code: $output" }
+    if {![regexp -line $row $output]} { error "no row like '$row' in: $output" }
+  }} $name $own_text $row]
+}
+
+proc compare_out_of_bounds {name own_text count tables} {
+  case "kit_compare: $name" [list apply {{name own_text count tables} {
+    lassign [run_compare $name $own_text] code output
+    if {$code != 1} { error "exit $code: $output" }
+    if {![string match "*kit comparison: $count figures out of bounds*" $output]} { error "not $count figures out of bounds: $output" }
+    foreach table $tables {
+      if {![regexp -line "^\\| $table \\|.* out of bounds \\|$" $output]} { error "$table is not out of bounds: $output" }
+    }
+  }} $name $own_text $count $tables]
+}
+
+proc compare_error {name own_text pattern} {
+  case "kit_compare: $name" [list apply {{name own_text pattern} {
+    lassign [run_compare $name $own_text] code output
+    if {$code == 0} { error "exit 0: $output" }
+    if {![string match $pattern $output]} { error "exit $code for another reason: $output" }
+  }} $name $own_text $pattern]
+}
+
+set swapped [string map {cell_rise cell_fall cell_fall cell_rise rise_transition fall_transition fall_transition rise_transition} $kit]
+
+compare_passes "the reference against itself" $kit {^\| energy \| (\S+) \| \1 \| 1.000 \|$}
+compare_out_of_bounds "cell_rise 10.1 % high" [scale_table $kit cell_rise 1.101] 1 cell_rise
+compare_passes "cell_rise 9.9 % high" [scale_table $kit cell_rise 1.099] {^\| cell_rise \|.* \| 1.099 \|$}
+compare_out_of_bounds "cell_rise 10.1 % low" [scale_table $kit cell_rise 0.899] 1 cell_rise
+compare_out_of_bounds "rise and fall swapped" $swapped 4 {cell_rise cell_fall rise_transition fall_transition}
+compare_out_of_bounds "energy 1.36 times" [scale_table [scale_table $kit rise_power 1.36] fall_power 1.36] 1 energy
+compare_passes "energy 1.34 times" [scale_table [scale_table $kit rise_power 1.34] fall_power 1.34] {^\| energy \|.* \| 1.340 \|$}
+compare_passes "energy 0.75 times" [scale_table [scale_table $kit rise_power 0.75] fall_power 0.75] {^\| energy \|.* \| 0.750 \|$}
+compare_out_of_bounds "energy 0.74 times, below 1/1.35" [scale_table [scale_table $kit rise_power 0.74] fall_power 0.74] 1 energy
+compare_error "a missing cell_fall table" [without_lines $kit {^\s*cell_fall }] "*0 groups cell_fall*"
+compare_error "a missing file" "" "*couldn't open*a_missing_file.lib*"
+
+# logic
+set xor_arcs {
+  {Y A positive_unate {B 0}} {Y A negative_unate {B 1}}
+  {Y B positive_unate {A 0}} {Y B negative_unate {A 1}}
+}
+
+proc arc_keys {arcs} {
+  lsort [lmap arc $arcs { list [dict get $arc output] [dict get $arc pin] [dict get $arc sense] [dict get $arc side] }]
+}
+
+case "logic_eval: !A" {
+  same [logic_eval !A {A 0}] 1
+  same [logic_eval !A {A 1}] 0
+}
+
+case "logic_eval: A ^ B" {
+  foreach {a b y} {0 0 0 0 1 1 1 0 1 1 1 0} {
+    same [logic_eval {A ^ B} [list A $a B $b]] $y
+  }
+}
+
+case "sensitised: one negative_unate arc for !A" {
+  same [arc_keys [sensitised INV_X1]] {{Y A negative_unate {}}}
+}
+
+case "sensitised: both senses with their side states for A ^ B" {
+  dict set ::cell_table XOR_TEST {function "Y = A ^ B" footprint xor drive 5 inputs {A B} outputs {Y {A ^ B}}}
+  same [arc_keys [sensitised XOR_TEST]] [lsort $::xor_arcs]
+}
+
+# liberty takes ^ before &, and tcl takes & first
+case "logic_eval: A & B ^ C as A & (B ^ C)" {
+  foreach {a b c y} {0 0 1 0 1 0 1 1 1 1 1 0} {
+    same [logic_eval {A & B ^ C} [list A $a B $b C $c]] $y
+  }
+}
+
+fails "logic_eval: an unknown pin" "*has pins with no value: C" {
+  logic_eval {A & C} {A 1}
+}
+
+fails "sensitised: an unknown pin in a function" "*has pins with no value*" {
+  dict set ::cell_table AND_TEST {function "Y = A & C" footprint and drive 5 inputs {A B} outputs {Y {A & C}}}
+  sensitised AND_TEST
+}
+
+# verilog writer
+source $char/verilog.tcl
+
+case "verilog: specify delays are the middle entries of cell_rise and cell_fall" {
+  set arc [inverter_arc]
+  set results [dict create "" $::meta INV_X1 [dict create leakage $::leakage arcs [list $arc]]]
+  set library [lib_parse [library_text written tt $results INV_X1 [list $::cases/INV_X1.lef]]]
+  set rise [format %.3f [dict get $arc table cell_rise 2 2]]
+  set fall [format %.3f [dict get $arc table cell_fall 2 2]]
+  if {$rise eq $fall} { error "the case needs unequal rise and fall delays" }
+  set text [cell_verilog $library INV_X1]
+  if {![string match "*(A => Y) = ($rise, $fall);*" $text]} { error "no path ($rise, $fall) in\n$text" }
+  if {![string match "*assign Y = ~A;*" $text]} { error "no inverter in\n$text" }
+}
+
+case "verilog: A & B ^ C keeps the Liberty precedence" {
+  same [verilog_expression {A & B ^ C}] {A & (B ^ C)}
+  same [verilog_expression {!(A | B) & C}] {~(A | B) & C}
+}
+
+fails "verilog: a garbled function" "*where a pin was expected*" {
+  verilog_expression {A & }
+}
+
+fails "verilog: an unclosed parenthesis" "*lacks a closing parenthesis*" {
+  verilog_expression {(A & B}
+}
+
+puts "$count cases, $failures failed"
+if {$failures} { exit 1 }

@@ -1,19 +1,19 @@
 # retally
 
-retally is a standard-cell library and a tiled PVT-monitor macro (PVTMON8) for the IHP SG13G2 process at 1.2 V on its sg13_lv devices. Every layout is a Magic `.mag` file drawn by hand with the kit's tech file, every cell has one hand-written CDL schematic, and Tcl scripts drive Magic, Netgen, KLayout and ngspice to write the other views. The cells sit on an eight-track row template of their own, described in doc/template.md.
+retally is a standard-cell library and a tiled PVT-monitor macro (PVTMON8) for the IHP SG13G2 process at 1.2 V on its sg13_lv devices. Every layout is a Magic `.mag` file drawn by hand with the kit's tech file, every cell has one hand-written CDL schematic, and Tcl scripts drive Magic, Netgen, KLayout and ngspice to write the other views. The Liberty at tt and ss, the Verilog models and the datasheets come from the project's own characteriser, described in the Characterisation page. The cells sit on an eight-track row template of their own, described in the Row template page.
 
 The library so far holds INV_X1 and TAP. Everything else that the library and the macro will hold is listed, with its reason, in signoff/pending.
 
 ## Setting up
 
-A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen, OpenROAD, KLayout's Python module (`$PYTHON_EXE`, else `python3`) and the `signoff` command, which is the project's sign-off tool for DRC, abutment, LVS, extraction, LEF, logic, Liberty and arcs. Then:
+A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen, OpenROAD, ngspice, Tcl (`tclsh`), KLayout's Python module (`$PYTHON_EXE`, else `python3`) and the `signoff` command, which is the project's sign-off tool for DRC, abutment, LVS, extraction, LEF, logic, Liberty and arcs. Then:
 
     make         # builds every view and runs the sign-off
     make test    # runs the tests; CI calls it
 
 Only a run of `signoff run signoff/retally.toml` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, and is not a sign-off.
 
-`bash .ci/run` is what CI runs: it installs the Debian packages it needs, checks for the tools above, runs `make views check`, `make signoff` and `make test`, and prints signoff/pending at the end.
+`bash .ci/run` is what CI runs: it installs the Debian packages it needs, checks for the tools above, runs `make views check`, `make -j2 models`, `make signoff` and `make test`, and prints signoff/pending at the end.
 
 ## Targets
 
@@ -22,11 +22,15 @@ Only a run of `signoff run signoff/retally.toml` whose last line reads SIGNOFF P
 | `make gds` | exports mag/CELL.mag with Magic and adds the pSD band with KLayout, into build/gds/CELL.gds |
 | `make lef` | writes build/lef/CELL.lef with Magic from the exported GDS |
 | `make check` | holds every exported GDS to the row template (scripts/template.py) |
+| `make extract` | `signoff extract` of every cell and of the kit cells that the characteriser compares with, into build/extracted/ |
+| `make models` | characterises tt and ss (one ngspice session each, side by side with `-j2`) and writes the Liberty, Verilog and datasheets under build/ |
 | `make signoff` | `signoff run signoff/retally.toml` on what was just built |
-| `make copies` | copies the built LEF into lef/, before a commit; CI never runs it, so the rebuilt check compares the committed copy with a fresh build |
+| `make copies` | copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/datasheets/, before a commit; CI never runs it, so the rebuilt check compares each committed copy with a fresh build |
 | `make test` | runs tests/run, whose last line reads 'N passed, N failed' |
 
 `scripts/lvs.sh CELL` runs Netgen on one exported cell against its CDL while drawing. It ties the cell's wells to its rails as a row's TAP cells do, and it cannot judge a cell without devices, such as TAP. Sign-off LVS is signoff's.
+
+tests/test_fo4.sh and tests/test_kit.sh need `make models` first. They compare the FO4 delay of the tables with an inverter chain in ngspice, and the characteriser's sg13g2_inv_1 with the kit's own Liberty (Characterisation, Checks of the characteriser).
 
 tests/placement.tcl places every cell of the Makefile's CELLS from the committed LEF in eight OpenROAD rows, and fails unless each cell stands in both R0 and MX rows (Row template, Placement). `make test` runs it through tests/test_placement.sh.
 
@@ -36,14 +40,16 @@ tests/placement.tcl places every cell of the Makefile's CELLS from the committed
 |---|---|
 | mag/ | the layouts |
 | cdl/ | the schematics |
-| verilog/ | the Verilog models |
+| verilog/ | the Verilog models, copied from build/verilog/ |
 | lef/ | the committed LEF, copied from build/lef/ |
+| lib/ | the committed Liberty at tt and ss, copied from build/lib/ |
 | template/ | the site LEF, the OpenROAD track definitions and template.tcl with every template number |
-| scripts/ | the export, band, LEF, template-check and LVS scripts |
+| scripts/ | the export, band, LEF, template-check and LVS scripts, and the characteriser in scripts/char/ |
+| benches/ | signoff's benches, such as TAP's supply current |
 | spec/ | the locked specification, a copy of the project's lock |
 | signoff/ | the sign-off configuration and the pending list |
 | tests/ | the test runner, the tests, the OpenROAD placement script and the test cases |
-| doc/ | the reference pages and the design review |
+| doc/ | the reference pages, the design review and the datasheets in doc/datasheets/ |
 
 ## Step times
 

@@ -1,6 +1,16 @@
 # Characterisation
 
-The Liberty, Verilog and datasheet views of every cell are written from ngspice runs on the netlist that `signoff extract` writes (build/extracted/CELL.spice), because signoff simulates that same netlist and other extractions differ by more than its 5 % tolerance. The characteriser is not built yet. This page states what it must do, and signoff/pending lists it.
+The Liberty, Verilog and datasheet views of every cell are written from ngspice runs on the netlist that `signoff extract` writes (build/extracted/CELL.spice), because signoff simulates that same netlist and other extractions differ by more than its 5 % tolerance. The characteriser is a set of Tcl scripts in scripts/char/, driven by the Makefile.
+
+| Step | Script | Product |
+|---|---|---|
+| extraction | `signoff extract signoff/retally.toml` | build/extracted/CELL.spice, for the kit's sg13g2_inv_1 too |
+| one session per corner | scripts/char/session.tcl | build/char/CORNER/session.sp, session.out and results.tcl |
+| Liberty | scripts/char/liberty.tcl | build/lib/retally_CORNER.lib, and build/kit/retally_kit_tt_1p20V_25C.lib for the kit's cells |
+| Verilog | scripts/char/verilog.tcl | build/verilog/CELL.v |
+| datasheets | scripts/char/datasheet.tcl | build/datasheets/CELL.md |
+
+`make -j2 models` runs all of them, with the tt and ss sessions side by side. `make copies` copies the Liberty to lib/, the Verilog to verilog/ and the datasheets to doc/datasheets/, and signoff's rebuilt check compares each copy with a fresh build. The cells, their functions, footprints and expected drive are listed in scripts/char/cells.tcl, and the corners in scripts/char/corners.tcl.
 
 ## Corners
 
@@ -12,11 +22,62 @@ The Liberty, Verilog and datasheet views of every cell are written from ngspice 
 | sf | sf | 1.20 V | 25 C | build/lib/retally_sf_1p20V_25C.lib |
 | fs | fs | 1.20 V | 25 C | build/lib/retally_fs_1p20V_25C.lib |
 
-CI characterises tt and ss. The other three corners run from `make corners`.
+The process is the section of the kit's cornerMOSlv library of that name (mos_tt, mos_ss and so on). CI characterises tt and ss. The other three corners run from `make corners`, which is not written yet.
 
-## Tables
+## Sessions
 
-Each corner is one ngspice session in one run folder, with one thread and fixed seeds. Tables are 5 input slews by 5 loads, spaced logarithmically over 0.0186 to 2.5 ns and 1 to 300 fF. Delays are taken at 50 % and slews from 20 to 80 % of the swing. Each transient carries one rising and one falling input edge, and its length follows the input slew and the expected delay.
+Each corner is one ngspice session in its own run folder (build/char/CORNER), with one thread (`num_threads=1`) and a fixed seed. The session holds a copy of the cell, a fixture, for every pin, output and side state in which the output follows the pin, and every fixture has its own supply source, input source and load. All fixtures switch together in one transient at each of the 25 grid points, and `alter` sets the loads and input ramps between transients, so a corner costs 25 transients and one operating point however many cells it holds. Side inputs of the arc fixtures are tied to one shared source at VDD or to ground.
+
+Tables are 5 input slews by 5 loads, spaced logarithmically over 0.0186 to 2.5 ns and 1 to 300 fF:
+
+| Index | Values |
+|---|---|
+| input slew (ns) | 0.0186, 0.06333, 0.2156, 0.7342, 2.5 |
+| load (pF) | 0.001, 0.004162, 0.01732, 0.07208, 0.3 |
+
+Each transient carries one rising input edge at 0.05 ns and one falling edge half a window later. The input is a straight ramp from rail to rail over the slew divided by 0.6, so that its 20 to 80 % time is the table's slew. The half window is the ramp plus ten expected output time constants plus 0.2 ns, where the time constant is the cell's drive from scripts/char/cells.tcl, times the corner's slow factor from scripts/char/corners.tcl, times the load plus 5 fF. At the end of each half the output must lie within 2 % of its rail, or the session fails, so a drive set too low stops the run and never yields a table from an unsettled edge.
+
+The maximum time step is a tenth of the fastest fixture's time constant, with `.options trtol=1`. The step was chosen by running INV_X1 and sg13g2_inv_1 at tt with session.tcl of commit 58f40af and its step replaced, against a run at a hundredth of the smaller of ramp and time constant. With the chosen step, every delay and slew agreed within 1 %, and the internal energy within 6 % at one point (0.734 ns, 300 fF) and within 1 % elsewhere. With the default truncation error and twice as fine a step, the internal energy at 0.216 ns and 300 fF was 12 % off, and a step of a fiftieth of the larger of ramp and time constant left slews at 2.5 ns up to 6 % off.
+
+## Measurements
+
+| Figure | Definition |
+|---|---|
+| delay | 50 % of the input to 50 % of the output |
+| slew | 20 to 80 % of the swing |
+| internal energy | the fixture's supply energy over the half window of the edge, less its leakage and, on a rising output, less the load's C V2 |
+| pin capacitance | the input source's charge over the half window, divided by VDD, at 0.2156 ns and 1 fF, for the rising and the falling input; `capacitance` is their mean |
+| leakage | power from the supply and from the source of the high inputs, at an operating point for each input vector |
+
+On a falling output at fast input slews the internal energy is negative (about -0.44 fJ for INV_X1 at 18.6 ps and 1 fF at tt), because the PMOS gate charge returns to VDD while the input rises. The cycle's sum is positive, and signoff's arcs check compares the rise plus fall energy of each pin.
+
+For a unate pin with several side states, each table entry is taken from the side state with the largest delay at that grid point and edge, with the slew and energy of the same state. A pin that drives an output with both senses is refused by the Liberty writer until the side-state groups below are written. Where a pin has arcs to several outputs, its capacitance is the largest.
+
+## Views
+
+The Liberty follows the kit's header: time in ns, capacitance in pF, leakage in pW, energy in pJ, the kit's thresholds and `slew_derate_from_library` of 1. Templates are `delay_5x5` and `energy_5x5`. TAP carries its area, footprint, leakage, `dont_touch` and `dont_use`, and nothing else. Each Verilog model carries a specify block whose rise and fall delays are the tt tables' `cell_rise` and `cell_fall` at the middle point (0.2156 ns, 17.32 fF). Each datasheet gives pins, delays and slews at three grid points at tt and ss, leakage per state and, for a cell with a kit counterpart, the FO4 figures beside the kit cell's from this characteriser.
+
+FO4 is read from the tt tables. The cell drives four times its own input capacitance, fed with the slew that it produces under that load, found by iterating on the mean of the rise and fall slews. The delay is the mean of rise and fall delay, and energy is the internal rise plus fall energy, alone and with the load's C V2.
+
+## Checks of the characteriser
+
+Signoff's arcs check simulates each delay and slew table again at grid points and bends, and capacitance, leakage and energy at one point. Two figures are not re-simulated by signoff, and each is compared with a second simulation in `make test`:
+
+- FO4 (tests/test_fo4.sh). A chain of six INV_X1, each loaded by the next and three more copies, is simulated at tt, and the mean delay of its fourth stage must lie within 10 % of the FO4 delay from the tables.
+- The comparison with the kit (tests/test_kit.sh). The characteriser's sg13g2_inv_1 at tt is compared with the kit's own Liberty at 0.0186 ns and 0.3 pF, a grid point of both, where rise and fall differ by 25 %, so a swapped edge shows. Delays and slews must agree within 10 %, the bar of signoff's reference check for extracted netlists, and the rise plus fall energy within the factor of 1.35 of its arcs check, because the kit splits a cycle's energy between the edges in its own way.
+
+Both were run on commit 58f40af with the tt session of `make -j2 models`:
+
+| Figure | This characteriser | Kit or chain | Ratio |
+|---|---|---|---|
+| sg13g2_inv_1 cell_rise (ns) | 0.84376 | 0.84949 | 0.993 |
+| sg13g2_inv_1 cell_fall (ns) | 0.67335 | 0.68239 | 0.987 |
+| sg13g2_inv_1 rise_transition (ns) | 1.2087 | 1.2116 | 0.998 |
+| sg13g2_inv_1 fall_transition (ns) | 0.89814 | 0.90274 | 0.995 |
+| sg13g2_inv_1 rise plus fall energy (pJ) | 0.003881 | 0.0029666 | 1.308 |
+| INV_X1 FO4 delay, tables against the chain (ps) | 62.6 | 67.2 | 0.932 |
+
+The tables read FO4 7 % faster than the chain, because the chain's input edges are not straight ramps and its gate loads are not linear capacitors.
 
 ## Side states
 
