@@ -122,6 +122,19 @@ proc write_session {corner_name cells netlist_dir run_dir} {
 
   lappend deck .control "pre_set num_threads=1" "pre_osdi $osdi/psp103.osdi" "pre_osdi $osdi/psp103_nqs.osdi" \
     "set rndseed=1" "set width=200"
+
+  # only what the measurements read, to keep memory flat as the library grows
+  set saved {}
+  foreach fixture $fixtures {
+    set id [fixture_id $fixture]
+    lappend saved "i(vdd_$id)"
+    if {[dict get $fixture kind] eq "leakage"} {
+      lappend saved "i(vhi_$id)"
+    } else {
+      lappend saved "i(vin_$id)" "v(in_$id)" "v([dict get $fixture output]_$id)"
+    }
+  }
+  lappend deck "save [join $saved]"
   set expected {}
   set count 0
 
