@@ -4,6 +4,8 @@ PYTHON := $(or $(PYTHON_EXE),python3)
 
 CELLS := INV_X1 TAP
 KIT_CELLS := sg13g2_inv_1
+# extracted for the test of side-state ranking
+RANK_CELLS := sg13g2_a22oi_1
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 TEMPLATE := template/template.tcl
 CHAR := scripts/char/lib.tcl scripts/char/cells.tcl scripts/char/corners.tcl
@@ -55,7 +57,7 @@ extract: build/extracted/cells.stamp
 
 build/extracted/cells.stamp: $(GDS) $(CELLS:%=cdl/%.cdl) signoff/retally.toml
 	@mkdir -p build/log
-	signoff extract signoff/retally.toml $(CELLS) $(KIT_CELLS) > build/log/extract.log 2>&1 || { cat build/log/extract.log; exit 1; }
+	signoff extract signoff/retally.toml $(CELLS) $(KIT_CELLS) $(RANK_CELLS) > build/log/extract.log 2>&1 || { cat build/log/extract.log; exit 1; }
 	touch $@
 
 # one session for each corner; make -j2 runs tt and ss side by side

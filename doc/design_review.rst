@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the review of the first plan, which were fixed in the plan before any cell was drawn. The second holds the cases of the second review of the plan, each of which held for the plan as written. The third holds faults found while building. Each row names the test or run that covers it, or says that none exists yet and why. Open items are also rows of signoff/pending.
+The first table holds the findings of the review of the first plan, which were fixed in the plan before any cell was drawn. The second holds the cases of the second review of the plan, each of which held for the plan as written. The third holds faults found while building, and the fourth the review of the characteriser. Each row names the test or run that covers it, or says that none exists yet and why. Open items are also rows of signoff/pending.
 
 Review of the first plan
 ------------------------
@@ -138,3 +138,53 @@ Found while building
      - high
      - scripts/lef.tcl writes ``SYMMETRY X Y`` for every row cell, and the site keeps ``SYMMETRY Y`` (Row template, Placement).
      - tests/test_placement.sh, run by ``make test``. The committed LEF places INV_X1 and TAP in both R0 and MX rows with a logic cell and a TAP in every row. Copies that declare only ``SYMMETRY Y`` for every cell, for INV_X1 alone and for TAP alone fail, as do a missing and a garbled LEF. Signoff's lef and rebuilt checks pass on the rebuilt LEF.
+
+Review of the characteriser
+---------------------------
+
+The first form of the characteriser put a copy of the cell for every pin, output and side state of every cell into one netlist, and ran all copies together in one transient at each grid point, 25 transients per corner. It was reviewed after it had characterised INV_X1 and TAP. The reviewer ran its scripts on stand-ins for the library (the kit's schematic netlists of sg13g2_dlygate4sd3_1, buf_2, xor2_1, a22oi_1 and tiehi, a 28-transistor mirror adder and two of them as a 4:2 compressor, 247 copies in all) at tt with ngspice-45 and one thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Fault and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Shared transients grow with every copy. Single grid points of the 247-copy deck took 8 to 38 minutes (2.5 ns and 1 fF: 6,356 time points, 2.8 GB), at least 30,894 time points per corner, about 4 to 5 hours against 15 minutes. The step followed the fastest cell and the window the slowest, the 66 leakage copies rode along in every transient, and every side state was run at every point.
+     - high
+     - One small circuit per group (pin, output and sense), loaded with ``source`` and dropped with ``remcirc`` in the one session of the corner, with its own window and step. Side states are ranked at two grid points and only the slowest is tabled. Leakage is one operating point of its own, and only the measured vectors are saved (Characterisation, Sessions and Side states).
+     - The session times of ``make -j2 models`` in the README. On one core, INV_X1, TAP and sg13g2_inv_1 at tt took 1.6 s for 50 transients, and tests/test_session.sh runs sg13g2_a22oi_1 (four groups of three side states, 174 transients) in 10.7 s. The library's time is measured again as each cell is added.
+   * - C2
+     - A slow cell such as DLY_X1 beside INV_X1 stretched every window, and a drive of 20 for DLY_X1 would have raised the bound to 58,894 time points and 131 ns transients.
+     - medium
+     - Covered by the fix of C1, because each group now has the window of its own cell.
+     - None yet. DLY_X1 is not drawn.
+   * - C3
+     - The settle check allowed 2 % of VDD, worth 8.6 fJ at 300 fF against an internal energy of about 3.2 fJ. INV_X1 with a drive of 1.2 in place of 5 ended 13.6 mV short of the rail and passed, and rise_power at 18.6 ps and 300 fF came out -1.57 fJ where it is 3.35 fJ.
+     - high
+     - The energy put into each load is taken from the output's measured rise in each half window, and the check allows 1 % of VDD.
+     - Run on INV_X1 at tt with the session of this fix and the drive changed in a copy of the cell table: a drive of 1.2 now stops the session (Y at 1.1864 V, not settled), and a drive of 1.6 gives rise_power at 18.6 ps and 300 fF of 3.458 fJ against 3.337 fJ with the drive of 5, 3.6 % apart where the first form was 19 % apart.
+   * - C4
+     - A cell with outputs and no inputs (the kit's tiehi as TIE) stopped the Liberty writer with "has no arcs", and marking it physical would drop its pins.
+     - medium
+     - An output whose function is constant is written with its function and no arcs.
+     - tests/char.tcl writes a tie cell with HI and LO and its Verilog model, and still refuses a logic output without arcs.
+   * - C5
+     - The writer refuses an output with both senses from one pin. CMP42_X1 CARRY is such an output and was missing from the list in the Characterisation page.
+     - medium
+     - The list names CARRY. The groups for both senses come with XOR2_X1.
+     - Signoff/pending row ``plan:case:xor_fastest_side_state``.
+   * - C6
+     - Leakage includes the current of the high inputs' source (16.8 pA of 54.3 pA for INV_X1 with A high at tt), which would be a factor of 1.45 if leakage were taken from VDD alone.
+     - none
+     - None. Signoff's arcs check takes all sources (65.21 pW for that state at tt) and passes.
+     - Signoff's arcs check at tt and ss.
+   * - C7
+     - With every side state at every point, the first form's per-entry merge took slew and energy from the state with the largest delay, which can differ from the largest slew (sg13g2_a22oi_1 A1: 292.6 against 342.5 ps at 2.5 ns and 1 fF).
+     - low
+     - Each edge's tables now come from one side state, the slowest by delay at two grid points. Signoff asks for the delay of the slowest state, and its check of slews and energy in a multi-state cell is seen once such a cell of the library is characterised.
+     - None yet. The library's first cells with several side states are FA_X1 and MAJ3_X1.

@@ -113,11 +113,11 @@ library (retally_ss_1p08V_125C) {
         related_pin : "A";
         rise_power (energy_5x5) {
           values ( \
-            "0.00252846, 0.00264053, 0.00272112, 0.00272776, 0.00261892", \
-            "0.00245792, 0.00252523, 0.00252693, 0.0027121, 0.0026686", \
-            "0.00251677, 0.00251987, 0.00253867, 0.00267308, 0.00265021", \
-            "0.00301756, 0.00288094, 0.00272077, 0.00253442, 0.00265659", \
-            "0.00529412, 0.00484765, 0.00409573, 0.00333989, 0.00244892" \
+            "0.00252846, 0.00264053, 0.00272265, 0.00273004, 0.00262784", \
+            "0.00245792, 0.00252523, 0.00252694, 0.00271215, 0.00266878", \
+            "0.00251677, 0.00251987, 0.00253868, 0.00267313, 0.00265041", \
+            "0.00301756, 0.00288094, 0.00272079, 0.00253447, 0.00265679", \
+            "0.00529412, 0.00484765, 0.00409574, 0.00333994, 0.00244912" \
           );
         }
         fall_power (energy_5x5) {
@@ -126,7 +126,7 @@ library (retally_ss_1p08V_125C) {
             "-0.000327898, -0.00024028, -0.000122538, -7.56194e-05, -5.38423e-05", \
             "-0.000290641, -0.000284312, -0.000209108, -0.000103588, -6.91485e-05", \
             "0.000235499, 9.83874e-05, -6.73227e-05, -0.000107716, -4.24829e-05", \
-            "0.00257751, 0.00216323, 0.00140878, 0.000600063, 0.00015892" \
+            "0.00257751, 0.00216323, 0.00140878, 0.000600063, 0.000158919" \
           );
         }
       }

@@ -59,9 +59,9 @@ library (retally_tt_1p20V_25C) {
     }
     pin (A) {
       direction : "input";
-      capacitance : 0.0025799;
-      rise_capacitance : 0.00257973;
-      fall_capacitance : 0.00258007;
+      capacitance : 0.00257983;
+      rise_capacitance : 0.0025797;
+      fall_capacitance : 0.00257996;
       max_transition : 2.5;
     }
     pin (Y) {
@@ -74,38 +74,38 @@ library (retally_tt_1p20V_25C) {
         timing_type : combinational;
         cell_rise (delay_5x5) {
           values ( \
-            "0.0202427, 0.031621, 0.0772334, 0.266335, 1.05333", \
-            "0.0352638, 0.0506369, 0.0967429, 0.285697, 1.07277", \
-            "0.0590152, 0.0904041, 0.161921, 0.352379, 1.1389", \
-            "0.0925395, 0.150885, 0.294303, 0.57933, 1.36586", \
-            "0.132319, 0.23351, 0.496092, 1.06762, 2.14447" \
+            "0.0202147, 0.0315745, 0.0770527, 0.266684, 1.05318", \
+            "0.0352563, 0.0506444, 0.0967075, 0.285291, 1.07292", \
+            "0.0590071, 0.09039, 0.161925, 0.352102, 1.13934", \
+            "0.0925378, 0.150897, 0.294266, 0.579208, 1.36596", \
+            "0.132324, 0.233508, 0.496093, 1.06759, 2.14438" \
           );
         }
         rise_transition (delay_5x5) {
           values ( \
-            "0.0130561, 0.0286661, 0.0945407, 0.36839, 1.50981", \
-            "0.0234135, 0.0340642, 0.0945473, 0.368627, 1.50985", \
-            "0.0494667, 0.0688781, 0.116329, 0.368386, 1.50955", \
-            "0.104394, 0.143507, 0.233829, 0.433237, 1.50939", \
-            "0.235359, 0.306314, 0.484467, 0.843849, 1.67675" \
+            "0.0131792, 0.0287253, 0.0943956, 0.368369, 1.51073", \
+            "0.0235167, 0.0341785, 0.0946121, 0.368936, 1.51073", \
+            "0.0495085, 0.0688599, 0.116488, 0.369045, 1.50937", \
+            "0.104397, 0.1435, 0.233862, 0.433816, 1.50941", \
+            "0.235333, 0.306293, 0.484442, 0.843933, 1.67905" \
           );
         }
         cell_fall (delay_5x5) {
           values ( \
-            "0.0179569, 0.0264306, 0.0601035, 0.199527, 0.78434", \
-            "0.0325517, 0.0456834, 0.0806848, 0.219703, 0.801369", \
-            "0.0568583, 0.084498, 0.146158, 0.290618, 0.868145", \
-            "0.0939501, 0.147636, 0.275223, 0.520802, 1.11127", \
-            "0.145429, 0.241954, 0.485643, 0.993718, 1.91817" \
+            "0.0179417, 0.0263791, 0.0599347, 0.200225, 0.784448", \
+            "0.0325428, 0.0457024, 0.0805737, 0.218971, 0.801733", \
+            "0.0568414, 0.0844999, 0.146059, 0.290514, 0.865259", \
+            "0.0939403, 0.147631, 0.275229, 0.52063, 1.11008", \
+            "0.145436, 0.241964, 0.485621, 0.993652, 1.9179" \
           );
         }
         fall_transition (delay_5x5) {
           values ( \
-            "0.00958701, 0.0200511, 0.0659202, 0.25655, 1.05128", \
-            "0.0193433, 0.026696, 0.0660677, 0.256905, 1.05032", \
-            "0.0438707, 0.0589532, 0.0925953, 0.257124, 1.05058", \
-            "0.0984984, 0.131069, 0.201839, 0.339237, 1.05165", \
-            "0.230631, 0.294586, 0.444597, 0.725382, 1.27827" \
+            "0.00950294, 0.020107, 0.0660051, 0.257343, 1.05227", \
+            "0.0193849, 0.0267978, 0.0664042, 0.257356, 1.05162", \
+            "0.0438885, 0.0589972, 0.0925957, 0.2568, 1.0534", \
+            "0.0985206, 0.131097, 0.201947, 0.339375, 1.05365", \
+            "0.230612, 0.294573, 0.444669, 0.725566, 1.28086" \
           );
         }
       }
@@ -113,20 +113,20 @@ library (retally_tt_1p20V_25C) {
         related_pin : "A";
         rise_power (energy_5x5) {
           values ( \
-            "0.00313968, 0.00324556, 0.00340184, 0.00343356, 0.00335713", \
-            "0.00309514, 0.00313728, 0.00325232, 0.00339383, 0.00340513", \
-            "0.00338064, 0.00329918, 0.00324547, 0.00322943, 0.00340272", \
-            "0.0048919, 0.00454848, 0.00401692, 0.00354764, 0.0032359", \
-            "0.0109254, 0.0101009, 0.0084026, 0.00623255, 0.00433981" \
+            "0.00313545, 0.00323409, 0.00340184, 0.0034411, 0.00333667", \
+            "0.0030967, 0.00313349, 0.00323636, 0.00338184, 0.00338117", \
+            "0.00338043, 0.00329937, 0.00323923, 0.00317555, 0.00337514", \
+            "0.00489196, 0.0045488, 0.0040174, 0.00352809, 0.00324912", \
+            "0.0109254, 0.0101007, 0.00840272, 0.00623376, 0.00420303" \
           );
         }
         fall_power (energy_5x5) {
           values ( \
-            "-0.00043744, -0.000309801, -0.000199331, -0.000146849, -0.000132421", \
-            "-0.00052164, -0.000447529, -0.000293107, -0.000187926, -0.000158828", \
-            "-0.000264148, -0.000334611, -0.00034437, -0.000238921, -0.000165317", \
-            "0.00123275, 0.000878699, 0.000349765, -3.12297e-05, -0.000118593", \
-            "0.00726434, 0.00642026, 0.00465518, 0.00245922, 0.000849566" \
+            "-0.000436583, -0.000310278, -0.000200533, -0.000179122, -0.000136539", \
+            "-0.000521509, -0.000448023, -0.000292213, -0.000201983, -0.000160087", \
+            "-0.000264136, -0.000334406, -0.000344246, -0.000240643, -0.000160978", \
+            "0.00123262, 0.000878689, 0.000349885, -3.08787e-05, -0.00012385", \
+            "0.00726441, 0.00642038, 0.00465482, 0.00245961, 0.000856906" \
           );
         }
       }

@@ -521,5 +521,78 @@ fails "verilog: an unclosed parenthesis" "*lacks a closing parenthesis*" {
   verilog_expression {(A & B}
 }
 
+# constant outputs
+case "library_text: a tie cell with constant outputs and no inputs" {
+  dict set ::cell_table TIE_TEST {function "HI = 1, LO = 0" footprint tie drive 5 inputs {} outputs {HI 1 LO 0}}
+  set results [dict create "" $::meta TIE_TEST [dict create leakage {{} 12.0}]]
+  set library [lib_parse [library_text written tt $results TIE_TEST [list $::cases/TIE_TEST.lef]]]
+  set cell [lib_group $library cell TIE_TEST]
+  same [lib_attribute [lib_group $cell pin HI] function] 1
+  same [lib_attribute [lib_group $cell pin LO] function] 0
+  same [llength [lib_groups [lib_group $cell pin HI] timing]] 0
+  set text [cell_verilog $library TIE_TEST]
+  if {![string match "*assign HI = 1'b1;*assign LO = 1'b0;*" $text] || [string match *specify* $text]} {
+    error "wrong model:\n$text"
+  }
+}
+
+fails "library_text: a logic output without arcs" "*has no arcs" {
+  dict set ::cell_table BUF_TEST {function "Y = A" footprint buf drive 5 inputs {A} outputs {Y A}}
+  cell_text BUF_TEST [dict create leakage $::leakage] 1.0
+}
+
+# side-state choice
+set argv0 tests
+source $char/session.tcl
+
+proc ranked {first second choice_rise choice_fall} {
+  set id A22_TEST_g1
+  set values [dict create $id.choice.rise $choice_rise $id.choice.fall $choice_fall]
+  foreach k {0 1} sums [list $first $second] {
+    foreach point $::rank_points value $sums {
+      lassign $point i j
+      dict set values $id.rank.$k.$i.$j.drise $value
+      dict set values $id.rank.$k.$i.$j.dfall [expr {$value / 2}]
+    }
+  }
+  return $values
+}
+set rank_group [dict create cell A22_TEST name g1 states {{B 0} {B 1}}]
+
+case "check_choice: the slower state kept, slower second" {
+  same [check_choice $::rank_group [ranked {1e-10 2e-10} {2e-10 2e-10} 1 1] rise] 1
+}
+
+case "check_choice: the slower state kept, slower first" {
+  same [check_choice $::rank_group [ranked {2e-10 2e-10} {1e-10 2e-10} 0 0] rise] 0
+}
+
+fails "check_choice: ngspice kept the faster state" "*but state 1 is slower" {
+  check_choice $::rank_group [ranked {1e-10 2e-10} {2e-10 2e-10} 0 1] rise
+}
+
+fails "check_choice: ngspice kept the faster state on the falling edge" "*input fall, but state 0 is slower" {
+  check_choice $::rank_group [ranked {2e-10 2e-10} {1e-10 2e-10} 0 1] fall
+}
+
+fails "check_choice: a state outside the group" "*kept side state '2' of 2*" {
+  check_choice $::rank_group [ranked {1e-10 2e-10} {2e-10 2e-10} 2 2] rise
+}
+
+case "expected_keys: one table run where both edges keep one state" {
+  set plan [dict create expected {a b} conditional [dict create G {c d}]]
+  same [expected_keys $plan "@m G.choice.rise 1\n@m G.choice.fall 1\n"] {a b}
+}
+
+case "expected_keys: a second table run where the edges keep different states" {
+  set plan [dict create expected {a b} conditional [dict create G {c d}]]
+  same [expected_keys $plan "@m G.choice.rise 0\n@m G.choice.fall 1\n"] {a b c d}
+}
+
+fails "expected_keys: no choice in the output" "*no side state for G on the input fall" {
+  set plan [dict create expected {a b} conditional [dict create G {c d}]]
+  expected_keys $plan "@m G.choice.rise 0\n"
+}
+
 puts "$count cases, $failures failed"
 if {$failures} { exit 1 }

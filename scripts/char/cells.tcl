@@ -17,4 +17,8 @@ set kit_table {
     function "Y = !A" footprint inv drive 4
     inputs {A} outputs {Y {!A}}
   }
+  sg13g2_a22oi_1 {
+    function "Y = !((A1 & A2) | (B1 & B2))" footprint a22oi drive 6
+    inputs {A1 A2 B1 B2} outputs {Y {!((A1 & A2) | (B1 & B2))}}
+  }
 }

@@ -109,8 +109,14 @@ proc cell_text {cell data area} {
   dict for {when value} $leakage {
     append text "    leakage_power () \{\n      value : [number $value];\n      when : \"$when\";\n    \}\n"
   }
-  if {![dict exists $data arcs]} { error "$cell has no arcs" }
-  set arcs [dict get $data arcs]
+  set constant 1
+  foreach {output function} [dict get $info outputs] {
+    if {[lindex [function_parse $function] 0] ne "const"} { set constant 0 }
+  }
+  if {![dict exists $data arcs] && !($constant && ![llength [dict get $info inputs]])} {
+    error "$cell has no arcs"
+  }
+  set arcs [expr {[dict exists $data arcs] ? [dict get $data arcs] : {}}]
   foreach pin [dict get $info inputs] {
     set rise [pin_capacitance $arcs $pin rise]
     set fall [pin_capacitance $arcs $pin fall]
@@ -128,7 +134,9 @@ proc cell_text {cell data area} {
       set key [list [dict get $arc pin] [dict get $arc sense]]
       if {$key ni $groups} { lappend groups $key }
     }
-    if {![llength $groups]} { error "$cell output $output has no arcs" }
+    if {![llength $groups] && [lindex [function_parse $function] 0] ne "const"} {
+      error "$cell output $output has no arcs"
+    }
     set senses [dict create]
     foreach key $groups { dict lappend senses [lindex $key 0] [lindex $key 1] }
     foreach key $groups {

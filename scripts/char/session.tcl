@@ -1,6 +1,12 @@
 # usage: tclsh scripts/char/session.tcl CORNER RUN_DIR NETLIST_DIR CELL...
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
+# side states are ranked at these grid points before the tables are run
+set rank_points {{1 1} {3 3}}
+
+# the output must end within this share of VDD of its rail
+set settle_share 0.01
+
 proc ns {value} { format %.6gn $value }
 
 proc full_vector {inputs partial} {
@@ -9,269 +15,422 @@ proc full_vector {inputs partial} {
   return $vector
 }
 
-# fixtures: one per input vector for leakage, one per sensitised arc for the tables
-proc plan_fixtures {cells} {
+# one group for each pin, output and sense, holding the side states that sensitise it
+proc plan_groups {cells} {
+  set groups {}
+  foreach cell $cells {
+    if {[is_physical $cell]} continue
+    set keys {}
+    set states [dict create]
+    foreach arc [sensitised $cell] {
+      set key [list [dict get $arc output] [dict get $arc pin] [dict get $arc sense]]
+      if {$key ni $keys} { lappend keys $key }
+      dict lappend states $key [dict get $arc side]
+    }
+    set number 0
+    foreach key $keys {
+      lassign $key output pin sense
+      lappend groups [dict create cell $cell name g[incr number] output $output pin $pin sense $sense \
+        states [dict get $states $key]]
+    }
+  }
+  return $groups
+}
+
+proc plan_leakage {cells} {
   set fixtures {}
   foreach cell $cells {
-    set info [cell_info $cell]
-    set inputs [dict get $info inputs]
     set number 0
-    foreach vector [input_vectors $inputs] {
-      lappend fixtures [dict create cell $cell kind leakage name l[incr number] vector $vector]
-    }
-    if {[is_physical $cell]} continue
-    set number 0
-    foreach arc [sensitised $cell] {
-      dict set arc cell $cell
-      dict set arc kind arc
-      dict set arc name f[incr number]
-      lappend fixtures $arc
+    foreach vector [input_vectors [dict get [cell_info $cell] inputs]] {
+      lappend fixtures [dict create cell $cell name l[incr number] vector $vector]
     }
   }
   return $fixtures
 }
 
-proc fixture_id {fixture} { return "[dict get $fixture cell]_[dict get $fixture name]" }
+proc item_id {item} { return "[dict get $item cell]_[dict get $item name]" }
 
-proc fixture_netlist {fixture ports} {
-  set id [fixture_id $fixture]
-  set info [cell_info [dict get $fixture cell]]
-  set inputs [dict get $info inputs]
-  set outputs [dict keys [dict get $info outputs]]
-  set lines [list "vdd_$id vdd_$id 0 {vdd}"]
-  set high hi
-  if {[dict get $fixture kind] eq "leakage"} {
-    set levels [dict get $fixture vector]
-    set high hi_$id
-    lappend lines "vhi_$id hi_$id 0 {vdd}"
-  } else {
-    set levels [dict get $fixture side]
-    lappend lines "vin_$id in_$id 0 pwl(0 0 1n 0)"
-  }
-  set nodes {}
-  foreach port $ports {
+proc deck_header {title corner netlists} {
+  global env
+  set models $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
+  set lines [list $title ".lib $models mos_[dict get $corner process]"]
+  foreach netlist $netlists { lappend lines ".include $netlist" }
+  # a tight truncation error keeps the internal energy of large loads within a few percent
+  lappend lines ".options trtol=1" ".param vdd=[dict get $corner vdd]" ".temp [dict get $corner temp]"
+}
+
+proc cell_nodes {cell ports map {supply vdd}} {
+  lmap port $ports {
     if {$port eq "VDD"} {
-      lappend nodes vdd_$id
+      string cat $supply
     } elseif {$port eq "VSS"} {
-      lappend nodes 0
-    } elseif {[dict get $fixture kind] eq "arc" && $port eq [dict get $fixture pin]} {
-      lappend nodes in_$id
-    } elseif {$port in $inputs} {
-      lappend nodes [expr {[dict get $levels $port] ? $high : "0"}]
-    } elseif {$port in $outputs} {
-      lappend nodes ${port}_$id
-      if {[dict get $fixture kind] eq "arc"} {
-        lappend lines "c${port}_$id ${port}_$id 0 1f"
-      }
+      string cat 0
+    } elseif {[dict exists $map $port]} {
+      dict get $map $port
     } else {
-      error "[dict get $fixture cell] port $port is neither a pin nor a rail"
+      error "$cell port $port is neither a pin nor a rail"
     }
   }
-  lappend lines "x$id $nodes [dict get $fixture cell]"
-  return $lines
 }
 
-# expected output time constant in ns
-proc time_constant {fixture corner load} {
-  set drive [dict get [cell_info [dict get $fixture cell]] drive]
-  expr {$drive * [dict get $corner slow] * ($load + 0.005)}
+# leakage: every input vector of every cell in one circuit, each with its own supplies
+proc leakage_circuit {fixtures corner netlists ports} {
+  set lines [deck_header "retally leakage fixtures" $corner $netlists]
+  foreach fixture $fixtures {
+    set id [item_id $fixture]
+    set cell [dict get $fixture cell]
+    set info [cell_info $cell]
+    set map [dict create]
+    foreach {pin value} [dict get $fixture vector] {
+      dict set map $pin [expr {$value ? "hi_$id" : "0"}]
+    }
+    foreach output [dict keys [dict get $info outputs]] { dict set map $output ${output}_$id }
+    lappend lines "vdd_$id vdd_$id 0 {vdd}" "vhi_$id hi_$id 0 {vdd}"
+    lappend lines "x$id [cell_nodes $cell [dict get $ports $cell] $map vdd_$id] $cell"
+  }
+  lappend lines .end
 }
 
-proc edge_measures {id output sense vdd t2} {
+# one arc group: the switching pin, a dc source on every side pin, a load on every output
+proc group_circuit {group corner netlist ports} {
+  set cell [dict get $group cell]
+  set info [cell_info $cell]
+  set lines [deck_header "retally [dict get $group cell] [dict get $group pin] to [dict get $group output]" \
+    $corner [list $netlist]]
+  lappend lines "vdd vdd 0 {vdd}" "vin in 0 pwl(0 0 1n 0)"
+  set map [dict create [dict get $group pin] in]
+  foreach pin [dict get $info inputs] {
+    if {$pin eq [dict get $group pin]} continue
+    dict set map $pin side_$pin
+    lappend lines "vside_$pin side_$pin 0 dc 0"
+  }
+  foreach output [dict keys [dict get $info outputs]] {
+    dict set map $output out_$output
+    lappend lines "cload_$output out_$output 0 [lindex [load_index] 0]p"
+  }
+  lappend lines "xdut [cell_nodes $cell $ports $map] $cell" .end
+}
+
+# window of one transient, in ns
+proc window {group corner slew load} {
+  set drive [dict get [cell_info [dict get $group cell]] drive]
+  set constant [expr {$drive * [dict get $corner slow] * ($load + 0.005)}]
+  set ramp [expr {$slew / 0.6}]
+  set t1 0.05
+  set half [expr {$ramp + 10 * $constant + 0.2}]
+  set t2 [expr {$t1 + $half}]
+  dict create ramp $ramp t1 $t1 t2 $t2 stop [expr {$t2 + $half}] step [expr {max(0.0005, $constant / 10)}]
+}
+
+proc stimulus {group window load vdd} {
+  dict with window {}
+  set lines [list "alter cload_[dict get $group output] [format %.6gf [expr {$load * 1000}]]"]
+  lappend lines "alter @vin\[pwl\] = \[ 0 0 [ns $t1] 0 [ns [expr {$t1 + $ramp}]] $vdd [ns $t2] $vdd [ns [expr {$t2 + $ramp}]] 0 \]"
+  lappend lines "tran [ns $step] [ns $stop]"
+}
+
+proc delay_measures {group vdd t2} {
   set half [expr {$vdd / 2}]
   set low [expr {0.2 * $vdd}]
   set high [expr {0.8 * $vdd}]
+  set output out_[dict get $group output]
+  set positive [expr {[dict get $group sense] eq "positive_unate"}]
   set measures {}
   foreach {input_edge start} [list rise 0 fall $t2] {
-    set positive [expr {$sense eq "positive_unate"}]
     set output_edge [expr {($input_edge eq "rise") == $positive ? "rise" : "fall"}]
     set td "td=[ns $start]"
-    lappend measures d$input_edge "trig v(in_$id) val=$half $input_edge=1 $td targ v(${output}_$id) val=$half $output_edge=1 $td"
+    lappend measures d$input_edge "trig v(in) val=$half $input_edge=1 $td targ v($output) val=$half $output_edge=1 $td"
     if {$output_edge eq "rise"} {
-      lappend measures s$input_edge "trig v(${output}_$id) val=$low rise=1 $td targ v(${output}_$id) val=$high rise=1 $td"
+      lappend measures s$input_edge "trig v($output) val=$low rise=1 $td targ v($output) val=$high rise=1 $td"
     } else {
-      lappend measures s$input_edge "trig v(${output}_$id) val=$high fall=1 $td targ v(${output}_$id) val=$low fall=1 $td"
+      lappend measures s$input_edge "trig v($output) val=$high fall=1 $td targ v($output) val=$low fall=1 $td"
     }
   }
   return $measures
 }
 
+proc side_levels {sides levels choice} {
+  set lines {}
+  foreach pin $sides {
+    lappend lines "compose levels values [join [dict get $levels $pin]]" "let level = levels\[$choice\]" \
+      "alter vside_$pin dc = \$&level"
+  }
+  return $lines
+}
+
+proc table_measures {group corner i j} {
+  set info [cell_info [dict get $group cell]]
+  set vdd [dict get $corner vdd]
+  set window [window $group $corner [lindex [slew_index] $i] [lindex [load_index] $j]]
+  dict with window {}
+  set measures [delay_measures $group $vdd $t2]
+  lappend measures \
+    erise "integ i(vdd) from=0 to=[ns $t2]" \
+    efall "integ i(vdd) from=[ns $t2] to=[ns $stop]" \
+    qrise "integ i(vin) from=0 to=[ns $t2]" \
+    qfall "integ i(vin) from=[ns $t2] to=[ns $stop]"
+  foreach output [dict keys [dict get $info outputs]] {
+    lappend measures \
+      v0$output "find v(out_$output) at=[ns $t1]" \
+      v1$output "find v(out_$output) at=[ns $t2]" \
+      v2$output "find v(out_$output) at=[ns [expr {$stop - 0.001}]]"
+  }
+  return $measures
+}
+
+proc table_keys {group corner id prefix} {
+  set keys {}
+  for {set i 0} {$i < [llength [slew_index]]} {incr i} {
+    for {set j 0} {$j < [llength [load_index]]} {incr j} {
+      foreach {quantity measure} [table_measures $group $corner $i $j] {
+        lappend keys "$id.$prefix$i.$j.$quantity"
+      }
+    }
+  }
+  return $keys
+}
+
+proc table_runs {group corner id prefix countVar} {
+  upvar $countVar count
+  set lines {}
+  for {set i 0} {$i < [llength [slew_index]]} {incr i} {
+    for {set j 0} {$j < [llength [load_index]]} {incr j} {
+      set load [lindex [load_index] $j]
+      set window [window $group $corner [lindex [slew_index] $i] $load]
+      lappend lines {*}[stimulus $group $window $load [dict get $corner vdd]]
+      foreach {quantity measure} [table_measures $group $corner $i $j] {
+        lappend lines "meas tran m[incr count] $measure" "echo \"@m $id.$prefix$i.$j.$quantity \$&m$count\""
+      }
+      lappend lines "destroy all"
+    }
+  }
+  return $lines
+}
+
 proc write_session {corner_name cells netlist_dir run_dir} {
-  global env
+  global env rank_points
   set corner [corner_info $corner_name]
   set vdd [dict get $corner vdd]
-  set models $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
   set osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
-  set fixtures [plan_fixtures $cells]
   set slews [slew_index]
   set loads [load_index]
+  set groups [plan_groups $cells]
+  set leakage [plan_leakage $cells]
 
-  set deck [list "retally characterisation, corner $corner_name" \
-    ".lib $models mos_[dict get $corner process]"]
+  set netlists {}
   foreach cell $cells {
     set netlist [file normalize [file join $netlist_dir $cell.spice]]
     if {![file exists $netlist]} { error "no extracted netlist $netlist" }
-    lappend deck ".include $netlist"
+    dict set netlists $cell $netlist
     set ports($cell) [subckt_ports $netlist $cell]
   }
-  # a tight truncation error keeps the internal energy of large loads within 1 %
-  lappend deck ".options trtol=1" ".param vdd=$vdd" ".temp [dict get $corner temp]" "vhi hi 0 {vdd}"
-  foreach fixture $fixtures {
-    lappend deck {*}[fixture_netlist $fixture $ports([dict get $fixture cell])]
-  }
 
-  lappend deck .control "pre_set num_threads=1" "pre_osdi $osdi/psp103.osdi" "pre_osdi $osdi/psp103_nqs.osdi" \
-    "set rndseed=1" "set width=200"
-
-  # only what the measurements read, to keep memory flat as the library grows
-  set saved {}
-  foreach fixture $fixtures {
-    set id [fixture_id $fixture]
-    lappend saved "i(vdd_$id)"
-    if {[dict get $fixture kind] eq "leakage"} {
-      lappend saved "i(vhi_$id)"
-    } else {
-      lappend saved "i(vin_$id)" "v(in_$id)" "v([dict get $fixture output]_$id)"
-    }
-  }
-  lappend deck "save [join $saved]"
+  set deck [list "* retally characterisation, corner $corner_name" .control \
+    "pre_set num_threads=1" "pre_osdi $osdi/psp103.osdi" "pre_osdi $osdi/psp103_nqs.osdi" \
+    "set rndseed=1" "set width=200"]
   set expected {}
   set count 0
 
   # leakage per input vector
-  lappend deck op
-  foreach fixture $fixtures {
-    if {[dict get $fixture kind] ne "leakage"} continue
-    set id [fixture_id $fixture]
-    set key "$id.i"
-    lappend deck "let m[incr count] = i(vdd_$id) + i(vhi_$id)" "echo \"@m $key \$&m$count\""
-    lappend expected $key
+  write_file [file join $run_dir leakage.cir] "[join [leakage_circuit $leakage $corner [dict values $netlists] [array get ports]] \n]\n"
+  lappend deck "source leakage.cir"
+  set saved {}
+  foreach fixture $leakage {
+    lappend saved "i(vdd_[item_id $fixture])" "i(vhi_[item_id $fixture])"
   }
-  lappend deck "destroy all"
+  lappend deck "save [join $saved]" op
+  foreach fixture $leakage {
+    set id [item_id $fixture]
+    lappend deck "let m[incr count] = i(vdd_$id) + i(vhi_$id)" "echo \"@m $id.i \$&m$count\""
+    lappend expected $id.i
+  }
+  lappend deck "destroy all" remcirc
 
-  # tables, every fixture at once at each grid point
-  set arcs [lmap fixture $fixtures {
-    if {[dict get $fixture kind] ne "arc"} continue
-    set fixture
-  }]
-  if {[llength $arcs]} {
-    for {set i 0} {$i < [llength $slews]} {incr i} {
-      set ramp [expr {[lindex $slews $i] / 0.6}]
-      for {set j 0} {$j < [llength $loads]} {incr j} {
-        set load [lindex $loads $j]
-        set settle [max_of [lmap fixture $arcs { time_constant $fixture $corner $load }]]
-        set fastest [lindex [lsort -real [lmap fixture $arcs { time_constant $fixture $corner $load }]] 0]
-        set t1 0.05
-        set half [expr {$ramp + 10 * $settle + 0.2}]
-        set t2 [expr {$t1 + $half}]
-        set stop [expr {$t2 + $half}]
-        set step [expr {max(0.0005, $fastest / 10)}]
-        foreach fixture $arcs {
-          set id [fixture_id $fixture]
-          set output [dict get $fixture output]
-          lappend deck "alter c${output}_$id [format %.6gf [expr {$load * 1000}]]"
-          lappend deck "alter @vin_$id\[pwl\] = \[ 0 0 [ns $t1] 0 [ns [expr {$t1 + $ramp}]] $vdd [ns $t2] $vdd [ns [expr {$t2 + $ramp}]] 0 \]"
-        }
-        lappend deck "tran [ns $step] [ns $stop]"
-        foreach fixture $arcs {
-          set id [fixture_id $fixture]
-          set output [dict get $fixture output]
-          set measures [edge_measures $id $output [dict get $fixture sense] $vdd $t2]
-          lappend measures \
-            erise "integ i(vdd_$id) from=0 to=[ns $t2]" \
-            efall "integ i(vdd_$id) from=[ns $t2] to=[ns $stop]" \
-            qrise "integ i(vin_$id) from=0 to=[ns $t2]" \
-            qfall "integ i(vin_$id) from=[ns $t2] to=[ns $stop]" \
-            vrise "find v(${output}_$id) at=[ns $t2]" \
-            vfall "find v(${output}_$id) at=[ns [expr {$stop - 0.001}]]"
-          foreach {quantity measure} $measures {
-            set key "$id.$i.$j.$quantity"
-            lappend deck "meas tran m[incr count] $measure" "echo \"@m $key \$&m$count\""
+  set conditional [dict create]
+  foreach group $groups {
+    set id [item_id $group]
+    set cell [dict get $group cell]
+    set info [cell_info $cell]
+    set states [dict get $group states]
+    set sides [lsearch -all -inline -exact -not [dict get $info inputs] [dict get $group pin]]
+    write_file [file join $run_dir $id.cir] "[join [group_circuit $group $corner [dict get $netlists $cell] $ports($cell)] \n]\n"
+    lappend deck "source $id.cir"
+    set saved [list "i(vdd)" "i(vin)" "v(in)"]
+    foreach output [dict keys [dict get $info outputs]] { lappend saved "v(out_$output)" }
+    lappend deck "save [join $saved]"
+
+    # rank the side states by the sum of their delays for each input edge, and keep the slowest
+    set levels [dict create]
+    foreach pin $sides {
+      dict set levels $pin [lmap state $states { expr {[dict get $state $pin] ? $vdd : 0} }]
+    }
+    if {[llength $states] > 1} {
+      for {set k 0} {$k < [llength $states]} {incr k} {
+        foreach pin $sides { lappend deck "alter vside_$pin dc = [lindex [dict get $levels $pin] $k]" }
+        lappend deck "set rise_$k = 0" "set fall_$k = 0"
+        foreach point $rank_points {
+          lassign $point i j
+          set load [lindex $loads $j]
+          set window [window $group $corner [lindex $slews $i] $load]
+          lappend deck {*}[stimulus $group $window $load $vdd]
+          foreach {quantity measure} [delay_measures $group $vdd [dict get $window t2]] {
+            if {![string match d* $quantity]} continue
+            set edge [string range $quantity 1 end]
+            set key "$id.rank.$k.$i.$j.$quantity"
+            lappend deck "meas tran m[incr count] $measure" "echo \"@m $key \$&m$count\"" \
+              "let sum = \$${edge}_$k + m$count" "set ${edge}_$k = \$&sum"
             lappend expected $key
           }
+          lappend deck "destroy all"
         }
-        lappend deck "destroy all"
-        dict set windows $i $j [dict create t1 $t1 t2 $t2 stop $stop]
       }
+      foreach edge {rise fall} {
+        lappend deck "let best_$edge = 0" "let top = \$${edge}_0"
+        for {set k 1} {$k < [llength $states]} {incr k} {
+          lappend deck "let candidate = \$${edge}_$k" "if candidate > top" "let best_$edge = $k" "let top = candidate" end
+        }
+        lappend deck "echo \"@m $id.choice.$edge \$&best_$edge\""
+        lappend expected $id.choice.$edge
+      }
+      lappend deck {*}[side_levels $sides $levels best_rise]
+      lappend deck {*}[table_runs $group $corner $id "" count]
+      lappend deck "if best_fall ne best_rise" {*}[side_levels $sides $levels best_fall]
+      lappend deck {*}[table_runs $group $corner $id fall. count] end
+      dict set conditional $id [table_keys $group $corner $id fall.]
+    } else {
+      foreach pin $sides { lappend deck "alter vside_$pin dc = [lindex [dict get $levels $pin] 0]" }
+      lappend deck {*}[table_runs $group $corner $id "" count]
     }
-  } else {
-    set windows {}
+    lappend expected {*}[table_keys $group $corner $id ""]
+    lappend deck remcirc
   }
   lappend deck .endc .end
   write_file [file join $run_dir session.sp] "[join $deck \n]\n"
-  return [dict create fixtures $fixtures expected $expected windows $windows]
+  dict create corner $corner_name groups $groups leakage $leakage expected $expected conditional $conditional
+}
+
+# the second table run of a group is made only where the edges keep different side states
+proc expected_keys {plan text} {
+  set expected [dict get $plan expected]
+  dict for {id keys} [dict get $plan conditional] {
+    set choices {}
+    foreach edge {rise fall} {
+      if {![regexp -line "^@m $id\\.choice\\.$edge (\\S+)\\s*\$" $text -> value]} {
+        error "ngspice output has no side state for $id on the input $edge"
+      }
+      lappend choices $value
+    }
+    if {[lindex $choices 0] != [lindex $choices 1]} { lappend expected {*}$keys }
+  }
+  return $expected
 }
 
 proc run_session {run_dir} {
   set start [clock milliseconds]
-  set status [catch {
-    exec ngspice -b session.sp >& [file join $run_dir session.out]
-  } message]
-  if {$status} {
+  if {[catch { exec ngspice -b session.sp >& [file join $run_dir session.out] } message]} {
     error "ngspice failed in $run_dir: $message"
   }
   expr {([clock milliseconds] - $start) / 1000.0}
 }
 
+# the state that ngspice kept for an input edge must be the slowest by the measured delays
+proc check_choice {group values edge} {
+  global rank_points
+  set id [item_id $group]
+  set count [llength [dict get $group states]]
+  set sums {}
+  for {set k 0} {$k < $count} {incr k} {
+    set sum 0.0
+    foreach point $rank_points {
+      lassign $point i j
+      set sum [expr {$sum + [dict get $values "$id.rank.$k.$i.$j.d$edge"]}]
+    }
+    lappend sums $sum
+  }
+  set choice [dict get $values "$id.choice.$edge"]
+  if {$choice != int($choice) || $choice < 0 || $choice >= $count} {
+    error "$id: ngspice kept side state '$choice' of $count for the input $edge"
+  }
+  set choice [expr {int($choice)}]
+  set slowest [index_of_max $sums]
+  # ngspice compares six-digit copies, so a near tie may go either way
+  if {[lindex $sums $choice] < [lindex $sums $slowest] * (1 - 1e-5)} {
+    error "$id: ngspice kept side state $choice for the input $edge, but state $slowest is slower"
+  }
+  return $choice
+}
+
 # supply energy in pJ, leakage in pW, charge as capacitance in pF
-proc reduce {plan values corner_name} {
-  set corner [corner_info $corner_name]
+proc reduce {plan values} {
+  global settle_share
+  set corner [corner_info [dict get $plan corner]]
   set vdd [dict get $corner vdd]
   set slews [slew_index]
   set loads [load_index]
-  set fixtures [dict get $plan fixtures]
   set results [dict create]
 
-  foreach fixture $fixtures {
-    if {[dict get $fixture kind] ne "leakage"} continue
-    set cell [dict get $fixture cell]
-    set power [expr {-$vdd * [dict get $values "[fixture_id $fixture].i"] * 1e12}]
-    dict set results $cell leakage [when_of [dict get $fixture vector]] $power
+  foreach fixture [dict get $plan leakage] {
+    set power [expr {-$vdd * [dict get $values "[item_id $fixture].i"] * 1e12}]
+    dict set results [dict get $fixture cell] leakage [when_of [dict get $fixture vector]] $power
   }
 
-  foreach fixture $fixtures {
-    if {[dict get $fixture kind] ne "arc"} continue
-    set cell [dict get $fixture cell]
+  foreach group [dict get $plan groups] {
+    set cell [dict get $group cell]
     set info [cell_info $cell]
     set inputs [dict get $info inputs]
-    set id [fixture_id $fixture]
-    set pin [dict get $fixture pin]
-    set output [dict get $fixture output]
-    set positive [expr {[dict get $fixture sense] eq "positive_unate"}]
-    set low_state [full_vector $inputs [dict merge [dict get $fixture side] [list $pin 0]]]
-    set high_state [full_vector $inputs [dict merge [dict get $fixture side] [list $pin 1]]]
-    set leak_low [expr {[dict get $results $cell leakage [when_of $low_state]] * 1e-12}]
-    set leak_high [expr {[dict get $results $cell leakage [when_of $high_state]] * 1e-12}]
+    set id [item_id $group]
+    set pin [dict get $group pin]
+    set output [dict get $group output]
+    set positive [expr {[dict get $group sense] eq "positive_unate"}]
+    set states [dict get $group states]
     set table [dict create]
-    for {set i 0} {$i < [llength $slews]} {incr i} {
-      for {set j 0} {$j < [llength $loads]} {incr j} {
-        set window [dict get $plan windows $i $j]
-        dict with window {}
-        set load [expr {[lindex $loads $j] * 1e-12}]
-        set get [list apply {{values key} { dict get $values $key }} $values]
-        foreach edge {rise fall} {
-          set output_rises [expr {($edge eq "rise") == $positive}]
-          set final [{*}$get "$id.$i.$j.v$edge"]
+    set sides [dict create]
+    foreach edge {rise fall} {
+      set choice [expr {[llength $states] > 1 ? [check_choice $group $values $edge] : 0}]
+      dict set sides $edge [lindex $states $choice]
+    }
+    foreach edge {rise fall} {
+      set side [dict get $sides $edge]
+      set prefix [expr {$edge eq "fall" && [dict get $sides rise] ne $side ? "fall." : ""}]
+      set low_state [full_vector $inputs [dict merge $side [list $pin 0]]]
+      set high_state [full_vector $inputs [dict merge $side [list $pin 1]]]
+      set leak_low [expr {[dict get $results $cell leakage [when_of $low_state]] * 1e-12}]
+      set leak_high [expr {[dict get $results $cell leakage [when_of $high_state]] * 1e-12}]
+      set output_rises [expr {($edge eq "rise") == $positive}]
+      set out [expr {$output_rises ? "rise" : "fall"}]
+      set before [expr {$edge eq "rise" ? "v0" : "v1"}]
+      set after [expr {$edge eq "rise" ? "v1" : "v2"}]
+      for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+          set window [window $group $corner [lindex $slews $i] [lindex $loads $j]]
+          dict with window {}
+          set key "$id.$prefix$i.$j"
+          set final [dict get $values $key.$after$output]
           set target [expr {$output_rises ? $vdd : 0.0}]
-          if {abs($final - $target) > 0.02 * $vdd} {
-            error "$id at slew $i load $j: $output is [format %.3f $final] V at the end of the input $edge, not settled"
+          if {abs($final - $target) > $settle_share * $vdd} {
+            error "$id at slew $i load $j: $output is [format %.4f $final] V at the end of the input $edge, not settled"
           }
-          set span [expr {$edge eq "rise" ? $t2 : $stop - $t2}]
           set leak [expr {$edge eq "rise" ? $leak_low * $t1 + $leak_high * ($t2 - $t1) : $leak_low * ($stop - $t2)}]
-          set supply [expr {-$vdd * [{*}$get "$id.$i.$j.e$edge"] - $leak * 1e-9}]
-          if {$output_rises} { set supply [expr {$supply - $load * $vdd * $vdd}] }
-          set out [expr {$output_rises ? "rise" : "fall"}]
-          dict set table cell_$out $i $j [expr {[{*}$get "$id.$i.$j.d$edge"] * 1e9}]
-          dict set table ${out}_transition $i $j [expr {[{*}$get "$id.$i.$j.s$edge"] * 1e9}]
+          set supply [expr {-$vdd * [dict get $values $key.e$edge] - $leak * 1e-9}]
+
+          # the charge that the supply put on each load is the load's, not the cell's
+          foreach other [dict keys [dict get $info outputs]] {
+            set capacitance [expr {($other eq $output ? [lindex $loads $j] : [lindex $loads 0]) * 1e-12}]
+            set rise [expr {[dict get $values $key.$after$other] - [dict get $values $key.$before$other]}]
+            if {$rise > 0} { set supply [expr {$supply - $capacitance * $vdd * $rise}] }
+          }
+          dict set table cell_$out $i $j [expr {[dict get $values $key.d$edge] * 1e9}]
+          dict set table ${out}_transition $i $j [expr {[dict get $values $key.s$edge] * 1e9}]
           dict set table ${out}_power $i $j [expr {$supply * 1e12}]
-          set charge [{*}$get "$id.$i.$j.q$edge"]
+          set charge [dict get $values $key.q$edge]
           dict set table ${edge}_capacitance $i $j [expr {($edge eq "rise" ? -$charge : $charge) / $vdd * 1e12}]
         }
       }
     }
-    dict set fixture table $table
+    set arc [dict create cell $cell output $output pin $pin sense [dict get $group sense] \
+      side [dict get $sides rise] side_fall [dict get $sides fall] states $states table $table]
     set arcs [expr {[dict exists $results $cell arcs] ? [dict get $results $cell arcs] : {}}]
-    lappend arcs $fixture
+    lappend arcs $arc
     dict set results $cell arcs $arcs
   }
   return $results
@@ -307,11 +466,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
   set plan [write_session $corner_name $cells $netlist_dir $run_dir]
   cd $run_dir
   set seconds [run_session .]
-  set values [read_measures [read_file session.out] [dict get $plan expected]]
-  set results [reduce $plan $values $corner_name]
+  set text [read_file session.out]
+  set values [read_measures $text [expected_keys $plan $text]]
+  set results [reduce $plan $values]
   set version [lindex [regexp -inline {ngspice-\S+} [exec ngspice --version]] 0]
-  set meta [dict create corner $corner_name seconds $seconds transients [expr {[llength [dict get $plan windows]] ? 25 : 0}] \
+  set transients [llength [dict keys $values *.drise]]
+  set meta [dict create corner $corner_name seconds $seconds transients $transients \
     measurements [llength [dict get $plan expected]] simulator $version]
   write_file results.tcl [format_results $results $meta]
-  puts "characterised [join $cells {, }] at $corner_name in $seconds s"
+  puts "characterised [join $cells {, }] at $corner_name: $transients transients in $seconds s"
 }

@@ -26,7 +26,10 @@ The process is the section of the kit's cornerMOSlv library of that name (mos_tt
 
 ## Sessions
 
-Each corner is one ngspice session in its own run folder (build/char/CORNER), with one thread (`num_threads=1`) and a fixed seed. The session holds a copy of the cell, a fixture, for every pin, output and side state in which the output follows the pin, and every fixture has its own supply source, input source and load. All fixtures switch together in one transient at each of the 25 grid points, and `alter` sets the loads and input ramps between transients, so a corner costs 25 transients and one operating point however many cells it holds. Side inputs of the arc fixtures are tied to one shared source at VDD or to ground.
+Each corner is one ngspice session in its own run folder (build/char/CORNER), with one thread (`num_threads=1`) and a fixed seed. The session script (session.sp) is a control block that loads small circuits one after the other with `source` and drops each with `remcirc`, so every transient simulates one copy of one cell:
+
+- leakage.cir holds a copy of every cell for every input vector, each with its own supply and its own source for the high inputs, and is solved once at an operating point.
+- One circuit for each group, a group being a related pin, an output and a sense of the arc. It holds the cell with a ramp on the related pin, a dc source on every side pin and a capacitor on every output. Only the vectors that the measurements read are saved.
 
 Tables are 5 input slews by 5 loads, spaced logarithmically over 0.0186 to 2.5 ns and 1 to 300 fF:
 
@@ -35,9 +38,20 @@ Tables are 5 input slews by 5 loads, spaced logarithmically over 0.0186 to 2.5 n
 | input slew (ns) | 0.0186, 0.06333, 0.2156, 0.7342, 2.5 |
 | load (pF) | 0.001, 0.004162, 0.01732, 0.07208, 0.3 |
 
-Each transient carries one rising input edge at 0.05 ns and one falling edge half a window later. The input is a straight ramp from rail to rail over the slew divided by 0.6, so that its 20 to 80 % time is the table's slew. The half window is the ramp plus ten expected output time constants plus 0.2 ns, where the time constant is the cell's drive from scripts/char/cells.tcl, times the corner's slow factor from scripts/char/corners.tcl, times the load plus 5 fF. At the end of each half the output must lie within 2 % of its rail, or the session fails, so a drive set too low stops the run and never yields a table from an unsettled edge.
+Each transient carries one rising input edge at 0.05 ns and one falling edge half a window later. The input is a straight ramp from rail to rail over the slew divided by 0.6, so that its 20 to 80 % time is the table's slew. The half window is the ramp plus ten expected output time constants plus 0.2 ns, where the time constant is the cell's drive from scripts/char/cells.tcl, times the corner's slow factor from scripts/char/corners.tcl, times the load plus 5 fF. The maximum time step is a tenth of that time constant, with `.options trtol=1`. The output that is measured must end each half within 1 % of VDD of its rail, or the session fails, so a drive set too low stops the run and never yields a table from an unsettled edge.
 
-The maximum time step is a tenth of the fastest fixture's time constant, with `.options trtol=1`. The step was chosen by running INV_X1 and sg13g2_inv_1 at tt with session.tcl of commit 58f40af and its step replaced, against a run at a hundredth of the smaller of ramp and time constant. With the chosen step, every delay and slew agreed within 1 %, and the internal energy within 6 % at one point (0.734 ns, 300 fF) and within 1 % elsewhere. With the default truncation error and twice as fine a step, the internal energy at 0.216 ns and 300 fF was 12 % off, and a step of a fiftieth of the larger of ramp and time constant left slews at 2.5 ns up to 6 % off.
+The step was chosen on an earlier form of session.tcl (commit 58f40af), which ran all fixtures of a corner in one transient with the step of the fastest. INV_X1 and sg13g2_inv_1 were run at tt with its step replaced, against a run at a hundredth of the smaller of ramp and time constant. With a tenth of the time constant and `trtol=1`, every delay and slew agreed within 1 %, and the internal energy within 6 % at one point (0.734 ns, 300 fF) and within 1 % elsewhere. With the default truncation error and twice as fine a step, the internal energy at 0.216 ns and 300 fF was 12 % off, and a step of a fiftieth of the larger of ramp and time constant left slews at 2.5 ns up to 6 % off.
+
+## Side states
+
+Where a group is sensitised in more than one side state, the session ranks the states before it runs the tables. Every state is simulated at two grid points (0.06333 ns with 4.162 fF, and 0.7342 ns with 72.08 fF), and for each input edge the state with the largest sum of delays is kept. The choice is made inside the session in ngspice's control language, because the tables are run in the same session. The table run uses the state kept for the rising input, and a second table run, made only where the falling input kept another state, gives the falling input's entries. Each table entry thus comes from the slowest side state of its edge. The Tcl reader checks every choice against the delays that the session printed, and stops where ngspice kept a state that was not the slowest.
+
+For a cell whose output is not unate in a pin (XOR2_X1, XNOR2_X1, HA_X1 S, FA_X1 S, CMP42_X1 SUM and CARRY), each related pin gets its timing groups for each sense of the arc, and two groups are written for each sense:
+
+- the slowest side state, whose `when` covers every side state of that sense except the fastest, and
+- the fastest side state, in a group of its own with a `when` that names that state alone.
+
+Late analysis then takes the slower table and early analysis the faster one. A single table in the slowest state with a `when` over every state would also serve as the minimum delay, and a hold check on a path through the fast state (for example CMP42_X1 X1 to SUM with X2 to X4 and CIN low, which passes straight through both sum stages) would be reported clean when it is not. The Liberty writer refuses a pin that drives an output with both senses until these groups are written with XOR2_X1.
 
 ## Measurements
 
@@ -45,13 +59,13 @@ The maximum time step is a tenth of the fastest fixture's time constant, with `.
 |---|---|
 | delay | 50 % of the input to 50 % of the output |
 | slew | 20 to 80 % of the swing |
-| internal energy | the fixture's supply energy over the half window of the edge, less its leakage and, on a rising output, less the load's C V2 |
+| internal energy | the supply energy over the half window of the edge, less leakage, and less the energy that the supply put into each output's load (its capacitance times VDD times the output's rise in that half) |
 | pin capacitance | the input source's charge over the half window, divided by VDD, at 0.2156 ns and 1 fF, for the rising and the falling input; `capacitance` is their mean |
-| leakage | power from the supply and from the source of the high inputs, at an operating point for each input vector |
+| leakage | power from the supply and from the source of the high inputs (all sources, as signoff's arcs check takes it), at an operating point for each input vector |
 
 On a falling output at fast input slews the internal energy is negative (about -0.44 fJ for INV_X1 at 18.6 ps and 1 fF at tt), because the PMOS gate charge returns to VDD while the input rises. The cycle's sum is positive, and signoff's arcs check compares the rise plus fall energy of each pin.
 
-For a unate pin with several side states, each table entry is taken from the side state with the largest delay at that grid point and edge, with the slew and energy of the same state. A pin that drives an output with both senses is refused by the Liberty writer until the side-state groups below are written. Where a pin has arcs to several outputs, its capacitance is the largest.
+Slew, energy and capacitance come from the same transients as the delay. Where a pin has arcs to several outputs, its capacitance is the largest. An output with a constant function (TIE) is written with its function and no arcs.
 
 ## Views
 
@@ -79,14 +93,7 @@ Both were run on commit 58f40af with the tt session of `make -j2 models`:
 
 The tables read FO4 7 % faster than the chain, because the chain's input edges are not straight ramps and its gate loads are not linear capacitors.
 
-## Side states
-
-For a cell whose output is not unate in a pin (XOR2_X1, XNOR2_X1, HA_X1 S, FA_X1 S, CMP42_X1 SUM), each related pin gets its timing groups for each sense of the arc. The side states of one sense are ranked by delay at two grid points, and two groups are written for it:
-
-- the slowest side state, whose `when` covers every side state of that sense except the fastest, and
-- the fastest side state, in a group of its own with a `when` that names that state alone.
-
-Late analysis then takes the slower table and early analysis the faster one. A single table in the slowest state with a `when` over every state would also serve as the minimum delay, and a hold check on a path through the fast state (for example CMP42_X1 X1 to SUM with X2 to X4 and CIN low, which passes straight through both sum stages) would be reported clean when it is not.
+A third test runs the side-state ranking. tests/test_session.sh characterises the kit's sg13g2_a22oi_1, whose four pins each have three side states, at tt, and checks that every group kept states of its own and that the Liberty writer takes the result.
 
 ## Setup and hold
 
