@@ -157,7 +157,7 @@ The first form of the characteriser put a copy of the cell for every pin, output
      - Shared transients grow with every copy. Single grid points of the 247-copy deck took 8 to 38 minutes (2.5 ns and 1 fF: 6,356 time points, 2.8 GB), at least 30,894 time points per corner, about 4 to 5 hours against 15 minutes. The step followed the fastest cell and the window the slowest, the 66 leakage copies rode along in every transient, and every side state was run at every point.
      - high
      - One small circuit per group (pin, output and sense), loaded with ``source`` and dropped with ``remcirc`` in the one session of the corner, with its own window and step. Side states are ranked at two grid points and only the slowest is tabled. Leakage is one operating point of its own, and only the measured vectors are saved (Characterisation, Sessions and Side states).
-     - The session times of ``make -j2 models`` in the README. On one core, INV_X1, TAP and sg13g2_inv_1 at tt took 1.6 s for 50 transients, and tests/test_session.sh runs sg13g2_a22oi_1 (four groups of three side states, 174 transients) in 10.7 s. The library's time is measured again as each cell is added.
+     - The session times of ``make -j2 models`` in the README. In the run of ``bash .ci/run`` on a clean clone of commit 5a4531c, INV_X1, TAP and sg13g2_inv_1 at tt took 1.9 s for 50 transients on one core, and tests/test_session.sh ran sg13g2_a22oi_1 (four groups of three side states, 174 transients) in 13.5 s. The library's time is measured again as each cell is added.
    * - C2
      - A slow cell such as DLY_X1 beside INV_X1 stretched every window, and a drive of 20 for DLY_X1 would have raised the bound to 58,894 time points and 131 ns transients.
      - medium

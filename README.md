@@ -53,12 +53,15 @@ tests/placement.tcl places every cell of the Makefile's CELLS from the committed
 
 ## Step times
 
-Measured by `bash .ci/run` on a clean clone of commit 2c92e05, held to two cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-19. The whole run took 43 s.
+Measured by `bash .ci/run` on a clean clone of commit 5a4531c, held to two cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-19. The whole run took 60 s.
 
 | Step | Budget on 2 cores | Measured |
 |---|---|---|
-| GDS, LEF, template check (`make views check`) | 3 min | 4 s |
-| `signoff run signoff/retally.toml` (`make signoff`) | 15 min | 26 s |
-| project tests (`make test`) | 3 min | 14 s |
+| GDS, LEF, template check (`make views check`) | 3 min | 2 s |
+| extraction and characterisation, tt and ss side by side (`make -j2 models`) | 15 min | 4 s |
+| `signoff run signoff/retally.toml` (`make signoff`) | 15 min | 22 s |
+| project tests (`make test`) | 3 min | 32 s |
 
-Characterisation, the macro and the routed block are not built yet, so their steps have no time.
+Each corner is one ngspice session on one core. In that run the tt session (INV_X1, TAP and the kit's sg13g2_inv_1, 50 transients) took 1.9 s and the ss session (INV_X1 and TAP, 25 transients) 0.6 s, against the plan's 15 minutes per corner for the whole library.
+
+The macro and the routed block are not built yet, so their steps have no time.

@@ -80,7 +80,7 @@ Signoff's arcs check simulates each delay and slew table again at grid points an
 - FO4 (tests/test_fo4.sh). A chain of six INV_X1, each loaded by the next and three more copies, is simulated at tt, and the mean delay of its fourth stage must lie within 10 % of the FO4 delay from the tables.
 - The comparison with the kit (tests/test_kit.sh). The characteriser's sg13g2_inv_1 at tt is compared with the kit's own Liberty at 0.0186 ns and 0.3 pF, a grid point of both, where rise and fall differ by 25 %, so a swapped edge shows. Delays and slews must agree within 10 %, the bar of signoff's reference check for extracted netlists, and the rise plus fall energy within the factor of 1.35 of its arcs check, because the kit splits a cycle's energy between the edges in its own way.
 
-Both were run on commit 58f40af with the tt session of `make -j2 models`:
+Both were run by `bash .ci/run` on a clean clone of commit 5a4531c, after the tt session of `make -j2 models`:
 
 | Figure | This characteriser | Kit or chain | Ratio |
 |---|---|---|---|
@@ -88,7 +88,7 @@ Both were run on commit 58f40af with the tt session of `make -j2 models`:
 | sg13g2_inv_1 cell_fall (ns) | 0.67335 | 0.68239 | 0.987 |
 | sg13g2_inv_1 rise_transition (ns) | 1.2087 | 1.2116 | 0.998 |
 | sg13g2_inv_1 fall_transition (ns) | 0.89814 | 0.90274 | 0.995 |
-| sg13g2_inv_1 rise plus fall energy (pJ) | 0.003881 | 0.0029666 | 1.308 |
+| sg13g2_inv_1 rise plus fall energy (pJ) | 0.0038789 | 0.0029666 | 1.308 |
 | INV_X1 FO4 delay, tables against the chain (ps) | 62.6 | 67.2 | 0.932 |
 
 The tables read FO4 7 % faster than the chain, because the chain's input edges are not straight ramps and its gate loads are not linear capacitors.
