@@ -46,34 +46,22 @@ proc function_parse {function} {
   return $tree
 }
 
-proc function_or {function tokens positionVar} {
-  upvar $positionVar position
-  set terms [list [function_and $function $tokens position]]
-  while {[lindex $tokens $position] eq "|"} {
-    incr position
-    lappend terms [function_and $function $tokens position]
-  }
-  expr {[llength $terms] == 1 ? [lindex $terms 0] : [list or {*}$terms]}
-}
+# binary operators from the loosest: | then & then ^
+set function_levels {{| or} {& and} {^ xor}}
 
-proc function_and {function tokens positionVar} {
+proc function_or {function tokens positionVar {level 0}} {
   upvar $positionVar position
-  set terms [list [function_xor $function $tokens position]]
-  while {[lindex $tokens $position] eq "&"} {
-    incr position
-    lappend terms [function_xor $function $tokens position]
+  global function_levels
+  if {$level == [llength $function_levels]} {
+    return [function_unary $function $tokens position]
   }
-  expr {[llength $terms] == 1 ? [lindex $terms 0] : [list and {*}$terms]}
-}
-
-proc function_xor {function tokens positionVar} {
-  upvar $positionVar position
-  set terms [list [function_unary $function $tokens position]]
-  while {[lindex $tokens $position] eq "^"} {
+  lassign [lindex $function_levels $level] operator name
+  set terms [list [function_or $function $tokens position [expr {$level + 1}]]]
+  while {[lindex $tokens $position] eq $operator} {
     incr position
-    lappend terms [function_unary $function $tokens position]
+    lappend terms [function_or $function $tokens position [expr {$level + 1}]]
   }
-  expr {[llength $terms] == 1 ? [lindex $terms 0] : [list xor {*}$terms]}
+  expr {[llength $terms] == 1 ? [lindex $terms 0] : [list $name {*}$terms]}
 }
 
 proc function_unary {function tokens positionVar} {
