@@ -4,8 +4,8 @@ PYTHON := $(or $(PYTHON_EXE),python3)
 
 CELLS := INV_X1 TAP
 KIT_CELLS := sg13g2_inv_1
-# extracted for the test of side-state ranking
-RANK_CELLS := sg13g2_a22oi_1
+# extracted for the tests of side-state ranking and the toggle-rate bench
+RANK_CELLS := sg13g2_a22oi_1 sg13g2_xor2_1 sg13g2_xnor2_1
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 TEMPLATE := template/template.tcl
 CHAR := scripts/char/lib.tcl scripts/char/cells.tcl scripts/char/corners.tcl

@@ -579,6 +579,46 @@ fails "check_choice: a state outside the group" "*kept side state '2' of 2*" {
   check_choice $::rank_group [ranked {1e-10 2e-10} {2e-10 2e-10} 2 2] rise
 }
 
+proc ranked3 {sums choices} {
+  set id A22_TEST_g1
+  set values [dict create]
+  foreach {key value} $choices { dict set values $id.choice.$key $value }
+  foreach k {0 1 2} sum $sums {
+    foreach point $::rank_points {
+      lassign $point i j
+      dict set values $id.rank.$k.$i.$j.drise $sum
+      dict set values $id.rank.$k.$i.$j.dfall $sum
+    }
+  }
+  return $values
+}
+set rank3_group [dict create cell A22_TEST name g1 states {{B 0 C 0} {B 1 C 1} {B 0 C 1}}]
+
+case "check_fastest: the least total kept, least first" {
+  same [check_fastest $::rank3_group [ranked3 {1e-10 3e-10 2e-10} {fast 0}]] 0
+}
+
+case "check_fastest: the least total kept, least last" {
+  same [check_fastest $::rank3_group [ranked3 {3e-10 2e-10 1e-10} {fast 2}]] 2
+}
+
+fails "check_fastest: ngspice kept a slower state" "*as the fastest, but state 0 is faster" {
+  check_fastest $::rank3_group [ranked3 {1e-10 3e-10 2e-10} {fast 2}]
+}
+
+case "check_choice: the slowest of the others when the slowest is the fast group's" {
+  same [check_choice $::rank3_group [ranked3 {3e-10 1e-10 2e-10} {rise 2}] rise 0] 2
+}
+
+fails "check_choice: the fast group's state kept for the slow group too" "*kept the fastest state 1*" {
+  check_choice $::rank3_group [ranked3 {1e-10 3e-10 2e-10} {rise 1}] rise 1
+}
+
+case "when_of_states: one state alone, and several joined" {
+  same [when_of_states {{B 0 C 0}}] {!B&!C}
+  same [when_of_states {{B 0 C 0} {B 1 C 1}}] {(!B&!C) | (B&C)}
+}
+
 case "expected_keys: one table run where both edges keep one state" {
   set plan [dict create expected {a b} conditional [dict create G {c d}]]
   same [expected_keys $plan "@m G.choice.rise 1\n@m G.choice.fall 1\n"] {a b}

@@ -17,6 +17,14 @@ set kit_table {
     function "Y = !A" footprint inv drive 4
     inputs {A} outputs {Y {!A}}
   }
+  sg13g2_xor2_1 {
+    function "X = A ^ B" footprint xor2 drive 5
+    inputs {A B} outputs {X {A ^ B}}
+  }
+  sg13g2_xnor2_1 {
+    function "Y = !(A ^ B)" footprint xnor2 drive 5
+    inputs {A B} outputs {Y {!(A ^ B)}}
+  }
   sg13g2_a22oi_1 {
     function "Y = !((A1 & A2) | (B1 & B2))" footprint a22oi drive 6
     inputs {A1 A2 B1 B2} outputs {Y {!((A1 & A2) | (B1 & B2))}}

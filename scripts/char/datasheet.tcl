@@ -7,23 +7,52 @@ proc ps {ns} { format %.1f [expr {$ns * 1000}] }
 proc ff {pf} { format %.2f [expr {$pf * 1000}] }
 proc fj {pj} { format %.2f [expr {$pj * 1000}] }
 
+proc optional_attribute {group name} {
+  if {[catch {lib_attribute $group $name} value]} { return "" }
+  return $value
+}
+
+# timing groups of an output, each as related pin, when and its tables
+proc timing_groups {library cell output} {
+  set pin_group [lib_group [lib_group $library cell $cell] pin $output]
+  set powers [lib_groups $pin_group internal_power]
+  set found {}
+  foreach timing [lib_groups $pin_group timing] {
+    set pin [lib_attribute $timing related_pin]
+    set when [optional_attribute $timing when]
+    set power {}
+    foreach candidate $powers {
+      if {[lib_attribute $candidate related_pin] eq $pin && [optional_attribute $candidate when] eq $when} {
+        set power $candidate
+      }
+    }
+    if {$power eq {}} { error "$cell: no internal power from $pin to $output when '$when'" }
+    set tables [dict create]
+    foreach name {cell_rise cell_fall rise_transition fall_transition} {
+      dict set tables $name [lib_table $library [lib_group $timing $name *]]
+    }
+    foreach name {rise_power fall_power} {
+      dict set tables $name [lib_table $library [lib_group $power $name *]]
+    }
+    lappend found [dict create pin $pin when $when sense [lib_attribute $timing timing_sense] tables $tables]
+  }
+  return $found
+}
+
 proc timing_tables {library cell pin output} {
-  set group [lib_group $library cell $cell]
-  set timing [lindex [lib_groups [lib_group $group pin $output] timing] 0]
-  if {[lib_attribute $timing related_pin] ne $pin} { error "$cell: the first arc of $output is not from $pin" }
-  set power {}
-  foreach candidate [lib_groups [lib_group $group pin $output] internal_power] {
-    if {[lib_attribute $candidate related_pin] eq $pin} { set power $candidate; break }
+  foreach group [timing_groups $library $cell $output] {
+    if {[dict get $group pin] eq $pin} { return [dict get $group tables] }
   }
-  if {$power eq {}} { error "$cell: no internal power from $pin to $output" }
-  set tables [dict create]
+  error "$cell: no arc from $pin to $output"
+}
+
+proc table_row {tables i j} {
+  set row {}
   foreach name {cell_rise cell_fall rise_transition fall_transition} {
-    dict set tables $name [lib_table $library [lib_group $timing $name *]]
+    lappend row [ps [lindex [dict get $tables $name values] $i $j]]
   }
-  foreach name {rise_power fall_power} {
-    dict set tables $name [lib_table $library [lib_group $power $name *]]
-  }
-  return $tables
+  lappend row [fj [expr {[lindex [dict get $tables rise_power values] $i $j] \
+    + [lindex [dict get $tables fall_power values] $i $j]}]]
 }
 
 # the cell driving four copies of its own input, fed by the slew it makes itself
@@ -85,22 +114,29 @@ proc datasheet {cell libraries kit_library} {
 
   set slews [slew_index]
   set loads [load_index]
+  set middle 2
   foreach {output function} [dict get $info outputs] {
-    foreach pin [dict get $info inputs] {
-      append text "\n## $pin to $output\n\n"
-      append text "Delays run from 50 % of the input to 50 % of the output, slews from 20 to 80 %. Energy is the internal rise plus fall energy.\n\n"
-      append text "| Corner | Input slew (ps) | Load (fF) | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |\n"
-      append text "|---|---|---|---|---|---|---|---|\n"
-      dict for {corner library} $libraries {
-        set tables [timing_tables $library $cell $pin $output]
+    append text "\n## $output\n\n"
+    append text "Delays run from 50 % of the input to 50 % of the output, slews from 20 to 80 %. Energy is the internal rise plus fall energy. Each arc is given at the middle of its tables ([ps [lindex $slews $middle]] ps, [ff [lindex $loads $middle]] fF), in the side states that its `when` allows.\n\n"
+    append text "| Corner | Pin | When | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |\n"
+    append text "|---|---|---|---|---|---|---|---|\n"
+    dict for {corner library} $libraries {
+      foreach group [timing_groups $library $cell $output] {
+        set when [expr {[dict get $group when] eq "" ? "any" : [dict get $group when]}]
+        append text "| $corner | [dict get $group pin] | $when | [join [table_row [dict get $group tables] $middle $middle] { | }] |\n"
+      }
+    }
+    set first [lindex [timing_groups $tt $cell $output] 0]
+    set when [expr {[dict get $first when] eq "" ? "" : " when [dict get $first when]"}]
+    append text "\n[dict get $first pin] to $output$when over the grid:\n\n"
+    append text "| Corner | Input slew (ps) | Load (fF) | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |\n"
+    append text "|---|---|---|---|---|---|---|---|\n"
+    dict for {corner library} $libraries {
+      foreach group [timing_groups $library $cell $output] {
+        if {[dict get $group pin] ne [dict get $first pin] || [dict get $group when] ne [dict get $first when]} continue
         foreach point {0 2 4} {
           set row [list $corner [ps [lindex $slews $point]] [ff [lindex $loads $point]]]
-          foreach name {cell_rise cell_fall rise_transition fall_transition} {
-            lappend row [ps [lindex [dict get $tables $name values] $point $point]]
-          }
-          lappend row [fj [expr {[lindex [dict get $tables rise_power values] $point $point] \
-            + [lindex [dict get $tables fall_power values] $point $point]}]]
-          append text "| [join $row { | }] |\n"
+          append text "| [join [concat $row [table_row [dict get $group tables] $point $point]] { | }] |\n"
         }
       }
     }
@@ -116,14 +152,13 @@ proc datasheet {cell libraries kit_library} {
   if {[dict exists $info kit]} {
     set kit [dict get $info kit]
     set pin [lindex [dict get $info inputs] 0]
-    set output [lindex [dict get $info outputs] 0]
     set vdd [dict get [corner_info tt] vdd]
     append text "\n## Against the kit\n\n"
     append text "FO4 at tt: the cell drives four times its own input capacitance, fed with the slew that it makes under that load. The delay is the mean of rise and fall. Energy is per cycle, internal alone and with the load's C V2. Both cells come from the same characteriser.\n\n"
     append text "| Cell | Area (um2) | FO4 load (fF) | FO4 slew (ps) | FO4 delay (ps) | Internal energy (fJ) | Energy with load (fJ) |\n"
     append text "|---|---|---|---|---|---|---|\n"
     foreach {name library} [list $cell $tt $kit $kit_library] {
-      set fo4 [cell_fo4 $library $name $pin $output $vdd]
+      set fo4 [cell_fo4 $library $name $pin [lindex [dict get [cell_info $name] outputs] 0] $vdd]
       set row [list $name [format %.2f [lib_attribute [lib_group $library cell $name] area]] \
         [ff [dict get $fo4 load]] [ps [dict get $fo4 slew]] [ps [dict get $fo4 delay]] \
         [fj [dict get $fo4 internal]] [fj [dict get $fo4 total]]]

@@ -51,10 +51,13 @@ proc table_text {indent name template values rows columns} {
 }
 
 # one group for each pin, output and sense; each entry from the slowest side state at that point and edge
-proc merge_arcs {arcs output pin sense} {
+proc arc_when {arc} { expr {[dict exists $arc when] ? [dict get $arc when] : ""} }
+
+proc merge_arcs {arcs output pin sense {when ""}} {
   global tables energies
   set members [lmap arc $arcs {
-    if {[dict get $arc output] ne $output || [dict get $arc pin] ne $pin || [dict get $arc sense] ne $sense} continue
+    if {[dict get $arc output] ne $output || [dict get $arc pin] ne $pin || [dict get $arc sense] ne $sense
+        || [arc_when $arc] ne $when} continue
     set arc
   }]
   if {![llength $members]} { error "no arc from $pin to $output ($sense)" }
@@ -131,7 +134,7 @@ proc cell_text {cell data area} {
     set groups {}
     foreach arc $arcs {
       if {[dict get $arc output] ne $output} continue
-      set key [list [dict get $arc pin] [dict get $arc sense]]
+      set key [list [dict get $arc pin] [dict get $arc sense] [arc_when $arc]]
       if {$key ni $groups} { lappend groups $key }
     }
     if {![llength $groups] && [lindex [function_parse $function] 0] ne "const"} {
@@ -140,18 +143,20 @@ proc cell_text {cell data area} {
     set senses [dict create]
     foreach key $groups { dict lappend senses [lindex $key 0] [lindex $key 1] }
     foreach key $groups {
-      lassign $key pin sense
-      if {[llength [dict get $senses $pin]] > 1} {
-        error "$cell: $pin to $output is not unate, and the side-state groups are not written yet"
+      lassign $key pin sense when
+      if {[llength [lsort -unique [dict get $senses $pin]]] > 1 && $when eq ""} {
+        error "$cell: $pin drives $output with both senses, and its $sense group has no when"
       }
-      set merged [merge_arcs $arcs $output $pin $sense]
+      set merged [merge_arcs $arcs $output $pin $sense $when]
       append text "      timing () \{\n        related_pin : \"$pin\";\n"
       append text "        timing_sense : $sense;\n        timing_type : combinational;\n"
+      if {$when ne ""} { append text "        when : \"$when\";\n" }
       foreach name $tables {
         append text [table_text "        " $name delay_5x5 [dict get $merged $name] 5 5]
       }
       append text "      \}\n"
       append text "      internal_power () \{\n        related_pin : \"$pin\";\n"
+      if {$when ne ""} { append text "        when : \"$when\";\n" }
       foreach name $energies {
         append text [table_text "        " $name energy_5x5 [dict get $merged $name] 5 5]
       }

@@ -30,8 +30,9 @@ proc plan_groups {cells} {
     set number 0
     foreach key $keys {
       lassign $key output pin sense
+      set other [list $output $pin [expr {$sense eq "positive_unate" ? "negative_unate" : "positive_unate"}]]
       lappend groups [dict create cell $cell name g[incr number] output $output pin $pin sense $sense \
-        states [dict get $states $key]]
+        states [dict get $states $key] both [expr {$other in $keys}]]
     }
   }
   return $groups
@@ -284,10 +285,22 @@ proc write_session {corner_name cells netlist_dir run_dir} {
           lappend deck "destroy all"
         }
       }
-      foreach edge {rise fall} {
-        lappend deck "let best_$edge = 0" "let top = \$${edge}_0"
+      # a pin that drives the output with both senses also gets its fastest state in a group of its own
+      set split [dict get $group both]
+      if {$split} {
+        lappend deck "let fastest = 0" "let low = \$rise_0 + \$fall_0"
         for {set k 1} {$k < [llength $states]} {incr k} {
-          lappend deck "let candidate = \$${edge}_$k" "if candidate > top" "let best_$edge = $k" "let top = candidate" end
+          lappend deck "let candidate = \$rise_$k + \$fall_$k" "if candidate < low" "let fastest = $k" "let low = candidate" end
+        }
+        lappend deck "echo \"@m $id.choice.fast \$&fastest\""
+        lappend expected $id.choice.fast
+      }
+      foreach edge {rise fall} {
+        lappend deck "let best_$edge = -1" "let top = -1e30"
+        for {set k 0} {$k < [llength $states]} {incr k} {
+          lappend deck "let candidate = \$${edge}_$k"
+          if {$split} { lappend deck "if fastest eq $k" "let candidate = -1e30" end }
+          lappend deck "if candidate > top" "let best_$edge = $k" "let top = candidate" end
         }
         lappend deck "echo \"@m $id.choice.$edge \$&best_$edge\""
         lappend expected $id.choice.$edge
@@ -297,6 +310,11 @@ proc write_session {corner_name cells netlist_dir run_dir} {
       lappend deck "if best_fall ne best_rise" {*}[side_levels $sides $levels best_fall]
       lappend deck {*}[table_runs $group $corner $id fall. count] end
       dict set conditional $id [table_keys $group $corner $id fall.]
+      if {$split} {
+        lappend deck {*}[side_levels $sides $levels fastest]
+        lappend deck {*}[table_runs $group $corner $id fast. count]
+        lappend expected {*}[table_keys $group $corner $id fast.]
+      }
     } else {
       foreach pin $sides { lappend deck "alter vside_$pin dc = [lindex [dict get $levels $pin] 0]" }
       lappend deck {*}[table_runs $group $corner $id "" count]
@@ -333,26 +351,42 @@ proc run_session {run_dir} {
   expr {([clock milliseconds] - $start) / 1000.0}
 }
 
-# the state that ngspice kept for an input edge must be the slowest by the measured delays
-proc check_choice {group values edge} {
+proc rank_sums {group values edges} {
   global rank_points
   set id [item_id $group]
-  set count [llength [dict get $group states]]
   set sums {}
-  for {set k 0} {$k < $count} {incr k} {
+  for {set k 0} {$k < [llength [dict get $group states]]} {incr k} {
     set sum 0.0
     foreach point $rank_points {
       lassign $point i j
-      set sum [expr {$sum + [dict get $values "$id.rank.$k.$i.$j.d$edge"]}]
+      foreach edge $edges {
+        set sum [expr {$sum + [dict get $values "$id.rank.$k.$i.$j.d$edge"]}]
+      }
     }
     lappend sums $sum
   }
-  set choice [dict get $values "$id.choice.$edge"]
+  return $sums
+}
+
+proc kept_state {group values key} {
+  set id [item_id $group]
+  set count [llength [dict get $group states]]
+  set choice [dict get $values "$id.choice.$key"]
   if {$choice != int($choice) || $choice < 0 || $choice >= $count} {
-    error "$id: ngspice kept side state '$choice' of $count for the input $edge"
+    error "$id: ngspice kept side state '$choice' of $count for the input $key"
   }
-  set choice [expr {int($choice)}]
-  set slowest [index_of_max $sums]
+  expr {int($choice)}
+}
+
+# the state that ngspice kept for an input edge must be the slowest by the measured delays,
+# leaving out the state that a group of its own holds
+proc check_choice {group values edge {exclude -1}} {
+  set id [item_id $group]
+  set sums [rank_sums $group $values $edge]
+  set choice [kept_state $group $values $edge]
+  if {$choice == $exclude} { error "$id: ngspice kept the fastest state $choice for the input $edge too" }
+  set others [lmap sum $sums { expr {[incr k] - 1 == $exclude ? -1e30 : $sum} }]
+  set slowest [index_of_max $others]
   # ngspice compares six-digit copies, so a near tie may go either way
   if {[lindex $sums $choice] < [lindex $sums $slowest] * (1 - 1e-5)} {
     error "$id: ngspice kept side state $choice for the input $edge, but state $slowest is slower"
@@ -360,13 +394,26 @@ proc check_choice {group values edge} {
   return $choice
 }
 
+proc check_fastest {group values} {
+  set id [item_id $group]
+  set sums [rank_sums $group $values {rise fall}]
+  set choice [kept_state $group $values fast]
+  set fastest [index_of_min $sums]
+  if {[lindex $sums $choice] > [lindex $sums $fastest] * (1 + 1e-5)} {
+    error "$id: ngspice kept side state $choice as the fastest, but state $fastest is faster"
+  }
+  return $choice
+}
+
+proc when_of_states {states} {
+  set terms [lmap state $states { when_of $state }]
+  if {[llength $terms] == 1} { return [lindex $terms 0] }
+  join [lmap term $terms { string cat ( $term ) }] " | "
+}
+
 # supply energy in pJ, leakage in pW, charge as capacitance in pF
 proc reduce {plan values} {
-  global settle_share
-  set corner [corner_info [dict get $plan corner]]
-  set vdd [dict get $corner vdd]
-  set slews [slew_index]
-  set loads [load_index]
+  set vdd [dict get [corner_info [dict get $plan corner]] vdd]
   set results [dict create]
 
   foreach fixture [dict get $plan leakage] {
@@ -376,64 +423,95 @@ proc reduce {plan values} {
 
   foreach group [dict get $plan groups] {
     set cell [dict get $group cell]
-    set info [cell_info $cell]
-    set inputs [dict get $info inputs]
-    set id [item_id $group]
-    set pin [dict get $group pin]
-    set output [dict get $group output]
-    set positive [expr {[dict get $group sense] eq "positive_unate"}]
     set states [dict get $group states]
-    set table [dict create]
-    set sides [dict create]
-    foreach edge {rise fall} {
-      set choice [expr {[llength $states] > 1 ? [check_choice $group $values $edge] : 0}]
-      dict set sides $edge [lindex $states $choice]
-    }
-    foreach edge {rise fall} {
-      set side [dict get $sides $edge]
-      set prefix [expr {$edge eq "fall" && [dict get $sides rise] ne $side ? "fall." : ""}]
-      set low_state [full_vector $inputs [dict merge $side [list $pin 0]]]
-      set high_state [full_vector $inputs [dict merge $side [list $pin 1]]]
-      set leak_low [expr {[dict get $results $cell leakage [when_of $low_state]] * 1e-12}]
-      set leak_high [expr {[dict get $results $cell leakage [when_of $high_state]] * 1e-12}]
-      set output_rises [expr {($edge eq "rise") == $positive}]
-      set out [expr {$output_rises ? "rise" : "fall"}]
-      set before [expr {$edge eq "rise" ? "v0" : "v1"}]
-      set after [expr {$edge eq "rise" ? "v1" : "v2"}]
-      for {set i 0} {$i < [llength $slews]} {incr i} {
-        for {set j 0} {$j < [llength $loads]} {incr j} {
-          set window [window $group $corner [lindex $slews $i] [lindex $loads $j]]
-          dict with window {}
-          set key "$id.$prefix$i.$j"
-          set final [dict get $values $key.$after$output]
-          set target [expr {$output_rises ? $vdd : 0.0}]
-          if {abs($final - $target) > $settle_share * $vdd} {
-            error "$id at slew $i load $j: $output is [format %.4f $final] V at the end of the input $edge, not settled"
-          }
-          set leak [expr {$edge eq "rise" ? $leak_low * $t1 + $leak_high * ($t2 - $t1) : $leak_low * ($stop - $t2)}]
-          set supply [expr {-$vdd * [dict get $values $key.e$edge] - $leak * 1e-9}]
 
-          # the charge that the supply put on each load is the load's, not the cell's
-          foreach other [dict keys [dict get $info outputs]] {
-            set capacitance [expr {($other eq $output ? [lindex $loads $j] : [lindex $loads 0]) * 1e-12}]
-            set rise [expr {[dict get $values $key.$after$other] - [dict get $values $key.$before$other]}]
-            if {$rise > 0} { set supply [expr {$supply - $capacitance * $vdd * $rise}] }
-          }
-          dict set table cell_$out $i $j [expr {[dict get $values $key.d$edge] * 1e9}]
-          dict set table ${out}_transition $i $j [expr {[dict get $values $key.s$edge] * 1e9}]
-          dict set table ${out}_power $i $j [expr {$supply * 1e12}]
-          set charge [dict get $values $key.q$edge]
-          dict set table ${edge}_capacitance $i $j [expr {($edge eq "rise" ? -$charge : $charge) / $vdd * 1e12}]
-        }
+    # each run is the side state and the key prefix of the rising and of the falling input
+    if {[llength $states] == 1} {
+      set runs [dict create slow [list [list [lindex $states 0] ""] [list [lindex $states 0] ""]]]
+      set fastest -1
+    } else {
+      set fastest [expr {[dict get $group both] ? [check_fastest $group $values] : -1}]
+      set rise [check_choice $group $values rise $fastest]
+      set fall [check_choice $group $values fall $fastest]
+      set runs [dict create slow [list [list [lindex $states $rise] ""] \
+        [list [lindex $states $fall] [expr {$fall == $rise ? "" : "fall."}]]]]
+      if {$fastest >= 0} {
+        dict set runs fast [list [list [lindex $states $fastest] fast.] [list [lindex $states $fastest] fast.]]
       }
     }
-    set arc [dict create cell $cell output $output pin $pin sense [dict get $group sense] \
-      side [dict get $sides rise] side_fall [dict get $sides fall] states $states table $table]
-    set arcs [expr {[dict exists $results $cell arcs] ? [dict get $results $cell arcs] : {}}]
-    lappend arcs $arc
-    dict set results $cell arcs $arcs
+
+    dict for {kind run} $runs {
+      lassign $run rise_run fall_run
+      if {$kind eq "fast"} {
+        set allowed [list [lindex $states $fastest]]
+      } else {
+        set allowed [lsearch -all -inline -exact -not $states [lindex $states $fastest]]
+      }
+      set when [expr {[dict get $group both] ? [when_of_states $allowed] : ""}]
+      set arc [dict create cell $cell output [dict get $group output] pin [dict get $group pin] \
+        sense [dict get $group sense] side [lindex $rise_run 0] side_fall [lindex $fall_run 0] \
+        states $allowed when $when table [arc_table $group $plan $values $results $rise_run $fall_run]]
+      set arcs [expr {[dict exists $results $cell arcs] ? [dict get $results $cell arcs] : {}}]
+      lappend arcs $arc
+      dict set results $cell arcs $arcs
+    }
   }
   return $results
+}
+
+# tables of one group from the runs of its rising and falling input, each a side state and a key prefix
+proc arc_table {group plan values results rise_run fall_run} {
+  global settle_share
+  set corner [corner_info [dict get $plan corner]]
+  set vdd [dict get $corner vdd]
+  set slews [slew_index]
+  set loads [load_index]
+  set cell [dict get $group cell]
+  set info [cell_info $cell]
+  set inputs [dict get $info inputs]
+  set id [item_id $group]
+  set pin [dict get $group pin]
+  set output [dict get $group output]
+  set positive [expr {[dict get $group sense] eq "positive_unate"}]
+  set table [dict create]
+  foreach edge {rise fall} run [list $rise_run $fall_run] {
+    lassign $run side prefix
+    set low_state [full_vector $inputs [dict merge $side [list $pin 0]]]
+    set high_state [full_vector $inputs [dict merge $side [list $pin 1]]]
+    set leak_low [expr {[dict get $results $cell leakage [when_of $low_state]] * 1e-12}]
+    set leak_high [expr {[dict get $results $cell leakage [when_of $high_state]] * 1e-12}]
+    set output_rises [expr {($edge eq "rise") == $positive}]
+    set out [expr {$output_rises ? "rise" : "fall"}]
+    set before [expr {$edge eq "rise" ? "v0" : "v1"}]
+    set after [expr {$edge eq "rise" ? "v1" : "v2"}]
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+      for {set j 0} {$j < [llength $loads]} {incr j} {
+        set window [window $group $corner [lindex $slews $i] [lindex $loads $j]]
+        dict with window {}
+        set key "$id.$prefix$i.$j"
+        set final [dict get $values $key.$after$output]
+        set target [expr {$output_rises ? $vdd : 0.0}]
+        if {abs($final - $target) > $settle_share * $vdd} {
+          error "$id at slew $i load $j: $output is [format %.4f $final] V at the end of the input $edge, not settled"
+        }
+        set leak [expr {$edge eq "rise" ? $leak_low * $t1 + $leak_high * ($t2 - $t1) : $leak_low * ($stop - $t2)}]
+        set supply [expr {-$vdd * [dict get $values $key.e$edge] - $leak * 1e-9}]
+
+        # the charge that the supply put on each load is the load's, not the cell's
+        foreach other [dict keys [dict get $info outputs]] {
+          set capacitance [expr {($other eq $output ? [lindex $loads $j] : [lindex $loads 0]) * 1e-12}]
+          set rise [expr {[dict get $values $key.$after$other] - [dict get $values $key.$before$other]}]
+          if {$rise > 0} { set supply [expr {$supply - $capacitance * $vdd * $rise}] }
+        }
+        dict set table cell_$out $i $j [expr {[dict get $values $key.d$edge] * 1e9}]
+        dict set table ${out}_transition $i $j [expr {[dict get $values $key.s$edge] * 1e9}]
+        dict set table ${out}_power $i $j [expr {$supply * 1e12}]
+        set charge [dict get $values $key.q$edge]
+        dict set table ${edge}_capacitance $i $j [expr {($edge eq "rise" ? -$charge : $charge) / $vdd * 1e12}]
+      }
+    }
+  }
+  return $table
 }
 
 proc format_results {results meta} {

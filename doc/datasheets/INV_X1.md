@@ -9,9 +9,16 @@ Y = !A. The cell is 3 sites wide, 4.84 um2, with the footprint inv.
 | A | input | | 2.58 | 2.48 |
 | Y | output | !A | | |
 
-## A to Y
+## Y
 
-Delays run from 50 % of the input to 50 % of the output, slews from 20 to 80 %. Energy is the internal rise plus fall energy.
+Delays run from 50 % of the input to 50 % of the output, slews from 20 to 80 %. Energy is the internal rise plus fall energy. Each arc is given at the middle of its tables (215.6 ps, 17.32 fF), in the side states that its `when` allows.
+
+| Corner | Pin | When | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |
+|---|---|---|---|---|---|---|---|
+| tt | A | any | 161.9 | 146.1 | 116.5 | 92.6 | 2.89 |
+| ss | A | any | 207.1 | 188.2 | 155.9 | 122.8 | 2.33 |
+
+A to Y over the grid:
 
 | Corner | Input slew (ps) | Load (fF) | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |
 |---|---|---|---|---|---|---|---|
