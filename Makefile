@@ -2,10 +2,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON := $(or $(PYTHON_EXE),python3)
 
-CELLS := INV_X1 TAP
-KIT_CELLS := sg13g2_inv_1
-# extracted for the tests of side-state ranking and the toggle-rate bench
-RANK_CELLS := sg13g2_a22oi_1 sg13g2_xor2_1 sg13g2_xnor2_1
+CELLS := INV_X1 TAP XOR2_X1
+KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_xnor2_1
+# extracted for the test of side-state ranking
+RANK_CELLS := sg13g2_a22oi_1
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 TEMPLATE := template/template.tcl
 CHAR := scripts/char/lib.tcl scripts/char/cells.tcl scripts/char/corners.tcl
@@ -55,7 +55,7 @@ build/lef/%.lef: build/gds/%.gds cdl/%.cdl $(TEMPLATE) scripts/lef.tcl
 
 extract: build/extracted/cells.stamp
 
-build/extracted/cells.stamp: $(GDS) $(CELLS:%=cdl/%.cdl) signoff/retally.toml
+build/extracted/cells.stamp: $(GDS) $(CELLS:%=cdl/%.cdl) signoff/retally.toml Makefile
 	@mkdir -p build/log
 	signoff extract signoff/retally.toml $(CELLS) $(KIT_CELLS) $(RANK_CELLS) > build/log/extract.log 2>&1 || { cat build/log/extract.log; exit 1; }
 	touch $@

@@ -138,6 +138,11 @@ Found while building
      - high
      - scripts/lef.tcl writes ``SYMMETRY X Y`` for every row cell, and the site keeps ``SYMMETRY Y`` (Row template, Placement).
      - tests/test_placement.sh, run by ``make test``. The committed LEF places INV_X1 and TAP in both R0 and MX rows with a logic cell and a TAP in every row. Copies that declare only ``SYMMETRY Y`` for every cell, for INV_X1 alone and for TAP alone fail, as do a missing and a garbled LEF. Signoff's lef and rebuilt checks pass on the rebuilt LEF.
+   * - B4
+     - With XOR2_X1 in the library, the placement test's single chain at 30 % utilisation left ROW_7 without a logic cell (two to 32 logic cells in the other rows), so the test failed on a good LEF. The last stop's note had named this risk.
+     - medium
+     - Eight chains, each with its own pins, at 40 % utilisation (Row template, Placement). The check that every row holds a logic cell is kept.
+     - tests/test_placement.sh with INV_X1, XOR2_X1 and TAP: the committed LEF passes with 10 to 20 logic cells in every row, and the copies with only SYMMETRY Y for every cell, for INV_X1, for XOR2_X1 and for TAP still fail on the orientation check.
 
 Review of the characteriser
 ---------------------------

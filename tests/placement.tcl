@@ -8,7 +8,7 @@ proc fail {message} {
 
 set rows 8
 set copies 60
-set utilisation 0.3
+set utilisation 0.4
 set tech_lef $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 set work $env(WORK)
 file mkdir $work
@@ -44,45 +44,53 @@ foreach cell $env(CELLS) {
 if {[lsearch $env(CELLS) $tap_cell] < 0} { fail "no $tap_cell among the cells" }
 if {![info exists logic]} { fail "no logic cell among the cells" }
 
-# a chain of every logic cell, each output driving all inputs of the next instance
+# one chain for each row, each output driving all inputs of the next instance, so that the
+# chains' own pins around the die spread the cells over every row
 set netlist $work/chain.v
 set handle [open $netlist w]
-puts $handle "module chain (chain_in, chain_out);"
-puts $handle "  input chain_in;"
-puts $handle "  output chain_out;"
-set net chain_in
+set ports {}
+for {set chain 0} {$chain < $rows} {incr chain} { lappend ports chain_in_$chain chain_out_$chain }
+puts $handle "module chain ([join $ports {, }]);"
+for {set chain 0} {$chain < $rows} {incr chain} {
+  puts $handle "  input chain_in_$chain;"
+  puts $handle "  output chain_out_$chain;"
+  set net($chain) chain_in_$chain
+}
 set index 0
 set area 0.0
 for {set copy 0} {$copy < $copies} {incr copy} {
   foreach master $logic {
+    set chain [expr {$index % $rows}]
     set pins {}
     set output ""
     foreach term [$master getMTerms] {
       if {[$term getSigType] ne "SIGNAL"} { continue }
       set name [$term getName]
       if {[$term getIoType] eq "INPUT"} {
-        lappend pins ".$name\($net\)"
+        lappend pins ".$name\($net($chain)\)"
       } elseif {$output eq "" && [$term getIoType] eq "OUTPUT"} {
         set output $name
       }
     }
     if {$output ne ""} {
-      set net net_$index
-      puts $handle "  wire $net;"
-      lappend pins ".$output\($net\)"
+      set net($chain) net_$index
+      puts $handle "  wire $net($chain);"
+      lappend pins ".$output\($net($chain)\)"
     }
     puts $handle "  [$master getName] cell_$index ([join $pins {, }]);"
     set area [expr {$area + double([$master getWidth]) * [$master getHeight] / $units / $units}]
     incr index
   }
 }
-puts $handle "  assign chain_out = $net;"
+for {set chain 0} {$chain < $rows} {incr chain} {
+  puts $handle "  assign chain_out_$chain = $net($chain);"
+}
 puts $handle "endmodule"
 close $handle
 read_verilog $netlist
 link_design chain
 
-# eight rows for the chain at 30 percent, so that a library usable only in R0 rows still fits
+# eight rows at 40 percent, so that a library usable only in R0 rows still fits and every row gets cells
 set core_width [expr {ceil($area / ($utilisation * $rows * $row_height) / $site_width) * $site_width}]
 set core_height [expr {$rows * $row_height}]
 set margin [expr {2 * $row_height}]

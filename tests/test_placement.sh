@@ -54,6 +54,9 @@ expect_fail symmetry_y "$work/symmetry_y" "no INV_X1 in an MX row"
 y_only inv_symmetry_y INV_X1
 expect_fail inv_symmetry_y "$work/inv_symmetry_y" "no INV_X1 in an MX row"
 
+y_only xor_symmetry_y XOR2_X1
+expect_fail xor_symmetry_y "$work/xor_symmetry_y" "no XOR2_X1 in an MX row"
+
 y_only tap_symmetry_y TAP
 expect_fail tap_symmetry_y "$work/tap_symmetry_y" "no TAP in an MX row"
 

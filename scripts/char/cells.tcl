@@ -5,6 +5,10 @@ set cell_table {
     function "Y = !A" footprint inv drive 5 kit sg13g2_inv_1
     inputs {A} outputs {Y {!A}}
   }
+  XOR2_X1 {
+    function "Y = A ^ B" footprint xor2 drive 6 kit sg13g2_xor2_1
+    inputs {A B} outputs {Y {A ^ B}}
+  }
   TAP {
     function "Well and substrate ties" footprint tap physical 1
     inputs {} outputs {}
