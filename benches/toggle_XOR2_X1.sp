@@ -14,6 +14,8 @@ let supply = v(vdd)
 set supply = "$&supply"
 set low = 0.05
 set high = 20
+set passes = 0
+set misses = 0
 repeat 12
   let rate = sqrt($low * $high)
   let period = 1e-9 / rate
@@ -30,11 +32,18 @@ repeat 12
   meas tran bottom min v(y) from=$start to=$stop
   if top >= 0.9 * $supply & bottom <= 0.1 * $supply
     set low = $rate
+    let count = $passes + 1
+    set passes = "$&count"
   else
     set high = $rate
+    let count = $misses + 1
+    set misses = "$&count"
   end
   destroy all
 end
-echo "rate_ghz = $low"
+* a rate is printed only when the search saw the output both keep up and fall behind
+if $passes > 0 & $misses > 0
+  echo "rate_ghz = $low"
+end
 .endc
 .end
