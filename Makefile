@@ -2,7 +2,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON := $(or $(PYTHON_EXE),python3)
 
-CELLS := INV_X1 TAP XOR2_X1
+CELLS := INV_X1 TAP XOR2_X1 FA_X1
 KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_xnor2_1
 # extracted for the test of side-state ranking
 RANK_CELLS := sg13g2_a22oi_1

@@ -94,7 +94,7 @@ The cases were found by reading the plan. Each held for the plan as written, and
      - Each XOR-type arc holds only its slowest side state, and its ``when`` claims every state of its sense, so timing analysis also takes the slow delay as the minimum. CMP42_X1 X1 to SUM with X2 to X4 and CIN low passes straight through both sum stages, two stages faster than with X2 and X4 high. A hold check through the fast state is reported clean and fails in silicon.
      - high
      - Each pin and sense gets a group for its slowest side state and a group of its own for its fastest one (Characterisation, Side states).
-     - None yet. The XOR-type characteriser is not built. Its test must show two groups for FA_X1 S with different delays, and signoff's arcs check must pass each at its own ``when``.
+     - tests/test_groups.sh reads the committed tt Liberty. FA_X1 S has two groups for every pin and sense, each side state of the sense lies in exactly one of them, and their delays differ (A to S, positive: 269.3 ps when B&CI, 239.8 ps when !B&!CI, at 215.6 ps and 17.32 fF). A copy in which the fast group claims the slow group's state fails. Signoff's arcs check passes every group at its own ``when`` at tt and ss. tests/test_session.sh shows the same on a three-input XOR of the kit's xor2.
    * - 2
      - Setup and hold bisection had no pass criterion, so it could converge on the edge of metastability, where Q captures but leaves far later than the delay table says, and a zero-slack path would miss at the next stage.
      - high

@@ -9,6 +9,10 @@ set cell_table {
     function "Y = A ^ B" footprint xor2 drive 6 kit sg13g2_xor2_1
     inputs {A B} outputs {Y {A ^ B}}
   }
+  FA_X1 {
+    function "S = A ^ B ^ CI, CO = maj(A, B, CI)" footprint fa drive 6
+    inputs {A B CI} outputs {S {A ^ B ^ CI} CO {(A & B) | (CI & (A | B))}}
+  }
   TAP {
     function "Well and substrate ties" footprint tap physical 1
     inputs {} outputs {}

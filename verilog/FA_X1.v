@@ -1,0 +1,33 @@
+// written by scripts/char/verilog.tcl from the tt Liberty
+`timescale 1ns / 1ps
+`celldefine
+module FA_X1 (A, B, CI, S, CO);
+  input A;
+  input B;
+  input CI;
+  output S;
+  output CO;
+
+  assign S = A ^ B ^ CI;
+
+  assign CO = (A & B) | (CI & (A | B));
+
+  specify
+    if (B & CI) (A => S) = (0.269, 0.326);
+    if (~B & ~CI) (A => S) = (0.240, 0.355);
+    if (~B & CI) (A => S) = (0.385, 0.378);
+    if (B & ~CI) (A => S) = (0.385, 0.374);
+    if (A & CI) (B => S) = (0.275, 0.315);
+    if (~A & ~CI) (B => S) = (0.234, 0.354);
+    if (~A & CI) (B => S) = (0.402, 0.390);
+    if (A & ~CI) (B => S) = (0.377, 0.379);
+    if (~A & ~B) (CI => S) = (0.234, 0.356);
+    if (A & B) (CI => S) = (0.270, 0.303);
+    if (~A & B) (CI => S) = (0.374, 0.379);
+    if (A & ~B) (CI => S) = (0.369, 0.369);
+    (A => CO) = (0.231, 0.295);
+    (B => CO) = (0.237, 0.312);
+    (CI => CO) = (0.227, 0.287);
+  endspecify
+endmodule
+`endcelldefine

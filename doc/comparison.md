@@ -11,6 +11,7 @@ Toggle rate is the highest input frequency at which the output still swings to w
 | XOR2_X1 | 11.29 | 2.124 | 1.400 |
 | sg13g2_xor2_1 | 14.52 | 2.768 | 1.806 |
 | sg13g2_xnor2_1 | 14.52 | 2.535 | 1.654 |
+| FA_X1 | 40.32 | 2.336 | 1.433 |
 
 The figures come from `signoff run signoff/retally.toml` in the run of `bash .ci/run` on a clean clone of commit 17beb9e. XOR2_X1 toggles 23 % slower than the kit's xor2 in 78 % of its area, because its output rises through two PMOS in series (Row template, Cells on the template).
 

@@ -35,7 +35,7 @@ Inside the cell, every drawn layer except the rails, the tap strips, the NWell a
 
 Every cell LEF declares SYMMETRY X Y, and the site keeps SYMMETRY Y as the kit's CoreSite does. Rows alternate between R0 and MX, so a cell that declares only SYMMETRY Y can stand only in the R0 rows. OpenROAD then leaves every other row empty, and `tapcell` puts no TAP into an MX row.
 
-tests/placement.tcl places the library in OpenROAD. It reads the kit's technology LEF, the site and the committed LEF of every cell in the Makefile's CELLS, makes a core of eight rows at 40 % utilisation with the tracks of template/make_tracks.tcl, runs `tapcell` as below, and places 60 copies of each logic cell in eight chains, each with its own pins, with global and detailed placement (and FILL as filler once it exists). It fails unless `check_placement` passes, every instance has an orientation that its row allows, every cell stands in both R0 and MX rows, and every row holds a logic cell and a TAP. `make test` runs it on the committed LEF, which must pass, and on copies that must fail: every cell with only SYMMETRY Y, INV_X1 alone, XOR2_X1 alone, TAP alone, a missing LEF and a garbled one.
+tests/placement.tcl places the library in OpenROAD. It reads the kit's technology LEF, the site and the committed LEF of every cell in the Makefile's CELLS, makes a core of eight rows at 40 % utilisation with the tracks of template/make_tracks.tcl, runs `tapcell` as below, and places 60 copies of each logic cell in eight chains, each with its own pins, with global and detailed placement (and FILL as filler once it exists). It fails unless `check_placement` passes, every instance has an orientation that its row allows, every cell stands in both R0 and MX rows, and every row holds a logic cell and a TAP. `make test` runs it on the committed LEF, which must pass, and on copies that must fail: every cell with only SYMMETRY Y, INV_X1 alone, XOR2_X1 alone, FA_X1 alone, TAP alone, a missing LEF and a garbled one.
 
 With XOR2_X1 added, a single chain at 30 % left the top row without a logic cell (the cells sat in six rows, two to 32 to a row), although every cell stood in both kinds of row. Eight chains whose pins are spread around the die, at 40 %, fill every row (10 to 20 logic cells each in the run with INV_X1, XOR2_X1 and TAP). A library usable only in R0 rows still fits its four rows at 80 %, so the failing copies fail on the orientation check and not on legalisation.
 
@@ -54,12 +54,17 @@ The kit's latch-up rules LU.a and LU.b allow 20 um from any P+ or N+ active to i
 | INV_X1 | 3 | 4.84 | sg13_lv_nmos 0.64/0.13, sg13_lv_pmos 0.89/0.13 |
 | TAP | 2 | 3.23 | none |
 | XOR2_X1 | 7 | 11.29 | sg13_lv_nmos 0.64/0.13 (NOR2 and N gate) and 0.89/0.13 (A and B in series), sg13_lv_pmos 0.89/0.13 |
+| FA_X1 | 25 | 40.32 | sg13_lv_nmos 0.64/0.13, sg13_lv_pmos 0.64/0.13 (carry and sum stages) and 0.89/0.13 (output inverters) |
 
 INV_X1 meets its limit of 4.84 um2 (the kit's sg13g2_inv_1 scaled to the 3.36 um row). Two sites (3.23 um2) cannot hold it under the kit's rules. A vertical gate with a contact on each side needs 0.81 um of Activ, because Cnt.c keeps 0.07 um of Activ around each 0.16 um contact and Cnt.f keeps 0.11 um between a contact and the gate (0.07 + 0.16 + 0.11 + 0.13 + 0.11 + 0.16 + 0.07). Two sites leave 0.75 um once each side keeps 0.105 um, half of Act.b. The 0.05 um enclosure that Cnt.c.digibnd allows inside DigiBnd would still need 0.77 um. Horizontal gates fit in two sites but limit both transistors to about 0.40 um of width, about half of the kit's inverter (0.74 and 1.12 um). The two-site goal is therefore retired.
 
 XOR2_X1 is the AOI21 of A, B and their NOR2 (N), ten transistors with a restoring output. Both diffusion strips run unbroken under the gates A, B, N, B and A from left to right. The NMOS strip holds VSS, N, VSS, Y, the series node and VSS, and the PMOS strip holds N, the NOR2's series node, VDD, the pull-up node, Y and the pull-up node again. The two pull-up contacts are joined by a strap under the VDD rail. The A wire runs just below the PMOS active, the B wire below it and the N wire below that, with the N gate contacted over a 0.64 um NMOS. Y cannot cross these wires, so it leaves its PMOS contact to the right, runs down the right side of the cell and reaches its NMOS contact from the right, below the A contact on the fifth gate. The cell is drawn by scripts/xor2.tcl, which writes mag/XOR2_X1.mag.
 
 The six-site goal (2.88 um) cannot be met with Metal1 alone. Six sites leave 2.67 um of Activ between the side margins. Five gates in one strip need 2.65 um only when one gap carries no contact in either row (0.18 um instead of 0.38 um). A break in a strip adds at least 0.29 um, because Act.c keeps 0.23 um of Activ beyond each gate and Act.b 0.21 um between the strips. That fixes the strips up to a mirror (NMOS VSS, series node, Y, VSS, N, VSS and PMOS N, series node, VDD, pull-up node, Y, pull-up node), and then the N and Y contacts alternate along the channel between the rows, so the two nets must cross. The gates stand at their minimum spacing, so no poly jumper fits between them, and the crossing would need Metal2. Seven sites allow the full 0.38 um in every gap, where N and Y no longer alternate, and leave room at the right side for the Y path.
+
+FA_X1 is the 28-transistor mirror adder with an inverter on each output. The NMOS network of each stage is the mirror image of its PMOS network, so every gate runs as one poly column through both rows. From left to right the cell holds the input pins, the carry stage (gates A, B, CI, B and A over the PMOS nodes x1, VDD, x1, COB, x2 and VDD), the COB bridge, the CO inverter, the CO bridge, the contact of the sum stage's COB gate, the sum stage (gates COB, A, B, CI, CI, B and A over VDD, x3, SB, x3, SB, x5, x4 and VDD), the SB bridge and the S inverter. The adder transistors are 0.64 um wide, which leaves 1.12 um between the rows for exactly three input wires (A at y = 1.94, CI at 1.60 and B at 1.26, each 0.16 um high) with every gate contact on its own wire. No other Metal1 can cross between the rows there, so COB, SB and CO cross on poly bridges in the diffusion breaks. Each row holds two wire heights over its active, the supply contacts at the outer edge and the node straps and bridge links at the inner edge (y = 0.89 and 2.31), with SB's second strap and the CO link at the outer height where no supply contact is in the way. The S output is the only Metal1 crossing, at the right end beyond the input wires. The sum stage places its COB device at the supply end of the stack (VDD, COB, x3, then A, B and CI in parallel to SB), which computes the same function and brings the COB gate to the edge of its strip. A poly jog just above the NMOS active takes that gate to a contact left of the strip. The Metal1 wire from the COB bridge to that contact (x = 4.16 to 5.86 um, y = 0.89 to 1.05 um) is the only connection from COB to the sum stage's COB gates, because the CO inverter's gate is tied to the COB bridge in poly. The cell is drawn by scripts/fa.tcl, which writes mag/FA_X1.mag.
+
+The 14-site goal (6.72 um, 22.6 um2) is not met, and FA_X1 takes 25 sites. With Metal1 alone, the gap between the rows holds exactly the three input wires, so every other net that changes rows crosses on a poly bridge in a diffusion break of its own (COB, CO and SB), and the sum stage's COB gate needs a contact of its own beside its strip. The goal stays open in signoff/pending.
 
 The density goal is the library's area against the kit's nearest cells. The figure `area_vs_kit` in signoff/retally.toml is the summed area of INV_X1, XOR2_X1, XNOR2_X1, BUF_X2, DLY_X1 and DFF_X1 over that of sg13g2_inv_1, sg13g2_xor2_1, sg13g2_xnor2_1, sg13g2_buf_2, sg13g2_dlygate4sd3_1 and sg13g2_dfrbpq_1 (108.864 um2 in the kit's LEF), and its goal is at most 0.70. It stays open in signoff/pending until all six cells are drawn. Areas are the `area_um2` figures of `signoff run signoff/retally.toml`.
 
