@@ -53,15 +53,15 @@ tests/placement.tcl places every cell of the Makefile's CELLS from the committed
 
 ## Step times
 
-Measured by `bash .ci/run` on a clean clone of commit 5a4531c, held to two cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-19. The whole run took 60 s.
+Measured by `bash .ci/run` on a clean clone of commit 8fbac08, held to two cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-19. The whole run took 5 min 47 s.
 
 | Step | Budget on 2 cores | Measured |
 |---|---|---|
-| GDS, LEF, template check (`make views check`) | 3 min | 2 s |
-| extraction and characterisation, tt and ss side by side (`make -j2 models`) | 15 min | 4 s |
-| `signoff run signoff/retally.toml` (`make signoff`) | 15 min | 22 s |
-| project tests (`make test`) | 3 min | 32 s |
+| GDS, LEF, template check (`make views check`) | 3 min | 3 s |
+| extraction and characterisation, tt and ss side by side (`make -j2 models`) | 15 min | 141 s |
+| `signoff run signoff/retally.toml` (`make signoff`) | 15 min | 95 s |
+| project tests (`make test`) | 3 min | 107 s |
 
-Each corner is one ngspice session on one core. In that run the tt session (INV_X1, TAP and the kit's sg13g2_inv_1, 50 transients) took 1.9 s and the ss session (INV_X1 and TAP, 25 transients) 0.6 s, against the plan's 15 minutes per corner for the whole library.
+Each corner is one ngspice session on one core. In that run the tt session (INV_X1, TAP, XOR2_X1 and FA_X1, with the kit's sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_xnor2_1 for the comparison, 811 transients) took 137 s and the ss session (the four library cells, 561 transients) 86 s, against the plan's 15 minutes per corner for the whole library. FA_X1 alone accounts for 436 transients at each corner.
 
 The macro and the routed block are not built yet, so their steps have no time.

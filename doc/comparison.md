@@ -13,7 +13,7 @@ Toggle rate is the highest input frequency at which the output still swings to w
 | sg13g2_xnor2_1 | 14.52 | 2.535 | 1.654 |
 | FA_X1 | 40.32 | 2.336 | 1.433 |
 
-The figures come from `signoff run signoff/retally.toml` in the run of `bash .ci/run` on a clean clone of commit 17beb9e. XOR2_X1 toggles 23 % slower than the kit's xor2 in 78 % of its area, because its output rises through two PMOS in series (Row template, Cells on the template).
+The figures come from `signoff run signoff/retally.toml` in the run of `bash .ci/run` on a clean clone of commit 8fbac08. XOR2_X1 toggles 23 % slower than the kit's xor2 in 78 % of its area, because its output rises through two PMOS in series (Row template, Cells on the template).
 
 tests/test_toggle.sh runs the bench of sg13g2_xor2_1 at tt and compares it with a hand calculation from the characteriser's tt Liberty. Half a period must cover 0.9 of the output's full ramp, and the full ramp is the 20 to 80 % slew over 0.6, so the estimate is 1 / (3 s) for the larger output slew s at the bench's load and input slews. The slower rising output (105.5 ps) gives 3.161 GHz, against 2.768 GHz on the bench (ratio 0.876), because the output's exponential tail is slower than a straight ramp. The test allows 25 %.
 
