@@ -62,6 +62,6 @@ Measured by `bash .ci/run` on a clean clone of commit 8fbac08, held to two cores
 | `signoff run signoff/retally.toml` (`make signoff`) | 15 min | 95 s |
 | project tests (`make test`) | 3 min | 107 s |
 
-Each corner is one ngspice session on one core. In that run the tt session (INV_X1, TAP, XOR2_X1 and FA_X1, with the kit's sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_xnor2_1 for the comparison, 811 transients) took 137 s and the ss session (the four library cells, 561 transients) 86 s, against the plan's 15 minutes per corner for the whole library. FA_X1 alone accounts for 436 transients at each corner.
+Each corner is one ngspice session on one core. In that run the tt session (INV_X1, TAP, XOR2_X1 and FA_X1, with the kit's sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_xnor2_1 for the comparison, 811 transients) took 137 s and the ss session (the four library cells, 561 transients) 86 s, against the plan's 15 minutes per corner for the whole library. FA_X1 alone accounts for 461 transients at tt and 436 at ss.
 
 The macro and the routed block are not built yet, so their steps have no time.
