@@ -1,21 +1,6 @@
 # magic -dnull -noconsole -rcfile $MAGICRC scripts/fa.tcl, from the top of the project, writes mag/FA_X1.mag
-drc off
-snap internal
-cellname rename (UNNAMED) FA_X1
-load FA_X1
-
-proc draw {type x1 y1 x2 y2} {
-  box values ${x1}um ${y1}um ${x2}um ${y2}um
-  paint $type
-}
-
-proc pin {name index class use x1 y1 x2 y2} {
-  box values ${x1}um ${y1}um ${x2}um ${y2}um
-  label $name c metal1
-  port make $index
-  port $name class $class
-  port $name use $use
-}
+source scripts/draw.tcl
+start_cell FA_X1
 
 # every gate column runs through both rows, and each input has its own wire between them
 set carry_gates {1.37 A 1.88 B 2.39 CI 2.90 B 3.30 A}
@@ -162,8 +147,5 @@ pin CO 5 output signal 4.935 2.375 5.145 2.665
 pin VDD 6 inout power 0 3.24 12.00 3.48
 pin VSS 7 inout ground 0 -0.12 12.00 0.12
 
-property FIXED_BBOX "0 0 12.00 3.36"
-property written_by "scripts/fa.tcl"
-select top cell
-save mag/FA_X1
+save_cell FA_X1 12.00 scripts/fa.tcl
 quit -noprompt

@@ -1,21 +1,6 @@
 # magic -dnull -noconsole -rcfile $MAGICRC scripts/xor2.tcl, from the top of the project, writes mag/XOR2_X1.mag
-drc off
-snap internal
-cellname rename (UNNAMED) XOR2_X1
-load XOR2_X1
-
-proc draw {type x1 y1 x2 y2} {
-  box values ${x1}um ${y1}um ${x2}um ${y2}um
-  paint $type
-}
-
-proc pin {name index class use x1 y1 x2 y2} {
-  box values ${x1}um ${y1}um ${x2}um ${y2}um
-  label $name c metal1
-  port make $index
-  port $name class $class
-  port $name use $use
-}
+source scripts/draw.tcl
+start_cell XOR2_X1
 
 # the nor2 gates A and B sit left of the aoi21 gates N, B and A
 set gates {0.445 0.955 1.465 2.005 2.515}
@@ -99,8 +84,5 @@ pin Y 3 output signal 2.535 1.115 2.745 1.405
 pin VDD 4 inout power 0 3.24 3.36 3.48
 pin VSS 5 inout ground 0 -0.12 3.36 0.12
 
-property FIXED_BBOX "0 0 3.36 3.36"
-property written_by "scripts/xor2.tcl"
-select top cell
-save mag/XOR2_X1
+save_cell XOR2_X1 3.36 scripts/xor2.tcl
 quit -noprompt

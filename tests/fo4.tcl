@@ -3,11 +3,10 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/scripts/char/lib.tcl
 source $root/scripts/char/libread.tcl
 source $root/scripts/char/datasheet.tcl
+source $root/tests/bound.tcl
 
 # a table read on a load that the gates replace can differ from the chain by a few percent
 set bound 0.10
-
-proc within {ratio bound} { expr {abs($ratio - 1) <= $bound} }
 
 proc instance {name input output ports cell} {
   set nodes [lmap port $ports {
@@ -17,14 +16,7 @@ proc instance {name input output ports cell} {
 }
 
 if {[llength $argv] == 2 && [lindex $argv 0] eq "within"} {
-  set cases {1.0 1 1.099 1 0.901 1 1.101 0 0.899 0 2.0 0 0.5 0}
-  set failed 0
-  foreach {ratio expected} $cases {
-    set verdict [within $ratio $bound]
-    puts "ratio $ratio: [expr {$verdict ? "within" : "outside"}] [expr {$verdict == $expected ? "as expected" : "WRONG"}]"
-    if {$verdict != $expected} { incr failed }
-  }
-  exit [expr {$failed > 0}]
+  exit [expr {[within_cases $bound] > 0}]
 }
 
 if {[llength $argv] != 4} {

@@ -3,12 +3,11 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/scripts/char/lib.tcl
 source $root/scripts/char/libread.tcl
 source $root/scripts/char/datasheet.tcl
+source $root/tests/bound.tcl
 
 # the estimate takes the output as a straight ramp and ignores its exponential tail, which slows
 # the real cell, so the bench may sit some way below it
 set bound 0.25
-
-proc within {ratio bound} { expr {abs($ratio - 1) <= $bound} }
 
 # the output must cover 90 % of the swing within half a period after its ramp began, so half a
 # period is 0.9 of the full ramp, and the full ramp is the 20 to 80 % slew over 0.6
@@ -17,12 +16,7 @@ proc estimate_ghz {rise_slew fall_slew} {
 }
 
 if {[lindex $argv 0] eq "within"} {
-  set failed 0
-  foreach {ratio expected} {1.0 1 1.249 1 0.751 1 1.251 0 0.749 0 2.0 0 0.5 0} {
-    set verdict [within $ratio $bound]
-    puts "ratio $ratio: [expr {$verdict ? "within" : "outside"}] [expr {$verdict == $expected ? "as expected" : "WRONG"}]"
-    if {$verdict != $expected} { incr failed }
-  }
+  set failed [within_cases $bound]
   foreach {rise fall expected} {0.1 0.05 3.3333 0.05 0.1 3.3333 0.3 0.3 1.1111} {
     set value [estimate_ghz $rise $fall]
     set ok [expr {abs($value - $expected) < 1e-3}]
