@@ -4,7 +4,7 @@ The Liberty, Verilog and datasheet views of every cell are written from ngspice 
 
 | Step | Script | Product |
 |---|---|---|
-| extraction | `signoff extract signoff/retally.toml` | build/extracted/CELL.spice, for the kit's sg13g2_inv_1 too |
+| extraction | `signoff extract signoff/retally.toml` | build/extracted/CELL.spice, for the kit's sg13g2_inv_1, xor2_1 and xnor2_1 too, and for sg13g2_a22oi_1 of the ranking test |
 | one session per corner | scripts/char/session.tcl | build/char/CORNER/session.sp, session.out and results.tcl |
 | Liberty | scripts/char/liberty.tcl | build/lib/retally_CORNER.lib, and build/kit/retally_kit_tt_1p20V_25C.lib for the kit's cells |
 | Verilog | scripts/char/verilog.tcl | build/verilog/CELL.v |
@@ -46,12 +46,12 @@ The step was chosen on an earlier form of session.tcl (commit 58f40af), which ra
 
 Where a group is sensitised in more than one side state, the session ranks the states before it runs the tables. Every state is simulated at two grid points (0.06333 ns with 4.162 fF, and 0.7342 ns with 72.08 fF), and for each input edge the state with the largest sum of delays is kept. The choice is made inside the session in ngspice's control language, because the tables are run in the same session. The table run uses the state kept for the rising input, and a second table run, made only where the falling input kept another state, gives the falling input's entries. Each table entry thus comes from the slowest side state of its edge. The Tcl reader checks every choice against the delays that the session printed, and stops where ngspice kept a state that was not the slowest.
 
-For a cell whose output is not unate in a pin (XOR2_X1, XNOR2_X1, HA_X1 S, FA_X1 S, CMP42_X1 SUM and CARRY), each related pin gets its timing groups for each sense of the arc, and two groups are written for each sense:
+For a cell whose output is not unate in a pin (XOR2_X1, XNOR2_X1, HA_X1 S, FA_X1 S, CMP42_X1 SUM and CARRY), each related pin gets its timing groups for each sense of the arc, each with a `when`. A sense with one side state (XOR2_X1) gets one group that names it. A sense with several gets two groups:
 
 - the slowest side state, whose `when` covers every side state of that sense except the fastest, and
 - the fastest side state, in a group of its own with a `when` that names that state alone.
 
-Late analysis then takes the slower table and early analysis the faster one. A single table in the slowest state with a `when` over every state would also serve as the minimum delay, and a hold check on a path through the fast state (for example CMP42_X1 X1 to SUM with X2 to X4 and CIN low, which passes straight through both sum stages) would be reported clean when it is not. The Liberty writer refuses a pin that drives an output with both senses until these groups are written with XOR2_X1.
+The fastest state is the one with the least sum of rising and falling delays at the two ranking points, and the slow group's tables then come from the slowest of the other states for each edge. FA_X1 S has two states per sense, so each of its twelve groups names one state. Late analysis takes the slower table and early analysis the faster one. A single table in the slowest state with a `when` over every state would also serve as the minimum delay, and a hold check on a path through the fast state (for example CMP42_X1 X1 to SUM with X2 to X4 and CIN low, which passes straight through both sum stages) would be reported clean when it is not. The Liberty writer refuses a pin that drives an output with both senses in a group without a `when`.
 
 ## Measurements
 
@@ -93,7 +93,7 @@ Both were run by `bash .ci/run` on a clean clone of commit 5a4531c, after the tt
 
 The tables read FO4 7 % faster than the chain, because the chain's input edges are not straight ramps and its gate loads are not linear capacitors.
 
-A third test runs the side-state ranking. tests/test_session.sh characterises the kit's sg13g2_a22oi_1, whose four pins each have three side states, at tt, and checks that every group kept states of its own and that the Liberty writer takes the result.
+tests/test_groups.sh reads the committed tt Liberty and checks that FA_X1 S has a slow and a fast group for every pin and sense, that each side state lies in exactly one of them, and that their delays differ. A third test runs the side-state ranking. tests/test_session.sh characterises the kit's sg13g2_a22oi_1, whose four pins each have three side states, at tt, and checks that every group kept states of its own and that the Liberty writer takes the result.
 
 ## Setup and hold
 
