@@ -93,7 +93,7 @@ Both were run by `bash .ci/run` on a clean clone of commit 5a4531c, after the tt
 
 The tables read FO4 7 % faster than the chain, because the chain's input edges are not straight ramps and its gate loads are not linear capacitors.
 
-tests/test_groups.sh reads the committed tt Liberty and checks that FA_X1 S has a slow and a fast group for every pin and sense, that each side state lies in exactly one of them, and that their delays differ. A third test runs the side-state ranking. tests/test_session.sh characterises the kit's sg13g2_a22oi_1, whose four pins each have three side states, at tt, and checks that every group kept states of its own and that the Liberty writer takes the result.
+tests/test_groups.sh reads the committed tt Liberty and checks that FA_X1 S has a slow and a fast group for every pin and sense, that each side state lies in exactly one of them, and that their delays differ. tests/test_session.sh runs the side-state ranking itself. It characterises the kit's sg13g2_a22oi_1, whose four pins each have three side states, at tt, and checks that every group kept states of its own and that the Liberty writer takes the result.
 
 ## Setup and hold
 
