@@ -44,8 +44,7 @@ foreach cell $env(CELLS) {
 if {[lsearch $env(CELLS) $tap_cell] < 0} { fail "no $tap_cell among the cells" }
 if {![info exists logic]} { fail "no logic cell among the cells" }
 
-# one chain for each row, each output driving all inputs of the next instance, so that the
-# chains' own pins around the die spread the cells over every row
+# one chain for each row
 set netlist $work/chain.v
 set handle [open $netlist w]
 set ports {}
@@ -55,12 +54,15 @@ for {set chain 0} {$chain < $rows} {incr chain} {
   puts $handle "  input chain_in_$chain;"
   puts $handle "  output chain_out_$chain;"
   set net($chain) chain_in_$chain
+  set members($chain) {}
 }
 set index 0
 set area 0.0
 for {set copy 0} {$copy < $copies} {incr copy} {
+  set position 0
   foreach master $logic {
-    set chain [expr {$index % $rows}]
+    set chain [expr {($copy + $position) % $rows}]
+    incr position
     set pins {}
     set output ""
     foreach term [$master getMTerms] {
@@ -78,6 +80,7 @@ for {set copy 0} {$copy < $copies} {incr copy} {
       lappend pins ".$output\($net($chain)\)"
     }
     puts $handle "  [$master getName] cell_$index ([join $pins {, }]);"
+    lappend members($chain) cell_$index
     set area [expr {$area + double([$master getWidth]) * [$master getHeight] / $units / $units}]
     incr index
   }
@@ -90,7 +93,7 @@ close $handle
 read_verilog $netlist
 link_design chain
 
-# eight rows at 40 percent, so that a library usable only in R0 rows still fits and every row gets cells
+# eight rows at 40 percent, so that a library usable only in R0 rows still fits
 set core_width [expr {ceil($area / ($utilisation * $rows * $row_height) / $site_width) * $site_width}]
 set core_height [expr {$rows * $row_height}]
 set margin [expr {2 * $row_height}]
@@ -100,15 +103,36 @@ initialize_floorplan -site $site_name \
 source template/make_tracks.tcl
 tapcell -distance $tap_distance -tapcell_master $tap_cell -endcap_master $tap_cell
 place_pins -hor_layers Metal3 -ver_layers Metal2
-global_placement -density $utilisation
+
+# chains seeded on their rows
+# global placement is not used, because with DFF_X1 it left ROW_7 without a logic cell. each chain
+# is spread evenly along its own row instead, and detailed_placement only legalises, which also moves
+# a cell out of every row whose orientation its LEF does not allow.
+set block [ord::get_db_block]
+set row_list [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}}}} [$block getRows]]
+if {[llength $row_list] != $rows} { fail "[llength $row_list] rows, not $rows" }
+set site [expr {round($site_width * $units)}]
+for {set chain 0} {$chain < $rows} {incr chain} {
+  set row [lindex $row_list $chain]
+  set box [$row getBBox]
+  set used 0
+  foreach name $members($chain) { incr used [[[$block findInst $name] getMaster] getWidth] }
+  set gap [expr {([$box xMax] - [$box xMin] - $used) / max(1, [llength $members($chain)])}]
+  set offset 0
+  foreach name $members($chain) {
+    set inst [$block findInst $name]
+    $inst setOrient [$row getOrient]
+    $inst setLocation [expr {[$box xMin] + $offset / $site * $site}] [$box yMin]
+    $inst setPlacementStatus PLACED
+    incr offset [expr {[[$inst getMaster] getWidth] + $gap}]
+  }
+}
+
 if {[catch {detailed_placement} message]} { fail "detailed_placement: $message" }
 if {[info exists spacers]} { filler_placement $spacers }
 if {[catch {check_placement -verbose} message]} { fail "check_placement: $message" }
 
 # orientations by row
-set block [ord::get_db_block]
-set row_list [$block getRows]
-if {[llength $row_list] != $rows} { fail "[llength $row_list] rows, not $rows" }
 foreach row $row_list {
   set bottom [[$row getBBox] yMin]
   set row_orient($bottom) [$row getOrient]

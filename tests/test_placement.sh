@@ -60,6 +60,9 @@ expect_fail xor_symmetry_y "$work/xor_symmetry_y" "no XOR2_X1 in an MX row"
 y_only fa_symmetry_y FA_X1
 expect_fail fa_symmetry_y "$work/fa_symmetry_y" "no FA_X1 in an MX row"
 
+y_only dff_symmetry_y DFF_X1
+expect_fail dff_symmetry_y "$work/dff_symmetry_y" "no DFF_X1 in an MX row"
+
 y_only tap_symmetry_y TAP
 expect_fail tap_symmetry_y "$work/tap_symmetry_y" "no TAP in an MX row"
 

@@ -35,9 +35,9 @@ Inside the cell, every drawn layer except the rails, the tap strips, the NWell a
 
 Every cell LEF declares SYMMETRY X Y, and the site keeps SYMMETRY Y as the kit's CoreSite does. Rows alternate between R0 and MX, so a cell that declares only SYMMETRY Y can stand only in the R0 rows. OpenROAD then leaves every other row empty, and `tapcell` puts no TAP into an MX row.
 
-tests/placement.tcl places the library in OpenROAD. It reads the kit's technology LEF, the site and the committed LEF of every cell in the Makefile's CELLS, makes a core of eight rows at 40 % utilisation with the tracks of template/make_tracks.tcl, runs `tapcell` as below, and places 60 copies of each logic cell in eight chains, each with its own pins, with global and detailed placement (and FILL as filler once it exists). It fails unless `check_placement` passes, every instance has an orientation that its row allows, every cell stands in both R0 and MX rows, and every row holds a logic cell and a TAP. `make test` runs it on the committed LEF, which must pass, and on copies that must fail: every cell with only SYMMETRY Y, INV_X1 alone, XOR2_X1 alone, FA_X1 alone, TAP alone, a missing LEF and a garbled one.
+tests/placement.tcl places the library in OpenROAD. It reads the kit's technology LEF, the site and the committed LEF of every cell in the Makefile's CELLS, makes a core of eight rows at 40 % utilisation with the tracks of template/make_tracks.tcl, runs `tapcell` as below, and places 60 copies of each logic cell in eight chains, one to a row. The copies of each cell take the rows in turn, every chain is spread evenly along its own row, and detailed placement then legalises the instances (with FILL as filler once it exists). It fails unless `check_placement` passes, every instance has an orientation that its row allows, every cell stands in both R0 and MX rows, and every row holds a logic cell and a TAP. `make test` runs it on the committed LEF, which must pass, and on copies that must fail: every cell with only SYMMETRY Y, INV_X1 alone, XOR2_X1 alone, FA_X1 alone, DFF_X1 alone, TAP alone, a missing LEF and a garbled one.
 
-With XOR2_X1 added, a single chain at 30 % left the top row without a logic cell (the cells sat in six rows, two to 32 to a row), although every cell stood in both kinds of row. Eight chains whose pins are spread around the die, at 40 %, fill every row (10 to 20 logic cells each in the run with INV_X1, XOR2_X1 and TAP). A library usable only in R0 rows still fits its four rows at 80 %, so the failing copies fail on the orientation check and not on legalisation.
+Global placement is not used, because it spread the chains unevenly. With DFF_X1 added it left ROW_7 without a logic cell at 40 %, although every cell stood in both kinds of row. Seeding fills every row before detailed placement, which moves an instance by a few sites and into a neighbouring row only where it must (11 of the 240 on the committed LEF). A cell that declares only SYMMETRY Y is moved out of the MX rows in this way. A library usable only in R0 rows still fits its four rows at 80 %, so the failing copies fail on the orientation check and not on legalisation.
 
 ## TAP and tap spacing
 
