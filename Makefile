@@ -8,7 +8,7 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_xnor2_1 sg13g2_dfrbpq_1
 RANK_CELLS := sg13g2_a22oi_1
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 TEMPLATE := template/template.tcl
-CHAR := scripts/char/lib.tcl scripts/char/cells.tcl scripts/char/corners.tcl
+CHAR := scripts/char/lib.tcl scripts/char/cells.tcl scripts/char/corners.tcl scripts/char/sequential.tcl
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -60,17 +60,20 @@ build/extracted/cells.stamp: $(GDS) $(CELLS:%=cdl/%.cdl) signoff/retally.toml Ma
 	signoff extract signoff/retally.toml $(CELLS) $(KIT_CELLS) $(RANK_CELLS) > build/log/extract.log 2>&1 || { cat build/log/extract.log; exit 1; }
 	touch $@
 
-# one session for each corner; make -j2 runs tt and ss side by side
+# one session for each corner and one for the kit's cells at tt; make -j2 shares them between two cores
 build/char/tt/results.tcl: build/extracted/cells.stamp scripts/char/session.tcl $(CHAR)
-	tclsh scripts/char/session.tcl tt build/char/tt build/extracted $(CELLS) $(KIT_CELLS)
+	tclsh scripts/char/session.tcl tt build/char/tt build/extracted $(CELLS)
 
 build/char/ss/results.tcl: build/extracted/cells.stamp scripts/char/session.tcl $(CHAR)
 	tclsh scripts/char/session.tcl ss build/char/ss build/extracted $(CELLS)
 
+build/char/kit/results.tcl: build/extracted/cells.stamp scripts/char/session.tcl $(CHAR)
+	tclsh scripts/char/session.tcl tt build/char/kit build/extracted $(KIT_CELLS)
+
 build/lib/retally_%.lib: build/char/$$(firstword $$(subst _, ,$$*))/results.tcl $(LEF) scripts/char/liberty.tcl $(CHAR)
 	tclsh scripts/char/liberty.tcl $(firstword $(subst _, ,$*)) $< $@ retally_$* $(LEF) -- $(CELLS)
 
-$(KIT_LIB): build/char/tt/results.tcl scripts/char/liberty.tcl $(CHAR)
+$(KIT_LIB): build/char/kit/results.tcl scripts/char/liberty.tcl $(CHAR)
 	tclsh scripts/char/liberty.tcl tt $< $@ retally_kit_tt_1p20V_25C $(KIT_LEF) -- $(KIT_CELLS)
 
 build/verilog/%.v: $(LIB_tt) scripts/char/verilog.tcl scripts/char/libread.tcl $(CHAR)

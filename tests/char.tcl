@@ -634,5 +634,237 @@ fails "expected_keys: no choice in the output" "*no side state for G on the inpu
   expected_keys $plan "@m G.choice.rise 0\n"
 }
 
+# bisection of setup, hold and pulse width
+set search_plan [dict create kind setup captured 1 low -0.4 unit 0.003125 clock_edge 1.0]
+set search_outputs [dict create Q 1 QN 0]
+
+# records of a search on a cell that passes from k = limit up; edits {step name value} change a record
+proc search_records {plan limit {edits {}}} {
+  set captured [dict get $plan captured]
+  set values [dict create]
+  set lo 0
+  set hi 256
+  for {set s 0} {$s < 8} {incr s} {
+    set k [expr {($lo + $hi) / 2}]
+    set x [expr {([dict get $plan low] + $k * [dict get $plan unit]) * 1e-9}]
+    set time [expr {[dict get $plan clock_edge] * 1e-9 + ([dict get $plan kind] eq "low" ? $x : 0) + 1.1 * 2e-10}]
+    set high [expr {($k >= $limit) == $captured}]
+    set record [dict create k $k time $time check [expr {$high ? 0.9 : 0.1}] Q [expr {$high ? 1.2 : 0.0}] QN [expr {$high ? 0.0 : 1.2}]]
+    foreach {step name value} $edits {
+      if {$step == $s} { dict set record $name $value }
+    }
+    dict with record {
+      if {$captured} {
+        set pass [expr {$check > 0.6 && $Q > 1.08 && $QN < 0.12}]
+      } else {
+        set pass [expr {$check < 0.6 && $Q < 0.12 && $QN > 1.08}]
+      }
+    }
+    dict for {name value} $record { dict set values S.s$s.$name $value }
+    if {$pass} { set hi $k } else { set lo $k }
+  }
+  dict set values S.limit $hi
+  return $values
+}
+
+proc replay {values {plan ""}} {
+  if {$plan eq ""} { set plan $::search_plan }
+  ff_search_replay $values S $plan $::search_outputs 1.2 2e-10
+}
+
+case "ff_search_replay: the passing end of the last interval (limit 150)" {
+  near [replay [search_records $::search_plan 150]] [expr {-0.4 + 150 * 0.003125}]
+}
+
+case "ff_search_replay: a last step just short of half the supply fails, so the limit is its upper end" {
+  set values [search_records $::search_plan 149 {7 check 0.5999}]
+  same [dict get $values S.s7.k] 149
+  near [replay $values] [expr {-0.4 + 150 * 0.003125}]
+}
+
+case "ff_search_replay: a last step just past half the supply passes, so the limit is the step" {
+  set values [search_records $::search_plan 150 {7 check 0.6001 7 Q 1.2 7 QN 0.0}]
+  same [dict get $values S.s7.k] 149
+  near [replay $values] [expr {-0.4 + 149 * 0.003125}]
+}
+
+case "ff_search_replay: a late output fails the step although it ends at its rail" {
+  set values [search_records $::search_plan 100 {0 check 0.3}]
+  same [dict get $values S.s0.Q] 1.2
+  near [replay $values] [expr {-0.4 + 129 * 0.003125}]
+}
+
+case "ff_search_replay: a wrong capture fails the step although the output crossed in time" {
+  set values [search_records $::search_plan 100 {0 Q 1.07}]
+  near [replay $values] [expr {-0.4 + 129 * 0.003125}]
+}
+
+case "ff_search_replay: QN left short of its rail fails the step" {
+  set values [search_records $::search_plan 100 {0 QN 0.13}]
+  near [replay $values] [expr {-0.4 + 129 * 0.003125}]
+}
+
+case "ff_search_replay: a captured 0 judges the output falling" {
+  set plan [dict replace $::search_plan captured 0]
+  near [replay [search_records $plan 40] $plan] [expr {-0.4 + 40 * 0.003125}]
+}
+
+fails "ff_search_replay: records of a rising output replayed as a captured 0" "*the bisection asks for*" {
+  set plan [dict replace $::search_plan captured 0]
+  replay [search_records $::search_plan 40] $plan
+}
+
+case "ff_search_replay: a low pulse is judged after its capturing edge" {
+  set plan [dict replace $::search_plan kind low low 0.0]
+  near [replay [search_records $plan 77] $plan] [expr {77 * 0.003125}]
+}
+
+fails "ff_search_replay: every step failed" "*every step failed, so the limit lies above the search range" {
+  replay [search_records $::search_plan 256]
+}
+
+fails "ff_search_replay: every step passed" "*every step passed*" {
+  replay [search_records $::search_plan 0]
+}
+
+fails "ff_search_replay: ngspice stepped to another point" "*step 3 ran at k = 145, the bisection asks for 144" {
+  replay [search_records $::search_plan 150 {3 k 145}]
+}
+
+fails "ff_search_replay: the output judged at another time" "*step 2 judged the output at*" {
+  replay [search_records $::search_plan 150 {2 time 1.3e-9}]
+}
+
+fails "ff_search_replay: ngspice ended elsewhere" "*ngspice ended its search at 151, the steps give 150" {
+  set values [search_records $::search_plan 150]
+  dict set values S.limit 151
+  replay $values
+}
+
+fails "ff_search_replay: a step that did not run" "*step 5 has no check" {
+  set values [search_records $::search_plan 150]
+  dict unset values S.s5.check
+  replay $values
+}
+
+fails "read_measures: an aborted transient" "*ngspice output line 2: Error: measure  m4  find(AT) : out of interval" {
+  read_measures "@m S.s0.k 128\nError: measure  m4  find(AT) : out of interval\n" {S.s0.k}
+}
+
+case "pwl_text: edges at their half-supply times" {
+  same [pwl_text 1.2 0 {{1.0 0.2 1} {2.0 0.4 0}}] "0 0 0.9n 0 1.1n 1.2 1.8n 1.2 2.2n 0"
+}
+
+fails "pwl_text: overlapping edges" "edges overlap at 1.1 ns" {
+  pwl_text 1.2 0 {{1.0 0.2 1} {1.1 0.2 0}}
+}
+
+fails "ff_info: an output that is neither state" "*output Q is 'D', neither IQ nor IQN" {
+  dict set ::cell_table FF_TEST {function "" footprint dff drive 5 inputs {D CLK} outputs {Q D} ff {clock CLK data D state IQ inverse IQN}}
+  ff_info FF_TEST
+}
+
+case "leak_settled: 1.9 % apart" {
+  leak_settled L -1.019e-8 -1.0e-8
+}
+
+fails "leak_settled: 2.1 % apart, the end the larger" "L: the supply current has not settled*" {
+  leak_settled L -1.0e-8 -1.021e-8
+}
+
+fails "leak_settled: 2.1 % apart, half way the larger" "L: the supply current has not settled*" {
+  leak_settled L -1.021e-8 -1.0e-8
+}
+
+# flip-flop views from synthetic results
+proc ff_results {edits} {
+  set grid [dict create]
+  set row [dict create]
+  for {set i 0} {$i < 5} {incr i} {
+    dict set row $i 0.01
+    for {set j 0} {$j < 5} {incr j} { dict set grid $i $j 0.1 }
+  }
+  set table [dict create]
+  foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} { dict set table $name $grid }
+  set data [dict create leakage [dict create !CLK&!D&!Q 200.0 CLK&D&Q 300.0]]
+  dict set data arcs [list [dict create output Q pin CLK table $table] [dict create output QN pin CLK table $table]]
+  foreach pin {D CLK} {
+    dict set data pins $pin capacitance [dict create 0 {rise 0.001 fall 0.001} 1 {rise 0.001 fall 0.001}]
+    dict set data pins $pin power [dict create [expr {$pin eq "D" ? "!CLK" : "!D&!Q"}] [dict create rise_power $row fall_power $row]]
+  }
+  foreach kind {setup hold} { foreach edge {rise fall} { dict set data searches $kind $edge $grid } }
+  foreach kind {high low} { foreach edge {rise fall} { dict set data searches $kind $edge 0 $row } }
+  foreach {path value} $edits { dict set data {*}$path $value }
+  return $data
+}
+
+proc ff_library {edits} {
+  write_file $::work/ff.lef "MACRO DFF_X1\n  SIZE 9.6 BY 3.36 ;\nEND DFF_X1\n"
+  set results [dict create "" [dict create simulator ngspice-45] DFF_X1 [ff_results $edits]]
+  lib_parse [library_text ff_test tt $results DFF_X1 [list $::work/ff.lef]]
+}
+
+proc ff_check {library pin type name {i 0} {j ""}} {
+  check_entry $library DFF_X1 $pin $type $name $i $j
+}
+
+case "ff_cell_text: the high pulse is the larger captured value, larger first" {
+  near [ff_check [ff_library {{searches high rise 0 2} 0.3 {searches high fall 0 2} 0.2}] CLK min_pulse_width rise_constraint 2] 0.3
+}
+
+case "ff_cell_text: the high pulse is the larger captured value, larger last" {
+  near [ff_check [ff_library {{searches high rise 0 2} 0.2 {searches high fall 0 2} 0.3}] CLK min_pulse_width rise_constraint 2] 0.3
+}
+
+case "ff_cell_text: the low pulse is the fall constraint" {
+  near [ff_check [ff_library {{searches low rise 0 1} 0.4 {searches high rise 0 1} 0.2}] CLK min_pulse_width fall_constraint 1] 0.4
+}
+
+case "ff_cell_text: hold of a falling D at D slew 3, CLK slew 1" {
+  set library [ff_library {{searches hold fall 3 1} -0.05 {searches hold fall 1 3} 0.07}]
+  near [ff_check $library D hold_rising fall_constraint 3 1] -0.05
+  near [ff_check $library D hold_rising rise_constraint 3 1] 0.1
+}
+
+case "ff_cell_text: the larger capacitance of the two levels, larger first and larger last" {
+  set library [ff_library {{pins CLK capacitance 0 rise} 0.003 {pins D capacitance 1 fall} 0.002}]
+  set cell [lib_group $library cell DFF_X1]
+  near [lib_attribute [lib_group $cell pin CLK] rise_capacitance] 0.003
+  near [lib_attribute [lib_group $cell pin D] fall_capacitance] 0.002
+}
+
+fails "ff_cell_text: a missing setup entry" "*no setup limit for the rise edge at slews 4, 4" {
+  set data [ff_results {}]
+  dict unset data searches setup rise 4 4
+  write_file $::work/ff.lef "MACRO DFF_X1\n  SIZE 9.6 BY 3.36 ;\nEND DFF_X1\n"
+  library_text ff_test tt [dict create "" [dict create simulator ngspice-45] DFF_X1 $data] DFF_X1 [list $::work/ff.lef]
+}
+
+proc ff_verilog_of {edits} {
+  cell_verilog [ff_library $edits] DFF_X1
+}
+
+case "verilog: the setup limit is the larger middle entry, rise the larger" {
+  set text [ff_verilog_of {{searches setup rise 2 2} 0.15 {searches setup fall 2 2} 0.12}]
+  if {![string match {*$setup(D, posedge CLK, 0.150);*} $text]} { error "no setup of 0.150 in\n$text" }
+}
+
+case "verilog: the setup limit is the larger middle entry, fall the larger" {
+  set text [ff_verilog_of {{searches setup rise 2 2} 0.12 {searches setup fall 2 2} 0.15}]
+  if {![string match {*$setup(D, posedge CLK, 0.150);*} $text]} { error "no setup of 0.150 in\n$text" }
+}
+
+case "verilog: a negative hold is written as 0" {
+  set text [ff_verilog_of {{searches hold rise 2 2} -0.03 {searches hold fall 2 2} -0.05}]
+  if {![string match {*$hold(posedge CLK, D, 0.000);*} $text]} { error "no hold of 0 in\n$text" }
+}
+
+case "verilog: QN follows the inverse of the state" {
+  set text [ff_verilog_of {}]
+  foreach line {{assign QN = ~IQ;} {always @(posedge CLK) IQ <= D;} {(posedge CLK => (QN -: D)) = (0.100, 0.100);} {$width(negedge CLK, 0.010);}} {
+    if {[string first $line $text] < 0} { error "no '$line' in\n$text" }
+  }
+}
+
 puts "$count cases, $failures failed"
 if {$failures} { exit 1 }

@@ -13,6 +13,11 @@ set cell_table {
     function "S = A ^ B ^ CI, CO = maj(A, B, CI)" footprint fa drive 6
     inputs {A B CI} outputs {S {A ^ B ^ CI} CO {(A & B) | (CI & (A | B))}}
   }
+  DFF_X1 {
+    function "Q and QN take D at the rising edge of CLK" footprint dff drive 5 kit sg13g2_dfrbpq_1
+    inputs {D CLK} outputs {Q IQ QN IQN}
+    ff {clock CLK data D state IQ inverse IQN}
+  }
   TAP {
     function "Well and substrate ties" footprint tap physical 1
     inputs {} outputs {}
@@ -32,6 +37,11 @@ set kit_table {
   sg13g2_xnor2_1 {
     function "Y = !(A ^ B)" footprint xnor2 drive 5
     inputs {A B} outputs {Y {!(A ^ B)}}
+  }
+  sg13g2_dfrbpq_1 {
+    function "Q takes D at the rising edge of CLK, RESET_B held high" footprint dfrbpq drive 5
+    inputs {D CLK} outputs {Q IQ}
+    ff {clock CLK data D state IQ inverse IQN tied {RESET_B 1}}
   }
   sg13g2_a22oi_1 {
     function "Y = !((A1 & A2) | (B1 & B2))" footprint a22oi drive 6

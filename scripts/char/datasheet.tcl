@@ -101,6 +101,8 @@ proc datasheet {cell libraries kit_library} {
     return "$text[source_line $tt]"
   }
 
+  if {[dict exists $info ff]} { return "$text[ff_datasheet $cell $libraries $kit_library]" }
+
   append text "\n## Pins\n\n| Pin | Direction | Function | Capacitance at tt (fF) | Capacitance at ss (fF) |\n|---|---|---|---|---|\n"
   foreach pin [dict get $info inputs] {
     set values [lmap corner {tt ss} {
@@ -162,6 +164,107 @@ proc datasheet {cell libraries kit_library} {
       set row [list $name [format %.2f [lib_attribute [lib_group $library cell $name] area]] \
         [ff [dict get $fo4 load]] [ps [dict get $fo4 slew]] [ps [dict get $fo4 delay]] \
         [fj [dict get $fo4 internal]] [fj [dict get $fo4 total]]]
+      append text "| [join $row { | }] |\n"
+    }
+  }
+  append text [source_line $tt]
+}
+
+# a check's table entry: setup and hold by D slew and CLK slew, pulse width by CLK slew
+proc check_entry {library cell pin type name i {j ""}} {
+  set found {}
+  foreach timing [lib_groups [lib_group [lib_group $library cell $cell] pin $pin] timing] {
+    if {[lib_attribute $timing timing_type] eq $type} { lappend found $timing }
+  }
+  if {[llength $found] != 1} { error "$cell: [llength $found] $type groups on $pin" }
+  set values [dict get [lib_table $library [lib_group [lindex $found 0] $name *]] values]
+  expr {$j eq "" ? [lindex $values 0 $i] : [lindex $values $i $j]}
+}
+
+proc pin_energy {library cell pin when i} {
+  foreach power [lib_groups [lib_group [lib_group $library cell $cell] pin $pin] internal_power] {
+    if {[optional_attribute $power when] ne $when} continue
+    return [expr {[lindex [dict get [lib_table $library [lib_group $power rise_power *]] values] 0 $i] \
+      + [lindex [dict get [lib_table $library [lib_group $power fall_power *]] values] 0 $i]}]
+  }
+  error "$cell: no internal power on $pin when '$when'"
+}
+
+proc ff_datasheet {cell libraries kit_library} {
+  set info [cell_info $cell]
+  set ff [dict get $info ff]
+  set clock [dict get $ff clock]
+  set data [dict get $ff data]
+  set tt [dict get $libraries tt]
+  set slews [slew_index]
+  set loads [load_index]
+  set middle 2
+
+  set text "\n## Pins\n\n| Pin | Direction | Function | Capacitance at tt (fF) | Capacitance at ss (fF) |\n|---|---|---|---|---|\n"
+  foreach pin [dict get $info inputs] {
+    set values [lmap corner {tt ss} {
+      ff [lib_attribute [lib_group [lib_group [dict get $libraries $corner] cell $cell] pin $pin] capacitance]
+    }]
+    set role [expr {$pin eq $clock ? "clock, rising edge" : "data"}]
+    append text "| $pin | input | $role | [join $values { | }] |\n"
+  }
+  foreach {output function} [dict get $info outputs] {
+    set role [expr {$function eq [dict get $ff state] ? "stored D" : "inverse of the stored D"}]
+    append text "| $output | output | $role | | |\n"
+  }
+
+  append text "\n## Clock to output\n\n"
+  append text "Delays run from 50 % of the rising $clock edge to 50 % of the output, slews from 20 to 80 %. Energy is the internal energy of a rising and a falling output, each with its $clock edge.\n\n"
+  append text "| Corner | Output | $clock slew (ps) | Load (fF) | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |\n"
+  append text "|---|---|---|---|---|---|---|---|---|\n"
+  dict for {corner library} $libraries {
+    foreach {output function} [dict get $info outputs] {
+      set tables [timing_tables $library $cell $clock $output]
+      foreach point {0 2 4} {
+        set row [list $corner $output [ps [lindex $slews $point]] [ff [lindex $loads $point]]]
+        append text "| [join [concat $row [table_row $tables $point $point]] { | }] |\n"
+      }
+    }
+  }
+
+  append text "\n## Setup, hold and pulse width\n\n"
+  append text "Setup runs from the $data edge to the $clock edge, hold from the $clock edge to the $data edge that leaves the captured level, and pulse width between the 50 % points of the two $clock edges. Each is the least time at which the output still takes the captured level no more than 10 % after its settled delay. Rise and fall name the $data edge, and high and low the $clock pulse.\n\n"
+  append text "| Corner | $data slew (ps) | $clock slew (ps) | Setup rise (ps) | Setup fall (ps) | Hold rise (ps) | Hold fall (ps) | Pulse high (ps) | Pulse low (ps) |\n"
+  append text "|---|---|---|---|---|---|---|---|---|\n"
+  dict for {corner library} $libraries {
+    foreach {i j} {0 0 2 2 4 4 0 4 4 0} {
+      set row [list $corner [ps [lindex $slews $i]] [ps [lindex $slews $j]]]
+      foreach type {setup_rising hold_rising} {
+        foreach edge {rise fall} { lappend row [ps [check_entry $library $cell $data $type ${edge}_constraint $i $j]] }
+      }
+      foreach name {rise_constraint fall_constraint} { lappend row [ps [check_entry $library $cell $clock min_pulse_width $name $j]] }
+      append text "| [join $row { | }] |\n"
+    }
+  }
+
+  append text "\n## Leakage\n\n| Corner | State | Leakage (pW) |\n|---|---|---|\n"
+  dict for {corner library} $libraries {
+    foreach {when value} [leakage_states [lib_group $library cell $cell]] {
+      append text "| $corner | $when | [format %.1f $value] |\n"
+    }
+  }
+
+  if {[dict exists $info kit]} {
+    set kit [dict get $info kit]
+    set output [lindex [dict get $info outputs] 0]
+    append text "\n## Against the kit\n\n"
+    append text "At tt and the middle of the tables ([ps [lindex $slews $middle]] ps slews, [ff [lindex $loads $middle]] fF on $output). Setup and hold are the larger of the rise and fall entries. The toggle energy is the internal energy of a cycle in which $output rises and falls, and the clock energy that of a $clock cycle in which $output holds a 0. Both cells come from the same characteriser.\n\n"
+    append text "| Cell | Area (um2) | Clock to $output rise (ps) | Clock to $output fall (ps) | Setup (ps) | Hold (ps) | Toggle energy (fJ) | Clock energy (fJ) |\n"
+    append text "|---|---|---|---|---|---|---|---|\n"
+    foreach {name library} [list $cell $tt $kit $kit_library] {
+      set tables [timing_tables $library $name $clock $output]
+      set row [list $name [format %.2f [lib_attribute [lib_group $library cell $name] area]]]
+      foreach table {cell_rise cell_fall} { lappend row [ps [lindex [dict get $tables $table values] $middle $middle]] }
+      foreach type {setup_rising hold_rising} {
+        lappend row [ps [max_of [lmap edge {rise fall} { check_entry $library $name $data $type ${edge}_constraint $middle $middle }]]]
+      }
+      lappend row [fj [expr {[lindex [dict get $tables rise_power values] $middle $middle] + [lindex [dict get $tables fall_power values] $middle $middle]}]]
+      lappend row [fj [pin_energy $library $name $clock "!$data&!$output" $middle]]
       append text "| [join $row { | }] |\n"
     }
   }

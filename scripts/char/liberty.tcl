@@ -109,6 +109,7 @@ proc cell_text {cell data area} {
     append text "    dont_touch : true;\n    dont_use : true;\n  \}\n"
     return $text
   }
+  if {[dict exists $info ff]} { return "$text[ff_cell_text $cell $data]" }
   dict for {when value} $leakage {
     append text "    leakage_power () \{\n      value : [number $value];\n      when : \"$when\";\n    \}\n"
   }
@@ -167,6 +168,103 @@ proc cell_text {cell data area} {
   append text "  \}\n"
 }
 
+proc row_text {indent name template values count} {
+  set row {}
+  for {set i 0} {$i < $count} {incr i} {
+    if {![dict exists $values $i]} { error "table $name lacks the value at slew $i" }
+    set value [dict get $values $i]
+    if {![is_finite $value]} { error "table $name has '$value' at slew $i" }
+    lappend row [number $value]
+  }
+  return "$indent$name ($template) \{\n$indent  values (\"[join $row ", "]\");\n$indent\}\n"
+}
+
+proc search_table {searches kind edge rows} {
+  set table [dict create]
+  for {set i 0} {$i < $rows} {incr i} {
+    for {set j 0} {$j < 5} {incr j} {
+      if {![dict exists $searches $kind $edge $i $j]} { error "no $kind limit for the $edge edge at slews $i, $j" }
+      dict set table $i $j [dict get $searches $kind $edge $i $j]
+    }
+  }
+  return $table
+}
+
+# flip-flop body after the leakage: the ff group, the clock and data pins with their checks, the outputs
+proc ff_cell_text {cell data} {
+  global tables energies
+  set info [cell_info $cell]
+  set ff [dict get $info ff]
+  set clock [dict get $ff clock]
+  set pin [dict get $ff data]
+  set searches [dict get $data searches]
+  set text ""
+  dict for {when value} [dict get $data leakage] {
+    append text "    leakage_power () \{\n      value : [number $value];\n      when : \"$when\";\n    \}\n"
+  }
+  append text "    ff ([dict get $ff state], [dict get $ff inverse]) \{\n"
+  append text "      clocked_on : \"$clock\";\n      next_state : \"$pin\";\n    \}\n"
+  foreach input [list $pin $clock] {
+    set pin_data [dict get $data pins $input]
+    set rise [max_of [dict values [dict map {level edges} [dict get $pin_data capacitance] { dict get $edges rise }]]]
+    set fall [max_of [dict values [dict map {level edges} [dict get $pin_data capacitance] { dict get $edges fall }]]]
+    append text "    pin ($input) \{\n      direction : \"input\";\n"
+    if {$input eq $clock} { append text "      clock : true;\n" } else { append text "      nextstate_type : data;\n" }
+    append text "      capacitance : [number [expr {($rise + $fall) / 2}]];\n"
+    append text "      rise_capacitance : [number $rise];\n      fall_capacitance : [number $fall];\n"
+    append text "      max_transition : [lindex [slew_index] end];\n"
+    if {$input eq $clock} {
+      set widths [dict create]
+      foreach kind {high low} {
+        for {set j 0} {$j < 5} {incr j} {
+          dict set widths $kind $j [max_of [lmap edge {rise fall} { dict get $searches $kind $edge 0 $j }]]
+        }
+      }
+      append text "      timing () \{\n        related_pin : \"$clock\";\n        timing_type : min_pulse_width;\n"
+      append text [row_text "        " rise_constraint width_5 [dict get $widths high] 5]
+      append text [row_text "        " fall_constraint width_5 [dict get $widths low] 5]
+      append text "      \}\n"
+    } else {
+      foreach kind {setup hold} {
+        append text "      timing () \{\n        related_pin : \"$clock\";\n        timing_type : ${kind}_rising;\n"
+        foreach edge {rise fall} {
+          append text [table_text "        " ${edge}_constraint constraint_5x5 [search_table $searches $kind $edge 5] 5 5]
+        }
+        append text "      \}\n"
+      }
+    }
+    dict for {when power} [dict get $pin_data power] {
+      append text "      internal_power () \{\n        when : \"$when\";\n"
+      foreach name $energies {
+        append text [row_text "        " $name energy_slew [dict get $power $name] 5]
+      }
+      append text "      \}\n"
+    }
+    append text "    \}\n"
+  }
+  foreach {output function} [dict get $info outputs] {
+    set arc {}
+    foreach candidate [dict get $data arcs] {
+      if {[dict get $candidate output] eq $output} { set arc $candidate }
+    }
+    if {$arc eq {}} { error "$cell output $output has no arc from $clock" }
+    set table [dict get $arc table]
+    append text "    pin ($output) \{\n      direction : \"output\";\n      function : \"$function\";\n"
+    append text "      max_capacitance : [lindex [load_index] end];\n"
+    append text "      timing () \{\n        related_pin : \"$clock\";\n"
+    append text "        timing_sense : non_unate;\n        timing_type : rising_edge;\n"
+    foreach name $tables {
+      append text [table_text "        " $name delay_5x5 [dict get $table $name] 5 5]
+    }
+    append text "      \}\n      internal_power () \{\n        related_pin : \"$clock\";\n"
+    foreach name $energies {
+      append text [table_text "        " $name energy_5x5 [dict get $table $name] 5 5]
+    }
+    append text "      \}\n    \}\n"
+  }
+  append text "  \}\n"
+}
+
 proc library_text {name corner_name results cells lef_files} {
   set corner [corner_info $corner_name]
   set slews [join [slew_index] ", "]
@@ -219,6 +317,20 @@ proc library_text {name corner_name results cells lef_files} {
     variable_2 : total_output_net_capacitance;
     index_1 (\"$slews\");
     index_2 (\"$loads\");
+  \}
+  power_lut_template (energy_slew) \{
+    variable_1 : input_transition_time;
+    index_1 (\"$slews\");
+  \}
+  lu_table_template (constraint_5x5) \{
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 (\"$slews\");
+    index_2 (\"$slews\");
+  \}
+  lu_table_template (width_5) \{
+    variable_1 : constrained_pin_transition;
+    index_1 (\"$slews\");
   \}
 "
   foreach cell $cells {

@@ -131,8 +131,14 @@ proc lib_table {library group} {
   if {[llength $templates] != 1} { error "liberty: [llength $templates] templates named '$name'" }
   set template [lindex $templates 0]
   set index_1 [lib_template_or_own $group $template index_1]
-  set index_2 [lib_template_or_own $group $template index_2]
   set rows [lmap row [lib_attribute $group values] { lib_numbers $row }]
+  if {![lib_has_index $group $template variable_2]} {
+    if {[llength $rows] != 1 || [llength [lindex $rows 0]] != [llength $index_1]} {
+      error "liberty: [dict get $group type] has no single row of [llength $index_1] values"
+    }
+    return [dict create index_1 $index_1 index_2 {} values $rows]
+  }
+  set index_2 [lib_template_or_own $group $template index_2]
   if {[llength $rows] != [llength $index_1]} {
     error "liberty: [dict get $group type] has [llength $rows] rows for [llength $index_1] slews"
   }
@@ -142,6 +148,15 @@ proc lib_table {library group} {
     }
   }
   dict create index_1 $index_1 index_2 $index_2 values $rows
+}
+
+proc lib_has_index {group template name} {
+  foreach source [list $group $template] {
+    foreach {key value} [dict get $source attributes] {
+      if {$key eq $name} { return 1 }
+    }
+  }
+  return 0
 }
 
 proc lib_template_or_own {group template name} {

@@ -1,5 +1,6 @@
 # usage: tclsh scripts/char/session.tcl CORNER RUN_DIR NETLIST_DIR CELL...
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
+source [file join [file dirname [file normalize [info script]]] sequential.tcl]
 
 # side states are ranked at these grid points before the tables are run
 set rank_points {{1 1} {3 3}}
@@ -19,7 +20,7 @@ proc full_vector {inputs partial} {
 proc plan_groups {cells} {
   set groups {}
   foreach cell $cells {
-    if {[is_physical $cell]} continue
+    if {[is_physical $cell] || [is_sequential $cell]} continue
     set keys {}
     set states [dict create]
     foreach arc [sensitised $cell] {
@@ -41,6 +42,7 @@ proc plan_groups {cells} {
 proc plan_leakage {cells} {
   set fixtures {}
   foreach cell $cells {
+    if {[is_sequential $cell]} continue
     set number 0
     foreach vector [input_vectors [dict get [cell_info $cell] inputs]] {
       lappend fixtures [dict create cell $cell name l[incr number] vector $vector]
@@ -322,9 +324,17 @@ proc write_session {corner_name cells netlist_dir run_dir} {
     lappend expected {*}[table_keys $group $corner $id ""]
     lappend deck remcirc
   }
+
+  set sequential [lmap cell $cells { expr {[is_sequential $cell] ? $cell : [continue]} }]
+  foreach cell $sequential {
+    lassign [ff_deck $cell $corner [dict get $netlists $cell] $ports($cell) $run_dir count] lines keys
+    lappend deck {*}$lines
+    lappend expected {*}$keys
+  }
   lappend deck .endc .end
   write_file [file join $run_dir session.sp] "[join $deck \n]\n"
-  dict create corner $corner_name groups $groups leakage $leakage expected $expected conditional $conditional
+  dict create corner $corner_name groups $groups leakage $leakage expected $expected conditional $conditional \
+    sequential $sequential
 }
 
 # the second table run of a group is made only where the edges keep different side states
@@ -456,6 +466,9 @@ proc reduce {plan values} {
       dict set results $cell arcs $arcs
     }
   }
+  foreach cell [dict get $plan sequential] {
+    dict set results $cell [ff_reduce $cell [dict get $plan corner] $values]
+  }
   return $results
 }
 
@@ -549,6 +562,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
   set results [reduce $plan $values]
   set version [lindex [regexp -inline {ngspice-\S+} [exec ngspice --version]] 0]
   set transients [llength [dict keys $values *.drise]]
+  foreach pattern {*.d1 *.q1 *.leak.*.vdd *.s?.k} { incr transients [llength [dict keys $values $pattern]] }
   set meta [dict create corner $corner_name seconds $seconds transients $transients \
     measurements [llength [dict get $plan expected]] simulator $version]
   write_file results.tcl [format_results $results $meta]

@@ -27,6 +27,7 @@ proc cell_verilog {library cell} {
   append text "module $cell ([join [concat $inputs $outputs] {, }]);\n"
   foreach pin $inputs { append text "  input $pin;\n" }
   foreach pin $outputs { append text "  output $pin;\n" }
+  if {[llength [lib_groups $group ff]]} { return "$text[ff_verilog $library $group]" }
   set paths {}
   foreach pin [lib_groups $group pin] {
     if {[lib_attribute $pin direction] ne "output"} continue
@@ -50,6 +51,68 @@ proc cell_verilog {library cell} {
     append text "\n  specify\n[join $paths \n]\n  endspecify\n"
   }
   append text "endmodule\n`endcelldefine\n"
+}
+
+proc middle_entry {library group name} {
+  global middle
+  set table [lib_table $library [lib_group $group $name *]]
+  set row [lindex [dict get $table values] [expr {[llength [dict get $table values]] > 1 ? $middle : 0}]]
+  format %.3f [lindex $row $middle]
+}
+
+# a flip-flop: the state register, the clock-to-output paths and the checks of the tt Liberty;
+# a negative setup or hold is written as 0, because Verilog takes no negative limit in $setup or $hold
+proc ff_verilog {library group} {
+  set ff [lib_group $group ff *]
+  lassign [split [dict get $ff name] ,] state inverse
+  set state [string trim $state]
+  set inverse [string trim $inverse]
+  set clock [lib_attribute $ff clocked_on]
+  set next [lib_attribute $ff next_state]
+  if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $clock]} { error "ff clocked_on '$clock' is not a single pin" }
+  set text "  reg $state;\n\n  always @(posedge $clock) $state <= [verilog_expression $next];\n"
+  set paths {}
+  foreach pin [lib_groups $group pin] {
+    if {[lib_attribute $pin direction] ne "output"} continue
+    set output [dict get $pin name]
+    set function [lib_attribute $pin function]
+    if {$function eq $state} {
+      append text "  assign $output = $state;\n"
+      set polarity +
+    } elseif {$function eq $inverse} {
+      append text "  assign $output = ~$state;\n"
+      set polarity -
+    } else {
+      error "output $output is '$function', neither $state nor $inverse"
+    }
+    foreach timing [lib_groups $pin timing] {
+      if {[lib_attribute $timing timing_type] ne "rising_edge"} continue
+      set delays [lmap edge {rise fall} { middle_entry $library $timing cell_$edge }]
+      lappend paths "    (posedge [lib_attribute $timing related_pin] => ($output ${polarity}: $next)) = ([join $delays {, }]);"
+    }
+  }
+  foreach pin [lib_groups $group pin] {
+    set name [dict get $pin name]
+    foreach timing [lib_groups $pin timing] {
+      set related [lib_attribute $timing related_pin]
+      switch [lib_attribute $timing timing_type] {
+        setup_rising - hold_rising {
+          set limit [max_of [lmap edge {rise fall} { middle_entry $library $timing ${edge}_constraint }]]
+          set limit [format %.3f [expr {max(0.0, $limit)}]]
+          if {[lib_attribute $timing timing_type] eq "setup_rising"} {
+            lappend paths "    \$setup($name, posedge $related, $limit);"
+          } else {
+            lappend paths "    \$hold(posedge $related, $name, $limit);"
+          }
+        }
+        min_pulse_width {
+          lappend paths "    \$width(posedge $name, [middle_entry $library $timing rise_constraint]);"
+          lappend paths "    \$width(negedge $name, [middle_entry $library $timing fall_constraint]);"
+        }
+      }
+    }
+  }
+  append text "\n  specify\n[join $paths \n]\n  endspecify\nendmodule\n`endcelldefine\n"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,0 +1,67 @@
+# one setup search of DFF_X1 at tt against the session's own, and the same search on a circuit
+# that cannot converge, which must stop the reader
+set root [file normalize [file join [file dirname [info script]] ..]]
+set argv0 tests
+source $root/scripts/char/session.tcl
+source $root/scripts/char/liberty.tcl
+
+lassign $argv work results_path
+set work [file normalize $work]
+file delete -force $work
+file mkdir $work
+set cell DFF_X1
+set corner [corner_info tt]
+set vdd [dict get $corner vdd]
+set netlist $root/build/extracted/$cell.spice
+set results [read_results $results_path]
+set flop [ff_info $cell]
+set outputs [dict get $flop polarity]
+set expected_limit [dict get $results $cell searches setup rise 0 0]
+foreach arc [dict get $results $cell arcs] {
+  if {[dict get $arc output] eq "Q"} { set reference [expr {[dict get $arc table cell_rise 0 0] * 1e-9}] }
+}
+
+proc search {name extra} {
+  global work cell corner netlist flop reference vdd outputs
+  set run $work/$name
+  file mkdir $run
+  set lines [ff_circuit $cell $corner $netlist [subckt_ports $netlist $cell]]
+  set lines [linsert $lines end-1 {*}$extra]
+  write_file $run/$cell.cir "[join $lines \n]\n"
+  set plan [ff_search_plan $cell $corner setup rise 0 0]
+  set id $cell.setup.rise.0.0
+  set count 0
+  set deck [list "* bisection test" .control "pre_set num_threads=1" \
+    "pre_osdi $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi" \
+    "source $cell.cir" "set ref_Q_0_1 = \"$reference\""]
+  lappend deck {*}[ff_search_lines $cell $corner $flop $plan $id "\$ref_Q_0_1" count] .endc .end
+  write_file $run/session.sp "[join $deck \n]\n"
+  set expected {}
+  for {set s 0} {$s < 8} {incr s} {
+    lappend expected {*}[lmap key [concat k time check [dict keys $outputs]] { string cat $id.s$s.$key }]
+  }
+  lappend expected $id.limit
+  cd $run
+  catch { exec ngspice -b session.sp >& session.out }
+  set values [read_measures [read_file session.out] $expected]
+  ff_search_replay $values $id $plan $outputs $vdd $reference
+}
+
+set failed 0
+set limit [search clean {}]
+if {abs($limit - $expected_limit) > 1e-6} {
+  puts "FAIL the search gives [format %.6f $limit] ns, the session [format %.6f $expected_limit] ns"
+  incr failed
+} else {
+  puts "pass the search repeats the session's setup of [format %.1f [expr {$limit * 1000}]] ps"
+}
+
+# deliberate test bug in a copy of the circuit: a current that grows with the cube of Q's swing
+# once the clock has risen, which no time step can follow
+if {[catch {search stuck {"bstuck out_Q 0 i = 1e9*(v(out_Q)-0.3)^3*(time>0.9n)"}} message]} {
+  puts "pass a search that does not converge stops the reader: [lindex [split $message \n] 0]"
+} else {
+  puts "FAIL a search that does not converge returned $message"
+  incr failed
+}
+exit [expr {$failed > 0}]

@@ -2,7 +2,7 @@
 
 retally is a standard-cell library and a tiled PVT-monitor macro (PVTMON8) for the IHP SG13G2 process at 1.2 V on its sg13_lv devices. Every layout is a Magic `.mag` file drawn by hand with the kit's tech file, every cell has one hand-written CDL schematic, and Tcl scripts drive Magic, Netgen, KLayout and ngspice to write the other views. The Liberty at tt and ss, the Verilog models and the datasheets come from the project's own characteriser, described in the Characterisation page. The cells sit on an eight-track row template of their own, described in the Row template page.
 
-The library so far holds INV_X1, XOR2_X1, FA_X1 and TAP. Everything else that the library and the macro will hold is listed, with its reason, in signoff/pending.
+The library so far holds INV_X1, XOR2_X1, FA_X1, DFF_X1 and TAP. Everything else that the library and the macro will hold is listed, with its reason, in signoff/pending.
 
 ## Setting up
 
@@ -23,14 +23,14 @@ Only a run of `signoff run signoff/retally.toml` whose last line reads SIGNOFF P
 | `make lef` | writes build/lef/CELL.lef with Magic from the exported GDS |
 | `make check` | holds every exported GDS to the row template (scripts/template.py) |
 | `make extract` | `signoff extract` of every cell and of the kit cells that the characteriser compares with, into build/extracted/ |
-| `make models` | characterises tt and ss (one ngspice session each, side by side with `-j2`) and writes the Liberty, Verilog and datasheets under build/ |
+| `make models` | characterises tt and ss, and the kit's cells at tt for the comparison (one ngspice session each, two at a time with `-j2`), and writes the Liberty, Verilog and datasheets under build/ |
 | `make signoff` | `signoff run signoff/retally.toml` on what was just built |
 | `make copies` | copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/datasheets/, before a commit; CI never runs it, so the rebuilt check compares each committed copy with a fresh build |
 | `make test` | runs tests/run, whose last line reads 'N passed, N failed' |
 
 `scripts/lvs.sh CELL` runs Netgen on one exported cell against its CDL while drawing. It ties the cell's wells to its rails as a row's TAP cells do, and it cannot judge a cell without devices, such as TAP. Sign-off LVS is signoff's.
 
-tests/test_fo4.sh and tests/test_kit.sh need `make models` first. They compare the FO4 delay of the tables with an inverter chain in ngspice, and the characteriser's sg13g2_inv_1 with the kit's own Liberty (Characterisation, Checks of the characteriser).
+tests/test_fo4.sh, tests/test_kit.sh and tests/test_bisection.sh need `make models` first. The first two compare the FO4 delay of the tables with an inverter chain in ngspice, and the characteriser's sg13g2_inv_1 with the kit's own Liberty (Characterisation, Checks of the characteriser). The third repeats one setup search of DFF_X1 from the tt session and runs the same search on a copy of the circuit that cannot converge, which must stop the reader (Characterisation, Flip-flops).
 
 tests/placement.tcl places every cell of the Makefile's CELLS from the committed LEF in eight OpenROAD rows, and fails unless each cell stands in both R0 and MX rows (Row template, Placement). `make test` runs it through tests/test_placement.sh.
 

@@ -4,13 +4,13 @@ The Liberty, Verilog and datasheet views of every cell are written from ngspice 
 
 | Step | Script | Product |
 |---|---|---|
-| extraction | `signoff extract signoff/retally.toml` | build/extracted/CELL.spice, for the kit's sg13g2_inv_1, xor2_1 and xnor2_1 too, and for sg13g2_a22oi_1 of the ranking test |
-| one session per corner | scripts/char/session.tcl | build/char/CORNER/session.sp, session.out and results.tcl |
+| extraction | `signoff extract signoff/retally.toml` | build/extracted/CELL.spice, for the kit's sg13g2_inv_1, xor2_1, xnor2_1 and dfrbpq_1 too, and for sg13g2_a22oi_1 of the ranking test |
+| one session per corner, and one for the kit's cells at tt | scripts/char/session.tcl | build/char/CORNER/ and build/char/kit/, each with session.sp, session.out and results.tcl |
 | Liberty | scripts/char/liberty.tcl | build/lib/retally_CORNER.lib, and build/kit/retally_kit_tt_1p20V_25C.lib for the kit's cells |
 | Verilog | scripts/char/verilog.tcl | build/verilog/CELL.v |
 | datasheets | scripts/char/datasheet.tcl | build/datasheets/CELL.md |
 
-`make -j2 models` runs all of them, with the tt and ss sessions side by side. `make copies` copies the Liberty to lib/, the Verilog to verilog/ and the datasheets to doc/datasheets/, and signoff's rebuilt check compares each copy with a fresh build. The cells, their functions, footprints and expected drive are listed in scripts/char/cells.tcl, and the corners in scripts/char/corners.tcl.
+`make -j2 models` runs all of them, two sessions at a time. `make copies` copies the Liberty to lib/, the Verilog to verilog/ and the datasheets to doc/datasheets/, and signoff's rebuilt check compares each copy with a fresh build. The cells, their functions, footprints and expected drive are listed in scripts/char/cells.tcl, and the corners in scripts/char/corners.tcl.
 
 ## Corners
 
@@ -28,8 +28,9 @@ The process is the section of the kit's cornerMOSlv library of that name (mos_tt
 
 Each corner is one ngspice session in its own run folder (build/char/CORNER), with one thread (`num_threads=1`) and a fixed seed. The session script (session.sp) is a control block that loads small circuits one after the other with `source` and drops each with `remcirc`, so every transient simulates one copy of one cell:
 
-- leakage.cir holds a copy of every cell for every input vector, each with its own supply and its own source for the high inputs, and is solved once at an operating point.
+- leakage.cir holds a copy of every combinational cell for every input vector, each with its own supply and its own source for the high inputs, and is solved once at an operating point.
 - One circuit for each group, a group being a related pin, an output and a sense of the arc. It holds the cell with a ramp on the related pin, a dc source on every side pin and a capacitor on every output. Only the vectors that the measurements read are saved.
+- One circuit for each flip-flop, described under Flip-flops below.
 
 Tables are 5 input slews by 5 loads, spaced logarithmically over 0.0186 to 2.5 ns and 1 to 300 fF:
 
@@ -69,7 +70,7 @@ Slew, energy and capacitance come from the same transients as the delay. Where a
 
 ## Views
 
-The Liberty follows the kit's header: time in ns, capacitance in pF, leakage in pW, energy in pJ, the kit's thresholds and `slew_derate_from_library` of 1. Templates are `delay_5x5` and `energy_5x5`. TAP carries its area, footprint, leakage, `dont_touch` and `dont_use`, and nothing else. Each Verilog model carries a specify block whose rise and fall delays are the tt tables' `cell_rise` and `cell_fall` at the middle point (0.2156 ns, 17.32 fF). Each datasheet gives pins, delays and slews at three grid points at tt and ss, leakage per state and, for a cell with a kit counterpart, the FO4 figures beside the kit cell's from this characteriser.
+The Liberty follows the kit's header: time in ns, capacitance in pF, leakage in pW, energy in pJ, the kit's thresholds and `slew_derate_from_library` of 1. Templates are `delay_5x5` and `energy_5x5`, and for flip-flops also `constraint_5x5`, `width_5` and `energy_slew`. TAP carries its area, footprint, leakage, `dont_touch` and `dont_use`, and nothing else. Each Verilog model carries a specify block whose rise and fall delays are the tt tables' `cell_rise` and `cell_fall` at the middle point (0.2156 ns, 17.32 fF). Each datasheet gives pins, delays and slews at three grid points at tt and ss, leakage per state and, for a cell with a kit counterpart, the FO4 figures beside the kit cell's from this characteriser.
 
 FO4 is read from the tt tables. The cell drives four times its own input capacitance, fed with the slew that it produces under that load, found by iterating on the mean of the rise and fall slews. The delay is the mean of rise and fall delay, and energy is the internal rise plus fall energy, alone and with the load's C V2.
 
@@ -95,6 +96,21 @@ The tables read FO4 7 % faster than the chain, because the chain's input edges a
 
 tests/test_groups.sh reads the committed tt Liberty and checks that FA_X1 S has a slow and a fast group for every pin and sense, that each side state lies in exactly one of them, and that their delays differ. tests/test_session.sh runs the side-state ranking itself. It characterises the kit's sg13g2_a22oi_1, whose four pins each have three side states, at tt, and checks that every group kept states of its own. It also characterises two of the kit's sg13g2_xor2_1 in series as a three-input XOR and checks that every pin and sense gets a slow and a fast group with disjoint whens, the fast one with the smaller sum of delays at the ranking points. The Liberty writer must take both results.
 
-## Setup and hold
+## Flip-flops
 
-Setup and hold of DFF_X1 are found by bisection with exactly 8 steps at each point of a 5 by 5 grid of data and clock slews. A step passes only when Q captures the new value and its clock-to-Q delay is no more than 10 % above the clock-to-Q delay with D settled early. Without the delay limit, bisection converges on the edge of metastability, where the flip-flop still captures but Q leaves far later than the delay table says, and a path that meets setup with zero slack would miss at the next stage. The Liberty holds the passing end of the last bisection interval. A simulation that does not converge fails the run and never yields a value.
+A cell with an `ff` entry in scripts/char/cells.tcl (DFF_X1, and the kit's sg13g2_dfrbpq_1 with RESET_B tied high) is characterised in one circuit of its own, with a ramp source on CLK and on D and a capacitor on each output. A latch can rest at its metastable point in an operating point, so every transient starts with a clock pulse on the fastest slew that loads a known state, and nothing is measured before it. The runs of one corner are:
+
+| Run | Count | Gives |
+|---|---|---|
+| clock to output | 25 per output | CLK to Q and QN delay, slew and energy at each clock slew and load, capturing a 1 and then a 0 |
+| quiet clock | 5 for each stored level | CLK rise and fall energy with D equal to Q, and the CLK capacitance |
+| hidden data | 5 for each clock level | D rise and fall energy with CLK held, and the D capacitance |
+| leakage | 8 | power in each state of CLK, D and Q, averaged over the last 0.1 ns of a settled transient |
+| setup and hold | 4 x 25 | the limit for D rising and falling at each data and clock slew, by bisection |
+| pulse width | 4 x 5 | the least CLK high and low time at each clock slew, for a captured 1 and 0, by bisection |
+
+Each search has exactly 8 steps over 256 units of its range, so the result is the passing end of an interval of one unit. Setup is the time from the D edge to the CLK edge, and hold the time from the CLK edge to the D edge that leaves the captured level, both between 50 % points, and each search covers plus and minus a quarter of the two ramps plus 0.4 ns times the corner's slow factor. Pulse width is the time between the 50 % points of the two CLK edges, and its search covers 0 to the clock ramp plus 0.5 ns times the slow factor. Where the pulse is shorter than a ramp, the two ramps meet at a peak below the rail. A step passes only when Q crosses 50 % no later than 10 % after its settled delay and Q and QN end within 10 % of VDD of the rails that the captured value sets. The settled delay is the clock-to-output table's entry at the same clock slew and 1 fF, the load of every search. Without the delay limit the search would converge on the edge of metastability, where the flip-flop still captures but Q leaves far later than the delay table says, and a path that meets setup with zero slack would miss at the next stage.
+
+The steps run inside the session in ngspice's control language, and each prints its point, the time at which it judged Q and the three voltages. The Tcl reader repeats the bisection from these figures, stops where ngspice stepped or ended elsewhere, and stops where every step failed or every step passed, because the limit may then lie outside the range. A transient that does not converge prints an error and no figures, and the session fails. The maximum time step of a search is the larger of a tenth of the output time constant and half a unit.
+
+The Liberty cell holds an `ff (IQ, IQN)` group clocked on CLK with next state D, setup_rising and hold_rising groups on D with `constraint_5x5` tables (D slew by CLK slew), a min_pulse_width group on CLK with `width_5` tables (high pulse as rise_constraint, low pulse as fall_constraint, each the larger of the two captured values), rising_edge arcs from CLK to each output, and internal power on CLK and D with `when` conditions for the quiet and hidden runs. The Verilog model registers D on the rising edge of CLK and carries the tt Liberty's middle entries as specify delays and as `$setup`, `$hold` and `$width` limits, the larger of the rise and fall constraint in each. Verilog takes no negative limit in `$setup` or `$hold`, so a negative middle entry is written as 0.

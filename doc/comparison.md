@@ -4,7 +4,7 @@ Each library cell is compared with the kit's nearest cell by the same methods. A
 
 ## Toggle rate
 
-Toggle rate is the highest input frequency at which the output still swings to within 10 % of both rails. The bench drives the toggled input from INV_X1, fed by a pulse with 40 ps edges, and loads each output with four INV_X1 inputs. It searches the rate by 12 bisection steps between 0.05 and 20 GHz on a log scale, and prints a rate only if the search saw the output both keep up and fall behind. XOR2 and XNOR2 toggle A with B low. FA_X1 toggles A with B high and CI low, and both S and CO must swing. The benches are in benches/, and signoff runs them as stretch rows of signoff/retally.toml, which print the rate and gate nothing.
+Toggle rate is the highest input frequency at which the output still swings to within 10 % of both rails. The bench drives the toggled input from INV_X1, fed by a pulse with 40 ps edges, and loads each output with four INV_X1 inputs. It searches the rate by 12 bisection steps between 0.05 and 20 GHz on a log scale, and prints a rate only if the search saw the output both keep up and fall behind. XOR2 and XNOR2 toggle A with B low. FA_X1 toggles A with B high and CI low, and both S and CO must swing. A flip-flop is measured as a toggle flip-flop with QN fed back to D, and its input frequency is that of CLK. The kit's sg13g2_dfrbpq_1 has no QN, so its D is fed from an INV_X1 on Q, which adds a fifth INV_X1 input to the load on Q, and its RESET_B is held high. The storage nodes are set by .ic because the operating point can leave a latch at its metastable point. Q must also take opposite values just before each of the four clock edges in the measured window, because a flip-flop that misses an edge can still swing from rail to rail. The benches are in benches/, and signoff runs them as stretch rows of signoff/retally.toml, which print the rate and gate nothing.
 
 | Cell | Area (um2) | Toggle rate at tt (GHz) | Toggle rate at ss (GHz) |
 |---|---|---|---|
@@ -12,8 +12,10 @@ Toggle rate is the highest input frequency at which the output still swings to w
 | sg13g2_xor2_1 | 14.52 | 2.768 | 1.806 |
 | sg13g2_xnor2_1 | 14.52 | 2.535 | 1.654 |
 | FA_X1 | 40.32 | 2.336 | 1.433 |
+| DFF_X1 | 32.26 | 2.137 | 1.301 |
+| sg13g2_dfrbpq_1 | 48.99 | 2.668 | 1.678 |
 
-The figures come from `signoff run signoff/retally.toml` in the run of `bash .ci/run` on a clean clone of commit 8fbac08. XOR2_X1 toggles 23 % slower than the kit's xor2 in 78 % of its area, because its output rises through two PMOS in series (Row template, Cells on the template).
+The figures come from `signoff run signoff/retally.toml` in the run of `bash .ci/run` on a clean clone of commit 8fbac08. The rows of DFF_X1 and sg13g2_dfrbpq_1 come from `signoff sim` at tt and ss on branch dff, commit 93e9448. XOR2_X1 toggles 23 % slower than the kit's xor2 in 78 % of its area, because its output rises through two PMOS in series (Row template, Cells on the template).
 
 tests/test_toggle.sh runs the bench of sg13g2_xor2_1 at tt and compares it with a hand calculation from the characteriser's tt Liberty. Half a period must cover 0.9 of the output's full ramp, and the full ramp is the 20 to 80 % slew over 0.6, so the estimate is 1 / (3 s) for the larger output slew s at the bench's load and input slews. The slower rising output (105.5 ps) gives 3.161 GHz, against 2.768 GHz on the bench (ratio 0.876), because the output's exponential tail is slower than a straight ramp. The test allows 25 %.
 
@@ -27,3 +29,18 @@ FO4 delay and energy of each cell beside its kit counterpart are in the cell's d
 | sg13g2_inv_1 | 5.44 | 61.5 | 3.47 |
 | XOR2_X1 | 11.29 | 230.5 | 14.41 |
 | sg13g2_xor2_1 | 14.52 | 192.5 | 14.83 |
+
+## Flip-flop
+
+DFF_X1 stands beside the kit's sg13g2_dfrbpq_1 with RESET_B held high, both from the tt Liberty of the characteriser at the middle of the tables (215.6 ps slews, 17.32 fF). Setup and hold are the larger of the entries for a rising and a falling D, each found by the search that Characterisation, Flip-flops describes. The toggle energy is the internal energy of a cycle in which Q rises and falls, and the clock energy that of a CLK cycle in which Q holds a 0.
+
+| Cell | Area (um2) | Clock to Q rise (ps) | Clock to Q fall (ps) | Setup (ps) | Hold (ps) | Toggle energy (fJ) | Clock energy (fJ) |
+|---|---|---|---|---|---|---|---|
+| DFF_X1 | 32.26 | 361.1 | 395.7 | 108.7 | -36.2 | 37.08 | 18.13 |
+| sg13g2_dfrbpq_1 | 48.99 | 254.4 | 258.5 | 185.7 | -54.3 | 45.63 | 21.66 |
+
+DFF_X1 takes 66 % of the kit cell's area and 81 % of its toggle energy, and its clock to Q is 42 % slower on a rising Q and 53 % slower on a falling one. The clock passes two inverters before the slave opens, and the slave's clocked inverter, which drives the Q inverter, is built of 0.30 um devices, so that the gap between the rows holds five wire heights (Row template, Cells on the template). QN is inverted from Q, which keeps both outputs out of the latch loops at the cost of one more stage on QN.
+
+The characteriser's sg13g2_dfrbpq_1 agrees with the kit's own Liberty at 18.6 ps and 300 fF, a grid point of both, within 3 % in clock to Q and 0.5 % in slew, and its rise plus fall energy is 8 % lower (tests/test_kit.sh). Its setup and hold are the characteriser's and not the kit's. At 18.6 ps on both pins its setup for a rising D is 172.0 ps against the kit's 112.5 ps, and its hold -22.7 ps against -58.7 ps, because the characteriser takes the least time at which Q still leaves within 10 % of its settled delay. The kit's Liberty does not say how its own constraints were found.
+
+These figures come from `make -j2 models` and `tests/test_kit.sh` in the run of `bash .ci/run` on a clean clone of commit COMMIT.
