@@ -98,8 +98,8 @@ The cases were found by reading the plan. Each held for the plan as written, and
    * - 2
      - Setup and hold bisection had no pass criterion, so it could converge on the edge of metastability, where Q captures but leaves far later than the delay table says, and a zero-slack path would miss at the next stage.
      - high
-     - A step passes only with correct capture and clock-to-Q at most 10 % above its settled value, and the passing end of the last interval is written (Characterisation, Setup and hold).
-     - None yet. DFF_X1 and its bisection are not built. The bisection's tests must include a case that captures with a clock-to-Q 11 % above its settled value, which must count as a failing step.
+     - A step passes only with correct capture and clock-to-Q at most 10 % above its settled value, and the passing end of the last interval is written (Characterisation, Flip-flops).
+     - tests/test_char.sh replays recorded searches. A last step whose Q stands just short of half the supply at 1.1 times the settled delay fails, so the limit is the step above it, and one just past half the supply passes. A Q that crosses late but ends at its rail fails, as do a wrong capture and a QN short of its rail, and a search in which every step passed or every step failed stops the reader. tests/test_bisection.sh repeats one setup search of DFF_X1 at tt and runs the same search on a circuit that cannot converge, which stops the reader. In the run of ``bash .ci/run`` on a clean clone of commit 37a0b72, signoff's arcs check passed DFF_X1's setup, hold and pulse width at tt and ss. At tt the table gives a setup of 121 ps for a rising D at 63.33 ps on CLK and 215.6 ps on D, and the cell works at 129.1 ps and is disturbed at 84.69 ps.
    * - 3
      - P has no reset, so it rises on odd or even CLK edges. A self test that changes TEST once per P period races the samplers in one of the two phases, and a good macro fails on some power-ups. The encoder bench sets P with ``.ic`` and never meets the bad phase.
      - medium

@@ -866,5 +866,32 @@ case "verilog: QN follows the inverse of the state" {
   }
 }
 
+proc ff_sheet {edits} {
+  set libraries [dict create tt [ff_library $edits] ss [ff_library {}]]
+  write_file $::work/kit.lef "MACRO sg13g2_dfrbpq_1\n  SIZE 12.96 BY 3.78 ;\nEND sg13g2_dfrbpq_1\n"
+  set results [dict create "" [dict create simulator ngspice-45] sg13g2_dfrbpq_1 [ff_results {}]]
+  set kit [lib_parse [library_text kit_test tt $results sg13g2_dfrbpq_1 [list $::work/kit.lef]]]
+  datasheet DFF_X1 $libraries $kit
+}
+
+proc kit_row {text} {
+  foreach line [split $text \n] {
+    if {[string match "| DFF_X1 | *" $line]} { return [lmap field [split [string trim $line |] |] { string trim $field }] }
+  }
+  error "no DFF_X1 row in\n$text"
+}
+
+case "datasheet: the setup against the kit is the larger of rise and fall, rise larger" {
+  same [lindex [kit_row [ff_sheet {{searches setup rise 2 2} 0.15 {searches setup fall 2 2} 0.12}]] 4] 150.0
+}
+
+case "datasheet: the setup against the kit is the larger of rise and fall, fall larger" {
+  same [lindex [kit_row [ff_sheet {{searches setup rise 2 2} 0.12 {searches setup fall 2 2} 0.15}]] 4] 150.0
+}
+
+case "datasheet: the hold against the kit is the larger of two negative entries" {
+  same [lindex [kit_row [ff_sheet {{searches hold rise 2 2} -0.03 {searches hold fall 2 2} -0.05}]] 5] -30.0
+}
+
 puts "$count cases, $failures failed"
 if {$failures} { exit 1 }

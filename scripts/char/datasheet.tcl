@@ -103,16 +103,9 @@ proc datasheet {cell libraries kit_library} {
 
   if {[dict exists $info ff]} { return "$text[ff_datasheet $cell $libraries $kit_library]" }
 
-  append text "\n## Pins\n\n| Pin | Direction | Function | Capacitance at tt (fF) | Capacitance at ss (fF) |\n|---|---|---|---|---|\n"
-  foreach pin [dict get $info inputs] {
-    set values [lmap corner {tt ss} {
-      ff [lib_attribute [lib_group [lib_group [dict get $libraries $corner] cell $cell] pin $pin] capacitance]
-    }]
-    append text "| $pin | input | | [join $values { | }] |\n"
-  }
-  foreach {output function} [dict get $info outputs] {
-    append text "| $output | output | $function | | |\n"
-  }
+  set roles [dict create]
+  foreach {output function} [dict get $info outputs] { dict set roles $output $function }
+  append text [pins_section $cell $libraries $roles]
 
   set slews [slew_index]
   set loads [load_index]
@@ -144,12 +137,7 @@ proc datasheet {cell libraries kit_library} {
     }
   }
 
-  append text "\n## Leakage\n\n| Corner | State | Leakage (pW) |\n|---|---|---|\n"
-  dict for {corner library} $libraries {
-    foreach {when value} [leakage_states [lib_group $library cell $cell]] {
-      append text "| $corner | $when | [format %.1f $value] |\n"
-    }
-  }
+  append text [leakage_section $cell $libraries]
 
   if {[dict exists $info kit]} {
     set kit [dict get $info kit]
@@ -168,6 +156,33 @@ proc datasheet {cell libraries kit_library} {
     }
   }
   append text [source_line $tt]
+}
+
+# inputs with their capacitance at tt and ss, outputs with their function; roles name each pin's function
+proc pins_section {cell libraries roles} {
+  set info [cell_info $cell]
+  set text "\n## Pins\n\n| Pin | Direction | Function | Capacitance at tt (fF) | Capacitance at ss (fF) |\n|---|---|---|---|---|\n"
+  foreach pin [dict get $info inputs] {
+    set values [lmap corner {tt ss} {
+      ff [lib_attribute [lib_group [lib_group [dict get $libraries $corner] cell $cell] pin $pin] capacitance]
+    }]
+    set role [expr {[dict exists $roles $pin] ? "[dict get $roles $pin] " : ""}]
+    append text "| $pin | input | $role| [join $values { | }] |\n"
+  }
+  foreach output [dict keys [dict get $info outputs]] {
+    append text "| $output | output | [dict get $roles $output] | | |\n"
+  }
+  return $text
+}
+
+proc leakage_section {cell libraries} {
+  set text "\n## Leakage\n\n| Corner | State | Leakage (pW) |\n|---|---|---|\n"
+  dict for {corner library} $libraries {
+    foreach {when value} [leakage_states [lib_group $library cell $cell]] {
+      append text "| $corner | $when | [format %.1f $value] |\n"
+    }
+  }
+  return $text
 }
 
 # a check's table entry: setup and hold by D slew and CLK slew, pulse width by CLK slew
@@ -200,18 +215,11 @@ proc ff_datasheet {cell libraries kit_library} {
   set loads [load_index]
   set middle 2
 
-  set text "\n## Pins\n\n| Pin | Direction | Function | Capacitance at tt (fF) | Capacitance at ss (fF) |\n|---|---|---|---|---|\n"
-  foreach pin [dict get $info inputs] {
-    set values [lmap corner {tt ss} {
-      ff [lib_attribute [lib_group [lib_group [dict get $libraries $corner] cell $cell] pin $pin] capacitance]
-    }]
-    set role [expr {$pin eq $clock ? "clock, rising edge" : "data"}]
-    append text "| $pin | input | $role | [join $values { | }] |\n"
-  }
+  set roles [dict create $data data $clock "clock, rising edge"]
   foreach {output function} [dict get $info outputs] {
-    set role [expr {$function eq [dict get $ff state] ? "stored D" : "inverse of the stored D"}]
-    append text "| $output | output | $role | | |\n"
+    dict set roles $output [expr {$function eq [dict get $ff state] ? "stored $data" : "inverse of the stored $data"}]
   }
+  set text [pins_section $cell $libraries $roles]
 
   append text "\n## Clock to output\n\n"
   append text "Delays run from 50 % of the rising $clock edge to 50 % of the output, slews from 20 to 80 %. Energy is the internal energy of a rising and a falling output, each with its $clock edge.\n\n"
@@ -242,12 +250,7 @@ proc ff_datasheet {cell libraries kit_library} {
     }
   }
 
-  append text "\n## Leakage\n\n| Corner | State | Leakage (pW) |\n|---|---|---|\n"
-  dict for {corner library} $libraries {
-    foreach {when value} [leakage_states [lib_group $library cell $cell]] {
-      append text "| $corner | $when | [format %.1f $value] |\n"
-    }
-  }
+  append text [leakage_section $cell $libraries]
 
   if {[dict exists $info kit]} {
     set kit [dict get $info kit]

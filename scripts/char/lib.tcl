@@ -172,6 +172,18 @@ proc sensitised {cell} {
   return $found
 }
 
+# energy that the supply put into the loads over one edge: each output's capacitance (the measured
+# output's load, the least load on the others) times VDD times its rise, where it rose
+proc load_energy {values key outputs output load before after vdd} {
+  set energy 0.0
+  foreach other $outputs {
+    set capacitance [expr {($other eq $output ? $load : [lindex [load_index] 0]) * 1e-12}]
+    set rise [expr {[dict get $values $key.$after$other] - [dict get $values $key.$before$other]}]
+    if {$rise > 0} { set energy [expr {$energy + $capacitance * $vdd * $rise}] }
+  }
+  return $energy
+}
+
 # picks
 proc index_of_max {values} {
   if {[llength $values] == 0} { error "no values to pick from" }

@@ -149,16 +149,22 @@ proc ff_table_lines {cell corner flop output j k key countVar} {
   lappend lines "destroy all"
 }
 
-# clock edges that capture nothing (quiet), and data edges under a steady clock (hidden)
-proc ff_pin_plan {cell corner kind level i} {
-  set slews [slew_index]
-  set r0 [ramp_of [lindex $slews 0]]
-  set ramp [ramp_of [lindex $slews $i]]
+# times shared by the runs at the least load: the fastest ramp, the settling times, and the loading
+# pulse's rising and falling edges
+proc ff_base {cell corner} {
+  set r0 [ramp_of [lindex [slew_index] 0]]
   set load [lindex [load_index] 0]
   set settle [ff_settle $cell $corner $load]
-  set inner [ff_inner $corner]
   set start [expr {0.05 + $r0 / 2}]
-  set fall [expr {$start + $r0 + $settle}]
+  dict create r0 $r0 load $load settle $settle inner [ff_inner $corner] start $start \
+    fall [expr {$start + $r0 + $settle}]
+}
+
+# clock edges that capture nothing (quiet), and data edges under a steady clock (hidden)
+proc ff_pin_plan {cell corner kind level i} {
+  set base [ff_base $cell $corner]
+  dict with base {}
+  set ramp [ramp_of [lindex [slew_index] $i]]
   set clock [list [list $start $r0 1]]
   set data {}
   set data_start 0
@@ -210,15 +216,12 @@ proc ff_leak_lines {cell corner flop clock_level data_level stored key countVar}
   upvar $countVar count
   global leak_stop
   set vdd [dict get $corner vdd]
-  set r0 [ramp_of [lindex [slew_index] 0]]
-  set load [lindex [load_index] 0]
-  set settle [ff_settle $cell $corner $load]
-  set inner [ff_inner $corner]
-  set start [expr {0.05 + $r0 / 2}]
+  set base [ff_base $cell $corner]
+  dict with base {}
   set clock [list [list $start $r0 1]]
-  if {!$clock_level} { lappend clock [list [expr {$start + $r0 + $settle}] $r0 0] }
+  if {!$clock_level} { lappend clock [list $fall $r0 0] }
   set data {}
-  set change [expr {$start + $r0 + $settle + $r0 + $inner}]
+  set change [expr {$fall + $r0 + $inner}]
   if {$data_level != $stored} { lappend data [list $change $r0 $data_level] }
   set lines [ff_loads $flop "" $load]
   lappend lines "alter @vclk\[pwl\] = \[ [pwl_text $vdd 0 $clock] \]" "alter @vd\[pwl\] = \[ [pwl_text $vdd $stored $data] \]"
@@ -238,16 +241,11 @@ proc ff_leak_lines {cell corner flop clock_level data_level stored key countVar}
 # passes when the output crosses half the supply within push_out of its settled delay and both
 # outputs end within a tenth of the supply of their rails
 proc ff_search_plan {cell corner kind edge i j} {
-  set slews [slew_index]
+  set base [ff_base $cell $corner]
+  dict with base {}
   set slow [dict get $corner slow]
-  set r0 [ramp_of [lindex $slews 0]]
-  set rc [ramp_of [lindex $slews $j]]
-  set rd [ramp_of [lindex $slews $i]]
-  set load [lindex [load_index] 0]
-  set settle [ff_settle $cell $corner $load]
-  set inner [ff_inner $corner]
-  set start [expr {0.05 + $r0 / 2}]
-  set fall [expr {$start + $r0 + $settle}]
+  set rc [ramp_of [lindex [slew_index] $j]]
+  set rd [ramp_of [lindex [slew_index] $i]]
   set data {}
   if {$kind in {setup hold}} {
     # setup: data reaches the captured level at clock - x; hold: it leaves it at clock + x
@@ -528,11 +526,7 @@ proc ff_reduce {cell corner_name values} {
             if {$final != ($other_positive == $captured)} { error "$key: $other did not take the captured $captured" }
           }
           set supply [expr {-$vdd * [dict get $values $key.e$name] - [ff_leakage $leakage $flop 1 $captured $captured] * 1e-12 * ($to - $from) * 1e-9}]
-          foreach other [dict keys $outputs] {
-            set capacitance [expr {($other eq $output ? [lindex $loads $k] : [lindex $loads 0]) * 1e-12}]
-            set rise [expr {[dict get $values $key.$after$other] - [dict get $values $key.$before$other]}]
-            if {$rise > 0} { set supply [expr {$supply - $capacitance * $vdd * $rise}] }
-          }
+          set supply [expr {$supply - [load_energy $values $key [dict keys $outputs] $output [lindex $loads $k] $before $after $vdd]}]
           dict set table cell_$edge $j $k [expr {[dict get $values $key.d$name] * 1e9}]
           dict set table ${edge}_transition $j $k [expr {[dict get $values $key.s$name] * 1e9}]
           dict set table ${edge}_power $j $k [expr {$supply * 1e12}]

@@ -511,11 +511,7 @@ proc arc_table {group plan values results rise_run fall_run} {
         set supply [expr {-$vdd * [dict get $values $key.e$edge] - $leak * 1e-9}]
 
         # the charge that the supply put on each load is the load's, not the cell's
-        foreach other [dict keys [dict get $info outputs]] {
-          set capacitance [expr {($other eq $output ? [lindex $loads $j] : [lindex $loads 0]) * 1e-12}]
-          set rise [expr {[dict get $values $key.$after$other] - [dict get $values $key.$before$other]}]
-          if {$rise > 0} { set supply [expr {$supply - $capacitance * $vdd * $rise}] }
-        }
+        set supply [expr {$supply - [load_energy $values $key [dict keys [dict get $info outputs]] $output [lindex $loads $j] $before $after $vdd]}]
         dict set table cell_$out $i $j [expr {[dict get $values $key.d$edge] * 1e9}]
         dict set table ${out}_transition $i $j [expr {[dict get $values $key.s$edge] * 1e9}]
         dict set table ${out}_power $i $j [expr {$supply * 1e12}]

@@ -15,7 +15,7 @@ Toggle rate is the highest input frequency at which the output still swings to w
 | DFF_X1 | 32.26 | 2.137 | 1.301 |
 | sg13g2_dfrbpq_1 | 48.99 | 2.668 | 1.678 |
 
-The figures come from `signoff run signoff/retally.toml` in the run of `bash .ci/run` on a clean clone of commit 8fbac08. The rows of DFF_X1 and sg13g2_dfrbpq_1 come from `signoff sim` at tt and ss on branch dff, commit 93e9448. XOR2_X1 toggles 23 % slower than the kit's xor2 in 78 % of its area, because its output rises through two PMOS in series (Row template, Cells on the template).
+The figures come from `signoff run signoff/retally.toml` in the run of `bash .ci/run` on a clean clone of commit 37a0b72. XOR2_X1 toggles 23 % slower than the kit's xor2 in 78 % of its area, because its output rises through two PMOS in series (Row template, Cells on the template). DFF_X1 toggles 20 % slower than sg13g2_dfrbpq_1 in 66 % of its area (Flip-flop below).
 
 tests/test_toggle.sh runs the bench of sg13g2_xor2_1 at tt and compares it with a hand calculation from the characteriser's tt Liberty. Half a period must cover 0.9 of the output's full ramp, and the full ramp is the 20 to 80 % slew over 0.6, so the estimate is 1 / (3 s) for the larger output slew s at the bench's load and input slews. The slower rising output (105.5 ps) gives 3.161 GHz, against 2.768 GHz on the bench (ratio 0.876), because the output's exponential tail is slower than a straight ramp. The test allows 25 %.
 
@@ -43,4 +43,4 @@ DFF_X1 takes 66 % of the kit cell's area and 81 % of its toggle energy, and its 
 
 The characteriser's sg13g2_dfrbpq_1 agrees with the kit's own Liberty at 18.6 ps and 300 fF, a grid point of both, within 3 % in clock to Q and 0.5 % in slew, and its rise plus fall energy is 8 % lower (tests/test_kit.sh). Its setup and hold are the characteriser's and not the kit's. At 18.6 ps on both pins its setup for a rising D is 172.0 ps against the kit's 112.5 ps, and its hold -22.7 ps against -58.7 ps, because the characteriser takes the least time at which Q still leaves within 10 % of its settled delay. The kit's Liberty does not say how its own constraints were found.
 
-These figures come from `make -j2 models` and `tests/test_kit.sh` in the run of `bash .ci/run` on a clean clone of commit COMMIT.
+These figures come from `make -j2 models` and `tests/test_kit.sh` in the run of `bash .ci/run` on a clean clone of commit 37a0b72.
