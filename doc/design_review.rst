@@ -59,7 +59,7 @@ Review of the first plan
      - One table per side state gave CMP42_X1 SUM 80 groups, windows needed up to 15 ns, and setup and hold were left out of the characterisation budget.
      - medium
      - One table per related pin and sense, 5 by 5 tables, windows sized per point, 15 minutes per corner, measured.
-     - The characterisation time per corner in the README and signoff's arcs check, which passes INV_X1 at tt and ss. The XOR-type groups are not built yet. Second-review case 1 adds a fastest-state group to this fix.
+     - The characterisation time per corner in the README and signoff's arcs check, which passes INV_X1, XOR2_X1, FA_X1 and DFF_X1 at tt and ss. In the run of ``bash .ci/run`` on a clean clone of commit 37a0b72 the tt session, with DFF_X1's 960 search steps among its 1624 transients, took 679 s of its 15 minutes. Second-review case 1 adds a fastest-state group to this fix.
    * - 10
      - Corner configurations holding only ff, sf and fs stopped at validation, and a ``[[rebuilt]]`` over all five Liberty files failed CI.
      - medium
