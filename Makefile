@@ -2,7 +2,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON := $(or $(PYTHON_EXE),python3)
 
-CELLS := INV_X1 TAP XOR2_X1 FA_X1 DFF_X1
+CELLS := INV_X1 TAP FILL XOR2_X1 FA_X1 DFF_X1
 KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_xnor2_1 sg13g2_dfrbpq_1
 # extracted for the test of side-state ranking
 RANK_CELLS := sg13g2_a22oi_1
@@ -19,12 +19,18 @@ KIT_LIB := build/kit/retally_kit_tt_1p20V_25C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/datasheets/%.md)
 
-.PHONY: all gds lef views check extract models libs verilog datasheets signoff copies test clean
+BLOCK := rowblock
+BLOCK_RESULTS := build/orfs/results/ihp-sg13g2/$(BLOCK)/base
+ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/blocks/$(BLOCK)/config.mk \
+	WORK_HOME=$(CURDIR)/build/orfs RETALLY_HOME=$(CURDIR) RETALLY_CELLS="$(CELLS)" \
+	OPENROAD_EXE=$(shell command -v openroad) YOSYS_EXE=$(shell command -v yosys)
+
+.PHONY: all gds lef views check extract models libs verilog datasheets block signoff copies test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: views check models signoff
+all: views check models block signoff
 
 views: gds lef
 
@@ -82,6 +88,23 @@ build/verilog/%.v: $(LIB_tt) scripts/char/verilog.tcl scripts/char/libread.tcl $
 build/datasheets/%.md: $(LIBS) $(KIT_LIB) scripts/char/datasheet.tcl scripts/char/libread.tcl $(CHAR)
 	tclsh scripts/char/datasheet.tcl build/datasheets $(LIBS) $(KIT_LIB) $*
 
+block: build/$(BLOCK)/6_final.odb build/$(BLOCK)/6_final.gds
+
+# ORFS platform
+build/platform/config.mk: $(wildcard platform/*) template/make_tracks.tcl
+	@test -d "$(FLOW_HOME)/platforms/ihp-sg13g2" || { echo "FLOW_HOME must name the flow folder of OpenROAD-flow-scripts"; exit 1; }
+	rm -rf build/platform
+	mkdir -p build/platform
+	cp platform/* template/make_tracks.tcl build/platform/
+	ln -s $(FLOW_HOME)/platforms/ihp-sg13g2/setRC.tcl build/platform/setRC.tcl
+
+build/$(BLOCK)/6_final.odb build/$(BLOCK)/6_final.gds &: build/platform/config.mk $(filter-out %_tb.v,$(wildcard blocks/$(BLOCK)/*)) \
+		$(TEMPLATE) template/retally_site.lef $(CELLS:%=lef/%.lef) $(GDS) $(LIBS)
+	@mkdir -p build/log build/$(BLOCK)
+	rm -rf build/orfs
+	$(ORFS) finish > build/log/block.log 2>&1 || { tail -n 40 build/log/block.log; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/$(BLOCK)/
+
 # committed copies, refreshed before a commit and never in CI
 copies: $(LEF) $(LIBS) $(VERILOG) $(DATASHEETS)
 	cp $(LEF) lef/
@@ -93,7 +116,7 @@ copies: $(LEF) $(LIBS) $(VERILOG) $(DATASHEETS)
 check: $(GDS) scripts/template.py
 	$(PYTHON) scripts/template.py $(TEMPLATE) $(GDS)
 
-signoff: views models
+signoff: views models block
 	signoff run signoff/retally.toml
 
 test:

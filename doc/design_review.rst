@@ -24,7 +24,7 @@ Review of the first plan
      - OpenROAD's ``tapcell -distance 36`` starts one or two distances into a row, so a cell at x = 0.5 um was 35.5 um from a tie (LU.b 20) and a short row had none. The macro's encoder rows had no TAP.
      - high
      - ``-endcap_master TAP`` with ``-distance 36``, and a TAP in the middle of every macro row and slice.
-     - Signoff's DRC of the routed block and the macro (LU.a and LU.b of the kit's maximal deck). Neither exists yet, so no test covers it. The spacing rule is in the row template page.
+     - Signoff's routed check runs the kit's maximal deck on rowblock, which has a TAP at both ends of each of its nine rows, and finds no LU.a or LU.b error. The macro is not built yet. The spacing rule is in the row template page.
    * - 3
      - The macro benches needed about 120 CPU-minutes before parasitics, against the CI budget.
      - high
@@ -34,7 +34,7 @@ Review of the first plan
      - The global placer's ``remove_buffers`` deletes DLY_X1 and BUF_X2 from rowblock, so the block stops using every row cell.
      - high
      - ``set_dont_touch`` on those instances.
-     - Signoff's routed check. The routed block is not built, so no test exists yet.
+     - blocks/rowblock/dont_touch.txt names BUF_X2 and DLY_X1, and platform/dont_touch.tcl keeps every instance of them before the floorplan (Routed block). Neither cell is drawn, so rowblock holds neither yet and no run covers the fix.
    * - 5
      - LEF and Verilog written straight into their committed folders made ``[[rebuilt]]`` compare a file with itself, and the layout faults patched a ``.mag`` that signoff never reads without a rebuild.
      - medium
@@ -59,7 +59,7 @@ Review of the first plan
      - One table per side state gave CMP42_X1 SUM 80 groups, windows needed up to 15 ns, and setup and hold were left out of the characterisation budget.
      - medium
      - One table per related pin and sense, 5 by 5 tables, windows sized per point, 15 minutes per corner, measured.
-     - The characterisation time per corner in the README and signoff's arcs check, which passes INV_X1, XOR2_X1, FA_X1 and DFF_X1 at tt and ss. In the run of ``bash .ci/run`` on a clean clone of commit 37a0b72 the tt session, with DFF_X1's 960 search steps among its 1624 transients, took 679 s of its 15 minutes. Second-review case 1 adds a fastest-state group to this fix.
+     - The characterisation time per corner in the README and signoff's arcs check, which passes INV_X1 at tt and ss. The XOR-type groups are not built yet. Second-review case 1 adds a fastest-state group to this fix.
    * - 10
      - Corner configurations holding only ff, sf and fs stopped at validation, and a ``[[rebuilt]]`` over all five Liberty files failed CI.
      - medium
@@ -69,12 +69,12 @@ Review of the first plan
      - The plan asked for an own LU.a check, which the kit's maximal deck already holds.
      - low
      - No own latch-up check is written.
-     - Signoff's DRC of the routed block, which is not built yet.
+     - Signoff's routed check on rowblock, whose DRC runs the maximal deck with LU.a.
    * - 12
      - Two cells placed two sites apart leave 0.48 um between their NWells (NW.b 0.62), so a block of the central cells alone cannot pass DRC.
      - medium
      - FILL (one site) is drawn with the routed block.
-     - Signoff's routed check. FILL and the routed block are not built yet.
+     - Signoff's routed check on rowblock, with FILL as the only filler, finds no NW.b error. The same block without FILL failed on 4 NW.b and 14 LU.a errors.
 
 Second review of the plan
 -------------------------

@@ -137,13 +137,18 @@ foreach row $row_list {
   set bottom [[$row getBBox] yMin]
   set row_orient($bottom) [$row getOrient]
   set row_name($bottom) [$row getName]
-  set row_count($bottom,CORE) 0
-  set row_count($bottom,CORE_WELLTAP) 0
+  set row_width($bottom) [expr {[[$row getBBox] xMax] - [[$row getBBox] xMin]}]
+  set row_used($bottom) 0
+  foreach type {CORE CORE_WELLTAP CORE_SPACER} { set row_count($bottom,$type) 0 }
 }
 foreach cell $env(CELLS) {
   set count($cell,R0) 0
   set count($cell,MX) 0
+  set unsymmetric($cell) 0
 }
+
+# filler_placement flips a filler with its row whatever its LEF declares. every instance is
+# therefore held to the SYMMETRY of its master as well.
 foreach inst [$block getInsts] {
   set master [$inst getMaster]
   set bottom [lindex [$inst getLocation] 1]
@@ -153,8 +158,14 @@ foreach inst [$block getInsts] {
   if {[lsearch $legal $orient] < 0} {
     fail "[$inst getName] ([$master getName]) is $orient in $row_name($bottom), a $row_orient($bottom) row"
   }
+  set symmetric R0
+  if {[$master getSymmetryX]} { lappend symmetric MX }
+  if {[$master getSymmetryY]} { lappend symmetric MY }
+  if {[$master getSymmetryX] && [$master getSymmetryY]} { lappend symmetric R180 }
+  if {[lsearch $symmetric $orient] < 0} { incr unsymmetric([$master getName]) }
   incr count([$master getName],$row_orient($bottom))
   incr row_count($bottom,[$master getType])
+  incr row_used($bottom) [$master getWidth]
 }
 
 set status 0
@@ -165,14 +176,25 @@ foreach cell $env(CELLS) {
       set status 1
     }
   }
+  if {$unsymmetric($cell)} {
+    puts "placement: $cell is flipped against its SYMMETRY $unsymmetric($cell) times"
+    set status 1
+  }
   puts "placement: $cell stands $count($cell,R0) times in R0 rows and $count($cell,MX) times in MX rows"
 }
+set required [list CORE "logic cell" CORE_WELLTAP $tap_cell]
+if {[info exists spacers]} { lappend required CORE_SPACER filler }
 foreach bottom [lsort -real [array names row_name]] {
-  foreach {type label} [list CORE "logic cell" CORE_WELLTAP $tap_cell] {
+  foreach {type label} $required {
     if {$row_count($bottom,$type) == 0} {
       puts "placement: $row_name($bottom) ($row_orient($bottom)) holds no $label"
       set status 1
     }
+  }
+  set empty [expr {($row_width($bottom) - $row_used($bottom)) / $site}]
+  if {[info exists spacers] && $empty > 0} {
+    puts "placement: $row_name($bottom) ($row_orient($bottom)) leaves $empty sites without a cell or filler"
+    set status 1
   }
 }
 if {$status} { fail "failed" }

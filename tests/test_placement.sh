@@ -66,6 +66,9 @@ expect_fail dff_symmetry_y "$work/dff_symmetry_y" "no DFF_X1 in an MX row"
 y_only tap_symmetry_y TAP
 expect_fail tap_symmetry_y "$work/tap_symmetry_y" "no TAP in an MX row"
 
+y_only fill_symmetry_y FILL
+expect_fail fill_symmetry_y "$work/fill_symmetry_y" "FILL is flipped against its SYMMETRY"
+
 copy_lef missing
 rm "$work/missing/INV_X1.lef"
 expect_fail missing "$work/missing" "no LEF for INV_X1"

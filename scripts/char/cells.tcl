@@ -22,6 +22,10 @@ set cell_table {
     function "Well and substrate ties" footprint tap physical 1
     inputs {} outputs {}
   }
+  FILL {
+    function "Rails and NWell for the gaps between cells" footprint fill physical 1
+    inputs {} outputs {}
+  }
 }
 
 # kit cells run through the same characteriser for the comparison with the kit

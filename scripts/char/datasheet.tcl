@@ -91,7 +91,8 @@ proc datasheet {cell libraries kit_library} {
   set area [lib_attribute $group area]
   set sites [expr {round($area / (0.48 * 3.36))}]
   set text "# $cell\n\n"
-  append text "[dict get $info function]. The cell is $sites sites wide, [format %.2f $area] um2, with the footprint [dict get $info footprint].\n"
+  set unit [expr {$sites == 1 ? "site" : "sites"}]
+  append text "[dict get $info function]. The cell is $sites $unit wide, [format %.2f $area] um2, with the footprint [dict get $info footprint].\n"
 
   if {[is_physical $cell]} {
     append text "\n| Corner | Leakage between VDD and VSS (pW) |\n|---|---|\n"

@@ -1,0 +1,26 @@
+#!/bin/bash
+# the testbench of rowblock against a popcount, on the netlist and on a copy with two carries swapped
+set -u
+cd "$(dirname "$0")/.."
+work=build/tests/rowblock
+mkdir -p "$work"
+status=0
+
+simulate() {
+  local name=$1 netlist=$2
+  iverilog -g2005 -o "$work/$name.vvp" blocks/rowblock/rowblock_tb.v "$netlist" verilog/*.v &&
+    vvp -n "$work/$name.vvp" > "$work/$name.txt" 2>&1
+}
+
+if ! simulate good blocks/rowblock/rowblock.v || ! grep -q "^rowblock: 256 words passed" "$work/good.txt"; then
+  echo "the netlist should count every word"; cat "$work/good.txt"; status=1
+fi
+
+sed 's/\.CI(carry_2), \.S(sum_3), \.CO(carry_4)/.CI(carry_2), .S(carry_4), .CO(sum_3)/' blocks/rowblock/rowblock.v > "$work/swapped.v"
+if cmp -s blocks/rowblock/rowblock.v "$work/swapped.v"; then
+  echo "the copy with swapped carries equals the netlist"; status=1
+elif ! simulate swapped "$work/swapped.v" || ! grep -q "^rowblock: [0-9]* of 256 words failed" "$work/swapped.txt"; then
+  echo "the copy with swapped carries should fail"; cat "$work/swapped.txt"; status=1
+fi
+
+exit $status

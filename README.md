@@ -2,18 +2,18 @@
 
 retally is a standard-cell library and a tiled PVT-monitor macro (PVTMON8) for the IHP SG13G2 process at 1.2 V on its sg13_lv devices. Every layout is a Magic `.mag` file drawn by hand with the kit's tech file, every cell has one hand-written CDL schematic, and Tcl scripts drive Magic, Netgen, KLayout and ngspice to write the other views. The Liberty at tt and ss, the Verilog models and the datasheets come from the project's own characteriser, described in the Characterisation page. The cells sit on an eight-track row template of their own, described in the Row template page.
 
-The library so far holds INV_X1, XOR2_X1, FA_X1, DFF_X1 and TAP. Everything else that the library and the macro will hold is listed, with its reason, in signoff/pending.
+The library so far holds INV_X1, XOR2_X1, FA_X1, DFF_X1, TAP and FILL. Everything else that the library and the macro will hold is listed, with its reason, in signoff/pending.
 
 ## Setting up
 
-A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen, OpenROAD, ngspice, Tcl (`tclsh`), KLayout's Python module (`$PYTHON_EXE`, else `python3`) and the `signoff` command, which is the project's sign-off tool for DRC, abutment, LVS, extraction, LEF, logic, Liberty and arcs. Then:
+A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen, OpenROAD, ngspice, Tcl (`tclsh`), KLayout's Python module (`$PYTHON_EXE`, else `python3`), OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and KLayout on the path, Icarus Verilog and the `signoff` command, which is the project's sign-off tool for DRC, abutment, LVS, extraction, LEF, logic, Liberty and arcs. Then:
 
     make         # builds every view and runs the sign-off
     make test    # runs the tests; CI calls it
 
 Only a run of `signoff run signoff/retally.toml` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, and is not a sign-off.
 
-`bash .ci/run` is what CI runs: it installs the Debian packages it needs, checks for the tools above, runs `make views check`, `make -j2 models`, `make signoff` and `make test`, and prints signoff/pending at the end.
+`bash .ci/run` is what CI runs: it installs the Debian packages it needs, checks for the tools above, runs `make views check`, `make -j2 models`, `make block`, `make signoff` and `make test`, and prints signoff/pending at the end.
 
 ## Targets
 
@@ -24,13 +24,16 @@ Only a run of `signoff run signoff/retally.toml` whose last line reads SIGNOFF P
 | `make check` | holds every exported GDS to the row template (scripts/template.py) |
 | `make extract` | `signoff extract` of every cell and of the kit cells that the characteriser compares with, into build/extracted/ |
 | `make models` | characterises tt and ss, and the kit's cells at tt for the comparison (one ngspice session each, two at a time with `-j2`), and writes the Liberty, Verilog and datasheets under build/ |
+| `make block` | places and routes rowblock with OpenROAD-flow-scripts on a platform of the library's own views, into build/rowblock/6_final.odb and build/rowblock/6_final.gds (Routed block) |
 | `make signoff` | `signoff run signoff/retally.toml` on what was just built |
 | `make copies` | copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/datasheets/, before a commit; CI never runs it, so the rebuilt check compares each committed copy with a fresh build |
 | `make test` | runs tests/run, whose last line reads 'N passed, N failed' |
 
-`scripts/lvs.sh CELL` runs Netgen on one exported cell against its CDL while drawing. It ties the cell's wells to its rails as a row's TAP cells do, and it cannot judge a cell without devices, such as TAP. Sign-off LVS is signoff's.
+`scripts/lvs.sh CELL` runs Netgen on one exported cell against its CDL while drawing. It ties the cell's wells to its rails as a row's TAP cells do, and it cannot judge a cell without devices, such as TAP or FILL. Sign-off LVS is signoff's.
 
 tests/test_fo4.sh, tests/test_kit.sh and tests/test_bisection.sh need `make models` first. The first two compare the FO4 delay of the tables with an inverter chain in ngspice, and the characteriser's sg13g2_inv_1 with the kit's own Liberty (Characterisation, Checks of the characteriser). The third repeats one setup search of DFF_X1 from the tt session and runs the same search on a copy of the circuit that cannot converge, which must stop the reader (Characterisation, Flip-flops).
+
+tests/test_rowblock.sh runs the testbench of rowblock on the committed Verilog models with Icarus Verilog, over all 256 input words (Routed block, Logic).
 
 tests/placement.tcl places every cell of the Makefile's CELLS from the committed LEF in eight OpenROAD rows, and fails unless each cell stands in both R0 and MX rows (Row template, Placement). `make test` runs it through tests/test_placement.sh.
 
@@ -43,9 +46,11 @@ tests/placement.tcl places every cell of the Makefile's CELLS from the committed
 | verilog/ | the Verilog models, copied from build/verilog/ |
 | lef/ | the committed LEF, copied from build/lef/ |
 | lib/ | the committed Liberty at tt and ss, copied from build/lib/ |
+| blocks/ | the routed block rowblock: its netlist, SDC, ORFS configuration, testbench and list of kept cells |
+| platform/ | the ORFS platform files that `make block` copies into build/platform/ |
 | template/ | the site LEF, the OpenROAD track definitions and template.tcl with every template number |
 | scripts/ | the export, band, LEF, template-check and LVS scripts, and the characteriser in scripts/char/ |
-| benches/ | signoff's benches, such as TAP's supply current |
+| benches/ | signoff's benches, such as the supply currents of TAP and FILL |
 | spec/ | the locked specification, a copy of the project's lock |
 | signoff/ | the sign-off configuration and the pending list |
 | tests/ | the test runner, the tests, the OpenROAD placement script and the test cases |
@@ -64,4 +69,4 @@ Measured by `bash .ci/run` on a clean clone of commit 37a0b72, held to two cores
 
 Each session is one ngspice process on one core, and each is held to the plan's 15 minutes per corner for the whole library, so the three sessions take up to 30 minutes on two cores. In that run the tt session (INV_X1, TAP, XOR2_X1, FA_X1 and DFF_X1, 1624 transients) took 679 s, the ss session (the same cells, 1599 transients) 571 s, and the session of the kit's cells at tt (sg13g2_inv_1, sg13g2_xor2_1, sg13g2_xnor2_1 and sg13g2_dfrbpq_1, 1238 transients) 676 s. DFF_X1 and sg13g2_dfrbpq_1 take 1038 transients each, 960 of them the steps of their setup, hold and pulse-width searches, and FA_X1 takes 461 at tt and 436 at ss.
 
-The macro and the routed block are not built yet, so their steps have no time.
+The macro is not built yet, so its steps have no time. The routed block (`make block`, budget 5 min) was timed apart from that run, as given in the Routed block page.

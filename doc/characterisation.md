@@ -70,7 +70,7 @@ Slew, energy and capacitance come from the same transients as the delay. Where a
 
 ## Views
 
-The Liberty follows the kit's header: time in ns, capacitance in pF, leakage in pW, energy in pJ, the kit's thresholds and `slew_derate_from_library` of 1. Templates are `delay_5x5` and `energy_5x5`, and for flip-flops also `constraint_5x5`, `width_5` and `energy_slew`. TAP carries its area, footprint, leakage, `dont_touch` and `dont_use`, and nothing else. Each Verilog model carries a specify block whose rise and fall delays are the tt tables' `cell_rise` and `cell_fall` at the middle point (0.2156 ns, 17.32 fF). Each datasheet gives pins, delays and slews at three grid points at tt and ss, leakage per state and, for a cell with a kit counterpart, the FO4 figures beside the kit cell's from this characteriser.
+The Liberty follows the kit's header: time in ns, capacitance in pF, leakage in pW, energy in pJ, the kit's thresholds and `slew_derate_from_library` of 1. Templates are `delay_5x5` and `energy_5x5`, and for flip-flops also `constraint_5x5`, `width_5` and `energy_slew`. TAP and FILL carry their area, footprint, leakage, `dont_touch` and `dont_use`, and nothing else. Each Verilog model carries a specify block whose rise and fall delays are the tt tables' `cell_rise` and `cell_fall` at the middle point (0.2156 ns, 17.32 fF). Each datasheet gives pins, delays and slews at three grid points at tt and ss, leakage per state and, for a cell with a kit counterpart, the FO4 figures beside the kit cell's from this characteriser.
 
 FO4 is read from the tt tables. The cell drives four times its own input capacitance, fed with the slew that it produces under that load, found by iterating on the mean of the rise and fall slews. The delay is the mean of rise and fall delay, and energy is the internal rise plus fall energy, alone and with the load's C V2.
 

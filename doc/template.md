@@ -35,9 +35,11 @@ Inside the cell, every drawn layer except the rails, the tap strips, the NWell a
 
 Every cell LEF declares SYMMETRY X Y, and the site keeps SYMMETRY Y as the kit's CoreSite does. Rows alternate between R0 and MX, so a cell that declares only SYMMETRY Y can stand only in the R0 rows. OpenROAD then leaves every other row empty, and `tapcell` puts no TAP into an MX row.
 
-tests/placement.tcl places the library in OpenROAD. It reads the kit's technology LEF, the site and the committed LEF of every cell in the Makefile's CELLS, makes a core of eight rows at 40 % utilisation with the tracks of template/make_tracks.tcl, runs `tapcell` as below, and places 60 copies of each logic cell in eight chains, one to a row. The copies of each cell take the rows in turn, every chain is spread evenly along its own row, and detailed placement then legalises the instances (with FILL as filler once it exists). It fails unless `check_placement` passes, every instance has an orientation that its row allows, every cell stands in both R0 and MX rows, and every row holds a logic cell and a TAP. `make test` runs it on the committed LEF, which must pass, and on copies that must fail: every cell with only SYMMETRY Y, INV_X1 alone, XOR2_X1 alone, FA_X1 alone, DFF_X1 alone, TAP alone, a missing LEF and a garbled one.
+tests/placement.tcl places the library in OpenROAD. It reads the kit's technology LEF, the site and the committed LEF of every cell in the Makefile's CELLS, makes a core of eight rows at 40 % utilisation with the tracks of template/make_tracks.tcl, runs `tapcell` as below, and places 60 copies of each logic cell in eight chains, one to a row. The copies of each cell take the rows in turn, every chain is spread evenly along its own row, detailed placement then legalises the instances, and `filler_placement` puts FILL into every site that is left. It fails unless `check_placement` passes, every instance has an orientation that both its row and its LEF's SYMMETRY allow, every cell stands in both R0 and MX rows, every row holds a logic cell, a TAP and a FILL, and no site is left empty. `make test` runs it on the committed LEF, which must pass, and on copies that must fail: every cell with only SYMMETRY Y, INV_X1 alone, XOR2_X1 alone, FA_X1 alone, DFF_X1 alone, TAP alone, FILL alone, a missing LEF and a garbled one.
 
 Global placement is not used, because it spread the chains unevenly. With DFF_X1 added it left ROW_7 without a logic cell at 40 %, although every cell stood in both kinds of row. Seeding fills every row before detailed placement, which moves an instance by a few sites and into a neighbouring row only where it must (11 of the 240 on the committed LEF). A cell that declares only SYMMETRY Y is moved out of the MX rows in this way. A library usable only in R0 rows still fits its four rows at 80 %, so the failing copies fail on the orientation check and not on legalisation.
+
+`filler_placement` gives each filler the orientation of its row whatever its LEF declares, and `check_placement` does not compare orientations with SYMMETRY. A FILL that declares only SYMMETRY Y is therefore placed flipped in every MX row without an error. The test compares the orientation of every instance with the SYMMETRY of its master, which catches that copy.
 
 ## TAP and tap spacing
 
@@ -47,12 +49,17 @@ The contacts of both strips are single 0.16 um cuts centred on the Metal2 column
 
 The kit's latch-up rules LU.a and LU.b allow 20 um from any P+ or N+ active to its tie. TAP cells are placed at both ends of every row and at most 36 um apart along it, so that no active lies more than 18 um from a tie along its own rail. The distance across a row, under 3.4 um, raises that to at most 18.4 um. OpenROAD's `tapcell` gets `-distance 36` and `-endcap_master TAP`, because without end caps it starts the first tap one or two distances into the row and a short row gets none. The kit's maximal deck, which signoff runs, checks LU.a and LU.b on the routed block and on the macro. No cell-level check of the spacing is made.
 
+## FILL
+
+FILL is the filler cell, one site wide (0.48 um). It contains the VDD and VSS rails, the NWell and the pSD band of the template and nothing else, so it has no devices and no ties. Its NWell and band merge with those of the cells on either side, and the TAPs of the row tie its well through them. Every gap between cells must be filled, because the NWells of two cells placed two sites apart stand 0.48 um apart, and NW.b asks 0.62 um. A gap of one site leaves the wells touching, and a gap of any width can be closed by FILL alone. The cell is drawn by scripts/fill.tcl, which writes mag/FILL.mag. Its LEF class is CORE SPACER.
+
 ## Cells on the template
 
 | Cell | Sites | Area (um2) | Devices |
 |---|---|---|---|
 | INV_X1 | 3 | 4.84 | sg13_lv_nmos 0.64/0.13, sg13_lv_pmos 0.89/0.13 |
 | TAP | 2 | 3.23 | none |
+| FILL | 1 | 1.61 | none |
 | XOR2_X1 | 7 | 11.29 | sg13_lv_nmos 0.64/0.13 (NOR2 and N gate) and 0.89/0.13 (A and B in series), sg13_lv_pmos 0.89/0.13 |
 | FA_X1 | 25 | 40.32 | sg13_lv_nmos 0.64/0.13, sg13_lv_pmos 0.64/0.13 (carry and sum stages) and 0.89/0.13 (output inverters) |
 | DFF_X1 | 20 | 32.26 | sg13_lv_nmos 0.30/0.13 (latches), 0.42/0.13 (clock inverters) and 0.64/0.13 (outputs), sg13_lv_pmos 0.30/0.13, 0.64/0.13 and 0.89/0.13 |

@@ -1,0 +1,86 @@
+# Routed block
+
+rowblock counts the ones in an eight-bit word. It is placed and routed by OpenROAD-flow-scripts (ORFS) with the library's own cells only, and signoff's routed check holds its GDS to the kit's DRC and LVS and to the cells as they are now drawn. The netlist is written by hand in blocks/rowblock/rowblock.v and is not synthesised.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clock | input | clock of every register, rising edge |
+| data[7:0] | input | word to be counted |
+| count[3:0] | output | number of ones in data, two rising clock edges after the word is applied |
+| VDD, VSS | supply | pins on the Metal4 straps |
+
+## Logic
+
+Eight DFF_X1 register the inputs (held[7:0]) and four DFF_X1 register the count. Between them, full adders reduce the eight bits weight by weight:
+
+| Instance | Cell | Inputs | Outputs |
+|---|---|---|---|
+| add_0 | FA_X1 | held[0], held[1], held[2] | sum_0 (weight 1), carry_0 (weight 2) |
+| add_1 | FA_X1 | held[3], held[4], held[5] | sum_1, carry_1 |
+| add_2 | FA_X1 | sum_0, sum_1, held[6] | sum_2, carry_2 |
+| half adder 0 | XOR2_X1, INV_X1, FA_X1 | sum_2, held[7] | total[0], carry_3 (weight 2) |
+| add_3 | FA_X1 | carry_0, carry_1, carry_2 | sum_3 (weight 2), carry_4 (weight 4) |
+| half adder 1 | XOR2_X1, INV_X1, FA_X1 | sum_3, carry_3 | total[1], carry_5 (weight 4) |
+| half adder 2 | XOR2_X1, INV_X1, FA_X1 | carry_4, carry_5 | total[2], total[3] |
+
+The library has no half adder or AND gate yet. The sum of a and b is therefore XOR2_X1(a, b), and the carry is the CO output of an FA_X1 that takes a, b and the inverted XOR, because maj(a, b, !(a ^ b)) = a & b. The S outputs of these three FA_X1 and the QN outputs of all registers are left open.
+
+The block holds 12 DFF_X1, 7 FA_X1, 3 XOR2_X1 and 3 INV_X1 (717.70 um2), and the flow adds TAP and FILL.
+
+tests/test_rowblock.sh simulates the netlist with Icarus Verilog on the committed models in verilog/. The testbench (blocks/rowblock/rowblock_tb.v) applies all 256 words and compares count with a popcount of each. A copy of the netlist with the outputs of add_3 exchanged must fail.
+
+## Timing
+
+blocks/rowblock/rowblock.sdc gives one clock of 5.0 ns on clock, and 1.0 ns of input and output delay on the other ports. In the tt Liberty after routing, the longest path (data_reg_4 through add_1, add_2 and the three half adders to count_reg_3) arrives at 2.31 ns, which leaves 2.55 ns of setup slack, and the shortest leaves 0.43 ns of hold slack. The clock net is not buffered.
+
+## Platform
+
+`make block` writes the ORFS platform into build/platform/ from platform/ and template/make_tracks.tcl, and links the kit platform's setRC.tcl from `$FLOW_HOME/platforms/ihp-sg13g2`. ORFS then runs on blocks/rowblock/config.mk with its work folders under build/orfs/, and the final database and GDS are copied to build/rowblock/6_final.odb and build/rowblock/6_final.gds. The whole flow takes about 45 s on two cores, against a budget of 5 minutes.
+
+| Item | Source |
+|---|---|
+| technology LEF | the kit's sg13g2_tech.lef |
+| cell LEF | template/retally_site.lef and lef/CELL.lef of each cell in the Makefile's CELLS |
+| Liberty | build/lib/retally_tt_1p20V_25C.lib as typical, build/lib/retally_ss_1p08V_125C.lib as slow |
+| GDS | build/gds/CELL.gds, which holds the pSD band |
+| site and tracks | retally_site and template/make_tracks.tcl |
+| taps | `tapcell -distance 36 -tapcell_master TAP -endcap_master TAP` (platform/tapcell.tcl) |
+| power grid | Metal1 rails (0.24 um) on every row, Metal4 straps 1.2 um wide with VDD and VSS 1.2 um apart every 14.4 um (platform/pdn.tcl) |
+| filler | FILL, whenever the Makefile's CELLS holds it, placed after detailed routing |
+| GDS layer map | the kit platform's sg13g2.lyt and sg13g2.map |
+
+No kit cell is read, so no step can insert one. The core is 9 rows of 66 sites (31.68 x 30.24 um) at (2.40, 3.36) in a die of 36.48 x 36.96 um. The netlist fills 75 % of it, and 81 % with the 18 TAPs at the row ends. The rows are shorter than 36 um, so they hold no other TAP.
+
+Without FILL, detailed placement leaves gaps of two sites, where the NWells of the two neighbours stand 0.48 um apart (NW.b asks 0.62 um) and the row's NWell is cut into pieces without a tie (LU.a). A routed block without FILL failed the kit's decks on 14 LU.a and 4 NW.b errors.
+
+### Steps left out
+
+The library has no buffer, tie cell or antenna diode yet, and the resizer stops with RSZ-0022 or RSZ-0110 when it finds no buffer. The following steps are therefore turned off in platform/config.mk or replaced in platform/no_buffer.tcl:
+
+| Step | Setting |
+|---|---|
+| tie fanout repair | `SKIP_REPAIR_TIE_FANOUT = 1` |
+| timing repair in the floorplan | `REMOVE_ABC_BUFFERS = 1`, which runs `remove_buffers` instead |
+| timing-driven global placement | `GPL_TIMING_DRIVEN = 0` |
+| port buffers | `DONT_BUFFER_PORTS = 1` |
+| `repair_design` after placement | left out by platform/no_buffer.tcl (`PRE_RESIZE_TCL`) while no Liberty cell is a buffer |
+| clock tree synthesis | left out by platform/no_buffer.tcl (`PRE_CTS_TCL`) while no Liberty cell is a buffer |
+| timing repair after CTS and global routing | `SKIP_CTS_REPAIR_TIMING = 1`, `SKIP_INCREMENTAL_REPAIR = 1` |
+| antenna repair | `SKIP_ANTENNA_REPAIR = 1`, `SKIP_ANTENNA_REPAIR_PRE_GRT = 1`, `SKIP_ANTENNA_REPAIR_POST_DRT = 1` |
+
+### Kept cells
+
+`remove_buffers` and the resizer would remove buffers and delay cells that the netlist asks for. blocks/rowblock/dont_touch.txt lists the cells whose instances are kept (BUF_X2 and DLY_X1, one name to a line), and platform/dont_touch.tcl runs `set_dont_touch` on each of their instances before the floorplan (`PRE_FLOORPLAN_TCL`).
+
+## Checks
+
+The `[routed]` section of signoff/retally.toml names build/rowblock/6_final.odb and build/rowblock/6_final.gds. Signoff's routed check passes when every drawn row cell is in the block as it is now drawn, and the block's GDS has no error in the kit's DRC decks (the main deck with LU.b and the maximal deck with LU.a) and matches its netlist in LVS. The cells that are not drawn yet stand in signoff/pending.
+
+| Item | Result |
+|---|---|
+| uses/DFF_X1, uses/FA_X1, uses/FILL, uses/INV_X1, uses/TAP, uses/XOR2_X1 | as now drawn |
+| lvs | 568 devices match |
+| drc/KLayout | no violation |
+| routed_instances | 156, of which 113 FILL and 18 TAP |
