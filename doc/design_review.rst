@@ -24,7 +24,7 @@ Review of the first plan
      - OpenROAD's ``tapcell -distance 36`` starts one or two distances into a row, so a cell at x = 0.5 um was 35.5 um from a tie (LU.b 20) and a short row had none. The macro's encoder rows had no TAP.
      - high
      - ``-endcap_master TAP`` with ``-distance 36``, and a TAP in the middle of every macro row and slice.
-     - Signoff's routed check runs the kit's maximal deck on rowblock, which has a TAP at both ends of each of its nine rows, and finds no LU.a or LU.b error. The macro is not built yet. The spacing rule is in the row template page.
+     - Signoff's routed check runs the kit's decks on rowblock, which has a TAP at both ends of each of its nine rows, and in the run of ``bash .ci/run`` on a clean clone of commit 0ba4cf0 found no violation, LU.a and LU.b included. The macro is not built yet. The spacing rule is in the row template page.
    * - 3
      - The macro benches needed about 120 CPU-minutes before parasitics, against the CI budget.
      - high

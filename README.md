@@ -58,15 +58,16 @@ tests/placement.tcl places every cell of the Makefile's CELLS from the committed
 
 ## Step times
 
-Measured by `bash .ci/run` on a clean clone of commit 37a0b72, held to two cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-20. The whole run took 26 min 14 s.
+Measured by `bash .ci/run` on a clean clone of commit 0ba4cf0, held to two cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-20. The whole run took 27 min 32 s.
 
 | Step | Budget on 2 cores | Measured |
 |---|---|---|
-| GDS, LEF, template check (`make views check`) | 3 min | 5 s |
-| extraction and characterisation, three sessions two at a time (`make -j2 models`) | 30 min | 1253 s |
-| `signoff run signoff/retally.toml` (`make signoff`) | 15 min | 195 s |
-| project tests (`make test`) | 3 min | 122 s |
+| GDS, LEF, template check (`make views check`) | 3 min | 6 s |
+| extraction and characterisation, three sessions two at a time (`make -j2 models`) | 30 min | 1249 s |
+| rowblock through OpenROAD-flow-scripts (`make block`) | 5 min | 40 s |
+| `signoff run signoff/retally.toml` (`make signoff`) | 15 min | 244 s |
+| project tests (`make test`) | 3 min | 113 s |
 
-Each session is one ngspice process on one core, and each is held to the plan's 15 minutes per corner for the whole library, so the three sessions take up to 30 minutes on two cores. In that run the tt session (INV_X1, TAP, XOR2_X1, FA_X1 and DFF_X1, 1624 transients) took 679 s, the ss session (the same cells, 1599 transients) 571 s, and the session of the kit's cells at tt (sg13g2_inv_1, sg13g2_xor2_1, sg13g2_xnor2_1 and sg13g2_dfrbpq_1, 1238 transients) 676 s. DFF_X1 and sg13g2_dfrbpq_1 take 1038 transients each, 960 of them the steps of their setup, hold and pulse-width searches, and FA_X1 takes 461 at tt and 436 at ss.
+Each session is one ngspice process on one core, and each is held to the plan's 15 minutes per corner for the whole library, so the three sessions take up to 30 minutes on two cores. In that run the tt session (INV_X1, TAP, FILL, XOR2_X1, FA_X1 and DFF_X1, 1624 transients) took 704 s, the ss session (the same cells, 1599 transients) 608 s, and the session of the kit's cells at tt (sg13g2_inv_1, sg13g2_xor2_1, sg13g2_xnor2_1 and sg13g2_dfrbpq_1, 1238 transients) 635 s. DFF_X1 and sg13g2_dfrbpq_1 take 1038 transients each, 960 of them the steps of their setup, hold and pulse-width searches, and FA_X1 takes 461 at tt and 436 at ss.
 
-The macro is not built yet, so its steps have no time. The routed block (`make block`, budget 5 min) was timed apart from that run, as given in the Routed block page.
+The macro is not built yet, so its steps have no time.

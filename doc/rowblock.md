@@ -33,11 +33,11 @@ tests/test_rowblock.sh simulates the netlist with Icarus Verilog on the committe
 
 ## Timing
 
-blocks/rowblock/rowblock.sdc gives one clock of 5.0 ns on clock, and 1.0 ns of input and output delay on the other ports. In the tt Liberty after routing, the longest path (data_reg_4 through add_1, add_2 and the three half adders to count_reg_3) arrives at 2.31 ns, which leaves 2.55 ns of setup slack, and the shortest leaves 0.43 ns of hold slack. The clock net is not buffered.
+blocks/rowblock/rowblock.sdc gives one clock of 5.0 ns on clock, and 1.0 ns of input and output delay on the other ports. In the tt Liberty after routing, in the run of `bash .ci/run` on a clean clone of commit 0ba4cf0, the longest path (data_reg_4 through add_1, add_2 and the three half adders to count_reg_3) arrives at 2.31 ns, which leaves 2.55 ns of setup slack, and the shortest leaves 0.43 ns of hold slack. The clock net is not buffered.
 
 ## Platform
 
-`make block` writes the ORFS platform into build/platform/ from platform/ and template/make_tracks.tcl, and links the kit platform's setRC.tcl from `$FLOW_HOME/platforms/ihp-sg13g2`. ORFS then runs on blocks/rowblock/config.mk with its work folders under build/orfs/, and the final database and GDS are copied to build/rowblock/6_final.odb and build/rowblock/6_final.gds. The whole flow takes about 45 s on two cores, against a budget of 5 minutes.
+`make block` writes the ORFS platform into build/platform/ from platform/ and template/make_tracks.tcl, and links the kit platform's setRC.tcl from `$FLOW_HOME/platforms/ihp-sg13g2`. ORFS then runs on blocks/rowblock/config.mk with its work folders under build/orfs/, and the final database and GDS are copied to build/rowblock/6_final.odb and build/rowblock/6_final.gds. The whole flow took 40 s on two cores in that run, against a budget of 5 minutes.
 
 | Item | Source |
 |---|---|
@@ -53,7 +53,7 @@ blocks/rowblock/rowblock.sdc gives one clock of 5.0 ns on clock, and 1.0 ns of i
 
 No kit cell is read, so no step can insert one. The core is 9 rows of 66 sites (31.68 x 30.24 um) at (2.40, 3.36) in a die of 36.48 x 36.96 um. The netlist fills 75 % of it, and 81 % with the 18 TAPs at the row ends. The rows are shorter than 36 um, so they hold no other TAP.
 
-Without FILL, detailed placement leaves gaps of two sites, where the NWells of the two neighbours stand 0.48 um apart (NW.b asks 0.62 um) and the row's NWell is cut into pieces without a tie (LU.a). A routed block without FILL failed the kit's decks on 14 LU.a and 4 NW.b errors.
+Without FILL, detailed placement leaves gaps of two sites, where the NWells of the two neighbours stand 0.48 um apart (NW.b asks 0.62 um) and the row's NWell is cut into pieces without a tie (LU.a). In a run of `make block` with FILL left out of the Makefile's CELLS, signoff's routed check found 14 LU.a and 4 NW.b errors in the block.
 
 ### Steps left out
 
@@ -76,7 +76,7 @@ The library has no buffer, tie cell or antenna diode yet, and the resizer stops 
 
 ## Checks
 
-The `[routed]` section of signoff/retally.toml names build/rowblock/6_final.odb and build/rowblock/6_final.gds. Signoff's routed check passes when every drawn row cell is in the block as it is now drawn, and the block's GDS has no error in the kit's DRC decks (the main deck with LU.b and the maximal deck with LU.a) and matches its netlist in LVS. The cells that are not drawn yet stand in signoff/pending.
+The `[routed]` section of signoff/retally.toml names build/rowblock/6_final.odb and build/rowblock/6_final.gds. Signoff's routed check passes when every drawn row cell is in the block as it is now drawn, and the block's GDS has no error in the kit's DRC decks (the main deck with LU.b and the maximal deck with LU.a) and matches its netlist in LVS. The cells that are not drawn yet stand in signoff/pending. In the run of `bash .ci/run` on a clean clone of commit 0ba4cf0 it gave:
 
 | Item | Result |
 |---|---|
