@@ -36,11 +36,7 @@ proc search {name extra} {
     "source $cell.cir" "set ref_Q_0_1 = \"$reference\""]
   lappend deck {*}[ff_search_lines $cell $corner $flop $plan $id "\$ref_Q_0_1" count] .endc .end
   write_file $run/session.sp "[join $deck \n]\n"
-  set expected {}
-  for {set s 0} {$s < 8} {incr s} {
-    lappend expected {*}[lmap key [concat k time check [dict keys $outputs]] { string cat $id.s$s.$key }]
-  }
-  lappend expected $id.limit
+  set expected [ff_search_keys $id $outputs]
   cd $run
   catch { exec ngspice -b session.sp >& session.out }
   set values [read_measures [read_file session.out] $expected]

@@ -353,6 +353,16 @@ proc ff_search_lines {cell corner flop plan id reference countVar} {
   lappend lines "echo \"@m $id.limit \$hi_$name\""
 }
 
+# figures that one search prints: each step's point, judging time and voltages, and the limit
+proc ff_search_keys {id outputs} {
+  global search_steps
+  set keys {}
+  for {set s 0} {$s < $search_steps} {incr s} {
+    lappend keys {*}[lmap name [concat k time check [dict keys $outputs]] { string cat $id.s$s.$name }]
+  }
+  lappend keys $id.limit
+}
+
 # the same search from the recorded steps; the passing end of the last interval is the limit
 proc ff_search_replay {values id plan outputs vdd reference} {
   global search_steps
@@ -399,7 +409,6 @@ proc ff_search_replay {values id plan outputs vdd reference} {
 # every run of one flip-flop, in one circuit
 proc ff_deck {cell corner netlist ports run_dir countVar} {
   upvar $countVar count
-  global search_steps
   set flop [ff_info $cell]
   set outputs [dict get $flop polarity]
   set vdd [dict get $corner vdd]
@@ -450,10 +459,7 @@ proc ff_deck {cell corner netlist ports run_dir countVar} {
           set id $cell.$kind.$edge.$i.$j
           set reference "\$ref_${judged}_${j}_[dict get $plan captured]"
           lappend deck {*}[ff_search_lines $cell $corner $flop $plan $id $reference count]
-          for {set s 0} {$s < $search_steps} {incr s} {
-            lappend expected {*}[lmap name [concat k time check [dict keys $outputs]] { string cat $id.s$s.$name }]
-          }
-          lappend expected $id.limit
+          lappend expected {*}[ff_search_keys $id $outputs]
         }
       }
     }

@@ -11,7 +11,6 @@ proc verilog_expression {function} {
 }
 
 proc cell_verilog {library cell} {
-  global middle
   set group [lib_group $library cell $cell]
   set inputs {}
   set outputs {}
@@ -35,11 +34,7 @@ proc cell_verilog {library cell} {
     append text "\n  assign $output = [verilog_expression [lib_attribute $pin function]];\n"
     foreach timing [lib_groups $pin timing] {
       set related [lib_attribute $timing related_pin]
-      set delays {}
-      foreach edge {rise fall} {
-        set table [lib_table $library [lib_group $timing cell_$edge *]]
-        lappend delays [format %.3f [lindex [dict get $table values] $middle $middle]]
-      }
+      set delays [lmap edge {rise fall} { middle_entry $library $timing cell_$edge }]
       set path "($related => $output) = ([join $delays {, }]);"
       if {![catch {lib_attribute $timing when} when]} {
         set path "if ([verilog_expression $when]) $path"
