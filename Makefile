@@ -3,7 +3,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON := $(or $(PYTHON_EXE),python3)
 
 CELLS := INV_X1 TAP FILL XOR2_X1 FA_X1 DFF_X1
-KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_xnor2_1 sg13g2_dfrbpq_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_dfrbpq_1
 # extracted for the test of side-state ranking
 RANK_CELLS := sg13g2_a22oi_1
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
@@ -25,7 +25,7 @@ ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/bloc
 	WORK_HOME=$(CURDIR)/build/orfs RETALLY_HOME=$(CURDIR) RETALLY_CELLS="$(CELLS)" \
 	OPENROAD_EXE=$(shell command -v openroad) YOSYS_EXE=$(shell command -v yosys)
 
-.PHONY: all gds lef views check extract models libs verilog datasheets block signoff copies test clean
+.PHONY: all gds lef views check extract models libs verilog datasheets block signoff copies test standin clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -75,6 +75,15 @@ build/char/ss/results.tcl: build/extracted/cells.stamp scripts/char/session.tcl 
 
 build/char/kit/results.tcl: build/extracted/cells.stamp scripts/char/session.tcl $(CHAR)
 	tclsh scripts/char/session.tcl tt build/char/kit build/extracted $(KIT_CELLS)
+
+# the library's cells and the CMP42_X1 stand-in in one tt session of a folder of their own, for the
+# time of the whole library per corner
+standin: build/extracted/cells.stamp scripts/char/session.tcl $(CHAR) tests/cases/char/CMP42_X1_standin.spice
+	rm -rf build/standin
+	mkdir -p build/standin/netlists
+	cp $(CELLS:%=build/extracted/%.spice) build/standin/netlists/
+	cat build/extracted/FA_X1.spice tests/cases/char/CMP42_X1_standin.spice > build/standin/netlists/CMP42_X1.spice
+	tclsh scripts/char/session.tcl tt build/standin/run build/standin/netlists $(CELLS) CMP42_X1
 
 build/lib/retally_%.lib: build/char/$$(firstword $$(subst _, ,$$*))/results.tcl $(LEF) scripts/char/liberty.tcl $(CHAR)
 	tclsh scripts/char/liberty.tcl $(firstword $(subst _, ,$*)) $< $@ retally_$* $(LEF) -- $(CELLS)

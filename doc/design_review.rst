@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the review of the first plan, which were fixed in the plan before any cell was drawn. The second holds the cases of the second review of the plan, each of which held for the plan as written. The third holds faults found while building, and the fourth the review of the characteriser. Each row names the test or run that covers it, or says that none exists yet and why. Open items are also rows of signoff/pending.
+The first table holds the findings of the review of the first plan, which were fixed in the plan before any cell was drawn. The second holds the cases of the second review of the plan, each of which held for the plan as written. The third holds faults found while building, the fourth the review of the characteriser, and the fifth the review of the macro plan. Each row names the test or run that covers it, or says that none exists yet and why. Open items are also rows of signoff/pending.
 
 Review of the first plan
 ------------------------
@@ -193,3 +193,48 @@ The first form of the characteriser put a copy of the cell for every pin, output
      - low
      - Each edge's tables now come from one side state, the slowest by delay at two grid points. Signoff asks for the delay of the slowest state, and its check of slews and energy in a multi-state cell is seen once such a cell of the library is characterised.
      - None yet. The library's first cells with several side states are FA_X1 and MAJ3_X1.
+
+Review of the macro plan
+------------------------
+
+The plan of the macro was reviewed after DFF_X1 and XOR2_X1 were characterised, by hand from the committed Liberty, hunting faults in operation, at limits and against the budgets. The macro is not built, so the rows of its parts name the benches that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Fault and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M0
+     - Launches alternate in sense, and with TEST XORed straight into the sample the sampler's setup differs by about 55 ps between a rising and a falling D, so COUNT alternates 3, 2, 3, 2 at a fixed ss corner.
+     - high
+     - D_i = tap_i ^ TEST_i ^ !L, so a reached tap always gives a rising D and a 1. DLY_X1's rise and fall delays match within 3 %.
+     - The measure bench's spread, limit 0 at tt and ss. None yet. The macro is not built.
+   * - M1
+     - L drove the first DLY_X1, eight TEST gates and 47 um of Metal2, about 50 fF, so the tt reach fell to about 4 taps and COUNT read 3 or 4.
+     - high
+     - L drives only the first DLY_X1 and one BUF_X2, which drives the TEST gates.
+     - The measure bench and the taps reached against a hand calculation from the Liberty. None yet.
+   * - M2
+     - The encoder bench at 150 MHz needs a full traverse, and the ss chain with overhead is 6.37 ns against a 6.67 ns period.
+     - high
+     - Benches at 400 MHz. The encoder bench reads the reach word with TEST = 0 and applies a code c as TEST = c ^ m.
+     - The encoder bench at tt and ss. None yet.
+   * - M3
+     - At 6.8 s per simulated ns the planned benches needed about 42 CPU-minutes per corner against 10.
+     - high
+     - One start-up per bench, codes at 400 MHz, the first flat run timed before the bench list is fixed.
+     - Bench times in the README. None yet.
+   * - M4
+     - Characterisation of the remaining cells overruns its budget. DFF_X1 took about 528 of the 704 s of the tt session at 0ba4cf0, and CMP42_X1 has about 37 groups against FA_X1's 15, so tt would reach 16 to 21 minutes.
+     - medium
+     - The kit's 4 by 4 constraint grid with bracketed searches, leakage by operating point, the kit's cells only at the points that the comparison reads, a cell's outputs sharing their transients, and the budget checked on a stand-in of CMP42_X1 made of two FA_X1 netlists (Characterisation, Time).
+     - M4RUN
+   * - M5
+     - TEST reaches the samplers about 0.2 ns before their clock, so a word switched at a sampling edge is partly captured, and the self test compared COUNT with popcount(TEST) while COUNT is popcount(TEST ^ m).
+     - medium
+     - Benches switch TEST at P's falling edges. The self test reads m with TEST = 0 first and checks popcount(w ^ m).
+     - The encoder bench and the pvtmon_top self test from both initial states of P. None yet.

@@ -16,31 +16,37 @@ set netlist $root/build/extracted/$cell.spice
 set results [read_results $results_path]
 set flop [ff_info $cell]
 set outputs [dict get $flop polarity]
+set slew [lindex [constraint_index] 0]
 set expected_limit [dict get $results $cell searches setup rise 0 0]
+
+# the settled clock to Q at the search's clock slew, which is the tables' first slew, and 1 fF
+if {$slew != [lindex [slew_index] 0]} { error "the first constraint slew is not the tables' first slew" }
 foreach arc [dict get $results $cell arcs] {
-  if {[dict get $arc output] eq "Q"} { set reference [expr {[dict get $arc table cell_rise 0 0] * 1e-9}] }
+  if {[dict get $arc output] eq "Q"} { set reference [format %.6g [expr {[dict get $arc table cell_rise 0 0] * 1e-9}]] }
 }
 
 proc search {name extra} {
-  global work cell corner netlist flop reference vdd outputs
+  global work cell corner netlist flop reference vdd outputs slew
   set run $work/$name
   file mkdir $run
   set lines [ff_circuit $cell $corner $netlist [subckt_ports $netlist $cell]]
   set lines [linsert $lines end-1 {*}$extra]
   write_file $run/$cell.cir "[join $lines \n]\n"
-  set plan [ff_search_plan $cell $corner setup rise 0 0]
+  set plan [ff_search_plan $cell $corner setup rise $slew $slew]
   set id $cell.setup.rise.0.0
+  set start [bracket_start seed $plan {}]
   set count 0
+  set body [ff_step_lines $cell $corner $flop $plan $id "\$ref_0_1" count]
   set deck [list "* bisection test" .control "pre_set num_threads=1" \
     "pre_osdi $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi" \
-    "source $cell.cir" "set ref_Q_0_1 = \"$reference\""]
-  lappend deck {*}[ff_search_lines $cell $corner $flop $plan $id "\$ref_Q_0_1" count] .endc .end
+    "source $cell.cir" "set ref_0_1 = \"$reference\"" {*}[search_lines $id $start "" lim_test $body] .endc .end]
   write_file $run/session.sp "[join $deck \n]\n"
-  set expected [ff_search_keys $id $outputs]
   cd $run
   catch { exec ngspice -b session.sp >& session.out }
-  set values [read_measures [read_file session.out] $expected]
-  ff_search_replay $values $id $plan $outputs $vdd $reference
+  set text [read_file session.out]
+  set values [read_measures $text [search_keys $id [dict keys $outputs] [printed $text $id.steps]]]
+  set limit [search_replay $values $id $start "" [list ff_judge $values $id $plan $outputs $vdd $reference]]
+  expr {$limit * $::search_unit}
 }
 
 set failed 0
@@ -49,7 +55,7 @@ if {abs($limit - $expected_limit) > 1e-6} {
   puts "FAIL the search gives [format %.6f $limit] ns, the session [format %.6f $expected_limit] ns"
   incr failed
 } else {
-  puts "pass the search repeats the session's setup of [format %.1f [expr {$limit * 1000}]] ps"
+  puts "pass the search repeats the session's setup of [format %.2f [expr {$limit * 1000}]] ps"
 }
 
 # deliberate test bug in a copy of the circuit: a current that grows with the cube of Q's swing

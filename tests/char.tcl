@@ -212,17 +212,17 @@ proc check_merged {merged} {
 }
 
 case "merge_arcs: each entry from the slower side, B=0 arc first" {
-  check_merged [merge_arcs [list $::low_side $::other_pin $::high_side] Y A positive_unate]
+  check_merged [merge_arcs XOR2_X1 [list $::low_side $::other_pin $::high_side] Y A positive_unate]
 }
 
 case "merge_arcs: each entry from the slower side, B=1 arc first" {
-  check_merged [merge_arcs [list $::high_side $::other_pin $::low_side] Y A positive_unate]
+  check_merged [merge_arcs XOR2_X1 [list $::high_side $::other_pin $::low_side] Y A positive_unate]
 }
 
 fails "merge_arcs: an arc lacking a table entry" "*lacks cell_rise at slew 3, load 1" {
   set lacking $::high_side
   dict unset lacking table cell_rise 3 1
-  merge_arcs [list $::low_side $lacking] Y A positive_unate
+  merge_arcs XOR2_X1 [list $::low_side $lacking] Y A positive_unate
 }
 
 # pin_capacitance
@@ -245,7 +245,7 @@ fails "pin_capacitance: a pin without arcs" "pin B has no arc*" {
 set table_values [grid {0.01 * ($i + 1) + 0.001 * $j}]
 
 case "table_text: a complete 5x5 table" {
-  set text [table_text "    " cell_rise delay_5x5 $::table_values 5 5]
+  set text [table_text "    " cell_rise delay_5x5 $::table_values {0 1 2 3 4} {0 1 2 3 4}]
   set library [lib_parse "library (written) \{\n  cell (C) \{\n$text  \}\n\}\n"]
   set group [lib_group [lib_group $library cell C] cell_rise delay_5x5]
   set rows [lmap row [lib_attribute $group values] { lib_numbers $row }]
@@ -258,28 +258,41 @@ case "table_text: a complete 5x5 table" {
   }
 }
 
+case "table_text: a table on part of the grid carries its own index" {
+  set text [table_text "    " cell_rise delay_5x5 $::table_values {1 2} {0 2 3} [own_index {1 2} [slew_index] {0 2 3} [load_index]]]
+  set library [lib_parse "library (written) \{\n  lu_table_template (delay_5x5) \{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n    index_1 (\"1, 2, 3, 4, 5\");\n    index_2 (\"1, 2, 3, 4, 5\");\n  \}\n  cell (C) \{\n$text  \}\n\}\n"]
+  set table [lib_table $library [lib_group [lib_group $library cell C] cell_rise delay_5x5]]
+  same [dict get $table index_1] {0.06333 0.2156}
+  same [dict get $table index_2] {0.001 0.01732 0.07208}
+  near [lib_lookup $table 0.2156 0.07208] [dict get $::table_values 2 3]
+}
+
+case "own_index: none for the whole grid" {
+  same [own_index {0 1 2 3 4} [slew_index] {0 1 2 3 4} [load_index]] {}
+}
+
 fails "table_text: a missing entry" "table cell_rise lacks the value at slew 4, load 2" {
   set values $::table_values
   dict unset values 4 2
-  table_text "" cell_rise delay_5x5 $values 5 5
+  table_text "" cell_rise delay_5x5 $values {0 1 2 3 4} {0 1 2 3 4}
 }
 
 fails "table_text: a non-numeric entry" "table cell_rise has 'x' at slew 1, load 3" {
   set values $::table_values
   dict set values 1 3 x
-  table_text "" cell_rise delay_5x5 $values 5 5
+  table_text "" cell_rise delay_5x5 $values {0 1 2 3 4} {0 1 2 3 4}
 }
 
 fails "table_text: a NaN entry" "table cell_rise has 'nan' at slew 1, load 3" {
   set values $::table_values
   dict set values 1 3 nan
-  table_text "" cell_rise delay_5x5 $values 5 5
+  table_text "" cell_rise delay_5x5 $values {0 1 2 3 4} {0 1 2 3 4}
 }
 
 fails "table_text: an infinite entry" "table cell_rise has 'inf' at slew 1, load 3" {
   set values $::table_values
   dict set values 1 3 inf
-  table_text "" cell_rise delay_5x5 $values 5 5
+  table_text "" cell_rise delay_5x5 $values {0 1 2 3 4} {0 1 2 3 4}
 }
 
 set leakage {!A 30.0 A 65.0}
@@ -545,73 +558,76 @@ fails "library_text: a logic output without arcs" "*has no arcs" {
 set argv0 tests
 source $char/session.tcl
 
+set rank_fixture [dict create id A22_TEST_A]
+
 proc ranked {first second choice_rise choice_fall} {
-  set id A22_TEST_g1
-  set values [dict create $id.choice.rise $choice_rise $id.choice.fall $choice_fall]
+  set id A22_TEST_A
+  set values [dict create $id.choice.g1.rise $choice_rise $id.choice.g1.fall $choice_fall]
   foreach k {0 1} sums [list $first $second] {
     foreach point $::rank_points value $sums {
       lassign $point i j
-      dict set values $id.rank.$k.$i.$j.drise $value
-      dict set values $id.rank.$k.$i.$j.dfall [expr {$value / 2}]
+      dict set values $id.$k.$i.$j.Y.drise $value
+      dict set values $id.$k.$i.$j.Y.dfall [expr {$value / 2}]
     }
   }
   return $values
 }
-set rank_group [dict create cell A22_TEST name g1 states {{B 0} {B 1}}]
+set rank_group [dict create name g1 output Y states {0 1} both 0]
 
 case "check_choice: the slower state kept, slower second" {
-  same [check_choice $::rank_group [ranked {1e-10 2e-10} {2e-10 2e-10} 1 1] rise] 1
+  same [check_choice $::rank_fixture $::rank_group [ranked {1e-10 2e-10} {2e-10 2e-10} 1 1] rise] 1
 }
 
 case "check_choice: the slower state kept, slower first" {
-  same [check_choice $::rank_group [ranked {2e-10 2e-10} {1e-10 2e-10} 0 0] rise] 0
+  same [check_choice $::rank_fixture $::rank_group [ranked {2e-10 2e-10} {1e-10 2e-10} 0 0] rise] 0
 }
 
 fails "check_choice: ngspice kept the faster state" "*but state 1 is slower" {
-  check_choice $::rank_group [ranked {1e-10 2e-10} {2e-10 2e-10} 0 1] rise
+  check_choice $::rank_fixture $::rank_group [ranked {1e-10 2e-10} {2e-10 2e-10} 0 1] rise
 }
 
 fails "check_choice: ngspice kept the faster state on the falling edge" "*input fall, but state 0 is slower" {
-  check_choice $::rank_group [ranked {2e-10 2e-10} {1e-10 2e-10} 0 1] fall
+  check_choice $::rank_fixture $::rank_group [ranked {2e-10 2e-10} {1e-10 2e-10} 0 1] fall
 }
 
-fails "check_choice: a state outside the group" "*kept side state '2' of 2*" {
-  check_choice $::rank_group [ranked {1e-10 2e-10} {2e-10 2e-10} 2 2] rise
+fails "check_choice: a state outside the group" "*kept side state '2', none of 0 1*" {
+  check_choice $::rank_fixture $::rank_group [ranked {1e-10 2e-10} {2e-10 2e-10} 2 2] rise
 }
 
+# a group of three states, numbered 4, 6 and 7 among the fixture's states
 proc ranked3 {sums choices} {
-  set id A22_TEST_g1
+  set id A22_TEST_A
   set values [dict create]
-  foreach {key value} $choices { dict set values $id.choice.$key $value }
-  foreach k {0 1 2} sum $sums {
+  foreach {key value} $choices { dict set values $id.choice.g1.$key $value }
+  foreach k {4 6 7} sum $sums {
     foreach point $::rank_points {
       lassign $point i j
-      dict set values $id.rank.$k.$i.$j.drise $sum
-      dict set values $id.rank.$k.$i.$j.dfall $sum
+      dict set values $id.$k.$i.$j.Y.drise $sum
+      dict set values $id.$k.$i.$j.Y.dfall $sum
     }
   }
   return $values
 }
-set rank3_group [dict create cell A22_TEST name g1 states {{B 0 C 0} {B 1 C 1} {B 0 C 1}}]
+set rank3_group [dict create name g1 output Y states {4 6 7} both 1]
 
 case "check_fastest: the least total kept, least first" {
-  same [check_fastest $::rank3_group [ranked3 {1e-10 3e-10 2e-10} {fast 0}]] 0
+  same [check_fastest $::rank_fixture $::rank3_group [ranked3 {1e-10 3e-10 2e-10} {fast 4}]] 4
 }
 
 case "check_fastest: the least total kept, least last" {
-  same [check_fastest $::rank3_group [ranked3 {3e-10 2e-10 1e-10} {fast 2}]] 2
+  same [check_fastest $::rank_fixture $::rank3_group [ranked3 {3e-10 2e-10 1e-10} {fast 7}]] 7
 }
 
-fails "check_fastest: ngspice kept a slower state" "*as the fastest, but state 0 is faster" {
-  check_fastest $::rank3_group [ranked3 {1e-10 3e-10 2e-10} {fast 2}]
+fails "check_fastest: ngspice kept a slower state" "*as the fastest, but state 4 is faster" {
+  check_fastest $::rank_fixture $::rank3_group [ranked3 {1e-10 3e-10 2e-10} {fast 7}]
 }
 
 case "check_choice: the slowest of the others when the slowest is the fast group's" {
-  same [check_choice $::rank3_group [ranked3 {3e-10 1e-10 2e-10} {rise 2}] rise 0] 2
+  same [check_choice $::rank_fixture $::rank3_group [ranked3 {3e-10 1e-10 2e-10} {rise 7}] rise 4] 7
 }
 
-fails "check_choice: the fast group's state kept for the slow group too" "*kept the fastest state 1*" {
-  check_choice $::rank3_group [ranked3 {1e-10 3e-10 2e-10} {rise 1}] rise 1
+fails "check_choice: the fast group's state kept for the slow group too" "*kept the fastest state 6*" {
+  check_choice $::rank_fixture $::rank3_group [ranked3 {1e-10 3e-10 2e-10} {rise 6}] rise 6
 }
 
 case "when_of_states: one state alone, and several joined" {
@@ -619,39 +635,92 @@ case "when_of_states: one state alone, and several joined" {
   same [when_of_states {{B 0 C 0} {B 1 C 1}}] {(!B&!C) | (B&C)}
 }
 
-case "expected_keys: one table run where both edges keep one state" {
-  set plan [dict create expected {a b} conditional [dict create G {c d}]]
-  same [expected_keys $plan "@m G.choice.rise 1\n@m G.choice.fall 1\n"] {a b}
+# keys that hang on ngspice's choices and step counts
+set keys_plan [dict create expected {a b} searches {} \
+  fixtures [list [dict create id G groups [list [dict create name g1 states {0 1} both 0] [dict create name g2 states {2} both 0]]]] \
+  conditional [dict create G [dict create 0 {both c0 rise r0} 1 {both c1 rise r1}]]]
+
+case "expected_keys: both edges of the one state that both edges kept" {
+  same [expected_keys $::keys_plan "@m G.choice.g1.rise 1\n@m G.choice.g1.fall 1\n"] {a b c1}
 }
 
-case "expected_keys: a second table run where the edges keep different states" {
-  set plan [dict create expected {a b} conditional [dict create G {c d}]]
-  same [expected_keys $plan "@m G.choice.rise 0\n@m G.choice.fall 1\n"] {a b c d}
+case "expected_keys: the rising edge alone of a state kept for it, both edges of one kept for the falling edge" {
+  same [expected_keys $::keys_plan "@m G.choice.g1.rise 0\n@m G.choice.g1.fall 1\n"] {a b r0 c1}
 }
 
-fails "expected_keys: no choice in the output" "*no side state for G on the input fall" {
-  set plan [dict create expected {a b} conditional [dict create G {c d}]]
-  expected_keys $plan "@m G.choice.rise 0\n"
+fails "expected_keys: no choice in the output" "*has no G.choice.g1.fall" {
+  expected_keys $::keys_plan "@m G.choice.g1.rise 0\n"
 }
 
-# bisection of setup, hold and pulse width
-set search_plan [dict create kind setup captured 1 low -0.4 unit 0.003125 clock_edge 1.0]
+case "needed: a state held alone runs both edges, a ranked one the edges it was kept for" {
+  set fixture [lindex [dict get $::keys_plan fixtures] 0]
+  same [needed $fixture 2 rise] 1
+  same [needed $fixture 0 fall] {($c_fall_g1 eq 0)}
+  same [needed $fixture 0 rise {g1.rise 0 g1.fall 1}] 1
+  same [needed $fixture 0 fall {g1.rise 0 g1.fall 1}] 0
+}
+
+case "expected_keys: the steps that a search printed" {
+  set plan [dict replace $::keys_plan searches {{S {Q}}} conditional {}]
+  same [expected_keys $plan "@m S.steps 2\n"] {a b S.steps S.limit S.k.0 S.time.0 S.check.0 S.Q.0 S.k.1 S.time.1 S.check.1 S.Q.1}
+}
+
+fails "expected_keys: a garbled step count" "S: ngspice printed '2.5' steps" {
+  expected_keys [dict replace $::keys_plan searches {{S {Q}}} conditional {}] "@m S.steps 2.5\n"
+}
+
+fails "expected_keys: no step count" "*has no S.steps" {
+  expected_keys [dict replace $::keys_plan searches {{S {Q}}} conditional {}] "@m S.limit 3\n"
+}
+
+# the fixtures of a cell: FA_X1's pins each move S in all four side states and CO in two
+case "plan_fixtures: FA_X1 measures S and CO together, four states for each pin" {
+  write_file $::work/FA_X1.spice ".subckt FA_X1 A B CI S CO VDD VSS\nX0 S sb VSS VSS sg13_lv_nmos w=1u l=0.13u\nX1 CO cob VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+  set fixtures [plan_fixtures FA_X1 [dict create FA_X1 $::work/FA_X1.spice]]
+  same [llength $fixtures] 3
+  foreach fixture $fixtures {
+    same [dict get $fixture outputs] {S CO}
+    same [llength [dict get $fixture states]] 4
+    same [lmap group [dict get $fixture groups] { list [dict get $group output] [llength [dict get $group states]] [dict get $group both] }] \
+      {{S 2 1} {S 2 1} {CO 2 0}}
+  }
+}
+
+case "output_sets: an output that drives a gate in the cell is measured alone" {
+  write_file $::work/DFF_X1.spice ".subckt DFF_X1 D CLK Q QN VDD VSS\nX0 QN Q VSS VSS sg13_lv_nmos w=1u l=0.13u\nX1 Q s VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+  same [output_sets DFF_X1 $::work/DFF_X1.spice] {Q QN}
+}
+
+case "output_sets: a gate reached through a subcircuit counts" {
+  write_file $::work/nested.spice ".subckt INNER G Y VSS\nX0 Y G VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n.subckt FA_X1 A B CI S CO VDD VSS\nX0 S CO VSS INNER\nX1 CO cob VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+  same [output_sets FA_X1 $::work/nested.spice] {S CO}
+}
+
+case "output_sets: outputs that drive no gate share a transient" {
+  write_file $::work/nested2.spice ".subckt INNER G Y VSS\nX0 Y G VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n.subckt FA_X1 A B CI S CO VDD VSS\nX0 a S VSS INNER\nX1 b CO VSS INNER\n.ends\n"
+  same [output_sets FA_X1 $::work/nested2.spice] {{S CO}}
+}
+
+# searches of a flip-flop, replayed from synthetic records of a cell that passes from k = limit up
+set tt [corner_info tt]
 set search_outputs [dict create Q 1 QN 0]
+set reference 2e-10
 
-# records of a search on a cell that passes from k = limit up; edits {step name value} change a record
-proc search_records {plan limit {edits {}}} {
+# the records of a search from a bracket; edits {step name value} change a record
+proc search_records {plan start limit {edits {}}} {
+  global search_final search_unit
+  lassign $start lo hi
   set captured [dict get $plan captured]
+  set lo_known 0
+  set hi_known 0
   set values [dict create]
-  set lo 0
-  set hi 256
-  for {set s 0} {$s < 8} {incr s} {
-    set k [expr {($lo + $hi) / 2}]
-    set x [expr {([dict get $plan low] + $k * [dict get $plan unit]) * 1e-9}]
-    set time [expr {[dict get $plan clock_edge] * 1e-9 + ([dict get $plan kind] eq "low" ? $x : 0) + 1.1 * 2e-10}]
+  for {set n 0} {!($lo_known && $hi_known && $hi - $lo <= $search_final)} {incr n} {
+    if {!$hi_known} { set k $hi; set phase 1 } elseif {!$lo_known} { set k $lo; set phase 2 } else { set k [expr {($lo + $hi) / 2}]; set phase 3 }
     set high [expr {($k >= $limit) == $captured}]
-    set record [dict create k $k time $time check [expr {$high ? 0.9 : 0.1}] Q [expr {$high ? 1.2 : 0.0}] QN [expr {$high ? 0.0 : 1.2}]]
+    set record [dict create k $k time [ff_check_time $plan [expr {$k * $search_unit * 1e-9}] $::reference] \
+      check [expr {$high ? 0.9 : 0.1}] Q [expr {$high ? 1.2 : 0.0}] QN [expr {$high ? 0.0 : 1.2}]]
     foreach {step name value} $edits {
-      if {$step == $s} { dict set record $name $value }
+      if {$step == $n} { dict set record $name $value }
     }
     dict with record {
       if {$captured} {
@@ -660,95 +729,172 @@ proc search_records {plan limit {edits {}}} {
         set pass [expr {$check < 0.6 && $Q < 0.12 && $QN > 1.08}]
       }
     }
-    dict for {name value} $record { dict set values S.s$s.$name $value }
-    if {$pass} { set hi $k } else { set lo $k }
+    dict for {name value} $record { dict set values S.$name.$n $value }
+    set width [expr {$hi - $lo}]
+    switch $phase {
+      1 { if {$pass} { set hi_known 1 } else { set lo $hi; set hi [expr {$hi + 2 * $width}]; set lo_known 1 } }
+      2 { if {$pass} { set hi $lo; set lo [expr {$lo - 2 * $width}]; set hi_known 1; set lo_known 0 } else { set lo_known 1 } }
+      3 { if {$pass} { set hi $k } else { set lo $k } }
+    }
   }
+  dict set values S.steps $n
   dict set values S.limit $hi
   return $values
 }
 
-proc replay {values {plan ""}} {
-  if {$plan eq ""} { set plan $::search_plan }
-  ff_search_replay $values S $plan $::search_outputs 1.2 2e-10
+proc setup_plan {{kind setup} {edge rise}} {
+  ff_search_plan DFF_X1 $::tt $kind $edge 0.0186 0.0186
 }
 
-case "ff_search_replay: the passing end of the last interval (limit 150)" {
-  near [replay [search_records $::search_plan 150]] [expr {-0.4 + 150 * 0.003125}]
+proc replay {values plan start} {
+  search_replay $values S $start [dict get $plan least] [list ff_judge $values S $plan $::search_outputs 1.2 $::reference]
 }
 
-case "ff_search_replay: a last step just short of half the supply fails, so the limit is its upper end" {
-  set values [search_records $::search_plan 149 {7 check 0.5999}]
-  same [dict get $values S.s7.k] 149
-  near [replay $values] [expr {-0.4 + 150 * 0.003125}]
+case "search_replay: the passing end of the last bracket (limit 150 from 130 to 162)" {
+  set plan [setup_plan]
+  set values [search_records $plan {130 162} 150]
+  set limit [replay $values $plan {130 162}]
+  if {$limit < 150 || $limit >= 158} { error "limit $limit" }
 }
 
-case "ff_search_replay: a last step just past half the supply passes, so the limit is the step" {
-  set values [search_records $::search_plan 150 {7 check 0.6001 7 Q 1.2 7 QN 0.0}]
-  same [dict get $values S.s7.k] 149
-  near [replay $values] [expr {-0.4 + 149 * 0.003125}]
+case "search_replay: a bracket widened twice up" {
+  set plan [setup_plan]
+  set values [search_records $plan {0 16} 100]
+  same [dict get $values S.k.1] 48
+  same [dict get $values S.k.2] 112
+  same [replay $values $plan {0 16}] [dict get $values S.limit]
 }
 
-case "ff_search_replay: a late output fails the step although it ends at its rail" {
-  set values [search_records $::search_plan 100 {0 check 0.3}]
-  same [dict get $values S.s0.Q] 1.2
-  near [replay $values] [expr {-0.4 + 129 * 0.003125}]
+case "search_replay: a last step just short of half the supply fails, so the limit is its upper end" {
+  set plan [setup_plan]
+  set values [search_records $plan {0 32} 5 {3 check 0.5999}]
+  same [dict get $values S.k.3] 8
+  same [replay $values $plan {0 32}] 16
 }
 
-case "ff_search_replay: a wrong capture fails the step although the output crossed in time" {
-  set values [search_records $::search_plan 100 {0 Q 1.07}]
-  near [replay $values] [expr {-0.4 + 129 * 0.003125}]
+case "search_replay: a last step just past half the supply passes, so the limit is the step" {
+  set plan [setup_plan]
+  set values [search_records $plan {0 32} 9 {3 check 0.6001 3 Q 1.2 3 QN 0.0}]
+  same [dict get $values S.k.3] 8
+  same [replay $values $plan {0 32}] 8
 }
 
-case "ff_search_replay: QN left short of its rail fails the step" {
-  set values [search_records $::search_plan 100 {0 QN 0.13}]
-  near [replay $values] [expr {-0.4 + 129 * 0.003125}]
+case "search_replay: a late output fails the step although it ends at its rail" {
+  set plan [setup_plan]
+  set values [search_records $plan {0 16} 5 {0 check 0.3}]
+  same [dict get $values S.Q.0] 1.2
+  if {[replay $values $plan {0 16}] <= 16} { error "the late step at 16 passed" }
 }
 
-case "ff_search_replay: a captured 0 judges the output falling" {
-  set plan [dict replace $::search_plan captured 0]
-  near [replay [search_records $plan 40] $plan] [expr {-0.4 + 40 * 0.003125}]
+case "search_replay: a wrong capture fails the step although the output crossed in time" {
+  set plan [setup_plan]
+  set values [search_records $plan {0 16} 5 {0 Q 1.07}]
+  if {[replay $values $plan {0 16}] <= 16} { error "the step at 16 passed" }
 }
 
-fails "ff_search_replay: records of a rising output replayed as a captured 0" "*the bisection asks for*" {
-  set plan [dict replace $::search_plan captured 0]
-  replay [search_records $::search_plan 40] $plan
+case "search_replay: QN left short of its rail fails the step" {
+  set plan [setup_plan]
+  set values [search_records $plan {0 16} 5 {0 QN 0.13}]
+  if {[replay $values $plan {0 16}] <= 16} { error "the step at 16 passed" }
 }
 
-case "ff_search_replay: a low pulse is judged after its capturing edge" {
-  set plan [dict replace $::search_plan kind low low 0.0]
-  near [replay [search_records $plan 77] $plan] [expr {77 * 0.003125}]
+case "search_replay: a captured 0 judges the output falling" {
+  set plan [setup_plan setup fall]
+  same [dict get $plan captured] 0
+  set values [search_records $plan {0 64} 40]
+  set limit [replay $values $plan {0 64}]
+  if {$limit < 40 || $limit >= 48} { error "limit $limit" }
 }
 
-fails "ff_search_replay: every step failed" "*every step failed, so the limit lies above the search range" {
-  replay [search_records $::search_plan 256]
+fails "search_replay: records of a rising output replayed as a captured 0" "*the search asks for*" {
+  set plan [setup_plan]
+  replay [search_records $plan {0 64} 40] [setup_plan setup fall] {0 64}
 }
 
-fails "ff_search_replay: every step passed" "*every step passed*" {
-  replay [search_records $::search_plan 0]
+case "search_replay: a low pulse is judged after its capturing edge" {
+  set plan [setup_plan low rise]
+  set values [search_records $plan {0 128} 77]
+  same [dict get $values S.time.0] [ff_check_time $plan [expr {128 * $::search_unit * 1e-9}] $::reference]
+  set limit [replay $values $plan {0 128}]
+  if {$limit < 77 || $limit >= 85} { error "limit $limit" }
 }
 
-fails "ff_search_replay: ngspice stepped to another point" "*step 3 ran at k = 145, the bisection asks for 144" {
-  replay [search_records $::search_plan 150 {3 k 145}]
+fails "search_replay: ngspice stepped to another point" "*step 3 ran at k = 9, the search asks for 8" {
+  set plan [setup_plan]
+  replay [search_records $plan {0 32} 5 {3 k 9}] $plan {0 32}
 }
 
-fails "ff_search_replay: the output judged at another time" "*step 2 judged the output at*" {
-  replay [search_records $::search_plan 150 {2 time 1.3e-9}]
+fails "search_replay: the output judged at another time" "*step 2 judged the output at*" {
+  set plan [setup_plan]
+  replay [search_records $plan {0 32} 5 {2 time 1.3e-9}] $plan {0 32}
 }
 
-fails "ff_search_replay: ngspice ended elsewhere" "*ngspice ended its search at 151, the steps give 150" {
-  set values [search_records $::search_plan 150]
-  dict set values S.limit 151
-  replay $values
+fails "search_replay: ngspice ended elsewhere" "*ngspice ended its search at 9, the steps give 8" {
+  set plan [setup_plan]
+  set values [search_records $plan {0 32} 5]
+  dict set values S.limit 9
+  replay $values $plan {0 32}
 }
 
-fails "ff_search_replay: a step that did not run" "*step 5 has no check" {
-  set values [search_records $::search_plan 150]
-  dict unset values S.s5.check
-  replay $values
+fails "search_replay: a step that did not run" "*step 1 has no check" {
+  set plan [setup_plan]
+  set values [search_records $plan {0 32} 5]
+  dict unset values S.check.1
+  replay $values $plan {0 32}
+}
+
+fails "search_replay: fewer steps than the search asks for" "*stopped after 2 steps*" {
+  set plan [setup_plan]
+  set values [search_records $plan {0 32} 5]
+  dict set values S.steps 2
+  replay $values $plan {0 32}
+}
+
+fails "search_replay: a limit beyond five widenings" "*did not bracket its limit in 5 widenings" {
+  set plan [setup_plan]
+  replay [search_records $plan {0 16} 1009] $plan {0 16}
 }
 
 fails "read_measures: an aborted transient" "*ngspice output line 2: Error: measure  m4  find(AT) : out of interval" {
-  read_measures "@m S.s0.k 128\nError: measure  m4  find(AT) : out of interval\n" {S.s0.k}
+  read_measures "@m S.k.0 128\nError: measure  m4  find(AT) : out of interval\n" {S.k.0}
+}
+
+# starting brackets: a seed, a neighbour, and predictions from two or three neighbours
+case "bracket_rule: seed, plain, extrapolation on the square roots of the slews, parallelogram" {
+  set slews [list [constraint_index] [constraint_index]]
+  same [bracket_rule $slews 0 0] seed
+  same [bracket_rule $slews 0 1] {plain {0 0}}
+  same [bracket_rule $slews 2 0] {extrapolate {1 0} {0 0} 5 7}
+  same [bracket_rule $slews 1 2] {parallelogram {1 1} {0 2} {0 1}}
+}
+
+case "bracket_start: 32 steps about a neighbour's limit, above and below" {
+  set plan [setup_plan]
+  same [bracket_start {plain {0 0}} $plan {{0 0} 100}] {68 132}
+  same [bracket_start {plain {0 0}} $plan {{0 0} -100}] {-132 -68}
+}
+
+case "bracket_start: extrapolation rounds to the nearest step, 8 steps each side" {
+  set plan [setup_plan]
+  # 58 + (58 - 10) * 5 / 7 = 92.29
+  same [bracket_start {extrapolate {1 0} {0 0} 5 7} $plan {{0 0} 10 {1 0} 58}] {84 100}
+  # -58 + (-58 + 14) * 5 / 7 = -89.43
+  same [bracket_start {extrapolate {1 0} {0 0} 5 7} $plan {{0 0} -14 {1 0} -58}] {-97 -81}
+}
+
+case "bracket_start: control-language expressions from limit names" {
+  set plan [setup_plan]
+  same [bracket_start {parallelogram {1 0} {0 1} {0 0}} $plan {{0 0} lim_a {1 0} lim_b {0 1} lim_c}] \
+    {{(lim_b + lim_c - lim_a) - 8} {(lim_b + lim_c - lim_a) + 8}}
+}
+
+case "bracket_start: a pulse width never starts below zero" {
+  set plan [setup_plan high rise]
+  same [bracket_start {plain {0 0}} $plan {{0 0} 20}] {0 52}
+}
+
+fails "bracket_start: no neighbour's limit yet" "no limit at 0, 0 to start from" {
+  bracket_start {plain {0 0}} [setup_plan] {}
 }
 
 case "pwl_text: edges at their half-supply times" {
@@ -764,25 +910,71 @@ fails "ff_info: an output that is neither state" "*output Q is 'D', neither IQ n
   ff_info FF_TEST
 }
 
-case "leak_settled: 1.9 % apart" {
-  leak_settled L -1.019e-8 -1.0e-8
+fails "ff_info: a flip-flop without latch nodes" "FF_TEST names no latch nodes*" {
+  dict set ::cell_table FF_TEST {function "" footprint dff drive 5 inputs {D CLK} outputs {Q IQ} ff {clock CLK data D state IQ inverse IQN}}
+  ff_info FF_TEST
 }
 
-fails "leak_settled: 2.1 % apart, the end the larger" "L: the supply current has not settled*" {
-  leak_settled L -1.0e-8 -1.021e-8
+# leakage of DFF_X1 from the operating point: the latch nodes and outputs at their levels
+proc leak_values {edits} {
+  set flop [ff_info DFF_X1]
+  set values [dict create]
+  foreach state [ff_states] {
+    set id [ff_leak_id DFF_X1 $state]
+    dict set values $id.i [expr {-2e-10 - [lindex $state 2] * 1e-11}]
+    set levels [ff_leak_state $flop {*}$state]
+    dict set levels Q [lindex $state 2]
+    dict set levels QN [expr {![lindex $state 2]}]
+    dict for {node level} $levels { dict set values $id.v.$node [expr {$level ? 1.2 : 0.0}] }
+  }
+  foreach {key value} $edits { dict set values $key $value }
+  return $values
 }
 
-fails "leak_settled: 2.1 % apart, half way the larger" "L: the supply current has not settled*" {
-  leak_settled L -1.021e-8 -1.0e-8
+case "ff_leak_state: the master follows D with CLK low and holds the state with CLK high" {
+  set flop [ff_info DFF_X1]
+  same [ff_leak_state $flop 0 1 0] {m 1 mb 0 s 1 sb 0}
+  same [ff_leak_state $flop 1 1 0] {m 0 mb 1 s 1 sb 0}
 }
 
-# flip-flop views from synthetic results
+case "ff_leakage_reduce: power of each state from the supply current" {
+  set leakage [ff_leakage_reduce DFF_X1 tt [leak_values {}]]
+  near [dict get $leakage !CLK&!D&!Q] 240.0 1e-6
+  near [dict get $leakage CLK&D&Q] 252.0 1e-6
+}
+
+fails "ff_leakage_reduce: a latch node at the other rail" "DFF_X1_leak101: s does not hold 0*" {
+  ff_leakage_reduce DFF_X1 tt [leak_values {DFF_X1_leak101.v.s 1.2}]
+}
+
+fails "ff_leakage_reduce: an output at mid-rail" "*Q is 0.6000 V, not at a rail" {
+  ff_leakage_reduce DFF_X1 tt [leak_values {DFF_X1_leak011.v.Q 0.6}]
+}
+
+set leak_keys [dict keys [leak_values {}]]
+set leak_text [join [lmap {key value} [leak_values {}] { string cat "@m $key $value" }] \n]
+
+fails "read_measures: an operating-point figure that is garbled" "*no finite number for DFF_X1_leak010.i*" {
+  read_measures [edited $::leak_text "@m DFF_X1_leak010.i -2e-10" "@m DFF_X1_leak010.i -2e-1o"] $::leak_keys
+}
+
+fails "read_measures: an operating-point figure that is missing" "*lacks 1 measurements, first DFF_X1_leak110.v.mb" {
+  read_measures [without_lines $::leak_text {^@m DFF_X1_leak110\.v\.mb }] $::leak_keys
+}
+
+# flip-flop views from synthetic results, constraints on the 4 by 4 grid
 proc ff_results {edits} {
   set grid [dict create]
   set row [dict create]
+  set constraint [dict create]
+  set widths [dict create]
   for {set i 0} {$i < 5} {incr i} {
     dict set row $i 0.01
     for {set j 0} {$j < 5} {incr j} { dict set grid $i $j 0.1 }
+  }
+  for {set i 0} {$i < 4} {incr i} {
+    dict set widths $i 0.2
+    for {set j 0} {$j < 4} {incr j} { dict set constraint $i $j 0.1 }
   }
   set table [dict create]
   foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} { dict set table $name $grid }
@@ -792,8 +984,8 @@ proc ff_results {edits} {
     dict set data pins $pin capacitance [dict create 0 {rise 0.001 fall 0.001} 1 {rise 0.001 fall 0.001}]
     dict set data pins $pin power [dict create [expr {$pin eq "D" ? "!CLK" : "!D&!Q"}] [dict create rise_power $row fall_power $row]]
   }
-  foreach kind {setup hold} { foreach edge {rise fall} { dict set data searches $kind $edge $grid } }
-  foreach kind {high low} { foreach edge {rise fall} { dict set data searches $kind $edge 0 $row } }
+  foreach kind {setup hold} { foreach edge {rise fall} { dict set data searches $kind $edge $constraint } }
+  foreach kind {high low} { foreach edge {rise fall} { dict set data searches $kind $edge $widths } }
   foreach {path value} $edits { dict set data {*}$path $value }
   return $data
 }
@@ -804,20 +996,22 @@ proc ff_library {edits} {
   lib_parse [library_text ff_test tt $results DFF_X1 [list $::work/ff.lef]]
 }
 
-proc ff_check {library pin type name {i 0} {j ""}} {
-  check_entry $library DFF_X1 $pin $type $name $i $j
+# a check at points of the constraint grid
+proc ff_check {library pin type name i {j ""}} {
+  set index [constraint_index]
+  check_value $library DFF_X1 $pin $type $name [lindex $index $i] [expr {$j eq "" ? "" : [lindex $index $j]}]
 }
 
 case "ff_cell_text: the high pulse is the larger captured value, larger first" {
-  near [ff_check [ff_library {{searches high rise 0 2} 0.3 {searches high fall 0 2} 0.2}] CLK min_pulse_width rise_constraint 2] 0.3
+  near [ff_check [ff_library {{searches high rise 2} 0.3 {searches high fall 2} 0.25}] CLK min_pulse_width rise_constraint 2] 0.3
 }
 
 case "ff_cell_text: the high pulse is the larger captured value, larger last" {
-  near [ff_check [ff_library {{searches high rise 0 2} 0.2 {searches high fall 0 2} 0.3}] CLK min_pulse_width rise_constraint 2] 0.3
+  near [ff_check [ff_library {{searches high rise 2} 0.25 {searches high fall 2} 0.3}] CLK min_pulse_width rise_constraint 2] 0.3
 }
 
 case "ff_cell_text: the low pulse is the fall constraint" {
-  near [ff_check [ff_library {{searches low rise 0 1} 0.4 {searches high rise 0 1} 0.2}] CLK min_pulse_width fall_constraint 1] 0.4
+  near [ff_check [ff_library {{searches low rise 1} 0.4 {searches high rise 1} 0.3}] CLK min_pulse_width fall_constraint 1] 0.4
 }
 
 case "ff_cell_text: hold of a falling D at D slew 3, CLK slew 1" {
@@ -833,9 +1027,16 @@ case "ff_cell_text: the larger capacitance of the two levels, larger first and l
   near [lib_attribute [lib_group $cell pin D] fall_capacitance] 0.002
 }
 
-fails "ff_cell_text: a missing setup entry" "*no setup limit for the rise edge at slews 4, 4" {
+fails "ff_cell_text: a missing setup entry" "*no setup limit for the rise edge at slews 3, 3" {
   set data [ff_results {}]
-  dict unset data searches setup rise 4 4
+  dict unset data searches setup rise 3 3
+  write_file $::work/ff.lef "MACRO DFF_X1\n  SIZE 9.6 BY 3.36 ;\nEND DFF_X1\n"
+  library_text ff_test tt [dict create "" [dict create simulator ngspice-45] DFF_X1 $data] DFF_X1 [list $::work/ff.lef]
+}
+
+fails "ff_cell_text: a missing pulse width" "*no low pulse width for a captured fall at clock slew 0" {
+  set data [ff_results {}]
+  dict unset data searches low fall 0
   write_file $::work/ff.lef "MACRO DFF_X1\n  SIZE 9.6 BY 3.36 ;\nEND DFF_X1\n"
   library_text ff_test tt [dict create "" [dict create simulator ngspice-45] DFF_X1 $data] DFF_X1 [list $::work/ff.lef]
 }
@@ -844,53 +1045,78 @@ proc ff_verilog_of {edits} {
   cell_verilog [ff_library $edits] DFF_X1
 }
 
-case "verilog: the setup limit is the larger middle entry, rise the larger" {
-  set text [ff_verilog_of {{searches setup rise 2 2} 0.15 {searches setup fall 2 2} 0.12}]
+# the four entries around 0.2156 ns on both pins
+proc around {kind edge value} {
+  set edits {}
+  foreach {i j} {0 0 0 1 1 0 1 1} { lappend edits [list searches $kind $edge $i $j] $value }
+  return $edits
+}
+
+case "verilog: the setup limit is the larger value at 0.2156 ns, rise the larger" {
+  set text [ff_verilog_of [concat [around setup rise 0.15] [around setup fall 0.12]]]
   if {![string match {*$setup(D, posedge CLK, 0.150);*} $text]} { error "no setup of 0.150 in\n$text" }
 }
 
-case "verilog: the setup limit is the larger middle entry, fall the larger" {
-  set text [ff_verilog_of {{searches setup rise 2 2} 0.12 {searches setup fall 2 2} 0.15}]
+case "verilog: the setup limit is the larger value at 0.2156 ns, fall the larger" {
+  set text [ff_verilog_of [concat [around setup rise 0.12] [around setup fall 0.15]]]
   if {![string match {*$setup(D, posedge CLK, 0.150);*} $text]} { error "no setup of 0.150 in\n$text" }
+}
+
+# (0.2156 - 0.0186) / (0.51636 - 0.0186) = 0.39577 on both pins: 0.1 + 0.39577^2 * 0.1 = 0.1157
+case "verilog: the setup limit interpolated between grid points" {
+  set text [ff_verilog_of {{searches setup rise 1 1} 0.2}]
+  if {![string match {*$setup(D, posedge CLK, 0.116);*} $text]} { error "no setup of 0.116 in\n$text" }
 }
 
 case "verilog: a negative hold is written as 0" {
-  set text [ff_verilog_of {{searches hold rise 2 2} -0.03 {searches hold fall 2 2} -0.05}]
+  set text [ff_verilog_of [concat [around hold rise -0.03] [around hold fall -0.05]]]
   if {![string match {*$hold(posedge CLK, D, 0.000);*} $text]} { error "no hold of 0 in\n$text" }
 }
 
 case "verilog: QN follows the inverse of the state" {
   set text [ff_verilog_of {}]
-  foreach line {{assign QN = ~IQ;} {always @(posedge CLK) IQ <= D;} {(posedge CLK => (QN -: D)) = (0.100, 0.100);} {$width(negedge CLK, 0.010);}} {
+  foreach line {{assign QN = ~IQ;} {always @(posedge CLK) IQ <= D;} {(posedge CLK => (QN -: D)) = (0.100, 0.100);} {$width(negedge CLK, 0.200);}} {
     if {[string first $line $text] < 0} { error "no '$line' in\n$text" }
   }
 }
 
+# the kit's flip-flop with clock-to-output tables at two slews and two loads and its checks at one point
 proc ff_sheet {edits} {
   set libraries [dict create tt [ff_library $edits] ss [ff_library {}]]
   write_file $::work/kit.lef "MACRO sg13g2_dfrbpq_1\n  SIZE 12.96 BY 3.78 ;\nEND sg13g2_dfrbpq_1\n"
-  set results [dict create "" [dict create simulator ngspice-45] sg13g2_dfrbpq_1 [ff_results {}]]
+  set data [ff_results {}]
+  set table [dict create]
+  foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+    foreach i {0 2} { foreach j {2 4} { dict set table $name $i $j 0.2 } }
+  }
+  dict set data arcs [list [dict create output Q pin CLK table $table]]
+  dict set data searches [dict create setup {rise {1 {1 0.09}} fall {1 {1 0.08}}} hold {rise {1 {1 -0.02}} fall {1 {1 -0.01}}}]
+  set results [dict create "" [dict create simulator ngspice-45] sg13g2_dfrbpq_1 $data]
   set kit [lib_parse [library_text kit_test tt $results sg13g2_dfrbpq_1 [list $::work/kit.lef]]]
   datasheet DFF_X1 $libraries $kit
 }
 
-proc kit_row {text} {
+proc kit_row {text cell} {
   foreach line [split $text \n] {
-    if {[string match "| DFF_X1 | *" $line]} { return [lmap field [split [string trim $line |] |] { string trim $field }] }
+    if {[string match "| $cell | *" $line]} { return [lmap field [split [string trim $line |] |] { string trim $field }] }
   }
-  error "no DFF_X1 row in\n$text"
+  error "no $cell row in\n$text"
 }
 
 case "datasheet: the setup against the kit is the larger of rise and fall, rise larger" {
-  same [lindex [kit_row [ff_sheet {{searches setup rise 2 2} 0.15 {searches setup fall 2 2} 0.12}]] 4] 150.0
+  same [lindex [kit_row [ff_sheet {{searches setup rise 1 1} 0.15 {searches setup fall 1 1} 0.12}] DFF_X1] 4] 150.0
 }
 
 case "datasheet: the setup against the kit is the larger of rise and fall, fall larger" {
-  same [lindex [kit_row [ff_sheet {{searches setup rise 2 2} 0.12 {searches setup fall 2 2} 0.15}]] 4] 150.0
+  same [lindex [kit_row [ff_sheet {{searches setup rise 1 1} 0.12 {searches setup fall 1 1} 0.15}] DFF_X1] 4] 150.0
 }
 
 case "datasheet: the hold against the kit is the larger of two negative entries" {
-  same [lindex [kit_row [ff_sheet {{searches hold rise 2 2} -0.03 {searches hold fall 2 2} -0.05}]] 5] -30.0
+  same [lindex [kit_row [ff_sheet {{searches hold rise 1 1} -0.03 {searches hold fall 1 1} -0.05}] DFF_X1] 5] -30.0
+}
+
+case "datasheet: the kit's flip-flop read at its own points" {
+  same [lrange [kit_row [ff_sheet {}] sg13g2_dfrbpq_1] 2 5] {200.0 200.0 90.0 -10.0}
 }
 
 puts "$count cases, $failures failed"

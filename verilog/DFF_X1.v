@@ -15,10 +15,10 @@ module DFF_X1 (D, CLK, Q, QN);
   specify
     (posedge CLK => (Q +: D)) = (0.361, 0.396);
     (posedge CLK => (QN -: D)) = (0.413, 0.368);
-    $setup(D, posedge CLK, 0.109);
+    $setup(D, posedge CLK, 0.125);
     $hold(posedge CLK, D, 0.000);
-    $width(posedge CLK, 0.252);
-    $width(negedge CLK, 0.238);
+    $width(posedge CLK, 0.262);
+    $width(negedge CLK, 0.265);
   endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,9 @@
 # functions in Liberty syntax with ! & | ^ and parentheses
-# drive is the expected output resistance at tt in kohm, which sets the transient length
+# drive is the expected output resistance at tt in kohm, which sets the transient length, inner the
+# time in ns that the cell's own stages take beyond it (0.2 where not given), and options ngspice
+# options of the cell's own transients
+# latches name each latch's storage nodes with their polarity to its content, for the leakage
+# operating point
 set cell_table {
   INV_X1 {
     function "Y = !A" footprint inv drive 5 kit sg13g2_inv_1
@@ -16,7 +20,17 @@ set cell_table {
   DFF_X1 {
     function "Q and QN take D at the rising edge of CLK" footprint dff drive 5 kit sg13g2_dfrbpq_1
     inputs {D CLK} outputs {Q IQ QN IQN}
-    ff {clock CLK data D state IQ inverse IQN}
+    ff {clock CLK data D state IQ inverse IQN latches {master {m 1 mb 0} slave {s 0 sb 1}}}
+  }
+  CMP42_X1 {
+    function "X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT), COUT = maj(X1, X2, X3)" footprint cmp42 drive 6 inner 0.4
+    inputs {X1 X2 X3 X4 CIN}
+    outputs {
+      SUM {X1 ^ X2 ^ X3 ^ X4 ^ CIN}
+      CARRY {((X1 ^ X2 ^ X3) & X4) | (CIN & ((X1 ^ X2 ^ X3) | X4))}
+      COUT {(X1 & X2) | (X3 & (X1 | X2))}
+    }
+    options noopiter
   }
   TAP {
     function "Well and substrate ties" footprint tap physical 1
@@ -28,15 +42,20 @@ set cell_table {
   }
 }
 
-# kit cells run through the same characteriser for the comparison with the kit
+# kit cells run through the same characteriser for the comparison with the kit, each only at the
+# points that the datasheets, the comparison page, tests/test_kit.sh and tests/test_toggle.sh read:
+# the FO4 point and the toggle bench's slews and load lie inside its slews and loads, 0.2156 ns with
+# 1 fF gives the pin capacitance, and the flip-flop's constraints are taken at 0.51636 ns on both pins
 set kit_table {
   sg13g2_inv_1 {
     function "Y = !A" footprint inv drive 4
     inputs {A} outputs {Y {!A}}
+    grid {slews {0 1 2} loads {0 1 2 4}}
   }
   sg13g2_xor2_1 {
     function "X = A ^ B" footprint xor2 drive 5
     inputs {A B} outputs {X {A ^ B}}
+    grid {slews {0 1 2} loads {0 1 2 3}}
   }
   sg13g2_xnor2_1 {
     function "Y = !(A ^ B)" footprint xnor2 drive 5
@@ -45,7 +64,8 @@ set kit_table {
   sg13g2_dfrbpq_1 {
     function "Q takes D at the rising edge of CLK, RESET_B held high" footprint dfrbpq drive 5
     inputs {D CLK} outputs {Q IQ}
-    ff {clock CLK data D state IQ inverse IQN tied {RESET_B 1}}
+    ff {clock CLK data D state IQ inverse IQN tied {RESET_B 1} latches {master {net4 1 net6 0} slave {net5 1 net2 0}}}
+    grid {slews {0 2} loads {2 4} constraints {1} widths {}}
   }
   sg13g2_a22oi_1 {
     function "Y = !((A1 & A2) | (B1 & B2))" footprint a22oi drive 6

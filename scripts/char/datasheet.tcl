@@ -186,22 +186,21 @@ proc leakage_section {cell libraries} {
   return $text
 }
 
-# a check's table entry: setup and hold by D slew and CLK slew, pulse width by CLK slew
-proc check_entry {library cell pin type name i {j ""}} {
+# a check's value: setup and hold at a D slew and a CLK slew, pulse width at a CLK slew, in ns
+proc check_value {library cell pin type name slew {clock_slew ""}} {
   set found {}
   foreach timing [lib_groups [lib_group [lib_group $library cell $cell] pin $pin] timing] {
     if {[lib_attribute $timing timing_type] eq $type} { lappend found $timing }
   }
   if {[llength $found] != 1} { error "$cell: [llength $found] $type groups on $pin" }
-  set values [dict get [lib_table $library [lib_group [lindex $found 0] $name *]] values]
-  expr {$j eq "" ? [lindex $values 0 $i] : [lindex $values $i $j]}
+  lib_value [lib_table $library [lib_group [lindex $found 0] $name *]] $slew $clock_slew
 }
 
-proc pin_energy {library cell pin when i} {
+proc pin_energy {library cell pin when slew} {
   foreach power [lib_groups [lib_group [lib_group $library cell $cell] pin $pin] internal_power] {
     if {[optional_attribute $power when] ne $when} continue
-    return [expr {[lindex [dict get [lib_table $library [lib_group $power rise_power *]] values] 0 $i] \
-      + [lindex [dict get [lib_table $library [lib_group $power fall_power *]] values] 0 $i]}]
+    return [expr {[lib_value [lib_table $library [lib_group $power rise_power *]] $slew] \
+      + [lib_value [lib_table $library [lib_group $power fall_power *]] $slew]}]
   }
   error "$cell: no internal power on $pin when '$when'"
 }
@@ -236,17 +235,20 @@ proc ff_datasheet {cell libraries kit_library} {
     }
   }
 
+  set constraints [constraint_index]
   append text "\n## Setup, hold and pulse width\n\n"
-  append text "Setup runs from the $data edge to the $clock edge, hold from the $clock edge to the $data edge that leaves the captured level, and pulse width between the 50 % points of the two $clock edges. Each is the least time at which the output still takes the captured level no more than 10 % after its settled delay. Rise and fall name the $data edge, and high and low the $clock pulse.\n\n"
+  append text "Setup runs from the $data edge to the $clock edge, hold from the $clock edge to the $data edge that leaves the captured level, and pulse width between the 50 % points of the two $clock edges. Each is the least time, found to within 10 ps, at which the output still takes the captured level no more than 10 % after its settled delay. Rise and fall name the $data edge, and high and low the $clock pulse.\n\n"
   append text "| Corner | $data slew (ps) | $clock slew (ps) | Setup rise (ps) | Setup fall (ps) | Hold rise (ps) | Hold fall (ps) | Pulse high (ps) | Pulse low (ps) |\n"
   append text "|---|---|---|---|---|---|---|---|---|\n"
   dict for {corner library} $libraries {
-    foreach {i j} {0 0 2 2 4 4 0 4 4 0} {
-      set row [list $corner [ps [lindex $slews $i]] [ps [lindex $slews $j]]]
+    foreach {i j} {0 0 1 1 3 3 0 3 3 0} {
+      set d_slew [lindex $constraints $i]
+      set c_slew [lindex $constraints $j]
+      set row [list $corner [ps $d_slew] [ps $c_slew]]
       foreach type {setup_rising hold_rising} {
-        foreach edge {rise fall} { lappend row [ps [check_entry $library $cell $data $type ${edge}_constraint $i $j]] }
+        foreach edge {rise fall} { lappend row [ps [check_value $library $cell $data $type ${edge}_constraint $d_slew $c_slew]] }
       }
-      foreach name {rise_constraint fall_constraint} { lappend row [ps [check_entry $library $cell $clock min_pulse_width $name $j]] }
+      foreach name {rise_constraint fall_constraint} { lappend row [ps [check_value $library $cell $clock min_pulse_width $name $c_slew]] }
       append text "| [join $row { | }] |\n"
     }
   }
@@ -256,19 +258,22 @@ proc ff_datasheet {cell libraries kit_library} {
   if {[dict exists $info kit]} {
     set kit [dict get $info kit]
     set output [lindex [dict get $info outputs] 0]
+    set slew [lindex $slews $middle]
+    set load [lindex $loads $middle]
+    set check [lindex $constraints 1]
     append text "\n## Against the kit\n\n"
-    append text "At tt and the middle of the tables ([ps [lindex $slews $middle]] ps slews, [ff [lindex $loads $middle]] fF on $output). Setup and hold are the larger of the rise and fall entries. The toggle energy is the internal energy of a cycle in which $output rises and falls, and the clock energy that of a $clock cycle in which $output holds a 0. Both cells come from the same characteriser.\n\n"
+    append text "At tt and the middle of the tables ([ps $slew] ps slews, [ff $load] fF on $output), with setup and hold at [ps $check] ps on both pins, a point of the constraint grid. Setup and hold are the larger of the rise and fall entries. The toggle energy is the internal energy of a cycle in which $output rises and falls, and the clock energy that of a $clock cycle in which $output holds a 0. Both cells come from the same characteriser.\n\n"
     append text "| Cell | Area (um2) | Clock to $output rise (ps) | Clock to $output fall (ps) | Setup (ps) | Hold (ps) | Toggle energy (fJ) | Clock energy (fJ) |\n"
     append text "|---|---|---|---|---|---|---|---|\n"
     foreach {name library} [list $cell $tt $kit $kit_library] {
       set tables [timing_tables $library $name $clock $output]
       set row [list $name [format %.2f [lib_attribute [lib_group $library cell $name] area]]]
-      foreach table {cell_rise cell_fall} { lappend row [ps [lindex [dict get $tables $table values] $middle $middle]] }
+      foreach table {cell_rise cell_fall} { lappend row [ps [lib_value [dict get $tables $table] $slew $load]] }
       foreach type {setup_rising hold_rising} {
-        lappend row [ps [max_of [lmap edge {rise fall} { check_entry $library $name $data $type ${edge}_constraint $middle $middle }]]]
+        lappend row [ps [max_of [lmap edge {rise fall} { check_value $library $name $data $type ${edge}_constraint $check $check }]]]
       }
-      lappend row [fj [expr {[lindex [dict get $tables rise_power values] $middle $middle] + [lindex [dict get $tables fall_power values] $middle $middle]}]]
-      lappend row [fj [pin_energy $library $name $clock "!$data&!$output" $middle]]
+      lappend row [fj [expr {[lib_value [dict get $tables rise_power] $slew $load] + [lib_value [dict get $tables fall_power] $slew $load]}]]
+      lappend row [fj [pin_energy $library $name $clock "!$data&!$output" $slew]]
       append text "| [join $row { | }] |\n"
     }
   }

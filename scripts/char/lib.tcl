@@ -14,6 +14,30 @@ proc log_points {low high count} {
 proc slew_index {} { log_points 0.0186 2.5 5 }
 proc load_index {} { log_points 0.001 0.3 5 }
 
+# setup, hold and pulse width on the kit's own constraint grid
+proc constraint_index {} { list 0.0186 0.51636 1.263 2.5074 }
+
+proc positions {values} {
+  set result {}
+  for {set i 0} {$i < [llength $values]} {incr i} { lappend result $i }
+  return $result
+}
+
+# indices of the points that a cell is characterised at: every point for the library's cells, and
+# for a kit cell only those that the comparison reads
+proc cell_grid {cell} {
+  set grid [dict create slews [positions [slew_index]] loads [positions [load_index]] \
+    constraints [positions [constraint_index]] widths [positions [constraint_index]]]
+  set info [cell_info $cell]
+  if {[dict exists $info grid]} {
+    dict for {key value} [dict get $info grid] {
+      if {![dict exists $grid $key]} { error "$cell: grid key $key is none of [dict keys $grid]" }
+      dict set grid $key $value
+    }
+  }
+  return $grid
+}
+
 proc corner_info {corner} {
   global corners
   if {![dict exists $corners $corner]} {
@@ -172,12 +196,12 @@ proc sensitised {cell} {
   return $found
 }
 
-# energy that the supply put into the loads over one edge: each output's capacitance (the measured
-# output's load, the least load on the others) times VDD times its rise, where it rose
-proc load_energy {values key outputs output load before after vdd} {
+# energy that the supply put into the loads over one edge: each output's capacitance (the load on the
+# loaded outputs, the least load on the others) times VDD times its rise, where it rose
+proc load_energy {values key outputs loaded load before after vdd} {
   set energy 0.0
   foreach other $outputs {
-    set capacitance [expr {($other eq $output ? $load : [lindex [load_index] 0]) * 1e-12}]
+    set capacitance [expr {($other in $loaded ? $load : [lindex [load_index] 0]) * 1e-12}]
     set rise [expr {[dict get $values $key.$after$other] - [dict get $values $key.$before$other]}]
     if {$rise > 0} { set energy [expr {$energy + $capacitance * $vdd * $rise}] }
   }
@@ -253,6 +277,60 @@ proc write_file {path text} {
   set channel [open $path w]
   puts -nonewline $channel $text
   close $channel
+}
+
+# subcircuits of a netlist and of the files it includes, each with its ports and device lines
+proc netlist_subckts {path {found {}}} {
+  set text [string map {"\n+" " "} [read_file $path]]
+  set current ""
+  foreach line [split $text \n] {
+    set fields [regexp -all -inline {\S+} $line]
+    set first [string tolower [lindex $fields 0]]
+    if {$first eq ".include"} {
+      set included [string trim [lindex $fields 1] {"'}]
+      if {[file pathtype $included] eq "relative"} { set included [file join [file dirname $path] $included] }
+      set found [netlist_subckts $included $found]
+    } elseif {$first eq ".subckt"} {
+      set current [lindex $fields 1]
+      dict set found $current [dict create ports [lrange $fields 2 end] devices {}]
+    } elseif {$first eq ".ends"} {
+      set current ""
+    } elseif {$current ne "" && [string match {[xXmM]*} $first]} {
+      dict with found $current { lappend devices [lmap field $fields { expr {[string match *=* $field] ? [break] : $field} }] }
+    }
+  }
+  return $found
+}
+
+# ports of a subcircuit that reach the gate of a transistor inside it
+proc gated_ports {subckts name} {
+  set gated {}
+  dict with subckts $name {}
+  foreach device $devices {
+    set model [lindex $device end]
+    set nodes [lrange $device 1 end-1]
+    if {[dict exists $subckts $model]} {
+      foreach node $nodes port [dict get $subckts $model ports] {
+        if {$port in [gated_ports $subckts $model]} { lappend gated [string tolower $node] }
+      }
+    } elseif {[string match -nocase *mos* $model]} {
+      lappend gated [string tolower [lindex $nodes 1]]
+    }
+  }
+  lmap port $ports { expr {[string tolower $port] in $gated ? $port : [continue]} }
+}
+
+# outputs measured in one transient: all of them, unless one drives a gate inside the cell, where
+# its load would change the delay of another; then each output has transients of its own
+proc output_sets {cell netlist} {
+  set outputs [dict keys [dict get [cell_info $cell] outputs]]
+  set subckts [netlist_subckts $netlist]
+  if {![dict exists $subckts $cell]} { error "$netlist holds no subcircuit $cell" }
+  set gated [gated_ports $subckts $cell]
+  foreach output $outputs {
+    if {$output in $gated} { return [lmap output $outputs { list $output }] }
+  }
+  list $outputs
 }
 
 # ports in the order of the extracted subcircuit

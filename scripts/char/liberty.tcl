@@ -34,12 +34,16 @@ proc lef_area {lef_files cell} {
 
 proc number {value} { format %.6g $value }
 
-proc table_text {indent name template values rows columns} {
-  set text "$indent$name ($template) \{\n$indent  values ( \\\n"
+# a table over rows and columns, each a list of grid indices; where they are not the whole grid the
+# table carries its own index
+proc table_text {indent name template values rows columns {index {}}} {
+  set text "$indent$name ($template) \{\n"
+  foreach line $index { append text "$indent  $line\n" }
+  append text "$indent  values ( \\\n"
   set lines {}
-  for {set i 0} {$i < $rows} {incr i} {
+  foreach i $rows {
     set row {}
-    for {set j 0} {$j < $columns} {incr j} {
+    foreach j $columns {
       if {![dict exists $values $i $j]} { error "table $name lacks the value at slew $i, load $j" }
       set value [dict get $values $i $j]
       if {![is_finite $value]} { error "table $name has '$value' at slew $i, load $j" }
@@ -50,21 +54,31 @@ proc table_text {indent name template values rows columns} {
   append text "[join $lines ", \\\n"] \\\n$indent  );\n$indent\}\n"
 }
 
-# one group for each pin, output and sense; each entry from the slowest side state at that point and edge
+# own index lines of a table whose points are not the whole grid
+proc own_index {points all {points_2 {}} {all_2 {}}} {
+  set lines {}
+  if {$points ne [positions $all] || $points_2 ne [positions $all_2]} {
+    lappend lines "index_1 (\"[join [lmap i $points { lindex $all $i }] {, }]\");"
+    if {[llength $all_2]} { lappend lines "index_2 (\"[join [lmap j $points_2 { lindex $all_2 $j }] {, }]\");" }
+  }
+  return $lines
+}
+
+# one group for each pin, output, sense and when
 proc arc_when {arc} { expr {[dict exists $arc when] ? [dict get $arc when] : ""} }
 
-proc merge_arcs {arcs output pin sense {when ""}} {
-  global tables energies
+proc merge_arcs {cell arcs output pin sense {when ""}} {
   set members [lmap arc $arcs {
     if {[dict get $arc output] ne $output || [dict get $arc pin] ne $pin || [dict get $arc sense] ne $sense
         || [arc_when $arc] ne $when} continue
     set arc
   }]
   if {![llength $members]} { error "no arc from $pin to $output ($sense)" }
+  set grid [cell_grid $cell]
   set merged [dict create]
   foreach edge {rise fall} {
-    for {set i 0} {$i < 5} {incr i} {
-      for {set j 0} {$j < 5} {incr j} {
+    foreach i [dict get $grid slews] {
+      foreach j [dict get $grid loads] {
         set delays {}
         foreach arc $members {
           if {![dict exists $arc table cell_$edge $i $j]} { error "arc $pin to $output lacks cell_$edge at slew $i, load $j" }
@@ -148,18 +162,18 @@ proc cell_text {cell data area} {
       if {[llength [lsort -unique [dict get $senses $pin]]] > 1 && $when eq ""} {
         error "$cell: $pin drives $output with both senses, and its $sense group has no when"
       }
-      set merged [merge_arcs $arcs $output $pin $sense $when]
+      set merged [merge_arcs $cell $arcs $output $pin $sense $when]
       append text "      timing () \{\n        related_pin : \"$pin\";\n"
       append text "        timing_sense : $sense;\n        timing_type : combinational;\n"
       if {$when ne ""} { append text "        when : \"$when\";\n" }
       foreach name $tables {
-        append text [table_text "        " $name delay_5x5 [dict get $merged $name] 5 5]
+        append text [table_text "        " $name delay_5x5 [dict get $merged $name] {*}[grid_rows $cell]]
       }
       append text "      \}\n"
       append text "      internal_power () \{\n        related_pin : \"$pin\";\n"
       if {$when ne ""} { append text "        when : \"$when\";\n" }
       foreach name $energies {
-        append text [table_text "        " $name energy_5x5 [dict get $merged $name] 5 5]
+        append text [table_text "        " $name energy_5x5 [dict get $merged $name] {*}[grid_rows $cell]]
       }
       append text "      \}\n"
     }
@@ -168,21 +182,31 @@ proc cell_text {cell data area} {
   append text "  \}\n"
 }
 
-proc row_text {indent name template values count} {
+# rows, columns and own index of a cell's delay and energy tables
+proc grid_rows {cell} {
+  set grid [cell_grid $cell]
+  set slews [dict get $grid slews]
+  set loads [dict get $grid loads]
+  list $slews $loads [own_index $slews [slew_index] $loads [load_index]]
+}
+
+proc row_text {indent name template values points {index {}}} {
   set row {}
-  for {set i 0} {$i < $count} {incr i} {
+  foreach i $points {
     if {![dict exists $values $i]} { error "table $name lacks the value at slew $i" }
     set value [dict get $values $i]
     if {![is_finite $value]} { error "table $name has '$value' at slew $i" }
     lappend row [number $value]
   }
-  return "$indent$name ($template) \{\n$indent  values (\"[join $row ", "]\");\n$indent\}\n"
+  set text "$indent$name ($template) \{\n"
+  foreach line $index { append text "$indent  $line\n" }
+  append text "$indent  values (\"[join $row ", "]\");\n$indent\}\n"
 }
 
-proc search_table {searches kind edge rows} {
+proc search_table {searches kind edge points} {
   set table [dict create]
-  for {set i 0} {$i < $rows} {incr i} {
-    for {set j 0} {$j < 5} {incr j} {
+  foreach i $points {
+    foreach j $points {
       if {![dict exists $searches $kind $edge $i $j]} { error "no $kind limit for the $edge edge at slews $i, $j" }
       dict set table $i $j [dict get $searches $kind $edge $i $j]
     }
@@ -195,9 +219,13 @@ proc ff_cell_text {cell data} {
   global tables energies
   set info [cell_info $cell]
   set ff [dict get $info ff]
+  set grid [cell_grid $cell]
   set clock [dict get $ff clock]
   set pin [dict get $ff data]
   set searches [dict get $data searches]
+  set constraints [dict get $grid constraints]
+  set widths [dict get $grid widths]
+  set slews [dict get $grid slews]
   set text ""
   dict for {when value} [dict get $data leakage] {
     append text "    leakage_power () \{\n      value : [number $value];\n      when : \"$when\";\n    \}\n"
@@ -213,22 +241,28 @@ proc ff_cell_text {cell data} {
     append text "      capacitance : [number [expr {($rise + $fall) / 2}]];\n"
     append text "      rise_capacitance : [number $rise];\n      fall_capacitance : [number $fall];\n"
     append text "      max_transition : [lindex [slew_index] end];\n"
-    if {$input eq $clock} {
-      set widths [dict create]
+    if {$input eq $clock && [llength $widths]} {
+      set table [dict create]
       foreach kind {high low} {
-        for {set j 0} {$j < 5} {incr j} {
-          dict set widths $kind $j [max_of [lmap edge {rise fall} { dict get $searches $kind $edge 0 $j }]]
+        foreach j $widths {
+          dict set table $kind $j [max_of [lmap edge {rise fall} {
+            if {![dict exists $searches $kind $edge $j]} { error "no $kind pulse width for a captured $edge at clock slew $j" }
+            dict get $searches $kind $edge $j
+          }]]
         }
       }
+      set index [own_index $widths [constraint_index]]
       append text "      timing () \{\n        related_pin : \"$clock\";\n        timing_type : min_pulse_width;\n"
-      append text [row_text "        " rise_constraint width_5 [dict get $widths high] 5]
-      append text [row_text "        " fall_constraint width_5 [dict get $widths low] 5]
+      append text [row_text "        " rise_constraint width_4 [dict get $table high] $widths $index]
+      append text [row_text "        " fall_constraint width_4 [dict get $table low] $widths $index]
       append text "      \}\n"
-    } else {
+    } elseif {$input ne $clock} {
+      set index [own_index $constraints [constraint_index] $constraints [constraint_index]]
       foreach kind {setup hold} {
         append text "      timing () \{\n        related_pin : \"$clock\";\n        timing_type : ${kind}_rising;\n"
         foreach edge {rise fall} {
-          append text [table_text "        " ${edge}_constraint constraint_5x5 [search_table $searches $kind $edge 5] 5 5]
+          append text [table_text "        " ${edge}_constraint constraint_4x4 [search_table $searches $kind $edge $constraints] \
+            $constraints $constraints $index]
         }
         append text "      \}\n"
       }
@@ -236,7 +270,7 @@ proc ff_cell_text {cell data} {
     dict for {when power} [dict get $pin_data power] {
       append text "      internal_power () \{\n        when : \"$when\";\n"
       foreach name $energies {
-        append text [row_text "        " $name energy_slew [dict get $power $name] 5]
+        append text [row_text "        " $name energy_slew [dict get $power $name] $slews [own_index $slews [slew_index]]]
       }
       append text "      \}\n"
     }
@@ -254,11 +288,11 @@ proc ff_cell_text {cell data} {
     append text "      timing () \{\n        related_pin : \"$clock\";\n"
     append text "        timing_sense : non_unate;\n        timing_type : rising_edge;\n"
     foreach name $tables {
-      append text [table_text "        " $name delay_5x5 [dict get $table $name] 5 5]
+      append text [table_text "        " $name delay_5x5 [dict get $table $name] {*}[grid_rows $cell]]
     }
     append text "      \}\n      internal_power () \{\n        related_pin : \"$clock\";\n"
     foreach name $energies {
-      append text [table_text "        " $name energy_5x5 [dict get $table $name] 5 5]
+      append text [table_text "        " $name energy_5x5 [dict get $table $name] {*}[grid_rows $cell]]
     }
     append text "      \}\n    \}\n"
   }
@@ -269,6 +303,7 @@ proc library_text {name corner_name results cells lef_files} {
   set corner [corner_info $corner_name]
   set slews [join [slew_index] ", "]
   set loads [join [load_index] ", "]
+  set constraints [join [constraint_index] ", "]
   set vdd [dict get $corner vdd]
   set temp [dict get $corner temp]
   set text "library ($name) \{
@@ -322,15 +357,15 @@ proc library_text {name corner_name results cells lef_files} {
     variable_1 : input_transition_time;
     index_1 (\"$slews\");
   \}
-  lu_table_template (constraint_5x5) \{
+  lu_table_template (constraint_4x4) \{
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 (\"$slews\");
-    index_2 (\"$slews\");
+    index_1 (\"$constraints\");
+    index_2 (\"$constraints\");
   \}
-  lu_table_template (width_5) \{
+  lu_table_template (width_4) \{
     variable_1 : constrained_pin_transition;
-    index_1 (\"$slews\");
+    index_1 (\"$constraints\");
   \}
 "
   foreach cell $cells {

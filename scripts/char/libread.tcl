@@ -168,18 +168,19 @@ proc lib_template_or_own {group template name} {
   error "liberty: [dict get $group type] has no $name"
 }
 
-# bilinear interpolation inside the table
+# bilinear interpolation inside the table; an index of one point is read at that point alone
 proc lib_lookup {table slew load} {
-  set x [dict get $table index_1]
-  set y [dict get $table index_2]
-  lassign [lib_bracket $x $slew] i fx
-  lassign [lib_bracket $y $load] j fy
+  lassign [lib_bracket [dict get $table index_1] $slew] i fx
+  lassign [lib_bracket [dict get $table index_2] $load] j fy
   set values [dict get $table values]
-  set v00 [lindex $values $i $j]
-  set v01 [lindex $values $i [expr {$j + 1}]]
-  set v10 [lindex $values [expr {$i + 1}] $j]
-  set v11 [lindex $values [expr {$i + 1}] [expr {$j + 1}]]
-  expr {(1 - $fx) * ((1 - $fy) * $v00 + $fy * $v01) + $fx * ((1 - $fy) * $v10 + $fy * $v11)}
+  set result 0.0
+  foreach di {0 1} wx [list [expr {1 - $fx}] $fx] {
+    foreach dj {0 1} wy [list [expr {1 - $fy}] $fy] {
+      if {$wx * $wy == 0} continue
+      set result [expr {$result + $wx * $wy * [lindex $values [expr {$i + $di}] [expr {$j + $dj}]]}]
+    }
+  }
+  return $result
 }
 
 proc lib_bracket {points value} {
@@ -187,10 +188,24 @@ proc lib_bracket {points value} {
   if {$value < [lindex $points 0] || $value > [lindex $points $last]} {
     error "liberty: $value lies outside the index [lindex $points 0] to [lindex $points $last]"
   }
+  if {$last == 0} { return {0 0.0} }
   for {set i 0} {$i < $last - 1} {incr i} {
     if {$value <= [lindex $points [expr {$i + 1}]]} break
   }
   set low [lindex $points $i]
   set high [lindex $points [expr {$i + 1}]]
   list $i [expr {($value - $low) / double($high - $low)}]
+}
+
+# a table's value at a point, where a table of one variable takes no second
+proc lib_value {table x {y ""}} {
+  if {[llength [dict get $table index_2]]} {
+    if {$y eq ""} { error "liberty: a table of two variables read at one" }
+    return [lib_lookup $table $x $y]
+  }
+  if {$y ne ""} { error "liberty: a table of one variable read at two" }
+  lassign [lib_bracket [dict get $table index_1] $x] i fx
+  set row [lindex [dict get $table values] 0]
+  if {$fx == 0} { return [lindex $row $i] }
+  expr {(1 - $fx) * [lindex $row $i] + $fx * [lindex $row [expr {$i + 1}]]}
 }

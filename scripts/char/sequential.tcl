@@ -1,7 +1,18 @@
-# flip-flops: clock-to-output tables, setup, hold and pulse width by bisection, pin energies, leakage per state
+# flip-flops: clock-to-output tables, setup, hold and pulse width by bracketed bisection, pin energies
 
-# steps of every bisection, over 256 units of its range
-set search_steps 8
+# searches step on a lattice of this many ns, and end once the bracket is this many steps wide
+set search_unit 0.00125
+set search_final 8
+
+# a bracket around a neighbour's limit is this many steps to each side, or this many around a
+# limit predicted from two or three neighbours, and is widened at most this often
+set bracket_plain 32
+set bracket_predicted 8
+set search_widenings 5
+
+# largest time step of a search transient in ns, where it exceeds the tables' own; a search judges
+# only when the output crosses, and DFF_X1 gave the same limits at tt with 3 ps
+set search_step 0.01
 
 # a step fails once the output crosses later than this share above its settled clock-to-output delay
 set push_out 0.10
@@ -26,7 +37,9 @@ proc ff_info {cell} {
     error "$cell inputs [dict get $info inputs] are not its clock and data pins"
   }
   set tied [expr {[dict exists $ff tied] ? [dict get $ff tied] : {}}]
-  dict create clock [dict get $ff clock] data [dict get $ff data] polarity $polarity tied $tied
+  if {![dict exists $ff latches]} { error "$cell names no latch nodes to set for its leakage" }
+  dict create clock [dict get $ff clock] data [dict get $ff data] polarity $polarity tied $tied \
+    latches [dict get $ff latches]
 }
 
 proc ramp_of {slew} { expr {$slew / 0.6} }
@@ -75,10 +88,11 @@ proc ff_circuit {cell corner netlist ports} {
   lappend lines "xdut [cell_nodes $cell $ports $map] $cell" .end
 }
 
-proc ff_loads {flop output load} {
+# the measured outputs at the load, every other output at the least load
+proc ff_loads {flop outputs load} {
   set lines {}
   foreach other [dict keys [dict get $flop polarity]] {
-    set value [expr {$other eq $output ? $load : [lindex [load_index] 0]}]
+    set value [expr {$other in $outputs ? $load : [lindex [load_index] 0]}]
     lappend lines "alter cload_$other [format %.6gf [expr {$value * 1000}]]"
   }
   return $lines
@@ -101,12 +115,10 @@ proc ff_edge_measures {output time ramp out_edge vdd} {
   list $delay $slew
 }
 
-# clock-to-output table run: the clock loads 0, then captures 1 at t1 and 0 at t2
-proc ff_table_plan {cell corner output j k} {
-  set slews [slew_index]
-  set r0 [ramp_of [lindex $slews 0]]
-  set rc [ramp_of [lindex $slews $j]]
-  set load [lindex [load_index] $k]
+# clock-to-output run at a clock slew and load (ns, pF): the clock loads 0, then captures 1 at t1 and 0 at t2
+proc ff_table_plan {cell corner slew load} {
+  set r0 [ramp_of [lindex [slew_index] 0]]
+  set rc [ramp_of $slew]
   set settle [ff_settle $cell $corner $load]
   set inner [ff_inner $corner]
   set start [expr {0.05 + $r0 / 2}]
@@ -122,21 +134,24 @@ proc ff_table_plan {cell corner output j k} {
     data [list [list $data1 $r0 1] [list $data2 $r0 0]] step [ff_step $cell $corner $load]
 }
 
-proc ff_table_lines {cell corner flop output j k key countVar} {
+# one run measures every output of the set; reference runs keep the judged output's delays for the searches
+proc ff_table_lines {cell corner flop outputs slew load key countVar {reference ""}} {
   upvar $countVar count
   set vdd [dict get $corner vdd]
-  set plan [ff_table_plan $cell $corner $output $j $k]
+  set plan [ff_table_plan $cell $corner $slew $load]
   dict with plan {}
-  set lines [ff_loads $flop $output $load]
+  set lines [ff_loads $flop $outputs $load]
   lappend lines "alter @vclk\[pwl\] = \[ [pwl_text $vdd 0 $clock] \]" "alter @vd\[pwl\] = \[ [pwl_text $vdd 0 $data] \]"
-  lappend lines "tran [ns $step] [ns $stop]"
-  set positive [dict get $flop polarity $output]
-  foreach time [list $t1 $t2] captured {1 0} name {1 2} {
-    set out_edge [expr {$captured == $positive ? "rise" : "fall"}]
-    lassign [ff_edge_measures $output $time $rc $out_edge $vdd] delay slew
-    lappend lines {*}[ff_measure $key.d$name $delay count]
-    if {$k == 0} { lappend lines "set ref_${output}_${j}_$captured = \"\$&m$count\"" }
-    lappend lines {*}[ff_measure $key.s$name $slew count]
+  lappend lines "echo \"@run $cell\"" "tran [ns $step] [ns $stop]"
+  foreach output $outputs {
+    set positive [dict get $flop polarity $output]
+    foreach time [list $t1 $t2] captured {1 0} name {1 2} {
+      set out_edge [expr {$captured == $positive ? "rise" : "fall"}]
+      lassign [ff_edge_measures $output $time $rc $out_edge $vdd] delay slew_measure
+      lappend lines {*}[ff_measure $key.$output.d$name $delay count]
+      if {$reference ne ""} { lappend lines "set ${reference}_$captured = \"\$&m$count\"" }
+      lappend lines {*}[ff_measure $key.$output.s$name $slew_measure count]
+    }
   }
   set after1 [expr {$fall2 - $r0 / 2}]
   lappend lines {*}[ff_measure $key.e1 "integ i(vdd) from=[ns [expr {$t1 - $rc / 2}]] to=[ns $after1]" count]
@@ -149,15 +164,23 @@ proc ff_table_lines {cell corner flop output j k key countVar} {
   lappend lines "destroy all"
 }
 
+proc ff_table_keys {flop outputs key} {
+  set keys [list $key.e1 $key.e2]
+  foreach output $outputs { foreach name {d1 s1 d2 s2} { lappend keys $key.$output.$name } }
+  foreach other [dict keys [dict get $flop polarity]] { lappend keys $key.v0$other $key.v1$other $key.v2$other }
+  return $keys
+}
+
 # times shared by the runs at the least load: the fastest ramp, the settling times, and the loading
-# pulse's rising and falling edges
+# pulse's rising and falling edges; the pulse stays high for the latch's settling time and 0.2 ns more
 proc ff_base {cell corner} {
   set r0 [ramp_of [lindex [slew_index] 0]]
   set load [lindex [load_index] 0]
   set settle [ff_settle $cell $corner $load]
+  set inner [ff_inner $corner]
   set start [expr {0.05 + $r0 / 2}]
-  dict create r0 $r0 load $load settle $settle inner [ff_inner $corner] start $start \
-    fall [expr {$start + $r0 + $settle}]
+  dict create r0 $r0 load $load settle $settle inner $inner start $start \
+    fall [expr {$start + $r0 + $inner + 0.2}]
 }
 
 # clock edges that capture nothing (quiet), and data edges under a steady clock (hidden)
@@ -190,9 +213,9 @@ proc ff_pin_lines {cell corner flop kind level i key countVar} {
   dict with plan {}
   set vdd [dict get $corner vdd]
   set source [expr {$kind eq "quiet" ? "vclk" : "vd"}]
-  set lines [ff_loads $flop "" $load]
+  set lines [ff_loads $flop {} $load]
   lappend lines "alter @vclk\[pwl\] = \[ [pwl_text $vdd 0 $clock] \]" "alter @vd\[pwl\] = \[ [pwl_text $vdd $data_start $data] \]"
-  lappend lines "tran [ns $step] [ns $stop]"
+  lappend lines "echo \"@run $cell\"" "tran [ns $step] [ns $stop]"
   set from1 [ns [expr {$edge1 - $ramp / 2}]]
   set from2 [ns [expr {$edge2 - $ramp / 2}]]
   lappend lines {*}[ff_measure $key.e1 "integ i(vdd) from=$from1 to=$from2" count] \
@@ -207,233 +230,473 @@ proc ff_pin_lines {cell corner flop kind level i key countVar} {
   lappend lines "destroy all"
 }
 
-# leakage: the state is clocked in, then the supply current is averaged at 1 ms, because nodes
-# between two off transistors settle through leakage alone over tens of microseconds; a second
-# average half way shows whether it has settled
-set leak_stop 1e6
-
-proc ff_leak_lines {cell corner flop clock_level data_level stored key countVar} {
-  upvar $countVar count
-  global leak_stop
-  set vdd [dict get $corner vdd]
-  set base [ff_base $cell $corner]
-  dict with base {}
-  set clock [list [list $start $r0 1]]
-  if {!$clock_level} { lappend clock [list $fall $r0 0] }
-  set data {}
-  set change [expr {$fall + $r0 + $inner}]
-  if {$data_level != $stored} { lappend data [list $change $r0 $data_level] }
-  set lines [ff_loads $flop "" $load]
-  lappend lines "alter @vclk\[pwl\] = \[ [pwl_text $vdd 0 $clock] \]" "alter @vd\[pwl\] = \[ [pwl_text $vdd $stored $data] \]"
-  lappend lines "tran [ns [expr {$leak_stop / 400}]] [ns $leak_stop]"
-  set window "from=[ns [expr {0.97 * $leak_stop}]] to=[ns $leak_stop]"
-  foreach source {vdd vclk vd} {
-    lappend lines {*}[ff_measure $key.$source "avg i($source) $window" count]
+# leakage: one copy of the flip-flop for each state in the operating point, with its latch nodes set
+# by .nodeset, because without them a latch can rest at its metastable point
+proc ff_leak_state {flop clock_level data_level stored} {
+  set levels [dict create]
+  foreach {latch content} [list master [expr {$clock_level ? $stored : $data_level}] slave $stored] {
+    foreach {node polarity} [dict get $flop latches $latch] {
+      dict set levels $node [expr {$polarity ? $content : !$content}]
+    }
   }
-  lappend lines {*}[ff_measure $key.half "avg i(vdd) from=[ns [expr {0.47 * $leak_stop}]] to=[ns [expr {0.5 * $leak_stop}]]" count]
-  foreach output [dict keys [dict get $flop polarity]] {
-    lappend lines {*}[ff_measure $key.v$output "find v(out_$output) at=[ns [expr {0.99 * $leak_stop}]]" count]
-  }
-  lappend lines "destroy all"
+  return $levels
 }
 
-# bisection searches: the variable is low + k * unit ns, k an integer from 0 to 256, and a step
-# passes when the output crosses half the supply within push_out of its settled delay and both
-# outputs end within a tenth of the supply of their rails
-proc ff_search_plan {cell corner kind edge i j} {
+proc ff_leak_lines {cell flop ports vdd id clock_level data_level stored} {
+  set map [dict create [dict get $flop clock] [expr {$clock_level ? "hi_$id" : "0"}] \
+    [dict get $flop data] [expr {$data_level ? "hi_$id" : "0"}]]
+  dict for {pin level} [dict get $flop tied] { dict set map $pin [expr {$level ? "vdd_$id" : "0"}] }
+  foreach output [dict keys [dict get $flop polarity]] { dict set map $output ${output}_$id }
+  set lines [list "vdd_$id vdd_$id 0 {vdd}" "vhi_$id hi_$id 0 {vdd}" "x$id [cell_nodes $cell $ports $map vdd_$id] $cell"]
+  set sets [dict map {node level} [ff_leak_state $flop $clock_level $data_level $stored] {
+    expr {$level ? $vdd : 0}
+  }]
+  lappend lines ".nodeset [join [lmap {node value} $sets { string cat "v(x$id.$node)=$value" }]]"
+}
+
+# the latch nodes and outputs that the operating point must hold in each state, as name and node
+proc ff_leak_probes {flop id} {
+  set probes {}
+  foreach latch {master slave} {
+    foreach node [dict keys [dict get $flop latches $latch]] { lappend probes $node x$id.$node }
+  }
+  foreach output [dict keys [dict get $flop polarity]] { lappend probes $output ${output}_$id }
+  return $probes
+}
+
+# bisection searches on a lattice of search_unit ns: a step at k passes when the output crosses half
+# the supply within push_out of its settled delay and both outputs end within a tenth of the supply of
+# their rails, and the limit is the passing end of the last bracket
+proc ff_search_plan {cell corner kind edge d_slew c_slew} {
+  global search_unit
   set base [ff_base $cell $corner]
   dict with base {}
   set slow [dict get $corner slow]
-  set rc [ramp_of [lindex [slew_index] $j]]
-  set rd [ramp_of [lindex [slew_index] $i]]
-  set data {}
+  set rc [ramp_of $c_slew]
+  set rd [ramp_of $d_slew]
+  set free [expr {$fall + $r0 / 2}]
+  set plan [dict create kind $kind rc $rc rd $rd load $load settle $settle inner $inner free $free \
+    step [expr {max([ff_step $cell $corner $load], $::search_step)}] clock [list [list $start $r0 1]] data {}]
   if {$kind in {setup hold}} {
     # setup: data reaches the captured level at clock - x; hold: it leaves it at clock + x
-    set captured [expr {($kind eq "setup") == ($edge eq "rise")}]
-    set range [expr {($rc + $rd) / 4 + 0.4 * $slow}]
-    set low [expr {-$range}]
-    set high $range
-    set clock_edge [expr {$fall + $r0 / 2 + max($inner + $range + ($kind eq "hold" ? 1.5 : 0.5) * $rd, $rc / 2) + 0.05}]
-    set clock [list [list $start $r0 1] [list $fall $r0 0] [list $clock_edge $rc 1]]
-    if {$kind eq "hold"} { lappend data [list [expr {$clock_edge - $range - $rd - 0.05}] $rd $captured] }
-    set stop [expr {$clock_edge + max($range + $rd / 2, $rc / 2) + $settle}]
+    dict set plan captured [expr {($kind eq "setup") == ($edge eq "rise")}]
+    dict lappend plan clock [list $fall $r0 0]
+    # the captured level arrives this long before the clock in a hold step, or earlier where x is negative
+    dict set plan arrival [expr {$rd / 2 + $rc / 2 + 0.4 * $slow}]
+    set half [expr {round((($rc + $rd) / 4 + 0.2 * $slow) / $search_unit)}]
+    dict set plan seed [list [expr {-$half}] $half]
+    dict set plan least ""
   } else {
     # high: a pulse from a low clock that must capture; low: a gap in a high clock before the capturing edge
     set captured [expr {$edge eq "rise"}]
-    set low 0.0
-    set high [expr {$rc + 0.5 * $slow}]
+    dict set plan captured $captured
     if {$kind eq "high"} {
       set data_edge [expr {$fall + $r0}]
-      set clock_edge [expr {$data_edge + $r0 / 2 + $inner + $rc / 2}]
-      set clock [list [list $start $r0 1] [list $fall $r0 0]]
+      dict lappend plan clock [list $fall $r0 0]
+      dict set plan clock_edge [expr {$data_edge + $r0 / 2 + $inner + $rc / 2}]
     } else {
       set data_edge [expr {$start + $r0 + $inner}]
-      set clock_edge [expr {max($start + $r0 / 2 + $settle, $data_edge + $r0 / 2) + 0.05 + $rc / 2}]
-      set clock [list [list $start $r0 1]]
+      dict set plan clock_edge [expr {max($start + $r0 / 2 + $settle, $data_edge + $r0 / 2) + 0.05 + $rc / 2}]
     }
-    lappend data [list $data_edge $r0 $captured]
-    set stop [expr {$clock_edge + $high + $rc / 2 + $settle}]
+    dict set plan data [list [list $data_edge $r0 $captured]]
+    dict set plan seed [list 0 [expr {round(($rc + 0.5 * $slow) / $search_unit)}]]
+    dict set plan least 0
   }
-  set unit [expr {($high - $low) / 256.0}]
-  dict create kind $kind captured $captured low $low unit $unit \
-    clock_edge $clock_edge clock $clock data $data stop $stop rc $rc rd $rd load $load \
-    step [expr {max([ff_step $cell $corner $load], $unit / 2)}]
+  return $plan
 }
 
-# the sources of one step, with the times that move with x (in s) computed by ngspice
+# the control-language lines that set the step's times in s from x in s, and the judged time check
+proc ff_step_times {plan reference} {
+  global push_out
+  dict with plan {}
+  set ns {{value} { format %.9g [expr {$value * 1e-9}] }}
+  set rc_s [apply $ns $rc]
+  set rd_s [apply $ns $rd]
+  set late "[expr {1 + $push_out}] * $reference"
+  switch $kind {
+    setup {
+      set lines [list "let t_a = [apply $ns [expr {$inner + $rd / 2}]] + t_x" "let t_b = [apply $ns [expr {$rc / 2}]]" \
+        "let t_ce = [apply $ns [expr {$free + 0.05}]] + (t_a + t_b + abs(t_a - t_b)) / 2" \
+        "let t_e0 = t_ce - t_x - $rd_s / 2" "let t_e1 = t_ce - t_x + $rd_s / 2" "let t_check = t_ce + $late" \
+        "let t_a = t_ce + $rc_s / 2" "let t_b = t_e1"]
+    }
+    hold {
+      set lines [list "let t_a = [apply $ns $arrival]" "let t_b = [apply $ns [expr {$rd + 0.05}]] - t_x" \
+        "let t_lead = (t_a + t_b + abs(t_a - t_b)) / 2" \
+        "let t_a = [apply $ns [expr {$free + $inner + $rd / 2}]] + t_lead" "let t_b = [apply $ns [expr {$free + 0.05 + $rc / 2}]]" \
+        "let t_ce = (t_a + t_b + abs(t_a - t_b)) / 2" \
+        "let t_a0 = t_ce - t_lead - $rd_s / 2" "let t_a1 = t_ce - t_lead + $rd_s / 2" \
+        "let t_e0 = t_ce + t_x - $rd_s / 2" "let t_e1 = t_ce + t_x + $rd_s / 2" "let t_check = t_ce + $late" \
+        "let t_a = t_ce + $rc_s / 2" "let t_b = t_e1"]
+    }
+    default {
+      # the two clock edges are full ramps that meet at a peak when the pulse is shorter than a ramp
+      set lines [list "let t_u = (t_x + $rc_s - abs(t_x - $rc_s)) / 2" \
+        "let t_p1 = [apply $ns [expr {$clock_edge - $rc / 2}]]" "let t_p2 = t_p1 + ($rc_s + t_u) / 2" \
+        "let t_p3 = t_p2 + t_x - t_u + 2e-13" "let t_p4 = t_p3 + t_p2 - t_p1"]
+      if {$kind eq "high"} {
+        lappend lines "let t_check = [apply $ns $clock_edge] + $late"
+      } else {
+        lappend lines "let t_check = [apply $ns $clock_edge] + t_x + $late"
+      }
+      lappend lines "let t_a = t_p4" "let t_b = t_p4"
+    }
+  }
+  lappend lines "let t_a = (t_a + t_b + abs(t_a - t_b)) / 2" "let t_stop = (t_a + t_check + abs(t_a - t_check)) / 2 + [apply $ns $settle]" \
+    "let t_final = t_stop - 1e-12"
+}
+
+# the same judged time in Tcl, in s, for the replay
+proc ff_check_time {plan x reference} {
+  global push_out
+  dict with plan {}
+  set x_ns [expr {$x * 1e9}]
+  switch $kind {
+    setup { set edge [expr {$free + 0.05 + max($inner + $rd / 2 + $x_ns, $rc / 2)}] }
+    hold {
+      set lead [expr {max($arrival, $rd + 0.05 - $x_ns)}]
+      set edge [expr {max($free + $inner + $rd / 2 + $lead, $free + 0.05 + $rc / 2)}]
+    }
+    high { set edge $clock_edge }
+    low { set edge [expr {$clock_edge + $x_ns}] }
+  }
+  expr {$edge * 1e-9 + (1 + $push_out) * $reference}
+}
+
 proc ff_step_sources {plan vdd} {
   dict with plan {}
   set start [expr {$captured ? 0 : $vdd}]
   set level [expr {$captured ? $vdd : 0}]
-  set lets {}
   set fixed_clock [pwl_text $vdd 0 $clock]
-  set fixed_data [pwl_text $vdd [expr {!$captured}] $data]
   switch $kind {
     setup {
-      lappend lets "let e0 = [expr {($clock_edge - $rd / 2) * 1e-9}] - x" "let e1 = [expr {($clock_edge + $rd / 2) * 1e-9}] - x"
-      set data_text "0 $start \$&e0 $start \$&e1 $level"
-      set clock_text $fixed_clock
+      set clock_text "$fixed_clock \$&t_c0 0 \$&t_c1 $vdd"
+      set data_text "0 $start \$&t_e0 $start \$&t_e1 $level"
     }
     hold {
-      lappend lets "let e0 = [expr {($clock_edge - $rd / 2) * 1e-9}] + x" "let e1 = [expr {($clock_edge + $rd / 2) * 1e-9}] + x"
-      set data_text "$fixed_data \$&e0 $level \$&e1 $start"
-      set clock_text $fixed_clock
+      set clock_text "$fixed_clock \$&t_c0 0 \$&t_c1 $vdd"
+      set data_text "0 $start \$&t_a0 $start \$&t_a1 $level \$&t_e0 $level \$&t_e1 $start"
     }
     default {
-      # the two clock edges are full ramps that meet at a peak when the pulse is shorter than a ramp
-      set ramp [expr {$rc * 1e-9}]
       set rest [expr {$kind eq "high" ? 0 : $vdd}]
       set sign [expr {$kind eq "high" ? 1 : -1}]
-      lappend lets "let u = (x + $ramp - abs(x - $ramp)) / 2" \
-        "let p1 = [expr {($clock_edge - $rc / 2) * 1e-9}]" "let p2 = p1 + ($ramp + u) / 2" \
-        "let p3 = p2 + x - u + 1e-15" "let p4 = p3 + p2 - p1" \
-        "let peak = $rest + $sign * $vdd * (0.5 + u / (2 * $ramp))"
-      set clock_text "$fixed_clock \$&p1 $rest \$&p2 \$&peak \$&p3 \$&peak \$&p4 $rest"
-      set data_text $fixed_data
+      set clock_text "$fixed_clock \$&t_p1 $rest \$&t_p2 \$&t_peak \$&t_p3 \$&t_peak \$&t_p4 $rest"
+      set data_text [pwl_text $vdd [expr {!$captured}] $data]
+      return [list [list "let t_peak = $rest + $sign * $vdd * (0.5 + t_u / (2 * [format %.9g [expr {$rc * 1e-9}]]))"] $clock_text $data_text]
     }
   }
-  list $lets $clock_text $data_text
+  set rc_s [format %.9g [expr {$rc * 1e-9}]]
+  list [list "let t_c0 = t_ce - $rc_s / 2" "let t_c1 = t_ce + $rc_s / 2"] $clock_text $data_text
 }
 
-# time at which the judged output must have crossed half the supply, in s
-proc ff_check_time {plan reference} {
-  dict with plan {}
-  set base [expr {$clock_edge * 1e-9}]
-  if {$kind eq "low"} { return "$base + x + [expr {1 + $::push_out}] * $reference" }
-  return "$base + [expr {1 + $::push_out}] * $reference"
-}
-
-proc ff_search_lines {cell corner flop plan id reference countVar} {
+# one step of a flip-flop search at t_k, which records its figures under the step number t_n and sets
+# the shell variable pass; every vector that outlives the transient is made before it, in the const plot
+proc ff_step_lines {cell corner flop plan id reference countVar} {
   upvar $countVar count
-  global search_steps
+  global search_unit
   set vdd [dict get $corner vdd]
-  dict with plan {}
-  lassign [ff_step_sources $plan $vdd] lets clock_text data_text
   set outputs [dict get $flop polarity]
   set judged [lindex [dict keys $outputs] 0]
-  set name [string map {. _} $id]
-  set lines [ff_loads $flop "" $load]
-  lappend lines "set lo_$name = 0" "set hi_$name = 256"
-  for {set s 0} {$s < $search_steps} {incr s} {
-    lappend lines "let k = (\$lo_$name + \$hi_$name) / 2" "set k_$name = \"\$&k\"" \
-      "let x = ([format %.9g $low] + \$k_$name * [format %.9g $unit]) * 1e-9" {*}$lets \
-      "let check = [ff_check_time $plan $reference]" \
-      "alter @vclk\[pwl\] = \[ $clock_text \]" "alter @vd\[pwl\] = \[ $data_text \]" \
-      "tran [ns $step] [ns $stop]" "echo \"@m $id.s$s.k \$k_$name\"" "echo \"@m $id.s$s.time \$&check\""
-    set end [ns [expr {$stop - 0.001}]]
-    lappend lines {*}[ff_measure $id.s$s.check "find v(out_$judged) at=\$&check" count]
-    set terms [list "(m$count [expr {[dict get $outputs $judged] == $captured ? "gt" : "lt"}] [expr {$vdd / 2}])"]
-    foreach {output positive} $outputs {
-      lappend lines {*}[ff_measure $id.s$s.$output "find v(out_$output) at=$end" count]
-      lappend terms [expr {$positive == $captured ? "(m$count gt [expr {0.9 * $vdd}])" : "(m$count lt [expr {0.1 * $vdd}])"}]
-    }
-    lappend lines "let pass = [join $terms { & }]" "if pass" "set hi_$name = \$k_$name" "else" "set lo_$name = \$k_$name" end \
-      "destroy all"
-  }
-  lappend lines "echo \"@m $id.limit \$hi_$name\""
-}
-
-# figures that one search prints: each step's point, judging time and voltages, and the limit
-proc ff_search_keys {id outputs} {
-  global search_steps
-  set keys {}
-  for {set s 0} {$s < $search_steps} {incr s} {
-    lappend keys {*}[lmap name [concat k time check [dict keys $outputs]] { string cat $id.s$s.$name }]
-  }
-  lappend keys $id.limit
-}
-
-# the same search from the recorded steps; the passing end of the last interval is the limit
-proc ff_search_replay {values id plan outputs vdd reference} {
-  global search_steps
   set captured [dict get $plan captured]
-  set judged [lindex [dict keys $outputs] 0]
-  set lo 0
-  set hi 256
-  set passes 0
-  for {set s 0} {$s < $search_steps} {incr s} {
-    set k [expr {($lo + $hi) / 2}]
-    foreach name [concat k time check [dict keys $outputs]] {
-      if {![dict exists $values $id.s$s.$name]} { error "$id: step $s has no $name" }
+  lassign [ff_step_sources $plan $vdd] extra clock_text data_text
+  set lines [list "let t_x = t_k * [format %.9g [expr {$search_unit * 1e-9}]]" {*}[ff_step_times $plan $reference] {*}$extra \
+    "alter @vclk\[pwl\] = \[ $clock_text \]" "alter @vd\[pwl\] = \[ $data_text \]" \
+    "echo \"@run $cell\"" "tran [ns [dict get $plan step]] \$&t_stop" "echo \"@m $id.k.\$&t_n \$&t_k\"" "echo \"@m $id.time.\$&t_n \$&t_check\""]
+  incr count
+  lappend lines "meas tran m$count find v(out_$judged) at=\$&t_check" "echo \"@m $id.check.\$&t_n \$&m$count\""
+  set terms [list "(m$count [expr {[dict get $outputs $judged] == $captured ? "gt" : "lt"}] [expr {$vdd / 2}])"]
+  foreach {output positive} $outputs {
+    incr count
+    lappend lines "meas tran m$count find v(out_$output) at=\$&t_final" "echo \"@m $id.$output.\$&t_n \$&m$count\""
+    lappend terms [expr {$positive == $captured ? "(m$count gt [expr {0.9 * $vdd}])" : "(m$count lt [expr {0.1 * $vdd}])"}]
+  }
+  lappend lines "let t_pass = [join $terms { & }]" "set pass = \"\$&t_pass\"" "destroy all"
+}
+
+# where a search starts: a seed bracket, a neighbour's limit, or a limit predicted from neighbours;
+# d and c are positions along the table's D and CLK slews, which slews holds
+proc bracket_rule {slews d c} {
+  if {$d == 0 && $c == 0} { return {seed} }
+  # along a line: from the point before, or by extrapolation from the two before
+  set line [expr {$c > 0 ? "c" : "d"}]
+  if {$line eq "c" && $d > 0} {
+    return [list parallelogram [list $d [expr {$c - 1}]] [list [expr {$d - 1}] $c] [list [expr {$d - 1}] [expr {$c - 1}]]]
+  }
+  set at [expr {$line eq "c" ? $c : $d}]
+  set previous [expr {$line eq "c" ? [list $d [expr {$c - 1}]] : [list [expr {$d - 1}] $c]}]
+  if {$at == 1} { return [list plain $previous] }
+  set before [expr {$line eq "c" ? [list $d [expr {$c - 2}]] : [list [expr {$d - 2}] $c]}]
+  # limits grow about as the square root of a slew, so the prediction is linear in it
+  set values [lmap slew [lindex $slews [expr {$line eq "c" ? 1 : 0}]] { expr {sqrt($slew)} }]
+  set s0 [lindex $values [expr {$at - 2}]]
+  set s1 [lindex $values [expr {$at - 1}]]
+  set s2 [lindex $values $at]
+  lassign [rational [expr {($s2 - $s1) / ($s1 - $s0)}]] num den
+  list extrapolate $previous $before $num $den
+}
+
+# the fraction with a denominator up to 8 nearest a value
+proc rational {value} {
+  set best {}
+  for {set den 1} {$den <= 8} {incr den} {
+    set num [expr {round($value * $den)}]
+    set error [expr {abs(double($num) / $den - $value)}]
+    if {$best eq {} || $error < [lindex $best 2] - 1e-12} { set best [list $num $den $error] }
+  }
+  lrange $best 0 1
+}
+
+# the starting bracket as control-language expressions of earlier limits, or as numbers from them
+proc bracket_start {rule plan limits} {
+  global bracket_plain bracket_predicted
+  set kind [lindex $rule 0]
+  if {$kind eq "seed"} { return [dict get $plan seed] }
+  set get {{limits point} {
+    if {![dict exists $limits $point]} { error "no limit at [join $point {, }] to start from" }
+    dict get $limits $point
+  }}
+  switch $kind {
+    plain {
+      set center [apply $get $limits [lindex $rule 1]]
+      set half $bracket_plain
     }
-    if {[dict get $values $id.s$s.k] != $k} {
-      error "$id: step $s ran at k = [dict get $values $id.s$s.k], the bisection asks for $k"
+    extrapolate {
+      lassign $rule - previous before num den
+      set last [apply $get $limits $previous]
+      set first [apply $get $limits $before]
+      if {[string is integer -strict $last] && [string is integer -strict $first]} {
+        set center [expr {$last + int(floor(double(($last - $first) * $num) / $den + 0.5))}]
+      } else {
+        set center "$last + floor((($last - $first) * $num) / $den + 0.5)"
+      }
+      set half $bracket_predicted
     }
-    set x [expr {([dict get $plan low] + $k * [dict get $plan unit]) * 1e-9}]
-    set time [expr {[dict get $plan clock_edge] * 1e-9 + ([dict get $plan kind] eq "low" ? $x : 0) + (1 + $::push_out) * $reference}]
-    if {abs([dict get $values $id.s$s.time] - $time) > 1e-5 * $time} {
-      error "$id: step $s judged the output at [dict get $values $id.s$s.time] s, not at $time s"
-    }
-    set check [dict get $values $id.s$s.check]
-    set pass [expr {[dict get $outputs $judged] == $captured ? $check > $vdd / 2 : $check < $vdd / 2}]
-    dict for {output positive} $outputs {
-      set final [dict get $values $id.s$s.$output]
-      set high [expr {$positive == $captured}]
-      if {$high ? $final <= 0.9 * $vdd : $final >= 0.1 * $vdd} { set pass 0 }
-    }
-    if {$pass} {
-      set hi $k
-      incr passes
-    } else {
-      set lo $k
+    parallelogram {
+      lassign [lmap point [lrange $rule 1 3] { apply $get $limits $point }] side across corner
+      if {[string is integer -strict $side] && [string is integer -strict $across] && [string is integer -strict $corner]} {
+        set center [expr {$side + $across - $corner}]
+      } else {
+        set center "$side + $across - $corner"
+      }
+      set half $bracket_predicted
     }
   }
-  if {$passes == 0} { error "$id: every step failed, so the limit lies above the search range" }
-  if {$passes == $search_steps} { error "$id: every step passed, so the limit may lie below the search range" }
+  set least [dict get $plan least]
+  if {[string is integer -strict $center]} {
+    set low [expr {$center - $half}]
+    if {$least ne "" && $low < $least} { set low $least }
+    return [list $low [expr {$center + $half}]]
+  }
+  set low "($center) - $half"
+  if {$least ne ""} { set low "(($low) + $least + abs(($low) - $least)) / 2" }
+  list $low "($center) + $half"
+}
+
+# the control-language search: ends of the bracket first, widened where the limit lies outside, then
+# bisection down to search_final; body runs one step at t_k with step number t_n and sets pass
+proc search_lines {id start least variable body} {
+  global search_final search_widenings
+  lassign $start low high
+  set lines [list "let t_lo = $low" "let t_hi = $high" "let t_lo_known = 0" "let t_hi_known = 0" "let t_widened = 0" \
+    "let t_n = 0" "let t_searching = 1" "while t_searching > 0" \
+    "if t_hi_known eq 0" "let t_k = t_hi" "let t_phase = 1" "else" "if t_lo_known eq 0" "let t_k = t_lo" "let t_phase = 2" "else" \
+    "let t_k = floor((t_lo + t_hi) / 2)" "let t_phase = 3" "end" "end" {*}$body \
+    "let t_width = t_hi - t_lo" \
+    "if t_phase eq 1" "if \$pass" "let t_hi_known = 1" "else" "let t_lo = t_hi" "let t_hi = t_hi + 2 * t_width" \
+    "let t_lo_known = 1" "let t_widened = t_widened + 1" "end" "end" \
+    "if t_phase eq 2" "if \$pass" "let t_hi = t_lo" "let t_lo = t_lo - 2 * t_width" "let t_hi_known = 1" "let t_lo_known = 0" \
+    "let t_widened = t_widened + 1" "else" "let t_lo_known = 1" "end" "end" \
+    "if t_phase eq 3" "if \$pass" "let t_hi = t_k" "else" "let t_lo = t_k" "end" "end" "let t_n = t_n + 1"]
+  if {$least ne ""} {
+    lappend lines "if t_lo < $least" "if t_hi le $least" \
+      "echo \"Error: $id passes at its least value, so its limit cannot be bracketed\"" "quit 1" "end" \
+      "let t_lo = $least" "end"
+  }
+  lappend lines "if t_widened > $search_widenings" \
+    "echo \"Error: $id did not bracket its limit in $search_widenings widenings\"" "quit 1" "end" \
+    "if t_hi_known & t_lo_known & (t_hi - t_lo le $search_final)" "let t_searching = 0" "end" "end" \
+    "echo \"@m $id.steps \$&t_n\"" "echo \"@m $id.limit \$&t_hi\"" "let $variable = t_hi"
+}
+
+# keys of a search that ran n steps: each step's point, judged time and voltages, then the count and limit
+proc search_keys {id outputs steps} {
+  set keys [list $id.steps $id.limit]
+  for {set n 0} {$n < $steps} {incr n} {
+    lappend keys {*}[lmap name [concat k time check $outputs] { string cat $id.$name.$n }]
+  }
+  return $keys
+}
+
+# the same search in Tcl from the recorded steps; judge returns whether step n passed
+proc search_replay {values id start least judge} {
+  global search_final search_widenings
+  lassign $start lo hi
+  set lo_known 0
+  set hi_known 0
+  set widened 0
+  if {![dict exists $values $id.steps]} { error "$id: ngspice printed no step count" }
+  set steps [dict get $values $id.steps]
+  for {set n 0} {!($hi_known && $lo_known && $hi - $lo <= $search_final)} {incr n} {
+    if {$n >= $steps} { error "$id: ngspice stopped after $steps steps, the search asks for more" }
+    if {!$hi_known} {
+      set k $hi
+      set phase 1
+    } elseif {!$lo_known} {
+      set k $lo
+      set phase 2
+    } else {
+      set k [expr {($lo + $hi) / 2}]
+      set phase 3
+    }
+    if {![dict exists $values $id.k.$n]} { error "$id: step $n has no k" }
+    if {[dict get $values $id.k.$n] != $k} { error "$id: step $n ran at k = [dict get $values $id.k.$n], the search asks for $k" }
+    set pass [{*}$judge $n $k]
+    set width [expr {$hi - $lo}]
+    switch $phase {
+      1 {
+        if {$pass} {
+          set hi_known 1
+        } else {
+          set lo $hi
+          set hi [expr {$hi + 2 * $width}]
+          set lo_known 1
+          incr widened
+        }
+      }
+      2 {
+        if {$pass} {
+          set hi $lo
+          set lo [expr {$lo - 2 * $width}]
+          set hi_known 1
+          set lo_known 0
+          incr widened
+        } else {
+          set lo_known 1
+        }
+      }
+      3 { if {$pass} { set hi $k } else { set lo $k } }
+    }
+    if {$least ne "" && $lo < $least} {
+      if {$hi <= $least} { error "$id: passes at its least value, so its limit cannot be bracketed" }
+      set lo $least
+    }
+    if {$widened > $search_widenings} { error "$id: did not bracket its limit in $search_widenings widenings" }
+  }
+  if {$n != $steps} { error "$id: ngspice ran $steps steps, the search ends after $n" }
   if {![dict exists $values $id.limit] || [dict get $values $id.limit] != $hi} {
     error "$id: ngspice ended its search at [expr {[dict exists $values $id.limit] ? [dict get $values $id.limit] : "nothing"}], the steps give $hi"
   }
-  expr {[dict get $plan low] + $hi * [dict get $plan unit]}
+  return $hi
 }
+
+# a flip-flop step passes on its recorded voltages, judged at the time that the plan gives
+proc ff_judge {values id plan outputs vdd reference n k} {
+  global search_unit
+  set captured [dict get $plan captured]
+  set judged [lindex [dict keys $outputs] 0]
+  foreach name [concat time check [dict keys $outputs]] {
+    if {![dict exists $values $id.$name.$n]} { error "$id: step $n has no $name" }
+  }
+  set time [ff_check_time $plan [expr {$k * $search_unit * 1e-9}] $reference]
+  if {abs([dict get $values $id.time.$n] - $time) > 1e-5 * $time} {
+    error "$id: step $n judged the output at [dict get $values $id.time.$n] s, not at $time s"
+  }
+  set check [dict get $values $id.check.$n]
+  set pass [expr {[dict get $outputs $judged] == $captured ? $check > $vdd / 2 : $check < $vdd / 2}]
+  dict for {output positive} $outputs {
+    set final [dict get $values $id.$output.$n]
+    if {$positive == $captured ? $final <= 0.9 * $vdd : $final >= 0.1 * $vdd} { set pass 0 }
+  }
+  return $pass
+}
+
+# the tables of searches, each a list of {d c} points in the order that they are searched
+proc ff_search_tables {cell} {
+  set grid [cell_grid $cell]
+  set index [constraint_index]
+  set tables {}
+  foreach kind {setup hold} {
+    set points {}
+    foreach d [dict get $grid constraints] { foreach c [dict get $grid constraints] { lappend points [list $d $c] } }
+    foreach edge {rise fall} { lappend tables [list $kind $edge $points] }
+  }
+  foreach kind {high low} {
+    set points [lmap c [dict get $grid widths] { list 0 $c }]
+    foreach edge {rise fall} { lappend tables [list $kind $edge $points] }
+  }
+  return $tables
+}
+
+# rule of each point, in positions along the table's own lists of D and CLK slews
+proc ff_rules {points} {
+  set d_values [lsort -integer -unique [lmap point $points { lindex $point 0 }]]
+  set c_values [lsort -integer -unique [lmap point $points { lindex $point 1 }]]
+  set index [constraint_index]
+  set slews [list [lmap d $d_values { lindex $index $d }] [lmap c $c_values { lindex $index $c }]]
+  set rules {}
+  foreach point $points {
+    lassign $point d c
+    set rule [bracket_rule $slews [lsearch $d_values $d] [lsearch $c_values $c]]
+    # back from positions to the table's points
+    set mapped [list [lindex $rule 0]]
+    foreach part [lrange $rule 1 end] {
+      if {[llength $part] == 2} {
+        lappend mapped [list [lindex $d_values [lindex $part 0]] [lindex $c_values [lindex $part 1]]]
+      } else {
+        lappend mapped $part
+      }
+    }
+    lappend rules $point $mapped
+  }
+  return $rules
+}
+
+# the first point of a table starts from the same point of the other edge's table where that has run
+proc ff_start {rule plan limits done kind point} {
+  if {$rule eq "seed" && [dict exists $done $kind]} {
+    return [bracket_start [list plain $point] $plan [dict get $done $kind]]
+  }
+  bracket_start $rule $plan $limits
+}
+
+proc ff_limit_name {kind edge point} { return "lim_${kind}_${edge}_[join $point _]" }
 
 # every run of one flip-flop, in one circuit
 proc ff_deck {cell corner netlist ports run_dir countVar} {
   upvar $countVar count
   set flop [ff_info $cell]
   set outputs [dict get $flop polarity]
-  set vdd [dict get $corner vdd]
+  set judged [lindex [dict keys $outputs] 0]
+  set grid [cell_grid $cell]
   set slews [slew_index]
   set loads [load_index]
   write_file [file join $run_dir $cell.cir] "[join [ff_circuit $cell $corner $netlist $ports] \n]\n"
   set saved [list "i(vdd)" "i(vclk)" "i(vd)" "v(clk)" "v(d)"]
   foreach output [dict keys $outputs] { lappend saved "v(out_$output)" }
-  set deck [list "source $cell.cir" "save [join $saved]"]
+  set deck [list "echo \"@cell $cell\"" rusage "source $cell.cir" "save [join $saved]"]
   set expected {}
 
-  foreach output [dict keys $outputs] {
-    for {set j 0} {$j < [llength $slews]} {incr j} {
-      for {set k 0} {$k < [llength $loads]} {incr k} {
-        set key $cell.$output.$j.$k
-        lappend deck {*}[ff_table_lines $cell $corner $flop $output $j $k $key count]
-        lappend expected {*}[lmap name {d1 s1 d2 s2 e1 e2} { string cat $key.$name }]
-        foreach other [dict keys $outputs] { lappend expected $key.v0$other $key.v1$other $key.v2$other }
+  foreach set [output_sets $cell $netlist] {
+    foreach j [dict get $grid slews] {
+      foreach k [dict get $grid loads] {
+        set key $cell.[join $set +].$j.$k
+        lappend deck {*}[ff_table_lines $cell $corner $flop $set [lindex $slews $j] [lindex $loads $k] $key count]
+        lappend expected {*}[ff_table_keys $flop $set $key]
       }
     }
   }
 
+  # the judged output's settled delays at each clock slew of the searches, at the least load
+  set clock_points [lsort -integer -unique [concat [dict get $grid constraints] [dict get $grid widths]]]
+  foreach c $clock_points {
+    set key $cell.ref.$c
+    lappend deck {*}[ff_table_lines $cell $corner $flop [list $judged] [lindex [constraint_index] $c] [lindex $loads 0] $key count ref_$c]
+    lappend expected {*}[ff_table_keys $flop [list $judged] $key]
+  }
+
   foreach kind {quiet hidden} {
     foreach level {0 1} {
-      for {set i 0} {$i < [llength $slews]} {incr i} {
+      foreach i [dict get $grid slews] {
         set key $cell.$kind$level.$i
         lappend deck {*}[ff_pin_lines $cell $corner $flop $kind $level $i $key count]
         lappend expected $key.e1 $key.e2 $key.q1 $key.q2
@@ -442,30 +705,29 @@ proc ff_deck {cell corner netlist ports run_dir countVar} {
     }
   }
 
-  foreach state [ff_states] {
-    lassign $state clock_level data_level stored
-    set key $cell.leak.$clock_level$data_level$stored
-    lappend deck {*}[ff_leak_lines $cell $corner $flop $clock_level $data_level $stored $key count]
-    lappend expected $key.vdd $key.vclk $key.vd $key.half
-    foreach output [dict keys $outputs] { lappend expected $key.v$output }
-  }
-
-  set judged [lindex [dict keys $outputs] 0]
-  foreach {kind i_count} [list setup [llength $slews] hold [llength $slews] high 1 low 1] {
-    foreach edge {rise fall} {
-      for {set i 0} {$i < $i_count} {incr i} {
-        for {set j 0} {$j < [llength $slews]} {incr j} {
-          set plan [ff_search_plan $cell $corner $kind $edge $i $j]
-          set id $cell.$kind.$edge.$i.$j
-          set reference "\$ref_${judged}_${j}_[dict get $plan captured]"
-          lappend deck {*}[ff_search_lines $cell $corner $flop $plan $id $reference count]
-          lappend expected {*}[ff_search_keys $id $outputs]
-        }
-      }
+  set searches {}
+  set done [dict create]
+  foreach table [ff_search_tables $cell] {
+    lassign $table kind edge points
+    set rules [ff_rules $points]
+    set names [dict create]
+    foreach point $points {
+      dict set names $point [ff_limit_name $kind $edge $point]
     }
+    foreach point $points {
+      lassign $point d c
+      set plan [ff_search_plan $cell $corner $kind $edge [lindex [constraint_index] $d] [lindex [constraint_index] $c]]
+      set id $cell.$kind.$edge.$d.$c
+      set reference "\$ref_${c}_[dict get $plan captured]"
+      set start [ff_start [dict get $rules $point] $plan $names $done $kind $point]
+      set body [ff_step_lines $cell $corner $flop $plan $id $reference count]
+      lappend deck {*}[search_lines $id $start [dict get $plan least] [dict get $names $point] $body]
+      lappend searches $id
+    }
+    dict set done $kind $names
   }
   lappend deck remcirc
-  list $deck $expected
+  list $deck $expected $searches
 }
 
 # clock, data and stored levels of every state
@@ -488,67 +750,84 @@ proc ff_settled {key output value vdd} {
   expr {$value > $vdd / 2}
 }
 
-proc ff_reduce {cell corner_name values} {
-  global settle_share
+# leakage of each state from the operating point, after checking that every latch node and output
+# holds the level it was set to
+proc ff_leakage_reduce {cell corner_name values} {
+  set vdd [dict get [corner_info $corner_name] vdd]
+  set flop [ff_info $cell]
+  set leakage [dict create]
+  foreach state [ff_states] {
+    lassign $state clock_level data_level stored
+    set id [ff_leak_id $cell $state]
+    set levels [ff_leak_state $flop {*}$state]
+    dict for {output positive} [dict get $flop polarity] {
+      dict set levels $output [expr {$positive == $stored}]
+    }
+    dict for {node level} $levels {
+      if {[ff_settled "$id.$node" $node [dict get $values $id.v.$node] $vdd] != $level} {
+        error "$id: $node does not hold $level in the operating point"
+      }
+    }
+    set power [expr {-$vdd * [dict get $values $id.i] * 1e12}]
+    dict set leakage [ff_state_when $flop {*}$state] $power
+  }
+  return $leakage
+}
+
+proc ff_leak_id {cell state} { return "${cell}_leak[join $state {}]" }
+
+proc ff_reduce {cell corner_name values netlist} {
+  global search_unit
   set corner [corner_info $corner_name]
   set vdd [dict get $corner vdd]
   set flop [ff_info $cell]
   set outputs [dict get $flop polarity]
   set judged [lindex [dict keys $outputs] 0]
+  set grid [cell_grid $cell]
   set slews [slew_index]
   set loads [load_index]
-  set result [dict create]
-
-  # leakage, with the power that the inputs' sources deliver
-  foreach state [ff_states] {
-    lassign $state clock_level data_level stored
-    set key $cell.leak.$clock_level$data_level$stored
-    foreach {output positive} $outputs {
-      if {[ff_settled $key $output [dict get $values $key.v$output] $vdd] != ($positive == $stored)} {
-        error "$key: $output does not hold the stored $stored"
-      }
-    }
-    leak_settled $key [dict get $values $key.half] [dict get $values $key.vdd]
-    set power [expr {-$vdd * ([dict get $values $key.vdd] + $clock_level * [dict get $values $key.vclk] \
-      + $data_level * [dict get $values $key.vd]) * 1e12}]
-    dict set result leakage [ff_state_when $flop $clock_level $data_level $stored] $power
-  }
+  set result [dict create leakage [ff_leakage_reduce $cell $corner_name $values]]
   set leakage [dict get $result leakage]
 
   # clock to output; the energy leaves out leakage and the charge of every load that rose
-  set arcs {}
-  foreach {output positive} $outputs {
-    set table [dict create]
-    for {set j 0} {$j < [llength $slews]} {incr j} {
-      for {set k 0} {$k < [llength $loads]} {incr k} {
-        set key $cell.$output.$j.$k
-        set plan [ff_table_plan $cell $corner $output $j $k]
+  set tables [dict create]
+  foreach set [output_sets $cell $netlist] {
+    foreach j [dict get $grid slews] {
+      foreach k [dict get $grid loads] {
+        set key $cell.[join $set +].$j.$k
+        set plan [ff_table_plan $cell $corner [lindex $slews $j] [lindex $loads $k]]
         foreach name {1 2} captured {1 0} before {v0 v1} after {v1 v2} \
             from [list [expr {[dict get $plan t1] - [dict get $plan rc] / 2}] [expr {[dict get $plan t2] - [dict get $plan rc] / 2}]] \
             to [list [expr {[dict get $plan fall2] - [dict get $plan r0] / 2}] [dict get $plan stop]] {
-          set edge [expr {$captured == $positive ? "rise" : "fall"}]
           foreach {other other_positive} $outputs {
             set final [ff_settled $key $other [dict get $values $key.$after$other] $vdd]
             if {$final != ($other_positive == $captured)} { error "$key: $other did not take the captured $captured" }
           }
           set supply [expr {-$vdd * [dict get $values $key.e$name] - [ff_leakage $leakage $flop 1 $captured $captured] * 1e-12 * ($to - $from) * 1e-9}]
-          set supply [expr {$supply - [load_energy $values $key [dict keys $outputs] $output [lindex $loads $k] $before $after $vdd]}]
-          dict set table cell_$edge $j $k [expr {[dict get $values $key.d$name] * 1e9}]
-          dict set table ${edge}_transition $j $k [expr {[dict get $values $key.s$name] * 1e9}]
-          dict set table ${edge}_power $j $k [expr {$supply * 1e12}]
+          set supply [expr {$supply - [load_energy $values $key [dict keys $outputs] $set [lindex $loads $k] $before $after $vdd]}]
+          foreach output $set {
+            set edge [expr {$captured == [dict get $outputs $output] ? "rise" : "fall"}]
+            dict set tables $output cell_$edge $j $k [expr {[dict get $values $key.$output.d$name] * 1e9}]
+            dict set tables $output ${edge}_transition $j $k [expr {[dict get $values $key.$output.s$name] * 1e9}]
+            dict set tables $output ${edge}_power $j $k [expr {$supply * 1e12}]
+          }
         }
       }
     }
+  }
+  set arcs {}
+  foreach output [dict keys $outputs] {
     lappend arcs [dict create cell $cell output $output pin [dict get $flop clock] sense non_unate \
-      type rising_edge when "" table $table]
+      type rising_edge when "" table [dict get $tables $output]]
   }
   dict set result arcs $arcs
 
   # pins: capacitance from the charge of the middle slew, energy per slew
+  set middle [expr {[llength $slews] / 2}]
   foreach {kind pin} [list quiet [dict get $flop clock] hidden [dict get $flop data]] {
     foreach level {0 1} {
       set power [dict create]
-      for {set i 0} {$i < [llength $slews]} {incr i} {
+      foreach i [dict get $grid slews] {
         set key $cell.$kind$level.$i
         set plan [ff_pin_plan $cell $corner $kind $level $i]
         set stored [expr {$kind eq "quiet" ? $level : 0}]
@@ -572,7 +851,7 @@ proc ff_reduce {cell corner_name values} {
           set leak [ff_leakage $leakage $flop {*}$state]
           set supply [expr {-$vdd * [dict get $values $key.e$name] - $leak * 1e-12 * $length * 1e-9}]
           dict set power ${edge}_power $i [expr {$supply * 1e12}]
-          if {$i == 2} {
+          if {$i == $middle} {
             set charge [dict get $values $key.q$name]
             dict set result pins $pin capacitance $level $edge [expr {($edge eq "rise" ? -$charge : $charge) / $vdd * 1e12}]
           }
@@ -587,29 +866,45 @@ proc ff_reduce {cell corner_name values} {
     }
   }
 
-  # constraints and pulse widths, each the passing end of its search
-  foreach kind {setup hold high low} {
-    foreach edge {rise fall} {
-      set i_count [expr {$kind in {setup hold} ? [llength $slews] : 1}]
-      for {set i 0} {$i < $i_count} {incr i} {
-        for {set j 0} {$j < [llength $slews]} {incr j} {
-          set plan [ff_search_plan $cell $corner $kind $edge $i $j]
-          set id $cell.$kind.$edge.$i.$j
-          set reference [expr {[dict get $values $cell.$judged.$j.0.d[expr {[dict get $plan captured] ? 1 : 2}]]}]
-          set limit [ff_search_replay $values $id $plan $outputs $vdd $reference]
-          dict set result searches $kind $edge $i $j $limit
+  # the clock-to-output delays that the searches judge against
+  set references [dict create]
+  set clock_points [lsort -integer -unique [concat [dict get $grid constraints] [dict get $grid widths]]]
+  foreach c $clock_points {
+    set key $cell.ref.$c
+    foreach name {1 2} captured {1 0} after {v1 v2} {
+      foreach {other other_positive} $outputs {
+        if {[ff_settled $key $other [dict get $values $key.$after$other] $vdd] != ($other_positive == $captured)} {
+          error "$key: $other did not take the captured $captured"
         }
       }
+      dict set references $c $captured [dict get $values $key.$judged.d$name]
     }
   }
-  return $result
-}
 
-# the supply current half way and at the end of a leakage run must agree within 2 % or 1 pA
-proc leak_settled {key half current} {
-  if {abs($half - $current) > 0.02 * abs($current) + 1e-12} {
-    error "$key: the supply current has not settled ([format %.4g $half] A half way, [format %.4g $current] A at the end)"
+  # constraints and pulse widths, each the passing end of its search
+  set done [dict create]
+  foreach table [ff_search_tables $cell] {
+    lassign $table kind edge points
+    set rules [ff_rules $points]
+    set limits [dict create]
+    foreach point $points {
+      lassign $point d c
+      set plan [ff_search_plan $cell $corner $kind $edge [lindex [constraint_index] $d] [lindex [constraint_index] $c]]
+      set id $cell.$kind.$edge.$d.$c
+      set reference [dict get $references $c [dict get $plan captured]]
+      set start [ff_start [dict get $rules $point] $plan $limits $done $kind $point]
+      set judge [list ff_judge $values $id $plan $outputs $vdd $reference]
+      set limit [search_replay $values $id $start [dict get $plan least] $judge]
+      dict set limits $point $limit
+      if {$kind in {setup hold}} {
+        dict set result searches $kind $edge $d $c [expr {$limit * $search_unit}]
+      } else {
+        dict set result searches $kind $edge $c [expr {$limit * $search_unit}]
+      }
+    }
+    dict set done $kind $limits
   }
+  return $result
 }
 
 proc ff_leakage {leakage flop clock_level data_level stored} {

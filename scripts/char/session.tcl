@@ -16,27 +16,67 @@ proc full_vector {inputs partial} {
   return $vector
 }
 
-# one group for each pin, output and sense, holding the side states that sensitise it
-proc plan_groups {cells} {
-  set groups {}
+# the sense in which each output follows the pin in a side state, for the outputs that it moves
+proc moved_outputs {cell pin side outputs} {
+  set info [cell_info $cell]
+  set moved [dict create]
+  foreach output $outputs {
+    set function [dict get $info outputs $output]
+    set low [logic_eval $function [concat $side [list $pin 0]]]
+    set high [logic_eval $function [concat $side [list $pin 1]]]
+    if {$low != $high} { dict set moved $output [expr {$high ? "positive_unate" : "negative_unate"}] }
+  }
+  return $moved
+}
+
+# one fixture for each pin and set of outputs measured together: its side states, each run once for
+# every output that it moves, and its groups, each an output and sense with the states that sensitise it
+proc plan_fixtures {cells netlists} {
+  set fixtures {}
   foreach cell $cells {
     if {[is_physical $cell] || [is_sequential $cell]} continue
-    set keys {}
-    set states [dict create]
-    foreach arc [sensitised $cell] {
-      set key [list [dict get $arc output] [dict get $arc pin] [dict get $arc sense]]
-      if {$key ni $keys} { lappend keys $key }
-      dict lappend states $key [dict get $arc side]
-    }
-    set number 0
-    foreach key $keys {
-      lassign $key output pin sense
-      set other [list $output $pin [expr {$sense eq "positive_unate" ? "negative_unate" : "positive_unate"}]]
-      lappend groups [dict create cell $cell name g[incr number] output $output pin $pin sense $sense \
-        states [dict get $states $key] both [expr {$other in $keys}]]
+    set info [cell_info $cell]
+    set sets [output_sets $cell [dict get $netlists $cell]]
+    foreach pin [dict get $info inputs] {
+      set sides [lsearch -all -inline -exact -not [dict get $info inputs] $pin]
+      foreach outputs $sets {
+        set id [expr {[llength $sets] == 1 ? "${cell}_$pin" : "${cell}_${pin}_[lindex $outputs 0]"}]
+        set states {}
+        set keys {}
+        set members [dict create]
+        foreach side [input_vectors $sides] {
+          set moved [moved_outputs $cell $pin $side $outputs]
+          if {![dict size $moved]} continue
+          set k [llength $states]
+          lappend states [dict create side $side moved $moved]
+          dict for {output sense} $moved {
+            set key [list $output $sense]
+            if {$key ni $keys} { lappend keys $key }
+            dict lappend members $key $k
+          }
+        }
+        if {![llength $states]} continue
+        set groups {}
+        set number 0
+        foreach key $keys {
+          lassign $key output sense
+          set other [list $output [expr {$sense eq "positive_unate" ? "negative_unate" : "positive_unate"}]]
+          lappend groups [dict create name g[incr number] output $output sense $sense \
+            states [dict get $members $key] both [expr {$other in $keys}]]
+        }
+        lappend fixtures [dict create cell $cell pin $pin id $id outputs $outputs states $states groups $groups]
+      }
     }
   }
-  return $groups
+  return $fixtures
+}
+
+proc ranked_states {fixture} {
+  set ranked {}
+  foreach group [dict get $fixture groups] {
+    if {[llength [dict get $group states]] > 1} { lappend ranked {*}[dict get $group states] }
+  }
+  lsort -integer -unique $ranked
 }
 
 proc plan_leakage {cells} {
@@ -76,7 +116,8 @@ proc cell_nodes {cell ports map {supply vdd}} {
   }
 }
 
-# leakage: every input vector of every cell in one circuit, each with its own supplies
+# leakage: every input vector of every combinational cell, each with its own supplies, in one
+# operating point
 proc leakage_circuit {fixtures corner netlists ports} {
   set lines [deck_header "retally leakage fixtures" $corner $netlists]
   foreach fixture $fixtures {
@@ -94,16 +135,30 @@ proc leakage_circuit {fixtures corner netlists ports} {
   lappend lines .end
 }
 
-# one arc group: the switching pin, a dc source on every side pin, a load on every output
-proc group_circuit {group corner netlist ports} {
-  set cell [dict get $group cell]
+# every state of every flip-flop with its latch nodes set, in an operating point of its own: beside
+# the combinational cells the first solution failed, and gmin stepping dropped the node settings
+proc flop_leakage_circuit {flops corner netlists ports} {
+  set lines [deck_header "retally flip-flop leakage" $corner $netlists]
+  foreach cell $flops {
+    foreach state [ff_states] {
+      lappend lines {*}[ff_leak_lines $cell [ff_info $cell] [dict get $ports $cell] [dict get $corner vdd] \
+        [ff_leak_id $cell $state] {*}$state]
+    }
+  }
+  lappend lines .end
+}
+
+# one fixture: the switching pin, a dc source on every side pin, a load on every output
+proc fixture_circuit {fixture corner netlist ports} {
+  set cell [dict get $fixture cell]
   set info [cell_info $cell]
-  set lines [deck_header "retally [dict get $group cell] [dict get $group pin] to [dict get $group output]" \
+  set lines [deck_header "retally $cell [dict get $fixture pin] to [join [dict get $fixture outputs] {, }]" \
     $corner [list $netlist]]
+  if {[dict exists $info options]} { lappend lines ".options [dict get $info options]" }
   lappend lines "vdd vdd 0 {vdd}" "vin in 0 pwl(0 0 1n 0)"
-  set map [dict create [dict get $group pin] in]
+  set map [dict create [dict get $fixture pin] in]
   foreach pin [dict get $info inputs] {
-    if {$pin eq [dict get $group pin]} continue
+    if {$pin eq [dict get $fixture pin]} continue
     dict set map $pin side_$pin
     lappend lines "vside_$pin side_$pin 0 dc 0"
   }
@@ -114,111 +169,234 @@ proc group_circuit {group corner netlist ports} {
   lappend lines "xdut [cell_nodes $cell $ports $map] $cell" .end
 }
 
-# window of one transient, in ns
-proc window {group corner slew load} {
-  set drive [dict get [cell_info [dict get $group cell]] drive]
+# window of one transient, in ns; inner is the cell's allowance for its own stages
+proc window {cell corner slew load} {
+  set info [cell_info $cell]
+  set drive [dict get $info drive]
+  set inner [expr {[dict exists $info inner] ? [dict get $info inner] : 0.2}]
   set constant [expr {$drive * [dict get $corner slow] * ($load + 0.005)}]
   set ramp [expr {$slew / 0.6}]
   set t1 0.05
-  set half [expr {$ramp + 10 * $constant + 0.2}]
+  set half [expr {$ramp + 10 * $constant + $inner}]
   set t2 [expr {$t1 + $half}]
-  dict create ramp $ramp t1 $t1 t2 $t2 stop [expr {$t2 + $half}] step [expr {max(0.0005, $constant / 10)}]
+  dict create ramp $ramp t1 $t1 t2 $t2 stop [expr {$t2 + $half}] \
+    step [expr {max(0.0005, $constant / 10)}]
 }
 
-proc stimulus {group window load vdd} {
+# one transient runs a side state at one grid point from the operating point, with both input edges
+# or with the rising edge alone; a falling edge always follows a rising one at the same slew, because
+# internal nodes that the rising edge left charged move the falling delay by several percent against
+# a falling edge from the operating point
+proc run_times {fixture corner i j} {
+  set window [window [dict get $fixture cell] $corner [lindex [slew_index] $i] [lindex [load_index] $j]]
   dict with window {}
-  set lines [list "alter cload_[dict get $group output] [format %.6gf [expr {$load * 1000}]]"]
-  lappend lines "alter @vin\[pwl\] = \[ 0 0 [ns $t1] 0 [ns [expr {$t1 + $ramp}]] $vdd [ns $t2] $vdd [ns [expr {$t2 + $ramp}]] 0 \]"
-  lappend lines "tran [ns $step] [ns $stop]"
+  dict create start $t1 middle $t2 end $stop ramp $ramp step $step
 }
 
-proc delay_measures {group vdd t2} {
+proc stimulus {fixture corner i j part vdd} {
+  set times [run_times $fixture $corner $i $j]
+  dict with times {}
+  set load [lindex [load_index] $j]
+  set lines {}
+  foreach output [dict get $fixture outputs] {
+    lappend lines "alter cload_$output [format %.6gf [expr {$load * 1000}]]"
+  }
+  set rise [list [ns $start] 0 [ns [expr {$start + $ramp}]] $vdd]
+  switch $part {
+    both {
+      lappend lines "alter @vin\[pwl\] = \[ 0 0 $rise [ns $middle] $vdd [ns [expr {$middle + $ramp}]] 0 \]" \
+        "tran [ns $step] [ns $end]"
+    }
+    rise {
+      lappend lines "alter @vin\[pwl\] = \[ 0 0 $rise \]" "tran [ns $step] [ns [expr {$middle + 0.001}]]"
+    }
+  }
+  return $lines
+}
+
+# delay and slew of every output that the state moves, for the measured edges
+proc delay_measures {moved vdd middle part} {
   set half [expr {$vdd / 2}]
   set low [expr {0.2 * $vdd}]
   set high [expr {0.8 * $vdd}]
-  set output out_[dict get $group output]
-  set positive [expr {[dict get $group sense] eq "positive_unate"}]
+  set edges [dict get {both {rise fall} rise rise} $part]
   set measures {}
-  foreach {input_edge start} [list rise 0 fall $t2] {
-    set output_edge [expr {($input_edge eq "rise") == $positive ? "rise" : "fall"}]
-    set td "td=[ns $start]"
-    lappend measures d$input_edge "trig v(in) val=$half $input_edge=1 $td targ v($output) val=$half $output_edge=1 $td"
-    if {$output_edge eq "rise"} {
-      lappend measures s$input_edge "trig v($output) val=$low rise=1 $td targ v($output) val=$high rise=1 $td"
-    } else {
-      lappend measures s$input_edge "trig v($output) val=$high fall=1 $td targ v($output) val=$low fall=1 $td"
+  dict for {output sense} $moved {
+    set node out_$output
+    set positive [expr {$sense eq "positive_unate"}]
+    foreach input_edge $edges {
+      set from [expr {$part eq "both" && $input_edge eq "fall" ? $middle : 0}]
+      set output_edge [expr {($input_edge eq "rise") == $positive ? "rise" : "fall"}]
+      set td "td=[ns $from]"
+      lappend measures $output.d$input_edge "trig v(in) val=$half $input_edge=1 $td targ v($node) val=$half $output_edge=1 $td"
+      if {$output_edge eq "rise"} {
+        lappend measures $output.s$input_edge "trig v($node) val=$low rise=1 $td targ v($node) val=$high rise=1 $td"
+      } else {
+        lappend measures $output.s$input_edge "trig v($node) val=$high fall=1 $td targ v($node) val=$low fall=1 $td"
+      }
     }
   }
   return $measures
 }
 
-proc side_levels {sides levels choice} {
-  set lines {}
-  foreach pin $sides {
-    lappend lines "compose levels values [join [dict get $levels $pin]]" "let level = levels\[$choice\]" \
-      "alter vside_$pin dc = \$&level"
+proc side_lines {fixture k vdd} {
+  set side [dict get [lindex [dict get $fixture states] $k] side]
+  lmap {pin value} $side { string cat "alter vside_$pin dc = " [expr {$value ? $vdd : 0}] }
+}
+
+# figures of one run: delays and slews, supply energy and input charge of each half, and every output
+# at the start and end of each half
+proc run_measures {fixture k corner i j part} {
+  set times [run_times $fixture $corner $i $j]
+  dict with times {}
+  set measures [delay_measures [dict get [lindex [dict get $fixture states] $k] moved] [dict get $corner vdd] $middle $part]
+  set outputs [dict keys [dict get [cell_info [dict get $fixture cell]] outputs]]
+  # the input's charge gives the pin capacitance, at the middle slew and the least load alone
+  set charge [expr {$i == 2 && $j == 0}]
+  if {$part in {both rise}} {
+    lappend measures erise "integ i(vdd) from=0 to=[ns $middle]"
+    if {$charge} { lappend measures qrise "integ i(vin) from=0 to=[ns $middle]" }
+    foreach output $outputs {
+      lappend measures v0$output "find v(out_$output) at=[ns $start]" v1$output "find v(out_$output) at=[ns $middle]"
+    }
+  }
+  if {$part eq "both"} {
+    lappend measures efall "integ i(vdd) from=[ns $middle] to=[ns $end]"
+    if {$charge} { lappend measures qfall "integ i(vin) from=[ns $middle] to=[ns $end]" }
+    foreach output $outputs { lappend measures v2$output "find v(out_$output) at=[ns [expr {$end - 0.001}]]" }
+  }
+  return $measures
+}
+
+proc run_keys {fixture k corner i j part} {
+  set id [dict get $fixture id]
+  lmap {quantity measure} [run_measures $fixture $k $corner $i $j $part] { string cat "$id.$k.$i.$j.$quantity" }
+}
+
+# one transient; extra holds lines to follow a measurement, with @m for its name
+proc run_lines {fixture k corner i j part countVar {extra {}}} {
+  upvar $countVar count
+  set id [dict get $fixture id]
+  set vdd [dict get $corner vdd]
+  set lines [list "echo \"@run [dict get $fixture cell]\"" {*}[stimulus $fixture $corner $i $j $part $vdd]]
+  foreach {quantity measure} [run_measures $fixture $k $corner $i $j $part] {
+    lappend lines "meas tran m[incr count] $measure" "echo \"@m $id.$k.$i.$j.$quantity \$&m$count\""
+    if {[dict exists $extra $quantity]} { lappend lines {*}[string map [list @m m$count] [dict get $extra $quantity]] }
+  }
+  lappend lines "destroy all"
+}
+
+# the grid points of a state's tables that its ranking runs have not given already
+proc table_points {fixture k} {
+  global rank_points
+  set grid [cell_grid [dict get $fixture cell]]
+  set points {}
+  foreach i [dict get $grid slews] {
+    foreach j [dict get $grid loads] {
+      if {$k in [ranked_states $fixture] && [list $i $j] in $rank_points} continue
+      lappend points [list $i $j]
+    }
+  }
+  return $points
+}
+
+proc table_runs {fixture k corner part countVar} {
+  upvar $countVar count
+  set lines [side_lines $fixture $k [dict get $corner vdd]]
+  foreach point [table_points $fixture $k] {
+    lappend lines {*}[run_lines $fixture $k $corner {*}$point $part count]
   }
   return $lines
 }
 
-proc table_measures {group corner i j} {
-  set info [cell_info [dict get $group cell]]
-  set vdd [dict get $corner vdd]
-  set window [window $group $corner [lindex [slew_index] $i] [lindex [load_index] $j]]
-  dict with window {}
-  set measures [delay_measures $group $vdd $t2]
-  lappend measures \
-    erise "integ i(vdd) from=0 to=[ns $t2]" \
-    efall "integ i(vdd) from=[ns $t2] to=[ns $stop]" \
-    qrise "integ i(vin) from=0 to=[ns $t2]" \
-    qfall "integ i(vin) from=[ns $t2] to=[ns $stop]"
-  foreach output [dict keys [dict get $info outputs]] {
-    lappend measures \
-      v0$output "find v(out_$output) at=[ns $t1]" \
-      v1$output "find v(out_$output) at=[ns $t2]" \
-      v2$output "find v(out_$output) at=[ns [expr {$stop - 0.001}]]"
-  }
-  return $measures
-}
-
-proc table_keys {group corner id prefix} {
+proc table_keys {fixture k corner part} {
   set keys {}
-  for {set i 0} {$i < [llength [slew_index]]} {incr i} {
-    for {set j 0} {$j < [llength [load_index]]} {incr j} {
-      foreach {quantity measure} [table_measures $group $corner $i $j] {
-        lappend keys "$id.$prefix$i.$j.$quantity"
-      }
-    }
-  }
+  foreach point [table_points $fixture $k] { lappend keys {*}[run_keys $fixture $k $corner {*}$point $part] }
   return $keys
 }
 
-proc table_runs {group corner id prefix countVar} {
-  upvar $countVar count
+# ranking: each state of a group with several runs both edges at the ranking points, which are points
+# of its tables too, and then each group's slowest state for either input edge and, where the pin drives
+# the output with both senses, its fastest; sums and choices are shell variables, because vectors made
+# after a transient go with it
+proc rank_lines {fixture corner countVar expectedVar} {
+  upvar $countVar count $expectedVar expected
+  global rank_points
+  set id [dict get $fixture id]
+  set vdd [dict get $corner vdd]
   set lines {}
-  for {set i 0} {$i < [llength [slew_index]]} {incr i} {
-    for {set j 0} {$j < [llength [load_index]]} {incr j} {
-      set load [lindex [load_index] $j]
-      set window [window $group $corner [lindex [slew_index] $i] $load]
-      lappend lines {*}[stimulus $group $window $load [dict get $corner vdd]]
-      foreach {quantity measure} [table_measures $group $corner $i $j] {
-        lappend lines "meas tran m[incr count] $measure" "echo \"@m $id.$prefix$i.$j.$quantity \$&m$count\""
+  foreach k [ranked_states $fixture] {
+    lappend lines {*}[side_lines $fixture $k $vdd]
+    set moved [dict get [lindex [dict get $fixture states] $k] moved]
+    set extra [dict create]
+    dict for {output sense} $moved {
+      foreach edge {rise fall} {
+        set sum r_${edge}_${k}_$output
+        lappend lines "set $sum = 0"
+        dict set extra $output.d$edge [list "let t_sum = \$$sum + @m" "set $sum = \"\$&t_sum\""]
       }
-      lappend lines "destroy all"
+    }
+    foreach point $rank_points {
+      lappend lines {*}[run_lines $fixture $k $corner {*}$point both count $extra]
+      lappend expected {*}[run_keys $fixture $k $corner {*}$point both]
+    }
+  }
+  foreach group [dict get $fixture groups] {
+    set states [dict get $group states]
+    if {[llength $states] == 1} continue
+    set name [dict get $group name]
+    set output [dict get $group output]
+    if {[dict get $group both]} {
+      set first [lindex $states 0]
+      lappend lines "set c_fast_$name = $first" "let t_low = \$r_rise_${first}_$output + \$r_fall_${first}_$output"
+      foreach k [lrange $states 1 end] {
+        lappend lines "let t_candidate = \$r_rise_${k}_$output + \$r_fall_${k}_$output" "if t_candidate < t_low" \
+          "set c_fast_$name = $k" "let t_low = t_candidate" end
+      }
+      lappend lines "echo \"@m $id.choice.$name.fast \$c_fast_$name\""
+      lappend expected $id.choice.$name.fast
+    }
+    foreach edge {rise fall} {
+      lappend lines "set c_${edge}_$name = -1" "let t_top = -1e30"
+      foreach k $states {
+        lappend lines "let t_candidate = \$r_${edge}_${k}_$output"
+        if {[dict get $group both]} { lappend lines "if \$c_fast_$name eq $k" "let t_candidate = -1e30" end }
+        lappend lines "if t_candidate > t_top" "set c_${edge}_$name = $k" "let t_top = t_candidate" end
+      }
+      lappend lines "echo \"@m $id.choice.$name.$edge \$c_${edge}_$name\""
+      lappend expected $id.choice.$name.$edge
     }
   }
   return $lines
 }
 
+# whether a state's tables are run for an input edge: where a group holds it alone, or where the
+# ranking kept it for a group, as a control-language test of the choices or, from the choices that
+# ngspice printed, as a number
+proc needed {fixture k edge {choices ""}} {
+  set terms {}
+  foreach group [dict get $fixture groups] {
+    set states [dict get $group states]
+    if {$k ni $states} continue
+    if {[llength $states] == 1} { return 1 }
+    set name [dict get $group name]
+    foreach key [concat $edge [expr {[dict get $group both] ? "fast" : ""}]] {
+      if {$choices eq ""} {
+        lappend terms "(\$c_${key}_$name eq $k)"
+      } elseif {[dict get $choices $name.$key] == $k} {
+        return 1
+      }
+    }
+  }
+  if {$choices ne "" || ![llength $terms]} { return 0 }
+  join $terms " | "
+}
+
 proc write_session {corner_name cells netlist_dir run_dir} {
-  global env rank_points
+  global env
   set corner [corner_info $corner_name]
   set vdd [dict get $corner vdd]
   set osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
-  set slews [slew_index]
-  set loads [load_index]
-  set groups [plan_groups $cells]
-  set leakage [plan_leakage $cells]
 
   set netlists {}
   foreach cell $cells {
@@ -227,128 +405,139 @@ proc write_session {corner_name cells netlist_dir run_dir} {
     dict set netlists $cell $netlist
     set ports($cell) [subckt_ports $netlist $cell]
   }
+  set fixtures [plan_fixtures $cells $netlists]
+  set leakage [plan_leakage $cells]
+  set sequential [lmap cell $cells { expr {[is_sequential $cell] ? $cell : [continue]} }]
 
   set deck [list "* retally characterisation, corner $corner_name" .control \
     "pre_set num_threads=1" "pre_osdi $osdi/psp103.osdi" "pre_osdi $osdi/psp103_nqs.osdi" \
-    "set rndseed=1" "set width=200"]
+    "set rndseed=1" "set width=200" "echo \"@cell leakage\"" rusage]
   set expected {}
   set count 0
 
-  # leakage per input vector
-  write_file [file join $run_dir leakage.cir] "[join [leakage_circuit $leakage $corner [dict values $netlists] [array get ports]] \n]\n"
-  lappend deck "source leakage.cir"
+  # leakage of every combinational vector in one operating point, and of every flip-flop state in another
+  write_file [file join $run_dir leakage.cir] \
+    "[join [leakage_circuit $leakage $corner [dict values $netlists] [array get ports]] \n]\n"
   set saved {}
-  foreach fixture $leakage {
-    lappend saved "i(vdd_[item_id $fixture])" "i(vhi_[item_id $fixture])"
-  }
-  lappend deck "save [join $saved]" op
+  set measures {}
   foreach fixture $leakage {
     set id [item_id $fixture]
-    lappend deck "let m[incr count] = i(vdd_$id) + i(vhi_$id)" "echo \"@m $id.i \$&m$count\""
-    lappend expected $id.i
+    lappend saved "i(vdd_$id)" "i(vhi_$id)"
+    lappend measures $id.i "i(vdd_$id) + i(vhi_$id)"
   }
-  lappend deck "destroy all" remcirc
+  if {[llength $leakage]} {
+    lappend deck "source leakage.cir" "save [join $saved]" op
+    foreach {key measure} $measures {
+      lappend deck "let m[incr count] = $measure" "echo \"@m $key \$&m$count\""
+      lappend expected $key
+    }
+    lappend deck "destroy all" remcirc
+  }
+  if {[llength $sequential]} {
+    write_file [file join $run_dir flops.cir] \
+      "[join [flop_leakage_circuit $sequential $corner [dict values $netlists] [array get ports]] \n]\n"
+    set saved {}
+    set measures {}
+    foreach cell $sequential {
+      set flop [ff_info $cell]
+      foreach state [ff_states] {
+        set id [ff_leak_id $cell $state]
+        lappend saved "i(vdd_$id)" "i(vhi_$id)"
+        lappend measures $id.i "i(vdd_$id) + i(vhi_$id)"
+        foreach {name probe} [ff_leak_probes $flop $id] {
+          lappend saved "v($probe)"
+          lappend measures $id.v.$name "v($probe)"
+        }
+      }
+    }
+    lappend deck "source flops.cir" "save [join $saved]" op
+    foreach {key measure} $measures {
+      lappend deck "let m[incr count] = $measure" "echo \"@m $key \$&m$count\""
+      lappend expected $key
+    }
+    lappend deck "destroy all" remcirc
+  }
 
   set conditional [dict create]
-  foreach group $groups {
-    set id [item_id $group]
-    set cell [dict get $group cell]
-    set info [cell_info $cell]
-    set states [dict get $group states]
-    set sides [lsearch -all -inline -exact -not [dict get $info inputs] [dict get $group pin]]
-    write_file [file join $run_dir $id.cir] "[join [group_circuit $group $corner [dict get $netlists $cell] $ports($cell)] \n]\n"
+  set current ""
+  foreach fixture $fixtures {
+    set id [dict get $fixture id]
+    set cell [dict get $fixture cell]
+    if {$cell ne $current} {
+      lappend deck "echo \"@cell $cell\"" rusage
+      set current $cell
+    }
+    write_file [file join $run_dir $id.cir] "[join [fixture_circuit $fixture $corner [dict get $netlists $cell] $ports($cell)] \n]\n"
     lappend deck "source $id.cir"
     set saved [list "i(vdd)" "i(vin)" "v(in)"]
-    foreach output [dict keys [dict get $info outputs]] { lappend saved "v(out_$output)" }
+    foreach output [dict keys [dict get [cell_info $cell] outputs]] { lappend saved "v(out_$output)" }
     lappend deck "save [join $saved]"
-
-    # rank the side states by the sum of their delays for each input edge, and keep the slowest
-    set levels [dict create]
-    foreach pin $sides {
-      dict set levels $pin [lmap state $states { expr {[dict get $state $pin] ? $vdd : 0} }]
+    lappend deck {*}[rank_lines $fixture $corner count expected]
+    for {set k 0} {$k < [llength [dict get $fixture states]]} {incr k} {
+      set rise [needed $fixture $k rise]
+      set fall [needed $fixture $k fall]
+      if {$rise eq "1" && $fall eq "1"} {
+        lappend deck {*}[table_runs $fixture $k $corner both count]
+        lappend expected {*}[table_keys $fixture $k $corner both]
+        continue
+      }
+      lappend deck "let t_need = $rise" "set need_rise = \"\$&t_need\"" "let t_need = $fall" "set need_fall = \"\$&t_need\""
+      foreach part {both rise} test {{$need_fall} {$need_rise & ($need_fall eq 0)}} {
+        lappend deck "if $test" {*}[table_runs $fixture $k $corner $part count] end
+        dict set conditional $id $k $part [table_keys $fixture $k $corner $part]
+      }
     }
-    if {[llength $states] > 1} {
-      for {set k 0} {$k < [llength $states]} {incr k} {
-        foreach pin $sides { lappend deck "alter vside_$pin dc = [lindex [dict get $levels $pin] $k]" }
-        lappend deck "set rise_$k = 0" "set fall_$k = 0"
-        foreach point $rank_points {
-          lassign $point i j
-          set load [lindex $loads $j]
-          set window [window $group $corner [lindex $slews $i] $load]
-          lappend deck {*}[stimulus $group $window $load $vdd]
-          foreach {quantity measure} [delay_measures $group $vdd [dict get $window t2]] {
-            if {![string match d* $quantity]} continue
-            set edge [string range $quantity 1 end]
-            set key "$id.rank.$k.$i.$j.$quantity"
-            lappend deck "meas tran m[incr count] $measure" "echo \"@m $key \$&m$count\"" \
-              "let sum = \$${edge}_$k + m$count" "set ${edge}_$k = \$&sum"
-            lappend expected $key
-          }
-          lappend deck "destroy all"
-        }
-      }
-      # a pin that drives the output with both senses also gets its fastest state in a group of its own
-      set split [dict get $group both]
-      if {$split} {
-        lappend deck "let fastest = 0" "let low = \$rise_0 + \$fall_0"
-        for {set k 1} {$k < [llength $states]} {incr k} {
-          lappend deck "let candidate = \$rise_$k + \$fall_$k" "if candidate < low" "let fastest = $k" "let low = candidate" end
-        }
-        lappend deck "echo \"@m $id.choice.fast \$&fastest\""
-        lappend expected $id.choice.fast
-      }
-      foreach edge {rise fall} {
-        lappend deck "let best_$edge = -1" "let top = -1e30"
-        for {set k 0} {$k < [llength $states]} {incr k} {
-          lappend deck "let candidate = \$${edge}_$k"
-          if {$split} { lappend deck "if fastest eq $k" "let candidate = -1e30" end }
-          lappend deck "if candidate > top" "let best_$edge = $k" "let top = candidate" end
-        }
-        lappend deck "echo \"@m $id.choice.$edge \$&best_$edge\""
-        lappend expected $id.choice.$edge
-      }
-      lappend deck {*}[side_levels $sides $levels best_rise]
-      lappend deck {*}[table_runs $group $corner $id "" count]
-      lappend deck "if best_fall ne best_rise" {*}[side_levels $sides $levels best_fall]
-      lappend deck {*}[table_runs $group $corner $id fall. count] end
-      dict set conditional $id [table_keys $group $corner $id fall.]
-      if {$split} {
-        lappend deck {*}[side_levels $sides $levels fastest]
-        lappend deck {*}[table_runs $group $corner $id fast. count]
-        lappend expected {*}[table_keys $group $corner $id fast.]
-      }
-    } else {
-      foreach pin $sides { lappend deck "alter vside_$pin dc = [lindex [dict get $levels $pin] 0]" }
-      lappend deck {*}[table_runs $group $corner $id "" count]
-    }
-    lappend expected {*}[table_keys $group $corner $id ""]
     lappend deck remcirc
   }
 
-  set sequential [lmap cell $cells { expr {[is_sequential $cell] ? $cell : [continue]} }]
+  set searches {}
   foreach cell $sequential {
-    lassign [ff_deck $cell $corner [dict get $netlists $cell] $ports($cell) $run_dir count] lines keys
+    lassign [ff_deck $cell $corner [dict get $netlists $cell] $ports($cell) $run_dir count] lines keys ids
     lappend deck {*}$lines
     lappend expected {*}$keys
+    lappend searches {*}[lmap id $ids { list $id [dict keys [dict get [ff_info $cell] polarity]] }]
   }
-  lappend deck .endc .end
+  lappend deck "echo \"@cell end\"" rusage .endc .end
   write_file [file join $run_dir session.sp] "[join $deck \n]\n"
-  dict create corner $corner_name groups $groups leakage $leakage expected $expected conditional $conditional \
-    sequential $sequential
+  dict create corner $corner_name fixtures $fixtures leakage $leakage expected $expected conditional $conditional \
+    sequential $sequential searches $searches netlists $netlists cells $cells
 }
 
-# the second table run of a group is made only where the edges keep different side states
+proc printed {text key} {
+  if {![regexp -line "^@m [string map {. \\.} $key] (\\S+)\\s*\$" $text -> value]} {
+    error "ngspice output has no $key"
+  }
+  return $value
+}
+
+# keys that depend on what ngspice chose: the tables of the states and edges that a ranking kept, and
+# the steps of each search
 proc expected_keys {plan text} {
   set expected [dict get $plan expected]
-  dict for {id keys} [dict get $plan conditional] {
-    set choices {}
-    foreach edge {rise fall} {
-      if {![regexp -line "^@m $id\\.choice\\.$edge (\\S+)\\s*\$" $text -> value]} {
-        error "ngspice output has no side state for $id on the input $edge"
+  foreach fixture [dict get $plan fixtures] {
+    set id [dict get $fixture id]
+    if {![dict exists [dict get $plan conditional] $id]} continue
+    set choices [dict create]
+    foreach group [dict get $fixture groups] {
+      if {[llength [dict get $group states]] == 1} continue
+      set names {rise fall}
+      if {[dict get $group both]} { lappend names fast }
+      foreach name $names {
+        dict set choices [dict get $group name].$name [printed $text $id.choice.[dict get $group name].$name]
       }
-      lappend choices $value
     }
-    if {[lindex $choices 0] != [lindex $choices 1]} { lappend expected {*}$keys }
+    dict for {k parts} [dict get $plan conditional $id] {
+      set rise [needed $fixture $k rise $choices]
+      set fall [needed $fixture $k fall $choices]
+      set part [expr {$fall ? "both" : $rise ? "rise" : ""}]
+      if {$part ne ""} { lappend expected {*}[dict get $parts $part] }
+    }
+  }
+  foreach search [dict get $plan searches] {
+    lassign $search id outputs
+    set steps [printed $text $id.steps]
+    if {![string is integer -strict $steps] || $steps < 0} { error "$id: ngspice printed '$steps' steps" }
+    lappend expected {*}[search_keys $id $outputs $steps]
   }
   return $expected
 }
@@ -356,21 +545,61 @@ proc expected_keys {plan text} {
 proc run_session {run_dir} {
   set start [clock milliseconds]
   if {[catch { exec ngspice -b session.sp >& [file join $run_dir session.out] } message]} {
-    error "ngspice failed in $run_dir: $message"
+    set reason $message
+    foreach line [split [read_file [file join $run_dir session.out]] \n] {
+      if {[string match "Error*" $line]} {
+        set reason $line
+        break
+      }
+    }
+    error "ngspice failed in $run_dir: $reason"
   }
   expr {([clock milliseconds] - $start) / 1000.0}
 }
 
-proc rank_sums {group values edges} {
+# seconds of each part of the session, from the elapsed times that ngspice printed at its start
+proc part_seconds {text} {
+  set marks {}
+  set name ""
+  foreach line [split $text \n] {
+    if {[regexp {^@cell (\S+)} $line -> name]} continue
+    if {$name ne "" && [regexp {^Total elapsed time \(seconds\) = (\S+)} $line -> seconds]} {
+      lappend marks $name $seconds
+      set name ""
+    }
+  }
+  if {[lindex $marks end-1] ne "end"} { error "ngspice output has no elapsed time at its end" }
+  set parts [dict create]
+  foreach {name seconds} [lrange $marks 0 end-2] {next_name next} [lrange $marks 2 end] {
+    dict set parts $name [expr {$next - $seconds}]
+  }
+  return $parts
+}
+
+# transients of each cell, from the line that ngspice printed before each
+proc transient_counts {plan text} {
+  set counts [dict create]
+  foreach cell [dict get $plan cells] { dict set counts $cell 0 }
+  foreach line [split $text \n] {
+    if {[regexp {^@run (\S+)\s*$} $line -> cell]} {
+      if {![dict exists $counts $cell]} { error "ngspice output has a run of $cell, which the session does not hold" }
+      dict incr counts $cell
+    }
+  }
+  return $counts
+}
+
+proc rank_sums {fixture group values edges} {
   global rank_points
-  set id [item_id $group]
+  set id [dict get $fixture id]
+  set output [dict get $group output]
   set sums {}
-  for {set k 0} {$k < [llength [dict get $group states]]} {incr k} {
+  foreach k [dict get $group states] {
     set sum 0.0
     foreach point $rank_points {
       lassign $point i j
       foreach edge $edges {
-        set sum [expr {$sum + [dict get $values "$id.rank.$k.$i.$j.d$edge"]}]
+        set sum [expr {$sum + [dict get $values "$id.$k.$i.$j.$output.d$edge"]}]
       }
     }
     lappend sums $sum
@@ -378,38 +607,40 @@ proc rank_sums {group values edges} {
   return $sums
 }
 
-proc kept_state {group values key} {
-  set id [item_id $group]
-  set count [llength [dict get $group states]]
-  set choice [dict get $values "$id.choice.$key"]
-  if {$choice != int($choice) || $choice < 0 || $choice >= $count} {
-    error "$id: ngspice kept side state '$choice' of $count for the input $key"
+proc kept_state {fixture group values key} {
+  set id [dict get $fixture id]
+  set states [dict get $group states]
+  set choice [dict get $values "$id.choice.[dict get $group name].$key"]
+  if {$choice != int($choice) || int($choice) ni $states} {
+    error "$id [dict get $group name]: ngspice kept side state '$choice', none of $states, for the input $key"
   }
   expr {int($choice)}
 }
 
 # the state that ngspice kept for an input edge must be the slowest by the measured delays,
 # leaving out the state that a group of its own holds
-proc check_choice {group values edge {exclude -1}} {
-  set id [item_id $group]
-  set sums [rank_sums $group $values $edge]
-  set choice [kept_state $group $values $edge]
+proc check_choice {fixture group values edge {exclude -1}} {
+  set id "[dict get $fixture id] [dict get $group name]"
+  set states [dict get $group states]
+  set sums [rank_sums $fixture $group $values $edge]
+  set choice [kept_state $fixture $group $values $edge]
   if {$choice == $exclude} { error "$id: ngspice kept the fastest state $choice for the input $edge too" }
-  set others [lmap sum $sums { expr {[incr k] - 1 == $exclude ? -1e30 : $sum} }]
-  set slowest [index_of_max $others]
+  set others [lmap sum $sums k $states { expr {$k == $exclude ? -1e30 : $sum} }]
+  set slowest [lindex $states [index_of_max $others]]
   # ngspice compares six-digit copies, so a near tie may go either way
-  if {[lindex $sums $choice] < [lindex $sums $slowest] * (1 - 1e-5)} {
+  if {[lindex $sums [lsearch $states $choice]] < [lindex $sums [lsearch $states $slowest]] * (1 - 1e-5)} {
     error "$id: ngspice kept side state $choice for the input $edge, but state $slowest is slower"
   }
   return $choice
 }
 
-proc check_fastest {group values} {
-  set id [item_id $group]
-  set sums [rank_sums $group $values {rise fall}]
-  set choice [kept_state $group $values fast]
-  set fastest [index_of_min $sums]
-  if {[lindex $sums $choice] > [lindex $sums $fastest] * (1 + 1e-5)} {
+proc check_fastest {fixture group values} {
+  set id "[dict get $fixture id] [dict get $group name]"
+  set states [dict get $group states]
+  set sums [rank_sums $fixture $group $values {rise fall}]
+  set choice [kept_state $fixture $group $values fast]
+  set fastest [lindex $states [index_of_min $sums]]
+  if {[lindex $sums [lsearch $states $choice]] > [lindex $sums [lsearch $states $fastest]] * (1 + 1e-5)} {
     error "$id: ngspice kept side state $choice as the fastest, but state $fastest is faster"
   }
   return $choice
@@ -431,64 +662,65 @@ proc reduce {plan values} {
     dict set results [dict get $fixture cell] leakage [when_of [dict get $fixture vector]] $power
   }
 
-  foreach group [dict get $plan groups] {
-    set cell [dict get $group cell]
-    set states [dict get $group states]
+  foreach fixture [dict get $plan fixtures] {
+    set cell [dict get $fixture cell]
+    set sides [lmap state [dict get $fixture states] { dict get $state side }]
+    foreach group [dict get $fixture groups] {
+      set states [dict get $group states]
 
-    # each run is the side state and the key prefix of the rising and of the falling input
-    if {[llength $states] == 1} {
-      set runs [dict create slow [list [list [lindex $states 0] ""] [list [lindex $states 0] ""]]]
-      set fastest -1
-    } else {
-      set fastest [expr {[dict get $group both] ? [check_fastest $group $values] : -1}]
-      set rise [check_choice $group $values rise $fastest]
-      set fall [check_choice $group $values fall $fastest]
-      set runs [dict create slow [list [list [lindex $states $rise] ""] \
-        [list [lindex $states $fall] [expr {$fall == $rise ? "" : "fall."}]]]]
-      if {$fastest >= 0} {
-        dict set runs fast [list [list [lindex $states $fastest] fast.] [list [lindex $states $fastest] fast.]]
-      }
-    }
-
-    dict for {kind run} $runs {
-      lassign $run rise_run fall_run
-      if {$kind eq "fast"} {
-        set allowed [list [lindex $states $fastest]]
+      # each run is the state of the rising and of the falling input
+      if {[llength $states] == 1} {
+        set runs [dict create slow [list [lindex $states 0] [lindex $states 0]]]
+        set fastest -1
       } else {
-        set allowed [lsearch -all -inline -exact -not $states [lindex $states $fastest]]
+        set fastest [expr {[dict get $group both] ? [check_fastest $fixture $group $values] : -1}]
+        set rise [check_choice $fixture $group $values rise $fastest]
+        set fall [check_choice $fixture $group $values fall $fastest]
+        set runs [dict create slow [list $rise $fall]]
+        if {$fastest >= 0} { dict set runs fast [list $fastest $fastest] }
       }
-      set when [expr {[dict get $group both] ? [when_of_states $allowed] : ""}]
-      set arc [dict create cell $cell output [dict get $group output] pin [dict get $group pin] \
-        sense [dict get $group sense] side [lindex $rise_run 0] side_fall [lindex $fall_run 0] \
-        states $allowed when $when table [arc_table $group $plan $values $results $rise_run $fall_run]]
-      set arcs [expr {[dict exists $results $cell arcs] ? [dict get $results $cell arcs] : {}}]
-      lappend arcs $arc
-      dict set results $cell arcs $arcs
+
+      dict for {kind run} $runs {
+        lassign $run rise_run fall_run
+        if {$kind eq "fast"} {
+          set allowed [list $fastest]
+        } else {
+          set allowed [lsearch -all -inline -exact -not $states $fastest]
+        }
+        set when [expr {[dict get $group both] ? [when_of_states [lmap k $allowed { lindex $sides $k }]] : ""}]
+        set arc [dict create cell $cell output [dict get $group output] pin [dict get $fixture pin] \
+          sense [dict get $group sense] side [lindex $sides $rise_run] side_fall [lindex $sides $fall_run] \
+          states [lmap k $allowed { lindex $sides $k }] when $when \
+          table [arc_table $fixture $group $plan $values $results $rise_run $fall_run]]
+        set arcs [expr {[dict exists $results $cell arcs] ? [dict get $results $cell arcs] : {}}]
+        lappend arcs $arc
+        dict set results $cell arcs $arcs
+      }
     }
   }
   foreach cell [dict get $plan sequential] {
-    dict set results $cell [ff_reduce $cell [dict get $plan corner] $values]
+    set data [ff_reduce $cell [dict get $plan corner] $values [dict get $plan netlists $cell]]
+    dict set results $cell $data
   }
   return $results
 }
 
-# tables of one group from the runs of its rising and falling input, each a side state and a key prefix
-proc arc_table {group plan values results rise_run fall_run} {
+# tables of one group from the runs of its rising and falling input, each a side state
+proc arc_table {fixture group plan values results rise_run fall_run} {
   global settle_share
   set corner [corner_info [dict get $plan corner]]
   set vdd [dict get $corner vdd]
-  set slews [slew_index]
-  set loads [load_index]
-  set cell [dict get $group cell]
+  set cell [dict get $fixture cell]
+  set grid [cell_grid $cell]
   set info [cell_info $cell]
   set inputs [dict get $info inputs]
-  set id [item_id $group]
-  set pin [dict get $group pin]
+  set id [dict get $fixture id]
+  set pin [dict get $fixture pin]
   set output [dict get $group output]
   set positive [expr {[dict get $group sense] eq "positive_unate"}]
   set table [dict create]
-  foreach edge {rise fall} run [list $rise_run $fall_run] {
-    lassign $run side prefix
+  foreach edge {rise fall} k [list $rise_run $fall_run] {
+    set side [dict get [lindex [dict get $fixture states] $k] side]
     set low_state [full_vector $inputs [dict merge $side [list $pin 0]]]
     set high_state [full_vector $inputs [dict merge $side [list $pin 1]]]
     set leak_low [expr {[dict get $results $cell leakage [when_of $low_state]] * 1e-12}]
@@ -497,26 +729,37 @@ proc arc_table {group plan values results rise_run fall_run} {
     set out [expr {$output_rises ? "rise" : "fall"}]
     set before [expr {$edge eq "rise" ? "v0" : "v1"}]
     set after [expr {$edge eq "rise" ? "v1" : "v2"}]
-    for {set i 0} {$i < [llength $slews]} {incr i} {
-      for {set j 0} {$j < [llength $loads]} {incr j} {
-        set window [window $group $corner [lindex $slews $i] [lindex $loads $j]]
+    set starting [expr {$edge eq "rise" ? $low_state : $high_state}]
+    set ending [expr {$edge eq "rise" ? $high_state : $low_state}]
+    foreach i [dict get $grid slews] {
+      foreach j [dict get $grid loads] {
+        set window [window $cell $corner [lindex [slew_index] $i] [lindex [load_index] $j]]
         dict with window {}
-        set key "$id.$prefix$i.$j"
-        set final [dict get $values $key.$after$output]
-        set target [expr {$output_rises ? $vdd : 0.0}]
-        if {abs($final - $target) > $settle_share * $vdd} {
-          error "$id at slew $i load $j: $output is [format %.4f $final] V at the end of the input $edge, not settled"
+        set key "$id.$k.$i.$j"
+
+        # every output must start and end the half at the levels that its function gives
+        foreach {other function} [dict get $info outputs] {
+          foreach level {before after} vector [list $starting $ending] where {start end} {
+            set value [dict get $values $key.[set $level]$other]
+            set target [expr {[logic_eval $function $vector] ? $vdd : 0.0}]
+            if {abs($value - $target) > $settle_share * $vdd} {
+              error "$id at slew $i load $j: $other is [format %.4f $value] V at the $where of the input $edge, not settled"
+            }
+          }
         }
         set leak [expr {$edge eq "rise" ? $leak_low * $t1 + $leak_high * ($t2 - $t1) : $leak_low * ($stop - $t2)}]
         set supply [expr {-$vdd * [dict get $values $key.e$edge] - $leak * 1e-9}]
 
         # the charge that the supply put on each load is the load's, not the cell's
-        set supply [expr {$supply - [load_energy $values $key [dict keys [dict get $info outputs]] $output [lindex $loads $j] $before $after $vdd]}]
-        dict set table cell_$out $i $j [expr {[dict get $values $key.d$edge] * 1e9}]
-        dict set table ${out}_transition $i $j [expr {[dict get $values $key.s$edge] * 1e9}]
+        set supply [expr {$supply - [load_energy $values $key [dict keys [dict get $info outputs]] \
+          [dict get $fixture outputs] [lindex [load_index] $j] $before $after $vdd]}]
+        dict set table cell_$out $i $j [expr {[dict get $values $key.$output.d$edge] * 1e9}]
+        dict set table ${out}_transition $i $j [expr {[dict get $values $key.$output.s$edge] * 1e9}]
         dict set table ${out}_power $i $j [expr {$supply * 1e12}]
-        set charge [dict get $values $key.q$edge]
-        dict set table ${edge}_capacitance $i $j [expr {($edge eq "rise" ? -$charge : $charge) / $vdd * 1e12}]
+        if {$i == 2 && $j == 0} {
+          set charge [dict get $values $key.q$edge]
+          dict set table ${edge}_capacitance $i $j [expr {($edge eq "rise" ? -$charge : $charge) / $vdd * 1e12}]
+        }
       }
     }
   }
@@ -542,6 +785,17 @@ proc format_results {results meta} {
   return $text
 }
 
+# timing groups that the Liberty writes for a cell: one per arc, and for a flip-flop its outputs and checks
+proc group_count {cell data} {
+  if {[is_physical $cell]} { return 0 }
+  set count [llength [expr {[dict exists $data arcs] ? [dict get $data arcs] : {}}]]
+  if {[is_sequential $cell]} {
+    incr count 2
+    if {[llength [dict get [cell_grid $cell] widths]]} { incr count }
+  }
+  return $count
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
   if {[llength $argv] < 4} {
     puts stderr "usage: tclsh scripts/char/session.tcl CORNER RUN_DIR NETLIST_DIR CELL..."
@@ -557,10 +811,21 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
   set values [read_measures $text [expected_keys $plan $text]]
   set results [reduce $plan $values]
   set version [lindex [regexp -inline {ngspice-\S+} [exec ngspice --version]] 0]
-  set transients [llength [dict keys $values *.drise]]
-  foreach pattern {*.d1 *.q1 *.leak.*.vdd *.s?.k} { incr transients [llength [dict keys $values $pattern]] }
+  set parts [part_seconds $text]
+  set counts [transient_counts $plan $text]
+  set per_cell [dict create]
+  foreach cell $cells {
+    set part [expr {[dict exists $parts $cell] ? [dict get $parts $cell] : 0.0}]
+    dict set per_cell $cell [dict create groups [group_count $cell [dict get $results $cell]] \
+      transients [dict get $counts $cell] seconds [format %.1f $part]]
+  }
+  set transients [tcl::mathop::+ {*}[lmap cell $cells { dict get $counts $cell }]]
   set meta [dict create corner $corner_name seconds $seconds transients $transients \
-    measurements [llength [dict get $plan expected]] simulator $version]
+    measurements [dict size $values] simulator $version leakage_seconds [format %.1f [dict get $parts leakage]] \
+    cells $per_cell]
   write_file results.tcl [format_results $results $meta]
   puts "characterised [join $cells {, }] at $corner_name: $transients transients in $seconds s"
+  dict for {cell figures} $per_cell {
+    puts "  $cell: [dict get $figures groups] groups, [dict get $figures transients] transients, [dict get $figures seconds] s"
+  }
 }

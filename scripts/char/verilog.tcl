@@ -3,7 +3,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib.tcl]
 source [file join $here libread.tcl]
 
-# delays are the tables' entries at the middle slew and load
+# delays are the tables' values at the middle slew and load, and checks at the middle slew on every pin
 set middle 2
 
 proc verilog_expression {function} {
@@ -34,7 +34,7 @@ proc cell_verilog {library cell} {
     append text "\n  assign $output = [verilog_expression [lib_attribute $pin function]];\n"
     foreach timing [lib_groups $pin timing] {
       set related [lib_attribute $timing related_pin]
-      set delays [lmap edge {rise fall} { middle_entry $library $timing cell_$edge }]
+      set delays [lmap edge {rise fall} { middle_entry $library $timing cell_$edge load }]
       set path "($related => $output) = ([join $delays {, }]);"
       if {![catch {lib_attribute $timing when} when]} {
         set path "if ([verilog_expression $when]) $path"
@@ -48,11 +48,17 @@ proc cell_verilog {library cell} {
   append text "endmodule\n`endcelldefine\n"
 }
 
-proc middle_entry {library group name} {
+# a table's value at the middle slew, and at the middle load or the middle slew on the second variable
+proc middle_entry {library group name {second ""}} {
   global middle
   set table [lib_table $library [lib_group $group $name *]]
-  set row [lindex [dict get $table values] [expr {[llength [dict get $table values]] > 1 ? $middle : 0}]]
-  format %.3f [lindex $row $middle]
+  set slew [lindex [slew_index] $middle]
+  switch $second {
+    load { set value [lib_value $table $slew [lindex [load_index] $middle]] }
+    slew { set value [lib_value $table $slew $slew] }
+    default { set value [lib_value $table $slew] }
+  }
+  format %.3f $value
 }
 
 # a flip-flop: the state register, the clock-to-output paths and the checks of the tt Liberty;
@@ -82,7 +88,7 @@ proc ff_verilog {library group} {
     }
     foreach timing [lib_groups $pin timing] {
       if {[lib_attribute $timing timing_type] ne "rising_edge"} continue
-      set delays [lmap edge {rise fall} { middle_entry $library $timing cell_$edge }]
+      set delays [lmap edge {rise fall} { middle_entry $library $timing cell_$edge load }]
       lappend paths "    (posedge [lib_attribute $timing related_pin] => ($output ${polarity}: $next)) = ([join $delays {, }]);"
     }
   }
@@ -92,7 +98,7 @@ proc ff_verilog {library group} {
       set related [lib_attribute $timing related_pin]
       switch [lib_attribute $timing timing_type] {
         setup_rising - hold_rising {
-          set limit [max_of [lmap edge {rise fall} { middle_entry $library $timing ${edge}_constraint }]]
+          set limit [max_of [lmap edge {rise fall} { middle_entry $library $timing ${edge}_constraint slew }]]
           set limit [format %.3f [expr {max(0.0, $limit)}]]
           if {[lib_attribute $timing timing_type] eq "setup_rising"} {
             lappend paths "    \$setup($name, posedge $related, $limit);"

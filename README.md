@@ -28,10 +28,13 @@ Only a run of `signoff run signoff/retally.toml` whose last line reads SIGNOFF P
 | `make signoff` | `signoff run signoff/retally.toml` on what was just built |
 | `make copies` | copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/datasheets/, before a commit; CI never runs it, so the rebuilt check compares each committed copy with a fresh build |
 | `make test` | runs tests/run, whose last line reads 'N passed, N failed' |
+| `make standin` | characterises the library's cells and a stand-in of CMP42_X1, two FA_X1 netlists wired as a compressor, in one tt session under build/standin/, for the time of the whole library per corner (Characterisation, Time); CI never runs it |
 
 `scripts/lvs.sh CELL` runs Netgen on one exported cell against its CDL while drawing. It ties the cell's wells to its rails as a row's TAP cells do, and it cannot judge a cell without devices, such as TAP or FILL. Sign-off LVS is signoff's.
 
 tests/test_fo4.sh, tests/test_kit.sh and tests/test_bisection.sh need `make models` first. The first two compare the FO4 delay of the tables with an inverter chain in ngspice, and the characteriser's sg13g2_inv_1 with the kit's own Liberty (Characterisation, Checks of the characteriser). The third repeats one setup search of DFF_X1 from the tt session and runs the same search on a copy of the circuit that cannot converge, which must stop the reader (Characterisation, Flip-flops).
+
+tests/test_search.sh runs the bracketed search of the flip-flop checks in ngspice on steps that pass from a set point up, with limits inside, just outside and far outside the starting bracket, the last widening allowed and one more, which must stop the session, and checks that the Tcl replay agrees (Characterisation, Searches).
 
 tests/test_rowblock.sh runs the testbench of rowblock on the committed Verilog models with Icarus Verilog, over all 256 input words (Routed block, Logic).
 

@@ -4,7 +4,7 @@ The Liberty, Verilog and datasheet views of every cell are written from ngspice 
 
 | Step | Script | Product |
 |---|---|---|
-| extraction | `signoff extract signoff/retally.toml` | build/extracted/CELL.spice, for the kit's sg13g2_inv_1, xor2_1, xnor2_1 and dfrbpq_1 too, and for sg13g2_a22oi_1 of the ranking test |
+| extraction | `signoff extract signoff/retally.toml` | build/extracted/CELL.spice, for the kit's sg13g2_inv_1, xor2_1 and dfrbpq_1 too, and for sg13g2_a22oi_1 of the ranking test |
 | one session per corner, and one for the kit's cells at tt | scripts/char/session.tcl | build/char/CORNER/ and build/char/kit/, each with session.sp, session.out and results.tcl |
 | Liberty | scripts/char/liberty.tcl | build/lib/retally_CORNER.lib, and build/kit/retally_kit_tt_1p20V_25C.lib for the kit's cells |
 | Verilog | scripts/char/verilog.tcl | build/verilog/CELL.v |
@@ -29,8 +29,11 @@ The process is the section of the kit's cornerMOSlv library of that name (mos_tt
 Each corner is one ngspice session in its own run folder (build/char/CORNER), with one thread (`num_threads=1`) and a fixed seed. The session script (session.sp) is a control block that loads small circuits one after the other with `source` and drops each with `remcirc`, so every transient simulates one copy of one cell:
 
 - leakage.cir holds a copy of every combinational cell for every input vector, each with its own supply and its own source for the high inputs, and is solved once at an operating point.
-- One circuit for each group, a group being a related pin, an output and a sense of the arc. It holds the cell with a ramp on the related pin, a dc source on every side pin and a capacitor on every output. Only the vectors that the measurements read are saved.
+- flops.cir holds a copy of every flip-flop for every state, described under Flip-flops below, in an operating point of its own.
+- One circuit for each fixture, a fixture being a related pin and the outputs that are measured together. It holds the cell with a ramp on the pin, a dc source on every side pin and a capacitor on every output.
 - One circuit for each flip-flop, described under Flip-flops below.
+
+Every output of a cell is measured in the same transient, each loaded with the table's load, so a cell with several outputs pays once for each side state. The exception is a cell in which an output drives a transistor gate inside the cell, found in the extracted netlist through any subcircuits, because the load on that output would change the delay of the other. Such a cell gets a fixture for each output, with the other outputs at 1 fF. Of the present cells this is DFF_X1, whose QN is inverted from Q.
 
 Tables are 5 input slews by 5 loads, spaced logarithmically over 0.0186 to 2.5 ns and 1 to 300 fF:
 
@@ -39,13 +42,15 @@ Tables are 5 input slews by 5 loads, spaced logarithmically over 0.0186 to 2.5 n
 | input slew (ns) | 0.0186, 0.06333, 0.2156, 0.7342, 2.5 |
 | load (pF) | 0.001, 0.004162, 0.01732, 0.07208, 0.3 |
 
-Each transient carries one rising input edge at 0.05 ns and one falling edge half a window later. The input is a straight ramp from rail to rail over the slew divided by 0.6, so that its 20 to 80 % time is the table's slew. The half window is the ramp plus ten expected output time constants plus 0.2 ns, where the time constant is the cell's drive from scripts/char/cells.tcl, times the corner's slow factor from scripts/char/corners.tcl, times the load plus 5 fF. The maximum time step is a tenth of that time constant, with `.options trtol=1`. The output that is measured must end each half within 1 % of VDD of its rail, or the session fails, so a drive set too low stops the run and never yields a table from an unsettled edge.
+A transient starts from the operating point and carries one rising input edge at 0.05 ns and one falling edge half a window later. The input is a straight ramp from rail to rail over the slew divided by 0.6, so that its 20 to 80 % time is the table's slew. The half window is the ramp plus ten expected output time constants plus the cell's own allowance (0.2 ns, and 0.4 ns for the two adders of CMP42_X1), where the time constant is the cell's drive from scripts/char/cells.tcl, times the corner's slow factor from scripts/char/corners.tcl, times the load plus 5 fF. The maximum time step is a tenth of that time constant, with `.options trtol=1`. Every output must start and end each half within 1 % of VDD of the rail that its function gives, or the session fails, so a drive set too low stops the run and never yields a table from an unsettled edge.
 
-The step was chosen on an earlier form of session.tcl (commit 58f40af), which ran all fixtures of a corner in one transient with the step of the fastest. INV_X1 and sg13g2_inv_1 were run at tt with its step replaced, against a run at a hundredth of the smaller of ramp and time constant. With a tenth of the time constant and `trtol=1`, every delay and slew agreed within 1 %, and the internal energy within 6 % at one point (0.734 ns, 300 fF) and within 1 % elsewhere. With the default truncation error and twice as fine a step, the internal energy at 0.216 ns and 300 fF was 12 % off, and a step of a fiftieth of the larger of ramp and time constant left slews at 2.5 ns up to 6 % off.
+A side state that is needed for its rising edge alone runs the first half only. A falling edge always follows a rising edge at the same slew, because the charge that the rising edge leaves on internal nodes moves the falling delay: FA_X1 run with each falling edge from an operating point with the input high gave falling-input delays up to 5 % apart from those of the full runs (tt, a copy of the session). For the same reason every transient starts from its own operating point, and no two points share a transient.
+
+The step was chosen on an earlier form of session.tcl (commit 58f40af), which ran all fixtures of a corner in one transient with the step of the fastest. INV_X1 and sg13g2_inv_1 were run at tt with its step replaced, against a run at a hundredth of the smaller of ramp and time constant. With a tenth of the time constant and `trtol=1`, every delay and slew agreed within 1 %, and the internal energy within 6 % at one point (0.734 ns, 300 fF) and within 1 % elsewhere. With the default truncation error and twice as fine a step, the internal energy at 0.216 ns and 300 fF was 12 % off, and a step of a fiftieth of the larger of ramp and time constant left slews at 2.5 ns up to 6 % off. A step of a hundredth or a two-hundredth of the ramp, where that exceeds the tenth of the time constant, left FA_X1's output slews at 2.5 ns and 1 fF 70 and 19 % off the runs with the tenth (copies of the session at tt), and was not taken.
 
 ## Side states
 
-Where a group is sensitised in more than one side state, the session ranks the states before it runs the tables. Every state is simulated at two grid points (0.06333 ns with 4.162 fF, and 0.7342 ns with 72.08 fF), and for each input edge the state with the largest sum of delays is kept. The choice is made inside the session in ngspice's control language, because the tables are run in the same session. The table run uses the state kept for the rising input, and a second table run, made only where the falling input kept another state, gives the falling input's entries. Each table entry thus comes from the slowest side state of its edge. The Tcl reader checks every choice against the delays that the session printed, and stops where ngspice kept a state that was not the slowest.
+A fixture's side states are the vectors of the other inputs in which the pin moves at least one of its outputs. Its groups are the outputs and senses that the pin drives, each with the side states in which it does so. A group with one side state takes its tables from that state. Where a group has several, the session ranks them before it runs the tables. Each state of such a group is run with both edges at two grid points (0.06333 ns with 4.162 fF, and 0.7342 ns with 72.08 fF), which are points of its own tables too, and for each input edge the state with the largest sum of delays is kept. The choice is made inside the session in ngspice's control language, because the tables are run in the same session. A state's tables are then run wherever a group holds it alone or kept it: with both edges where it was kept for a falling input, and with the rising edge alone where it was kept only for a rising one. Each table entry thus comes from the slowest side state of its edge. The Tcl reader checks every choice against the delays that the session printed, and stops where ngspice kept a state that was not the slowest.
 
 For a cell whose output is not unate in a pin (XOR2_X1, XNOR2_X1, HA_X1 S, FA_X1 S, CMP42_X1 SUM and CARRY), each related pin gets its timing groups for each sense of the arc, each with a `when`. A sense with one side state (XOR2_X1) gets one group that names it. A sense with several gets two groups:
 
@@ -62,17 +67,27 @@ The fastest state is the one with the least sum of rising and falling delays at 
 | slew | 20 to 80 % of the swing |
 | internal energy | the supply energy over the half window of the edge, less leakage, and less the energy that the supply put into each output's load (its capacitance times VDD times the output's rise in that half) |
 | pin capacitance | the input source's charge over the half window, divided by VDD, at 0.2156 ns and 1 fF, for the rising and the falling input; `capacitance` is their mean |
-| leakage | power from the supply and from the source of the high inputs (all sources, as signoff's arcs check takes it), at an operating point for each input vector |
+| leakage | power from the supply and from the source of the high inputs (all sources, as signoff's arcs check takes it), at an operating point for each input vector or state |
 
 On a falling output at fast input slews the internal energy is negative (about -0.44 fJ for INV_X1 at 18.6 ps and 1 fF at tt), because the PMOS gate charge returns to VDD while the input rises. The cycle's sum is positive, and signoff's arcs check compares the rise plus fall energy of each pin.
 
-Slew, energy and capacitance come from the same transients as the delay. Where a pin has arcs to several outputs, its capacitance is the largest. An output with a constant function (TIE) is written with its function and no arcs.
+Slew and energy come from the same transients as the delay, and the input's charge from the transient at 0.2156 ns and 1 fF. Where a pin has arcs to several outputs, its capacitance is the largest. An output with a constant function (TIE) is written with its function and no arcs. The internal energy of an edge is that of the whole cell, so an edge that moves two outputs carries the energy of both in each of their groups, as it did when each output had transients of its own.
 
 ## Views
 
-The Liberty follows the kit's header: time in ns, capacitance in pF, leakage in pW, energy in pJ, the kit's thresholds and `slew_derate_from_library` of 1. Templates are `delay_5x5` and `energy_5x5`, and for flip-flops also `constraint_5x5`, `width_5` and `energy_slew`. TAP and FILL carry their area, footprint, leakage, `dont_touch` and `dont_use`, and nothing else. Each Verilog model carries a specify block whose rise and fall delays are the tt tables' `cell_rise` and `cell_fall` at the middle point (0.2156 ns, 17.32 fF). Each datasheet gives pins, delays and slews at three grid points at tt and ss, leakage per state and, for a cell with a kit counterpart, the FO4 figures beside the kit cell's from this characteriser.
+The Liberty follows the kit's header: time in ns, capacitance in pF, leakage in pW, energy in pJ, the kit's thresholds and `slew_derate_from_library` of 1. Templates are `delay_5x5` and `energy_5x5`, and for flip-flops also `constraint_4x4` and `width_4` on the constraint grid below and `energy_slew`. TAP and FILL carry their area, footprint, leakage, `dont_touch` and `dont_use`, and nothing else. Each Verilog model carries a specify block whose rise and fall delays are the tt tables' `cell_rise` and `cell_fall` at the middle point (0.2156 ns, 17.32 fF). Each datasheet gives pins, delays and slews at three grid points at tt and ss, leakage per state and, for a cell with a kit counterpart, the FO4 figures beside the kit cell's from this characteriser.
 
 FO4 is read from the tt tables. The cell drives four times its own input capacitance, fed with the slew that it produces under that load, found by iterating on the mean of the rise and fall slews. The delay is the mean of rise and fall delay, and energy is the internal rise plus fall energy, alone and with the load's C V2.
+
+## The kit's cells
+
+The kit's cells are characterised by the same session code, at tt, only at the points that the datasheets, the Comparison with the kit page, tests/test_kit.sh and tests/test_toggle.sh read. Each kit cell's entry in scripts/char/cells.tcl names its slews, loads and constraint points, and its Liberty tables carry those points as their own index. A figure read between points is interpolated in the same way as in the library's tables, and a reader that looks outside a table's index stops with an error, so a point missing from the list fails the build instead of being guessed.
+
+| Cell | Slews (ns) | Loads (pF) | Read there |
+|---|---|---|---|
+| sg13g2_inv_1 | 0.0186, 0.06333, 0.2156 | 0.001, 0.004162, 0.01732, 0.3 | FO4 (51.9 ps into 12.38 fF), the pin capacitance, tests/test_kit.sh at 0.0186 ns and 0.3 pF |
+| sg13g2_xor2_1 | 0.0186, 0.06333, 0.2156 | 0.001, 0.004162, 0.01732, 0.07208 | FO4 (128 ps into 19.6 fF), the pin capacitance, the toggle bench's slews into four INV_X1 inputs |
+| sg13g2_dfrbpq_1 | 0.0186, 0.2156 | 0.01732, 0.3 | clock to Q at the middle of the tables and at 0.0186 ns and 0.3 pF; setup and hold at 0.51636 ns on both pins; clock energy and pin capacitance at 0.2156 ns |
 
 ## Checks of the characteriser
 
@@ -103,14 +118,49 @@ A cell with an `ff` entry in scripts/char/cells.tcl (DFF_X1, and the kit's sg13g
 | Run | Count | Gives |
 |---|---|---|
 | clock to output | 25 per output | CLK to Q and QN delay, slew and energy at each clock slew and load, capturing a 1 and then a 0 |
+| reference | 4 | the settled CLK to Q delay at each clock slew of the constraint grid and 1 fF, which the searches judge against |
 | quiet clock | 5 for each stored level | CLK rise and fall energy with D equal to Q, and the CLK capacitance |
 | hidden data | 5 for each clock level | D rise and fall energy with CLK held, and the D capacitance |
-| leakage | 8 | power in each state of CLK, D and Q, averaged over the last 0.1 ns of a settled transient |
-| setup and hold | 4 x 25 | the limit for D rising and falling at each data and clock slew, by bisection |
-| pulse width | 4 x 5 | the least CLK high and low time at each clock slew, for a captured 1 and 0, by bisection |
+| leakage | one operating point | power in each of the 8 states of CLK, D and Q |
+| setup and hold | 4 x 16 searches | the limit for D rising and falling at each D and CLK slew of the constraint grid |
+| pulse width | 4 x 4 searches | the least CLK high and low time at each CLK slew of the constraint grid, for a captured 1 and 0 |
 
-Each search has exactly 8 steps over 256 units of its range, so the result is the passing end of an interval of one unit. Setup is the time from the D edge to the CLK edge, and hold the time from the CLK edge to the D edge that leaves the captured level, both between 50 % points, and each search covers plus and minus a quarter of the two ramps plus 0.4 ns times the corner's slow factor. Pulse width is the time between the 50 % points of the two CLK edges, and its search covers 0 to the clock ramp plus 0.5 ns times the slow factor. Where the pulse is shorter than a ramp, the two ramps meet at a peak below the rail. A step passes only when Q crosses 50 % no later than 10 % after its settled delay and Q and QN end within 10 % of VDD of the rails that the captured value sets. The settled delay is the clock-to-output table's entry at the same clock slew and 1 fF, the load of every search. Without the delay limit the search would converge on the edge of metastability, where the flip-flop still captures but Q leaves far later than the delay table says, and a path that meets setup with zero slack would miss at the next stage.
+Setup, hold and pulse width use the kit's own constraint grid, 0.0186, 0.51636, 1.263 and 2.5074 ns on D and on CLK.
 
-The steps run inside the session in ngspice's control language, and each prints its point, the time at which it judged Q and the three voltages. The Tcl reader repeats the bisection from these figures, stops where ngspice stepped or ended elsewhere, and stops where every step failed or every step passed, because the limit may then lie outside the range. A transient that does not converge prints an error and no figures, and the session fails. The maximum time step of a search is the larger of a tenth of the output time constant and half a unit.
+### Searches
 
-The Liberty cell holds an `ff (IQ, IQN)` group clocked on CLK with next state D, setup_rising and hold_rising groups on D with `constraint_5x5` tables (D slew by CLK slew), a min_pulse_width group on CLK with `width_5` tables (high pulse as rise_constraint, low pulse as fall_constraint, each the larger of the two captured values), rising_edge arcs from CLK to each output, and internal power on CLK and D with `when` conditions for the quiet and hidden runs. The Verilog model registers D on the rising edge of CLK and carries the tt Liberty's middle entries as specify delays and as `$setup`, `$hold` and `$width` limits, the larger of the rise and fall constraint in each. Verilog takes no negative limit in `$setup` or `$hold`, so a negative middle entry is written as 0.
+Setup is the time from the D edge to the CLK edge, and hold the time from the CLK edge to the D edge that leaves the captured level, both between 50 % points. Pulse width is the time between the 50 % points of the two CLK edges. Where the pulse is shorter than a ramp, the two ramps meet at a peak below the rail. A step passes only when Q crosses 50 % no later than 10 % after its settled delay and Q and QN end within 10 % of VDD of the rails that the captured value sets. Without the delay limit the search would converge on the edge of metastability, where the flip-flop still captures but Q leaves far later than the delay table says, and a path that meets setup with zero slack would miss at the next stage.
+
+Each search steps on a lattice of 1.25 ps. It first runs both ends of a starting bracket, and then bisects until the bracket is at most 8 steps (10 ps) wide, and the passing end is the limit. The starting bracket comes from the points already searched:
+
+| Point | Starting bracket |
+|---|---|
+| first point of a table | the seed, plus and minus a quarter of the two ramps plus 0.2 ns times the corner's slow factor for setup and hold, and 0 to the clock ramp plus 0.5 ns times the slow factor for pulse width; for the falling edge's table, 32 steps about the rising edge's limit at the same point |
+| second point along the first row or column | 32 steps about the limit before it |
+| further points along the first row or column | 8 steps about a prediction linear in the square root of the slew from the two limits before it |
+| any other point | 8 steps about the limit at the neighbouring D slew plus the limit at the neighbouring CLK slew less the limit at both |
+
+The square-root prediction was chosen from DFF_X1's limits at tt, which grow about as the square root of the slew: it predicted the third and fourth points of its first rows and columns within 8 steps, where a prediction linear in the slew was up to 88 steps off. A bracket whose passing end fails is moved up, its failing end becoming the lower end and its width doubled, and one whose failing end passes is moved down in the same way. A search may widen its bracket 5 times. One that still has not bracketed its limit, or a pulse-width search whose least value passes, prints an error and stops the session. The steps run inside the session in ngspice's control language, and each prints its point, the time at which it judged Q and the three voltages. The Tcl reader repeats every search from these figures and from the limits that it found before, and stops where ngspice stepped, widened or ended elsewhere.
+
+The clock edge of a step is placed from the step's own time x, so that the data edge of a setup step starts after the loading pulse and the captured level of a hold step arrives at least half of each ramp plus 0.4 ns times the slow factor before the clock. The transient ends 10 output time constants plus 0.3 ns times the slow factor plus 0.2 ns after the later of the last edge and the time at which Q is judged. The largest time step of a search is 10 ps, or the clock-to-output runs' own where that is larger, because a search judges only when and where Q crosses. Against the runs' own step (3 ps at tt, 6 ps at ss), 8 of DFF_X1's 80 limits at tt moved, by at most 8.75 ps and 0.27 ps on average, and 13 of 80 at ss, by at most 10 ps and 0.94 ps on average, each within one final bracket (copies of the session at tt and ss beside the `make -j2 models` of this form, on the netlists of commit 28b1c4a).
+
+### Leakage
+
+The leakage of every state of every flip-flop is one operating point of flops.cir, which holds a copy of the flip-flop for each state, with its own supply and its own source for the high inputs. Each copy's latch nodes are set by `.nodeset` to the levels of its state: the master's to D with CLK low and to the stored value with CLK high, and the slave's to the stored value. The nodes of each latch and their polarity to its content are named in scripts/char/cells.tcl. The Tcl reader checks every latch node and output against the level of its state and stops where the operating point took another. Beside the combinational cells the first Newton solution of that point failed and gmin stepping dropped the node settings, so the flip-flops have an operating point of their own.
+
+The figures from the operating point were compared once with those of the 1 ms transients that the characteriser used before, for every state of DFF_X1 at tt, and agree within 0.3 %. The transient figures are those of the committed tt Liberty of commit 28b1c4a, and the operating point's those of the tt Liberty of this form, on the same netlist.
+
+| State | 1 ms transient (pW) | Operating point (pW) | Difference |
+|---|---|---|---|
+| !CLK&!D&!Q | 238.85 | 238.84 | -0.004 % |
+| !CLK&!D&Q | 254.60 | 253.91 | -0.274 % |
+| !CLK&D&!Q | 252.13 | 252.12 | -0.003 % |
+| !CLK&D&Q | 251.56 | 251.55 | -0.006 % |
+| CLK&!D&!Q | 238.81 | 238.84 | +0.015 % |
+| CLK&!D&Q | 260.25 | 260.26 | +0.006 % |
+| CLK&D&!Q | 245.79 | 245.77 | -0.009 % |
+| CLK&D&Q | 251.59 | 251.55 | -0.019 % |
+
+### Views
+
+The Liberty cell holds an `ff (IQ, IQN)` group clocked on CLK with next state D, setup_rising and hold_rising groups on D with `constraint_4x4` tables (D slew by CLK slew), a min_pulse_width group on CLK with `width_4` tables (high pulse as rise_constraint, low pulse as fall_constraint, each the larger of the two captured values), rising_edge arcs from CLK to each output, and internal power on CLK and D with `when` conditions for the quiet and hidden runs. The Verilog model registers D on the rising edge of CLK and carries the tt Liberty's values at 0.2156 ns, the middle slew of the delay tables, interpolated on the constraint grid: the specify delays, and the `$setup`, `$hold` and `$width` limits, the larger of the rise and fall constraint in each. Verilog takes no negative limit in `$setup` or `$hold`, so a negative value is written as 0.

@@ -32,15 +32,15 @@ FO4 delay and energy of each cell beside its kit counterpart are in the cell's d
 
 ## Flip-flop
 
-DFF_X1 stands beside the kit's sg13g2_dfrbpq_1 with RESET_B held high, both from the tt Liberty of the characteriser at the middle of the tables (215.6 ps slews, 17.32 fF). Setup and hold are the larger of the entries for a rising and a falling D, each found by the search that Characterisation, Flip-flops describes. The toggle energy is the internal energy of a cycle in which Q rises and falls, and the clock energy that of a CLK cycle in which Q holds a 0.
+DFF_X1 stands beside the kit's sg13g2_dfrbpq_1 with RESET_B held high, both from the tt Liberty of the characteriser. Clock to Q and the energies are taken at the middle of the tables (215.6 ps slews, 17.32 fF), and setup and hold at 516.4 ps on both pins, a point of the constraint grid, each the larger of the entries for a rising and a falling D, found by the search that Characterisation, Flip-flops describes. The toggle energy is the internal energy of a cycle in which Q rises and falls, and the clock energy that of a CLK cycle in which Q holds a 0.
 
 | Cell | Area (um2) | Clock to Q rise (ps) | Clock to Q fall (ps) | Setup (ps) | Hold (ps) | Toggle energy (fJ) | Clock energy (fJ) |
 |---|---|---|---|---|---|---|---|
-| DFF_X1 | 32.26 | 361.1 | 395.7 | 108.7 | -36.2 | 37.08 | 18.13 |
-| sg13g2_dfrbpq_1 | 48.99 | 254.4 | 258.5 | 185.7 | -54.3 | 45.63 | 21.66 |
+| DFF_X1 | 32.26 | 361.1 | 395.7 | 112.5 | -41.2 | 37.08 | 18.14 |
+| sg13g2_dfrbpq_1 | 48.99 | 254.4 | 258.5 | 245.0 | -108.8 | 45.63 | 21.68 |
 
-DFF_X1 takes 66 % of the kit cell's area and 81 % of its toggle energy, and its clock to Q is 42 % slower on a rising Q and 53 % slower on a falling one. The clock passes two inverters before the slave opens, and the slave's clocked inverter, which drives the Q inverter, is built of 0.30 um devices, so that the gap between the rows holds five wire heights (Row template, Cells on the template). QN is inverted from Q, which keeps both outputs out of the latch loops at the cost of one more stage on QN.
+DFF_X1 takes 66 % of the kit cell's area and 81 % of its toggle energy, and its clock to Q is 42 % slower on a rising Q and 53 % slower on a falling one. The clock passes two inverters before the slave opens, and the slave's clocked inverter, which drives the Q inverter, is built of 0.30 um devices, so that the gap between the rows holds five wire heights (Row template, Cells on the template). QN is inverted from Q, which keeps both outputs out of the latch loops at the cost of one more stage on QN. Its setup at 516.4 ps is less than half the kit cell's.
 
-The characteriser's sg13g2_dfrbpq_1 agrees with the kit's own Liberty at 18.6 ps and 300 fF, a grid point of both, within 3 % in clock to Q and 0.5 % in slew, and its rise plus fall energy is 8 % lower (tests/test_kit.sh). Its setup and hold are the characteriser's and not the kit's. At 18.6 ps on both pins its setup for a rising D is 172.0 ps against the kit's 112.5 ps, and its hold -22.7 ps against -58.7 ps, because the characteriser takes the least time at which Q still leaves within 10 % of its settled delay. The kit's Liberty does not say how its own constraints were found.
+The characteriser's sg13g2_dfrbpq_1 agrees with the kit's own Liberty at 18.6 ps and 300 fF, a grid point of both, within 3 % in clock to Q and 0.5 % in slew, and its rise plus fall energy is 8 % lower (tests/test_kit.sh). Its setup and hold are the characteriser's and not the kit's. At 516.4 ps on both pins, a point of both constraint grids, its setup for a rising D is 245.0 ps against the kit's 185.9 ps, and its hold for a rising D -108.8 ps against -140.1 ps, because the characteriser takes the least time at which Q still leaves within 10 % of its settled delay. The kit's Liberty does not say how its own constraints were found.
 
-These figures come from `make -j2 models` and `tests/test_kit.sh` in the run of `bash .ci/run` on a clean clone of commit 37a0b72.
+The clock-to-Q figures come from `make -j2 models` and `tests/test_kit.sh` in the run of `bash .ci/run` on a clean clone of commit 37a0b72, and are unchanged in the run of COMMIT, which gives the setup, hold and clock energy.

@@ -32,49 +32,49 @@ Delays run from 50 % of the rising CLK edge to 50 % of the output, slews from 20
 
 ## Setup, hold and pulse width
 
-Setup runs from the D edge to the CLK edge, hold from the CLK edge to the D edge that leaves the captured level, and pulse width between the 50 % points of the two CLK edges. Each is the least time at which the output still takes the captured level no more than 10 % after its settled delay. Rise and fall name the D edge, and high and low the CLK pulse.
+Setup runs from the D edge to the CLK edge, hold from the CLK edge to the D edge that leaves the captured level, and pulse width between the 50 % points of the two CLK edges. Each is the least time, found to within 10 ps, at which the output still takes the captured level no more than 10 % after its settled delay. Rise and fall name the D edge, and high and low the CLK pulse.
 
 | Corner | D slew (ps) | CLK slew (ps) | Setup rise (ps) | Setup fall (ps) | Hold rise (ps) | Hold fall (ps) | Pulse high (ps) | Pulse low (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 18.6 | 18.6 | 68.2 | 129.8 | -42.2 | -42.2 | 174.2 | 232.3 |
-| tt | 215.6 | 215.6 | 86.0 | 108.7 | -58.9 | -36.2 | 251.8 | 238.3 |
-| tt | 2500.0 | 2500.0 | 155.2 | 135.8 | -116.4 | -77.6 | 838.5 | 546.9 |
-| tt | 18.6 | 2500.0 | -135.9 | -283.1 | 158.5 | 305.7 | 838.5 | 546.9 |
-| tt | 2500.0 | 18.6 | 419.0 | 588.8 | -339.7 | -464.3 | 174.2 | 232.3 |
-| ss | 18.6 | 18.6 | 121.1 | 216.6 | -70.1 | -70.1 | 290.0 | 386.6 |
-| ss | 215.6 | 215.6 | 137.8 | 191.3 | -91.8 | -61.2 | 345.1 | 382.3 |
-| ss | 2500.0 | 2500.0 | 270.3 | 225.3 | -225.3 | -90.1 | 1210.9 | 827.5 |
-| ss | 18.6 | 2500.0 | -173.4 | -390.1 | 216.7 | 447.9 | 1210.9 | 827.5 |
-| ss | 2500.0 | 18.6 | 664.6 | 838.0 | -549.0 | -650.2 | 290.0 | 386.6 |
+| tt | 18.6 | 18.6 | 72.5 | 132.5 | -41.2 | -41.2 | 175.0 | 233.8 |
+| tt | 516.4 | 516.4 | 102.5 | 112.5 | -71.2 | -41.2 | 395.0 | 313.8 |
+| tt | 2507.4 | 2507.4 | 141.2 | 136.2 | -113.8 | -76.2 | 841.2 | 545.0 |
+| tt | 18.6 | 2507.4 | -132.5 | -288.8 | 152.5 | 307.5 | 841.2 | 545.0 |
+| tt | 2507.4 | 18.6 | 416.2 | 587.5 | -337.5 | -475.0 | 175.0 | 233.8 |
+| ss | 18.6 | 18.6 | 122.5 | 222.5 | -72.5 | -72.5 | 292.5 | 388.8 |
+| ss | 516.4 | 516.4 | 172.5 | 182.5 | -122.5 | -62.5 | 532.5 | 448.8 |
+| ss | 2507.4 | 2507.4 | 270.0 | 215.0 | -222.5 | -98.8 | 1212.5 | 825.0 |
+| ss | 18.6 | 2507.4 | -172.5 | -391.2 | 211.2 | 442.5 | 1212.5 | 825.0 |
+| ss | 2507.4 | 18.6 | 665.0 | 838.8 | -546.2 | -653.8 | 292.5 | 388.8 |
 
 ## Leakage
 
 | Corner | State | Leakage (pW) |
 |---|---|---|
-| tt | !CLK&!D&!Q | 238.9 |
-| tt | !CLK&!D&Q | 254.6 |
+| tt | !CLK&!D&!Q | 238.8 |
+| tt | !CLK&!D&Q | 253.9 |
 | tt | !CLK&D&!Q | 252.1 |
-| tt | !CLK&D&Q | 251.6 |
+| tt | !CLK&D&Q | 251.5 |
 | tt | CLK&!D&!Q | 238.8 |
-| tt | CLK&!D&Q | 260.2 |
+| tt | CLK&!D&Q | 260.3 |
 | tt | CLK&D&!Q | 245.8 |
-| tt | CLK&D&Q | 251.6 |
-| ss | !CLK&!D&!Q | 1126.4 |
-| ss | !CLK&!D&Q | 1268.7 |
-| ss | !CLK&D&!Q | 1245.0 |
-| ss | !CLK&D&Q | 1306.2 |
-| ss | CLK&!D&!Q | 1126.5 |
-| ss | CLK&!D&Q | 1354.3 |
+| tt | CLK&D&Q | 251.5 |
+| ss | !CLK&!D&!Q | 1126.3 |
+| ss | !CLK&!D&Q | 1264.7 |
+| ss | !CLK&D&!Q | 1242.7 |
+| ss | !CLK&D&Q | 1305.8 |
+| ss | CLK&!D&!Q | 1126.3 |
+| ss | CLK&!D&Q | 1354.4 |
 | ss | CLK&D&!Q | 1152.9 |
-| ss | CLK&D&Q | 1306.2 |
+| ss | CLK&D&Q | 1305.8 |
 
 ## Against the kit
 
-At tt and the middle of the tables (215.6 ps slews, 17.32 fF on Q). Setup and hold are the larger of the rise and fall entries. The toggle energy is the internal energy of a cycle in which Q rises and falls, and the clock energy that of a CLK cycle in which Q holds a 0. Both cells come from the same characteriser.
+At tt and the middle of the tables (215.6 ps slews, 17.32 fF on Q), with setup and hold at 516.4 ps on both pins, a point of the constraint grid. Setup and hold are the larger of the rise and fall entries. The toggle energy is the internal energy of a cycle in which Q rises and falls, and the clock energy that of a CLK cycle in which Q holds a 0. Both cells come from the same characteriser.
 
 | Cell | Area (um2) | Clock to Q rise (ps) | Clock to Q fall (ps) | Setup (ps) | Hold (ps) | Toggle energy (fJ) | Clock energy (fJ) |
 |---|---|---|---|---|---|---|---|
-| DFF_X1 | 32.26 | 361.1 | 395.7 | 108.7 | -36.2 | 37.08 | 18.13 |
-| sg13g2_dfrbpq_1 | 48.99 | 254.4 | 258.5 | 185.7 | -54.3 | 45.63 | 21.66 |
+| DFF_X1 | 32.26 | 361.1 | 395.7 | 112.5 | -41.2 | 37.08 | 18.14 |
+| sg13g2_dfrbpq_1 | 48.99 | 254.4 | 258.5 | 245.0 | -108.8 | 45.63 | 21.68 |
 
 Written by scripts/char/datasheet.tcl from the tt and ss Liberty that scripts/char/session.tcl characterised with ngspice-45 on the netlists of `signoff extract`.
