@@ -9,49 +9,7 @@ source $char/datasheet.tcl
 file delete -force $work
 file mkdir $work
 
-# case runner
-set failures 0
-
-set count 0
-
-proc report {name problem} {
-  global failures count
-  incr count
-  if {$problem eq ""} {
-    puts "pass $name"
-  } else {
-    puts "FAIL $name: $problem"
-    incr failures
-  }
-}
-
-proc case {name body} {
-  if {[catch {apply [list {} $body]} message]} {
-    report $name $message
-  } else {
-    report $name ""
-  }
-}
-
-proc fails {name pattern body} {
-  if {![catch {apply [list {} $body]} message]} {
-    report $name "no error"
-  } elseif {![string match $pattern $message]} {
-    report $name "failed for another reason: $message"
-  } else {
-    report $name ""
-  }
-}
-
-proc same {actual expected} {
-  if {$actual ne $expected} { error "got '$actual', expected '$expected'" }
-}
-
-proc near {actual expected {tolerance 1e-9}} {
-  if {![string is double -strict $actual] || abs($actual - $expected) > $tolerance} {
-    error "got '$actual', expected $expected"
-  }
-}
+source $root/tests/runner.tcl
 
 proc case_text {name} {
   read_file $::cases/$name
@@ -1119,5 +1077,4 @@ case "datasheet: the kit's flip-flop read at its own points" {
   same [lrange [kit_row [ff_sheet {}] sg13g2_dfrbpq_1] 2 5] {200.0 200.0 90.0 -10.0}
 }
 
-puts "$count cases, $failures failed"
-if {$failures} { exit 1 }
+finish

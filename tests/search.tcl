@@ -8,19 +8,7 @@ set work [file normalize [lindex $argv 0]]
 file delete -force $work
 file mkdir $work
 
-set failures 0
-set count 0
-
-proc report {name problem} {
-  global failures count
-  incr count
-  if {$problem eq ""} {
-    puts "pass $name"
-  } else {
-    puts "FAIL $name: $problem"
-    incr failures
-  }
-}
+source $root/tests/runner.tcl
 
 # a step at t_k that passes from the limit up, printing what it judged
 proc synthetic_body {id limit} {
@@ -113,5 +101,4 @@ search_case "neighbour's limit far below this one" {{A {0 64} "" 37} {B {{(lim_A
 stops "a least value that passes" "*A passes at its least value*" {{A {0 64} 0 0}}
 search_case "a least value that fails" {{A {0 64} 0 1}}
 
-puts "$count cases, $failures failed"
-exit [expr {$failures > 0}]
+finish
