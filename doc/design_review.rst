@@ -197,7 +197,7 @@ The first form of the characteriser put a copy of the cell for every pin, output
 Review of the macro plan
 ------------------------
 
-The plan of the macro was reviewed after DFF_X1 and XOR2_X1 were characterised, by hand from the committed Liberty, hunting faults in operation, at limits and against the budgets. The macro is not built, so the rows of its parts name the benches that will cover them.
+These findings come from the review of the macro plan in the Design review of the first plan, which worked each case from the committed Liberty of DFF_X1 and XOR2_X1 in operation, at limits and against the budgets. The macro is not built, so the rows of its parts name the benches that are to cover them.
 
 .. list-table::
    :header-rows: 1

@@ -596,14 +596,14 @@ case "when_of_states: one state alone, and several joined" {
 # keys that hang on ngspice's choices and step counts
 set keys_plan [dict create expected {a b} searches {} \
   fixtures [list [dict create id G groups [list [dict create name g1 states {0 1} both 0] [dict create name g2 states {2} both 0]]]] \
-  conditional [dict create G [dict create 0 {both c0 rise r0} 1 {both c1 rise r1}]]]
+  conditional [dict create G [dict create 0 {both c0 rise r0 fall f0} 1 {both c1 rise r1 fall f1}]]]
 
 case "expected_keys: both edges of the one state that both edges kept" {
   same [expected_keys $::keys_plan "@m G.choice.g1.rise 1\n@m G.choice.g1.fall 1\n"] {a b c1}
 }
 
-case "expected_keys: the rising edge alone of a state kept for it, both edges of one kept for the falling edge" {
-  same [expected_keys $::keys_plan "@m G.choice.g1.rise 0\n@m G.choice.g1.fall 1\n"] {a b r0 c1}
+case "expected_keys: one edge of each state where the edges kept different ones" {
+  same [expected_keys $::keys_plan "@m G.choice.g1.rise 0\n@m G.choice.g1.fall 1\n"] {a b r0 f1}
 }
 
 fails "expected_keys: no choice in the output" "*has no G.choice.g1.fall" {

@@ -11,8 +11,9 @@ set bracket_predicted 8
 set search_widenings 5
 
 # largest time step of a search transient in ns, where it exceeds the tables' own; a search judges
-# only when the output crosses, and DFF_X1 gave the same limits at tt with 3 ps
-set search_step 0.01
+# only when the output crosses, and against the tables' own step DFF_X1's limits moved by at most
+# one final bracket
+set search_step 0.015
 
 # a step fails once the output crosses later than this share above its settled clock-to-output delay
 set push_out 0.10

@@ -183,33 +183,42 @@ proc window {cell corner slew load} {
     step [expr {max(0.0005, $constant / 10)}]
 }
 
-# one transient runs a side state at one grid point from the operating point, with both input edges
-# or with the rising edge alone; a falling edge always follows a rising one at the same slew, because
-# internal nodes that the rising edge left charged move the falling delay by several percent against
-# a falling edge from the operating point
-proc run_times {fixture corner i j} {
-  set window [window [dict get $fixture cell] $corner [lindex [slew_index] $i] [lindex [load_index] $j]]
+# one transient runs a side state at one grid point from the operating point, with both input edges,
+# with the rising edge alone, or with the falling edge alone after a rising edge on the fastest slew
+# and its own half window; a falling edge always follows a rising one, because internal nodes that the
+# rising edge left charged move the falling delay by up to 5 % against a falling edge from the
+# operating point, where the slew of that rising edge moves it by less than 0.4 %
+proc run_times {fixture corner i j part} {
+  set cell [dict get $fixture cell]
+  set load [lindex [load_index] $j]
+  set window [window $cell $corner [lindex [slew_index] $i] $load]
   dict with window {}
-  dict create start $t1 middle $t2 end $stop ramp $ramp step $step
+  set times [dict create start $t1 middle $t2 end $stop ramp $ramp first $ramp step $step]
+  if {$part eq "fall"} {
+    # the falling half begins where a run on the fastest slew would begin it
+    set fast [window $cell $corner [lindex [slew_index] 0] $load]
+    set middle [dict get $fast t2]
+    dict set times middle $middle
+    dict set times end [expr {$middle + $stop - $t2}]
+    dict set times first [dict get $fast ramp]
+  }
+  return $times
 }
 
 proc stimulus {fixture corner i j part vdd} {
-  set times [run_times $fixture $corner $i $j]
+  set times [run_times $fixture $corner $i $j $part]
   dict with times {}
   set load [lindex [load_index] $j]
   set lines {}
   foreach output [dict get $fixture outputs] {
     lappend lines "alter cload_$output [format %.6gf [expr {$load * 1000}]]"
   }
-  set rise [list [ns $start] 0 [ns [expr {$start + $ramp}]] $vdd]
-  switch $part {
-    both {
-      lappend lines "alter @vin\[pwl\] = \[ 0 0 $rise [ns $middle] $vdd [ns [expr {$middle + $ramp}]] 0 \]" \
-        "tran [ns $step] [ns $end]"
-    }
-    rise {
-      lappend lines "alter @vin\[pwl\] = \[ 0 0 $rise \]" "tran [ns $step] [ns [expr {$middle + 0.001}]]"
-    }
+  set rise [list [ns $start] 0 [ns [expr {$start + $first}]] $vdd]
+  if {$part eq "rise"} {
+    lappend lines "alter @vin\[pwl\] = \[ 0 0 $rise \]" "tran [ns $step] [ns [expr {$middle + 0.001}]]"
+  } else {
+    lappend lines "alter @vin\[pwl\] = \[ 0 0 $rise [ns $middle] $vdd [ns [expr {$middle + $ramp}]] 0 \]" \
+      "tran [ns $step] [ns $end]"
   }
   return $lines
 }
@@ -219,13 +228,13 @@ proc delay_measures {moved vdd middle part} {
   set half [expr {$vdd / 2}]
   set low [expr {0.2 * $vdd}]
   set high [expr {0.8 * $vdd}]
-  set edges [dict get {both {rise fall} rise rise} $part]
+  set edges [dict get {both {rise fall} rise rise fall fall} $part]
   set measures {}
   dict for {output sense} $moved {
     set node out_$output
     set positive [expr {$sense eq "positive_unate"}]
     foreach input_edge $edges {
-      set from [expr {$part eq "both" && $input_edge eq "fall" ? $middle : 0}]
+      set from [expr {$input_edge eq "fall" ? $middle : 0}]
       set output_edge [expr {($input_edge eq "rise") == $positive ? "rise" : "fall"}]
       set td "td=[ns $from]"
       lappend measures $output.d$input_edge "trig v(in) val=$half $input_edge=1 $td targ v($node) val=$half $output_edge=1 $td"
@@ -247,7 +256,7 @@ proc side_lines {fixture k vdd} {
 # figures of one run: delays and slews, supply energy and input charge of each half, and every output
 # at the start and end of each half
 proc run_measures {fixture k corner i j part} {
-  set times [run_times $fixture $corner $i $j]
+  set times [run_times $fixture $corner $i $j $part]
   dict with times {}
   set measures [delay_measures [dict get [lindex [dict get $fixture states] $k] moved] [dict get $corner vdd] $middle $part]
   set outputs [dict keys [dict get [cell_info [dict get $fixture cell]] outputs]]
@@ -260,7 +269,10 @@ proc run_measures {fixture k corner i j part} {
       lappend measures v0$output "find v(out_$output) at=[ns $start]" v1$output "find v(out_$output) at=[ns $middle]"
     }
   }
-  if {$part eq "both"} {
+  if {$part eq "fall"} {
+    foreach output $outputs { lappend measures v1$output "find v(out_$output) at=[ns $middle]" }
+  }
+  if {$part in {both fall}} {
     lappend measures efall "integ i(vdd) from=[ns $middle] to=[ns $end]"
     if {$charge} { lappend measures qfall "integ i(vin) from=[ns $middle] to=[ns $end]" }
     foreach output $outputs { lappend measures v2$output "find v(out_$output) at=[ns [expr {$end - 0.001}]]" }
@@ -482,7 +494,7 @@ proc write_session {corner_name cells netlist_dir run_dir} {
         continue
       }
       lappend deck "let t_need = $rise" "set need_rise = \"\$&t_need\"" "let t_need = $fall" "set need_fall = \"\$&t_need\""
-      foreach part {both rise} test {{$need_fall} {$need_rise & ($need_fall eq 0)}} {
+      foreach part {both rise fall} test {{$need_rise & $need_fall} {$need_rise & ($need_fall eq 0)} {($need_rise eq 0) & $need_fall}} {
         lappend deck "if $test" {*}[table_runs $fixture $k $corner $part count] end
         dict set conditional $id $k $part [table_keys $fixture $k $corner $part]
       }
@@ -529,7 +541,7 @@ proc expected_keys {plan text} {
     dict for {k parts} [dict get $plan conditional $id] {
       set rise [needed $fixture $k rise $choices]
       set fall [needed $fixture $k fall $choices]
-      set part [expr {$fall ? "both" : $rise ? "rise" : ""}]
+      set part [expr {$rise && $fall ? "both" : $rise ? "rise" : $fall ? "fall" : ""}]
       if {$part ne ""} { lappend expected {*}[dict get $parts $part] }
     }
   }

@@ -61,16 +61,16 @@ tests/placement.tcl places every cell of the Makefile's CELLS from the committed
 
 ## Step times
 
-Measured by `bash .ci/run` on a clean clone of commit 0ba4cf0, held to two cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-20. The whole run took 27 min 32 s.
+Measured by `bash .ci/run` on a clean clone of commit 7a344b2, held to two cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-20. The whole run took 10 min 9 s. The budgets are the plan's, and they leave the macro's 27 minutes free within CI's 60.
 
 | Step | Budget on 2 cores | Measured |
 |---|---|---|
-| GDS, LEF, template check (`make views check`) | 3 min | 6 s |
-| extraction and characterisation, three sessions two at a time (`make -j2 models`) | 30 min | 1249 s |
-| rowblock through OpenROAD-flow-scripts (`make block`) | 5 min | 40 s |
-| `signoff run signoff/retally.toml` (`make signoff`) | 15 min | 244 s |
-| project tests (`make test`) | 3 min | 113 s |
+| GDS, LEF, template check (`make views check`) | 2 min | 6 s |
+| extraction and characterisation, tt and ss side by side and then the kit's points (`make -j2 models`) | 15 min | 228 s |
+| rowblock through OpenROAD-flow-scripts (`make block`) | 3 min | 46 s |
+| `signoff run signoff/retally.toml` (`make signoff`) | 8 min | 214 s |
+| project tests (`make test`) | 4 min | 115 s |
 
-Each session is one ngspice process on one core, and each is held to the plan's 15 minutes per corner for the whole library, so the three sessions take up to 30 minutes on two cores. In that run the tt session (INV_X1, TAP, FILL, XOR2_X1, FA_X1 and DFF_X1, 1624 transients) took 704 s, the ss session (the same cells, 1599 transients) 608 s, and the session of the kit's cells at tt (sg13g2_inv_1, sg13g2_xor2_1, sg13g2_xnor2_1 and sg13g2_dfrbpq_1, 1238 transients) 635 s. DFF_X1 and sg13g2_dfrbpq_1 take 1038 transients each, 960 of them the steps of their setup, hold and pulse-width searches, and FA_X1 takes 461 at tt and 436 at ss.
+Each session is one ngspice process on one core. In that run the tt session (INV_X1, TAP, FILL, XOR2_X1, FA_X1 and DFF_X1, 866 transients) took 202.9 s, the ss session (the same cells, 894 transients) 210.2 s, and the session of the kit's cells at tt (sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_dfrbpq_1 at the points that the comparison reads, 101 transients) 20.2 s. The time of each cell and the projection to the whole library are in the Characterisation page, Time.
 
 The macro is not built yet, so its steps have no time.

@@ -142,7 +142,7 @@ Each search steps on a lattice of 1.25 ps. It first runs both ends of a starting
 
 The square-root prediction was chosen from DFF_X1's limits at tt, which grow about as the square root of the slew: it predicted the third and fourth points of its first rows and columns within 8 steps, where a prediction linear in the slew was up to 88 steps off. A bracket whose passing end fails is moved up, its failing end becoming the lower end and its width doubled, and one whose failing end passes is moved down in the same way. A search may widen its bracket 5 times. One that still has not bracketed its limit, or a pulse-width search whose least value passes, prints an error and stops the session. The steps run inside the session in ngspice's control language, and each prints its point, the time at which it judged Q and the three voltages. The Tcl reader repeats every search from these figures and from the limits that it found before, and stops where ngspice stepped, widened or ended elsewhere.
 
-The clock edge of a step is placed from the step's own time x, so that the data edge of a setup step starts after the loading pulse and the captured level of a hold step arrives at least half of each ramp plus 0.4 ns times the slow factor before the clock. The transient ends 10 output time constants plus 0.3 ns times the slow factor plus 0.2 ns after the later of the last edge and the time at which Q is judged. The largest time step of a search is 10 ps, or the clock-to-output runs' own where that is larger, because a search judges only when and where Q crosses. Against the runs' own step (3 ps at tt, 6 ps at ss), 8 of DFF_X1's 80 limits at tt moved, by at most 8.75 ps and 0.27 ps on average, and 13 of 80 at ss, by at most 10 ps and 0.94 ps on average, each within one final bracket (copies of the session at tt and ss beside the `make -j2 models` of this form, on the netlists of commit 28b1c4a).
+The clock edge of a step is placed from the step's own time x, so that the data edge of a setup step starts after the loading pulse and the captured level of a hold step arrives at least half of each ramp plus 0.4 ns times the slow factor before the clock. The transient ends 10 output time constants plus 0.3 ns times the slow factor plus 0.2 ns after the later of the last edge and the time at which Q is judged. The largest time step of a search is 15 ps, or the clock-to-output runs' own where that is larger, because a search judges only when and where Q crosses. Against the runs' own step (3 ps at tt, 6 ps at ss), 13 of DFF_X1's 80 limits moved at tt, by at most 10 ps and 0.61 ps on average, and 13 of 80 at ss, by at most 10 ps and 0.81 ps on average, each within one final bracket, and DFF_X1 took 14 % less time than with 10 ps (copies of the session at tt and ss, run side by side, on the netlists of commit 28b1c4a).
 
 ### Leakage
 
