@@ -407,7 +407,6 @@ proc needed {fixture k edge {choices ""}} {
 proc write_session {corner_name cells netlist_dir run_dir} {
   global env
   set corner [corner_info $corner_name]
-  set vdd [dict get $corner vdd]
   set osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
   set netlists {}
@@ -428,16 +427,16 @@ proc write_session {corner_name cells netlist_dir run_dir} {
   set count 0
 
   # leakage of every combinational vector in one operating point, and of every flip-flop state in another
-  write_file [file join $run_dir leakage.cir] \
-    "[join [leakage_circuit $leakage $corner [dict values $netlists] [array get ports]] \n]\n"
-  set saved {}
-  set measures {}
-  foreach fixture $leakage {
-    set id [item_id $fixture]
-    lappend saved "i(vdd_$id)" "i(vhi_$id)"
-    lappend measures $id.i "i(vdd_$id) + i(vhi_$id)"
-  }
   if {[llength $leakage]} {
+    write_file [file join $run_dir leakage.cir] \
+      "[join [leakage_circuit $leakage $corner [dict values $netlists] [array get ports]] \n]\n"
+    set saved {}
+    set measures {}
+    foreach fixture $leakage {
+      set id [item_id $fixture]
+      lappend saved "i(vdd_$id)" "i(vhi_$id)"
+      lappend measures $id.i "i(vdd_$id) + i(vhi_$id)"
+    }
     lappend deck "source leakage.cir" "save [join $saved]" op
     foreach {key measure} $measures {
       lappend deck "let m[incr count] = $measure" "echo \"@m $key \$&m$count\""

@@ -43,4 +43,4 @@ DFF_X1 takes 66 % of the kit cell's area and 81 % of its toggle energy, and its 
 
 The characteriser's sg13g2_dfrbpq_1 agrees with the kit's own Liberty at 18.6 ps and 300 fF, a grid point of both, within 3 % in clock to Q and 0.5 % in slew, and its rise plus fall energy is 8 % lower (tests/test_kit.sh). Its setup and hold are the characteriser's and not the kit's. At 516.4 ps on both pins, a point of both constraint grids, its setup for a rising D is 245.0 ps against the kit's 185.9 ps, and its hold for a rising D -108.8 ps against -140.1 ps, because the characteriser takes the least time at which Q still leaves within 10 % of its settled delay. The kit's Liberty does not say how its own constraints were found.
 
-The clock-to-Q figures come from `make -j2 models` and `tests/test_kit.sh` in the run of `bash .ci/run` on a clean clone of commit 37a0b72, and are unchanged in the run of COMMIT, which gives the setup, hold and clock energy.
+The clock-to-Q figures come from `make -j2 models` and `tests/test_kit.sh` in the run of `bash .ci/run` on a clean clone of commit 37a0b72, and are unchanged in the run of commit f6c2395, which gives the setup, hold and clock energy.
