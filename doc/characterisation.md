@@ -181,14 +181,14 @@ A corner of the whole library is budgeted at 12 minutes on one core, so that tt 
 
 The session of the kit's cells at tt took 12.9 s: sg13g2_inv_1 1 group and 12 transients in 0.4 s, sg13g2_xor2_1 4 groups and 48 transients in 2.7 s, and sg13g2_dfrbpq_1 3 groups and 41 transients in 8.5 s.
 
-The budget of the whole library was checked before CMP42_X1 is drawn, on a stand-in made of two FA_X1 netlists from `signoff extract` wired as a 4:2 compressor (tests/cases/char/CMP42_X1_standin.spice, which `make standin` puts behind the extracted FA_X1). Its outputs share their transients, and its pins have 16 side states each, so every state is ranked and a pin keeps 5 to 11 of them for its tables. Its transients start from operating points that needed gmin stepping in three of the four side states tried, so its entry in scripts/char/cells.tcl skips the first Newton pass (`noopiter`), which saved 5 % of its time in two copies of the session run side by side. `make standin` ran the library's cells and the stand-in in one tt session at commit f6c2395, on one core beside the CI run above:
+The budget of the whole library was checked before CMP42_X1 is drawn, on a stand-in made of two FA_X1 netlists from `signoff extract` wired as a 4:2 compressor (tests/cases/char/CMP42_X1_standin.spice, which `make standin` puts behind the extracted FA_X1). Its outputs share their transients, and its pins have 16 side states each, so every state is ranked and a pin keeps 5 to 11 of them for its tables. Its transients start from operating points that needed gmin stepping in three of the four side states tried, so its entry in scripts/char/cells.tcl skips the first Newton pass (`noopiter`), which saved 5 % of its time in two copies of the session run side by side. `make standin` ran the library's cells and the stand-in in one tt session twice on the code of commit f6c2395, first on one core beside the CI run above and then alone:
 
-| Cell | Groups | Transients | Seconds |
-|---|---|---|---|
-| INV_X1, XOR2_X1, FA_X1, DFF_X1 and the leakage operating points | 25 | 861 | 224 |
-| CMP42_X1 stand-in: 160 ranking runs with both edges, 552 table runs with both edges, 184 with the rising edge alone and 207 with the falling edge alone | 37 | 1103 | 467.5 |
-| whole session | 62 | 1964 | 692.0 |
+| Cell | Groups | Transients | Seconds, beside CI | Seconds, alone |
+|---|---|---|---|---|
+| INV_X1, XOR2_X1, FA_X1, DFF_X1 and the leakage operating points | 25 | 861 | 224 | 216 |
+| CMP42_X1 stand-in: 160 ranking runs with both edges, 552 table runs with both edges, 184 with the rising edge alone and 207 with the falling edge alone | 37 | 1103 | 467.5 | 553.0 |
+| whole session | 62 | 1964 | 692.0 | 769.1 |
 
-The cells not drawn yet are estimated from the same run: XNOR2_X1 as XOR2_X1 (100 transients, 11 s), HA_X1 with two pins of two side states each and the time of a transient between XOR2_X1's and FA_X1's (100 transients, 20 s), MAJ3_X1 with three pins of two side states each, ranked, at XOR2_X1's time (at most 150 transients, 16 s), DLY_X1 and BUF_X2 with one group each (25 transients each, 5 s together), and TIE with no arcs. The whole library so comes to about 744 s, 12.4 minutes per corner at tt, against the budget of 12. The ss corner runs about 5 % faster, and the kit's session of 13 s runs on the core that ss leaves, so CI's characterisation step would take about 12.5 minutes of its 15. The remaining gap is an open row of signoff/pending.
+The same session took 11 % longer alone than beside CI, and the stand-in 18 % longer, so the machine's speed varies by that much between runs. The cells not drawn yet are estimated from the first run: XNOR2_X1 as XOR2_X1 (100 transients, 11 s), HA_X1 with two pins of two side states each and the time of a transient between XOR2_X1's and FA_X1's (100 transients, 20 s), MAJ3_X1 with three pins of two side states each, ranked, at XOR2_X1's time (at most 150 transients, 16 s), DLY_X1 and BUF_X2 with one group each (25 transients each, 5 s together), and TIE with no arcs. The whole library so comes to about 744 s and 821 s, 12.4 and 13.7 minutes per corner at tt, against the budget of 12. The ss corner runs about 5 % faster, and the kit's session of 13 s runs on the core that ss leaves, so CI's characterisation step would take 12.5 to 13.8 minutes of its 15. The gap to 12 minutes is an open row of signoff/pending.
 
 Before this form, the tt session of the six cells took 704 s and the kit's session 635 s (CI run at 0ba4cf0). The cuts were, in order of their share: the constraint grid of 4 by 4 points with bracketed searches in place of 5 by 5 with 8 fixed steps, and a 15 ps step for the searches (DFF_X1 from 1,038 transients to 436); the kit's cells at their comparison points alone (1,238 transients to 101); a cell's outputs in shared transients and ranking runs that are also points of the tables (FA_X1 from 461 transients to 300); runs with one edge alone for side states kept for that edge; and the flip-flops' leakage from an operating point.
