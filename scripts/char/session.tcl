@@ -404,6 +404,18 @@ proc needed {fixture k edge {choices ""}} {
   join $terms " | "
 }
 
+# an operating point of one circuit, saving only the vectors that its measures, {key expression}, read
+proc op_lines {circuit measures countVar expectedVar} {
+  upvar $countVar count $expectedVar expected
+  set saved [lsort -unique [regexp -all -inline {[iv]\([^)]*\)} [dict values $measures]]]
+  set lines [list "source $circuit" "save [join $saved]" op]
+  foreach {key measure} $measures {
+    lappend lines "let m[incr count] = $measure" "echo \"@m $key \$&m$count\""
+    lappend expected $key
+  }
+  lappend lines "destroy all" remcirc
+}
+
 proc write_session {corner_name cells netlist_dir run_dir} {
   global env
   set corner [corner_info $corner_name]
@@ -430,43 +442,26 @@ proc write_session {corner_name cells netlist_dir run_dir} {
   if {[llength $leakage]} {
     write_file [file join $run_dir leakage.cir] \
       "[join [leakage_circuit $leakage $corner [dict values $netlists] [array get ports]] \n]\n"
-    set saved {}
     set measures {}
     foreach fixture $leakage {
       set id [item_id $fixture]
-      lappend saved "i(vdd_$id)" "i(vhi_$id)"
       lappend measures $id.i "i(vdd_$id) + i(vhi_$id)"
     }
-    lappend deck "source leakage.cir" "save [join $saved]" op
-    foreach {key measure} $measures {
-      lappend deck "let m[incr count] = $measure" "echo \"@m $key \$&m$count\""
-      lappend expected $key
-    }
-    lappend deck "destroy all" remcirc
+    lappend deck {*}[op_lines leakage.cir $measures count expected]
   }
   if {[llength $sequential]} {
     write_file [file join $run_dir flops.cir] \
       "[join [flop_leakage_circuit $sequential $corner [dict values $netlists] [array get ports]] \n]\n"
-    set saved {}
     set measures {}
     foreach cell $sequential {
       set flop [ff_info $cell]
       foreach state [ff_states] {
         set id [ff_leak_id $cell $state]
-        lappend saved "i(vdd_$id)" "i(vhi_$id)"
         lappend measures $id.i "i(vdd_$id) + i(vhi_$id)"
-        foreach {name probe} [ff_leak_probes $flop $id] {
-          lappend saved "v($probe)"
-          lappend measures $id.v.$name "v($probe)"
-        }
+        foreach {name probe} [ff_leak_probes $flop $id] { lappend measures $id.v.$name "v($probe)" }
       }
     }
-    lappend deck "source flops.cir" "save [join $saved]" op
-    foreach {key measure} $measures {
-      lappend deck "let m[incr count] = $measure" "echo \"@m $key \$&m$count\""
-      lappend expected $key
-    }
-    lappend deck "destroy all" remcirc
+    lappend deck {*}[op_lines flops.cir $measures count expected]
   }
 
   set conditional [dict create]
