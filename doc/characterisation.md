@@ -44,13 +44,13 @@ Tables are 5 input slews by 5 loads, spaced logarithmically over 0.0186 to 2.5 n
 
 A transient starts from the operating point and carries one rising input edge at 0.05 ns and one falling edge half a window later. The input is a straight ramp from rail to rail over the slew divided by 0.6, so that its 20 to 80 % time is the table's slew. The half window is the ramp plus ten expected output time constants plus the cell's own allowance (0.2 ns, and 0.4 ns for the two adders of CMP42_X1), where the time constant is the cell's drive from scripts/char/cells.tcl, times the corner's slow factor from scripts/char/corners.tcl, times the load plus 5 fF. The maximum time step is a tenth of that time constant, with `.options trtol=1`. Every output must start and end each half within 1 % of VDD of the rail that its function gives, or the session fails, so a drive set too low stops the run and never yields a table from an unsettled edge.
 
-A side state that is needed for its rising edge alone runs the first half only. A falling edge always follows a rising edge at the same slew, because the charge that the rising edge leaves on internal nodes moves the falling delay: FA_X1 run with each falling edge from an operating point with the input high gave falling-input delays up to 5 % apart from those of the full runs (tt, a copy of the session). For the same reason every transient starts from its own operating point, and no two points share a transient.
+A side state that is needed for its rising edge alone runs the first half only. One that is needed for its falling edge alone runs a rising edge on the fastest slew with its own half window first, and then the falling edge with the half window of its slew. A falling edge always follows a rising edge, because the charge that the rising edge leaves on internal nodes moves the falling delay: FA_X1 run with each falling edge from an operating point with the input high gave falling-input delays up to 5 % apart from those of the full runs, while a rising edge on the fastest slew in place of one on the falling edge's own slew moved them by at most 0.36 % and the half's supply energy by at most 1.0 % (pin A, 48 points at tt, copies of the session). For the same reason every transient starts from its own operating point, and no two points share a transient.
 
 The step was chosen on an earlier form of session.tcl (commit 58f40af), which ran all fixtures of a corner in one transient with the step of the fastest. INV_X1 and sg13g2_inv_1 were run at tt with its step replaced, against a run at a hundredth of the smaller of ramp and time constant. With a tenth of the time constant and `trtol=1`, every delay and slew agreed within 1 %, and the internal energy within 6 % at one point (0.734 ns, 300 fF) and within 1 % elsewhere. With the default truncation error and twice as fine a step, the internal energy at 0.216 ns and 300 fF was 12 % off, and a step of a fiftieth of the larger of ramp and time constant left slews at 2.5 ns up to 6 % off. A step of a hundredth or a two-hundredth of the ramp, where that exceeds the tenth of the time constant, left FA_X1's output slews at 2.5 ns and 1 fF 70 and 19 % off the runs with the tenth (copies of the session at tt), and was not taken.
 
 ## Side states
 
-A fixture's side states are the vectors of the other inputs in which the pin moves at least one of its outputs. Its groups are the outputs and senses that the pin drives, each with the side states in which it does so. A group with one side state takes its tables from that state. Where a group has several, the session ranks them before it runs the tables. Each state of such a group is run with both edges at two grid points (0.06333 ns with 4.162 fF, and 0.7342 ns with 72.08 fF), which are points of its own tables too, and for each input edge the state with the largest sum of delays is kept. The choice is made inside the session in ngspice's control language, because the tables are run in the same session. A state's tables are then run wherever a group holds it alone or kept it: with both edges where it was kept for a falling input, and with the rising edge alone where it was kept only for a rising one. Each table entry thus comes from the slowest side state of its edge. The Tcl reader checks every choice against the delays that the session printed, and stops where ngspice kept a state that was not the slowest.
+A fixture's side states are the vectors of the other inputs in which the pin moves at least one of its outputs. Its groups are the outputs and senses that the pin drives, each with the side states in which it does so. A group with one side state takes its tables from that state. Where a group has several, the session ranks them before it runs the tables. Each state of such a group is run with both edges at two grid points (0.06333 ns with 4.162 fF, and 0.7342 ns with 72.08 fF), which are points of its own tables too, and for each input edge the state with the largest sum of delays is kept. The choice is made inside the session in ngspice's control language, because the tables are run in the same session. A state's tables are then run wherever a group holds it alone or kept it: with both edges where it was kept for both, and with one edge alone where it was kept only for that edge. Each table entry thus comes from the slowest side state of its edge. The Tcl reader checks every choice against the delays that the session printed, and stops where ngspice kept a state that was not the slowest.
 
 For a cell whose output is not unate in a pin (XOR2_X1, XNOR2_X1, HA_X1 S, FA_X1 S, CMP42_X1 SUM and CARRY), each related pin gets its timing groups for each sense of the arc, each with a `when`. A sense with one side state (XOR2_X1) gets one group that names it. A sense with several gets two groups:
 
