@@ -458,29 +458,27 @@ proc bracket_start {rule plan limits} {
   }}
   switch $kind {
     plain {
-      set center [apply $get $limits [lindex $rule 1]]
+      set operands [list [apply $get $limits [lindex $rule 1]]]
+      set center [lindex $operands 0]
       set half $bracket_plain
     }
     extrapolate {
       lassign $rule - previous before num den
-      set last [apply $get $limits $previous]
-      set first [apply $get $limits $before]
-      if {[string is integer -strict $last] && [string is integer -strict $first]} {
-        set center [expr {$last + int(floor(double(($last - $first) * $num) / $den + 0.5))}]
-      } else {
-        set center "$last + floor((($last - $first) * $num) / $den + 0.5)"
-      }
+      set operands [list [apply $get $limits $previous] [apply $get $limits $before]]
+      lassign $operands last first
+      set center "$last + floor((($last - $first) * $num) / $den.0 + 0.5)"
       set half $bracket_predicted
     }
     parallelogram {
-      lassign [lmap point [lrange $rule 1 3] { apply $get $limits $point }] side across corner
-      if {[string is integer -strict $side] && [string is integer -strict $across] && [string is integer -strict $corner]} {
-        set center [expr {$side + $across - $corner}]
-      } else {
-        set center "$side + $across - $corner"
-      }
+      set operands [lmap point [lrange $rule 1 3] { apply $get $limits $point }]
+      lassign $operands side across corner
+      set center "$side + $across - $corner"
       set half $bracket_predicted
     }
+  }
+  # limits from a replay give a number, limit names an expression for ngspice
+  if {[llength [lmap operand $operands { expr {[string is integer -strict $operand] ? [continue] : $operand} }]] == 0} {
+    set center [expr "int($center)"]
   }
   set least [dict get $plan least]
   if {[string is integer -strict $center]} {

@@ -404,9 +404,11 @@ proc needed {fixture k edge {choices ""}} {
   join $terms " | "
 }
 
-# an operating point of one circuit, saving only the vectors that its measures, {key expression}, read
-proc op_lines {circuit measures countVar expectedVar} {
+# an operating point of one circuit, written from its lines, saving only the vectors that its
+# measures, {key expression}, read
+proc op_lines {run_dir circuit text measures countVar expectedVar} {
   upvar $countVar count $expectedVar expected
+  write_file [file join $run_dir $circuit] "[join $text \n]\n"
   set saved [lsort -unique [regexp -all -inline {[iv]\([^)]*\)} [dict values $measures]]]
   set lines [list "source $circuit" "save [join $saved]" op]
   foreach {key measure} $measures {
@@ -440,18 +442,15 @@ proc write_session {corner_name cells netlist_dir run_dir} {
 
   # leakage of every combinational vector in one operating point, and of every flip-flop state in another
   if {[llength $leakage]} {
-    write_file [file join $run_dir leakage.cir] \
-      "[join [leakage_circuit $leakage $corner [dict values $netlists] [array get ports]] \n]\n"
     set measures {}
     foreach fixture $leakage {
       set id [item_id $fixture]
       lappend measures $id.i "i(vdd_$id) + i(vhi_$id)"
     }
-    lappend deck {*}[op_lines leakage.cir $measures count expected]
+    set text [leakage_circuit $leakage $corner [dict values $netlists] [array get ports]]
+    lappend deck {*}[op_lines $run_dir leakage.cir $text $measures count expected]
   }
   if {[llength $sequential]} {
-    write_file [file join $run_dir flops.cir] \
-      "[join [flop_leakage_circuit $sequential $corner [dict values $netlists] [array get ports]] \n]\n"
     set measures {}
     foreach cell $sequential {
       set flop [ff_info $cell]
@@ -461,7 +460,8 @@ proc write_session {corner_name cells netlist_dir run_dir} {
         foreach {name probe} [ff_leak_probes $flop $id] { lappend measures $id.v.$name "v($probe)" }
       }
     }
-    lappend deck {*}[op_lines flops.cir $measures count expected]
+    set text [flop_leakage_circuit $sequential $corner [dict values $netlists] [array get ports]]
+    lappend deck {*}[op_lines $run_dir flops.cir $text $measures count expected]
   }
 
   set conditional [dict create]
