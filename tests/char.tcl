@@ -138,6 +138,18 @@ case "max_of: largest first and largest last" {
   same [max_of {0.1 0.5 0.9}] 0.9
 }
 
+case "time_step: a tenth of the time constant where it exceeds a 600th of the ramp, and the reverse" {
+  near [time_step 0.06 1.2] 0.006
+  near [time_step 0.06 4.2] 0.007
+  near [time_step 0.06 3.6] 0.006
+  near [time_step 0.006 0.06] 0.0006
+}
+
+case "time_step: never below 0.5 ps" {
+  near [time_step 0.001 0.03] 0.0005
+  near [time_step 0.0049 0.29] 0.0005
+}
+
 fails "index_of_max: an empty list" "no values to pick from" { index_of_max {} }
 fails "index_of_min: an empty list" "no values to pick from" { index_of_min {} }
 fails "max_of: an empty list" "no values to pick from" { max_of {} }

@@ -1,6 +1,7 @@
 # functions in Liberty syntax with ! & | ^ and parentheses
 # drive is the expected output resistance at tt in kohm, which sets the transient length, inner the
-# time in ns that the cell's own stages take beyond it (0.2 where not given), and options ngspice
+# time in ns that the cell's own stages take beyond it at tt (0.2 where not given), both scaled by the
+# corner's slow factor, and options ngspice
 # options of the cell's own transients
 # latches name each latch's storage nodes with their polarity to its content, for the leakage
 # operating point
@@ -23,7 +24,7 @@ set cell_table {
     ff {clock CLK data D state IQ inverse IQN latches {master {m 1 mb 0} slave {s 0 sb 1}}}
   }
   CMP42_X1 {
-    function "X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT), COUT = maj(X1, X2, X3)" footprint cmp42 drive 6 inner 0.4
+    function "X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT), COUT = maj(X1, X2, X3)" footprint cmp42 drive 6 inner 0.5
     inputs {X1 X2 X3 X4 CIN}
     outputs {
       SUM {X1 ^ X2 ^ X3 ^ X4 ^ CIN}

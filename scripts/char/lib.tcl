@@ -14,6 +14,13 @@ proc log_points {low high count} {
 proc slew_index {} { log_points 0.0186 2.5 5 }
 proc load_index {} { log_points 0.001 0.3 5 }
 
+# transients last this many expected output time constants past the ramp and the cell's own stages,
+# and step at most a tenth of one, or a 600th of the input ramp where that is longer; against runs at
+# a quarter of the step and with 20 time constants, the tables moved by at most 2 % or 1 ps, as the
+# Characterisation page gives under Time
+set settle_constants 7
+proc time_step {constant ramp} { expr {max(0.0005, $constant / 10, $ramp / 600)} }
+
 # setup, hold and pulse width on the kit's own constraint grid
 proc constraint_index {} { list 0.0186 0.51636 1.263 2.5074 }
 

@@ -47,16 +47,17 @@ proc ramp_of {slew} { expr {$slew / 0.6} }
 
 # time for an output to settle through a load, and for a latch to settle inside the cell, in ns
 proc ff_settle {cell corner load} {
+  global settle_constants
   set drive [dict get [cell_info $cell] drive]
   set slow [dict get $corner slow]
-  expr {10 * $drive * $slow * ($load + 0.005) + 0.3 * $slow + 0.2}
+  expr {$settle_constants * $drive * $slow * ($load + 0.005) + 0.3 * $slow + 0.2}
 }
 
 proc ff_inner {corner} { expr {0.3 * [dict get $corner slow]} }
 
-proc ff_step {cell corner load} {
+proc ff_step {cell corner load {ramp 0}} {
   set drive [dict get [cell_info $cell] drive]
-  expr {max(0.0005, $drive * [dict get $corner slow] * ($load + 0.005) / 10)}
+  time_step [expr {$drive * [dict get $corner slow] * ($load + 0.005)}] $ramp
 }
 
 # a piecewise-linear source from its start level and edges {50 % time, full ramp, level}, levels 0 or 1
@@ -132,7 +133,7 @@ proc ff_table_plan {cell corner slew load} {
   set stop [expr {$t2 + $rc / 2 + $settle}]
   dict create t1 $t1 t2 $t2 fall2 $fall2 stop $stop rc $rc r0 $r0 load $load \
     clock [list [list $start $r0 1] [list $fall1 $r0 0] [list $t1 $rc 1] [list $fall2 $r0 0] [list $t2 $rc 1]] \
-    data [list [list $data1 $r0 1] [list $data2 $r0 0]] step [ff_step $cell $corner $load]
+    data [list [list $data1 $r0 1] [list $data2 $r0 0]] step [ff_step $cell $corner $load $rc]
 }
 
 # one run measures every output of the set; reference runs keep the judged output's delays for the searches
@@ -205,7 +206,7 @@ proc ff_pin_plan {cell corner kind level i} {
     lappend data [list $edge1 $ramp 1] [list $edge2 $ramp 0]
   }
   dict create clock $clock data $data data_start $data_start edge1 $edge1 edge2 $edge2 ramp $ramp \
-    stop [expr {$edge2 + $ramp / 2 + $settle}] step [ff_step $cell $corner $load] load $load
+    stop [expr {$edge2 + $ramp / 2 + $settle}] step [ff_step $cell $corner $load $ramp] load $load
 }
 
 proc ff_pin_lines {cell corner flop kind level i key countVar} {

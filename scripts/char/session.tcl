@@ -169,18 +169,19 @@ proc fixture_circuit {fixture corner netlist ports} {
   lappend lines "xdut [cell_nodes $cell $ports $map] $cell" .end
 }
 
-# window of one transient, in ns; inner is the cell's allowance for its own stages
+# window of one transient, in ns; inner is the cell's allowance for its own stages at tt
 proc window {cell corner slew load} {
+  global settle_constants
   set info [cell_info $cell]
   set drive [dict get $info drive]
-  set inner [expr {[dict exists $info inner] ? [dict get $info inner] : 0.2}]
-  set constant [expr {$drive * [dict get $corner slow] * ($load + 0.005)}]
+  set slow [dict get $corner slow]
+  set inner [expr {([dict exists $info inner] ? [dict get $info inner] : 0.2) * $slow}]
+  set constant [expr {$drive * $slow * ($load + 0.005)}]
   set ramp [expr {$slew / 0.6}]
   set t1 0.05
-  set half [expr {$ramp + 10 * $constant + $inner}]
+  set half [expr {$ramp + $settle_constants * $constant + $inner}]
   set t2 [expr {$t1 + $half}]
-  dict create ramp $ramp t1 $t1 t2 $t2 stop [expr {$t2 + $half}] \
-    step [expr {max(0.0005, $constant / 10)}]
+  dict create ramp $ramp t1 $t1 t2 $t2 stop [expr {$t2 + $half}] step [time_step $constant $ramp]
 }
 
 # one transient runs a side state at one grid point from the operating point, with both input edges,

@@ -6,7 +6,7 @@ Q and QN take D at the rising edge of CLK. The cell is 20 sites wide, 32.26 um2,
 
 | Pin | Direction | Function | Capacitance at tt (fF) | Capacitance at ss (fF) |
 |---|---|---|---|---|
-| D | input | data | 1.59 | 1.55 |
+| D | input | data | 1.59 | 1.54 |
 | CLK | input | clock, rising edge | 2.10 | 2.03 |
 | Q | output | stored D | | |
 | QN | output | inverse of the stored D | | |
@@ -17,18 +17,18 @@ Delays run from 50 % of the rising CLK edge to 50 % of the output, slews from 20
 
 | Corner | Output | CLK slew (ps) | Load (fF) | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| tt | Q | 18.6 | 1.00 | 208.9 | 235.4 | 45.7 | 65.9 | 37.27 |
-| tt | Q | 215.6 | 17.32 | 361.1 | 395.7 | 126.6 | 124.1 | 37.08 |
-| tt | Q | 2500.0 | 300.00 | 1658.6 | 1517.5 | 1532.7 | 1074.2 | 53.24 |
-| tt | QN | 18.6 | 1.00 | 271.1 | 237.0 | 24.7 | 17.5 | 37.27 |
-| tt | QN | 215.6 | 17.32 | 413.1 | 367.7 | 97.7 | 70.0 | 37.20 |
-| tt | QN | 2500.0 | 300.00 | 1754.8 | 1425.9 | 1509.2 | 1052.6 | 46.05 |
-| ss | Q | 18.6 | 1.00 | 342.4 | 382.9 | 71.6 | 104.9 | 29.89 |
-| ss | Q | 215.6 | 17.32 | 545.2 | 603.2 | 197.1 | 201.6 | 29.67 |
-| ss | Q | 2500.0 | 300.00 | 2544.6 | 2392.5 | 2371.6 | 1792.2 | 34.70 |
-| ss | QN | 18.6 | 1.00 | 443.0 | 389.8 | 39.2 | 28.8 | 29.89 |
-| ss | QN | 215.6 | 17.32 | 629.3 | 560.9 | 152.0 | 116.1 | 29.75 |
-| ss | QN | 2500.0 | 300.00 | 2680.2 | 2268.3 | 2337.5 | 1759.4 | 31.28 |
+| tt | Q | 18.6 | 1.00 | 208.9 | 235.4 | 45.7 | 65.9 | 37.25 |
+| tt | Q | 215.6 | 17.32 | 361.1 | 395.7 | 126.6 | 124.1 | 37.07 |
+| tt | Q | 2500.0 | 300.00 | 1657.1 | 1517.4 | 1532.7 | 1074.2 | 53.19 |
+| tt | QN | 18.6 | 1.00 | 271.1 | 237.0 | 24.7 | 17.5 | 37.25 |
+| tt | QN | 215.6 | 17.32 | 413.1 | 367.7 | 97.7 | 70.0 | 37.19 |
+| tt | QN | 2500.0 | 300.00 | 1754.8 | 1421.4 | 1509.2 | 1053.0 | 45.91 |
+| ss | Q | 18.6 | 1.00 | 342.4 | 382.9 | 71.6 | 104.9 | 29.90 |
+| ss | Q | 215.6 | 17.32 | 545.2 | 603.2 | 197.1 | 201.6 | 29.65 |
+| ss | Q | 2500.0 | 300.00 | 2544.7 | 2392.5 | 2371.6 | 1792.2 | 34.70 |
+| ss | QN | 18.6 | 1.00 | 443.0 | 389.8 | 39.2 | 28.8 | 29.90 |
+| ss | QN | 215.6 | 17.32 | 629.3 | 560.9 | 152.0 | 116.1 | 29.73 |
+| ss | QN | 2500.0 | 300.00 | 2680.2 | 2268.5 | 2337.5 | 1759.4 | 31.27 |
 
 ## Setup, hold and pulse width
 
@@ -74,7 +74,7 @@ At tt and the middle of the tables (215.6 ps slews, 17.32 fF on Q), with setup a
 
 | Cell | Area (um2) | Clock to Q rise (ps) | Clock to Q fall (ps) | Setup (ps) | Hold (ps) | Toggle energy (fJ) | Clock energy (fJ) |
 |---|---|---|---|---|---|---|---|
-| DFF_X1 | 32.26 | 361.1 | 395.7 | 112.5 | -41.2 | 37.08 | 18.14 |
-| sg13g2_dfrbpq_1 | 48.99 | 254.4 | 258.5 | 245.0 | -108.8 | 45.63 | 21.68 |
+| DFF_X1 | 32.26 | 361.1 | 395.7 | 112.5 | -41.2 | 37.07 | 18.14 |
+| sg13g2_dfrbpq_1 | 48.99 | 254.4 | 258.5 | 245.0 | -108.8 | 45.62 | 21.67 |
 
 Written by scripts/char/datasheet.tcl from the tt and ss Liberty that scripts/char/session.tcl characterised with ngspice-45 on the netlists of `signoff extract`.
