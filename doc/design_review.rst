@@ -231,8 +231,8 @@ These findings come from the review of the macro plan in the Design review of th
    * - M4
      - Characterisation of the remaining cells overruns its budget. DFF_X1 took about 528 of the 704 s of the tt session at 0ba4cf0, and CMP42_X1 has about 37 groups against FA_X1's 15, so tt would reach 16 to 21 minutes.
      - medium
-     - The kit's 4 by 4 constraint grid with bracketed searches, leakage by operating point, the kit's cells only at the points that the comparison reads, a cell's outputs sharing their transients, and the budget checked on a stand-in of CMP42_X1 made of two FA_X1 netlists (Characterisation, Time).
-     - In the run of ``bash .ci/run`` on a clean clone of commit f6c2395 (two cores, empty HOME), ``make -j2 models`` took 201 s against 1249 s at 0ba4cf0, and the tt session 193.8 s against 704 s. Signoff's liberty and arcs checks pass every drawn cell at tt and ss, and its faults check still catches DFF_X1's halved clock-to-output tables. Two runs of ``make standin`` on the same code project the whole library to 12.4 and 13.7 minutes per corner at tt against 12 (Characterisation, Time), a gap that stays open on signoff/pending. tests/test_search.sh and tests/test_char.sh hold the bracket, widening and operating-point cases.
+     - The kit's 4 by 4 constraint grid with bracketed searches, leakage by operating point, the kit's cells only at the points that the comparison reads, a cell's outputs sharing their transients, windows of seven output time constants with a step of at least a 600th of the ramp, and the budget checked on a stand-in of CMP42_X1 made of two FA_X1 netlists (Characterisation, Time).
+     - In the run of ``bash .ci/run`` on a clean clone of commit 70e6e99 (two cores, empty HOME), ``make -j2 models`` took 215 s against 1249 s at 0ba4cf0, and the tt session 198.7 s against 704 s. Signoff's liberty and arcs checks pass every drawn cell at tt and ss, and its faults check still catches DFF_X1's halved clock-to-output tables. ``make standin`` on this code projects the whole library to 11.3 minutes per corner at tt alone and 11.8 minutes beside three other sessions, and the session itself took 674.1 s there against 784.2 s for the code of commit 60ddea8 beside it (Characterisation, Time). Against a quarter of the step and against 20 time constants, delays, slews and flip-flop limits stayed within the larger of 2 % and 1 ps. tests/test_search.sh and tests/test_char.sh hold the bracket, widening, operating-point and time-step cases.
    * - M5
      - TEST reaches the samplers about 0.2 ns before their clock, so a word switched at a sampling edge is partly captured, and the self test compared COUNT with popcount(TEST) while COUNT is popcount(TEST ^ m).
      - medium

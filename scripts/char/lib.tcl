@@ -16,8 +16,8 @@ proc load_index {} { log_points 0.001 0.3 5 }
 
 # transients last this many expected output time constants past the ramp and the cell's own stages,
 # and step at most a tenth of one, or a 600th of the input ramp where that is longer; against runs at
-# a quarter of the step and with 20 time constants, the tables moved by at most 2 % or 1 ps, as the
-# Characterisation page gives under Time
+# a quarter of the step and with 20 time constants, delays, slews and flip-flop limits stayed within
+# the larger of 2 % and 1 ps (Characterisation, Time)
 set settle_constants 7
 proc time_step {constant ramp} { expr {max(0.0005, $constant / 10, $ramp / 600)} }
 

@@ -42,11 +42,11 @@ Tables are 5 input slews by 5 loads, spaced logarithmically over 0.0186 to 2.5 n
 | input slew (ns) | 0.0186, 0.06333, 0.2156, 0.7342, 2.5 |
 | load (pF) | 0.001, 0.004162, 0.01732, 0.07208, 0.3 |
 
-A transient starts from the operating point and carries one rising input edge at 0.05 ns and one falling edge half a window later. The input is a straight ramp from rail to rail over the slew divided by 0.6, so that its 20 to 80 % time is the table's slew. The half window is the ramp plus ten expected output time constants plus the cell's own allowance (0.2 ns, and 0.4 ns for the two adders of CMP42_X1), where the time constant is the cell's drive from scripts/char/cells.tcl, times the corner's slow factor from scripts/char/corners.tcl, times the load plus 5 fF. The maximum time step is a tenth of that time constant, with `.options trtol=1`. Every output must start and end each half within 1 % of VDD of the rail that its function gives, or the session fails, so a drive set too low stops the run and never yields a table from an unsettled edge.
+A transient starts from the operating point and carries one rising input edge at 0.05 ns and one falling edge half a window later. The input is a straight ramp from rail to rail over the slew divided by 0.6, so that its 20 to 80 % time is the table's slew. The half window is the ramp plus seven expected output time constants plus the cell's own allowance (0.2 ns, and 0.5 ns for the two adders of CMP42_X1, times the corner's slow factor), where the time constant is the cell's drive from scripts/char/cells.tcl, times the corner's slow factor from scripts/char/corners.tcl, times the load plus 5 fF. The maximum time step is a tenth of that time constant, or a 600th of the ramp where that is longer, with `.options trtol=1`. Every output must start and end each half within 1 % of VDD of the rail that its function gives, or the session fails, so a drive set too low stops the run and never yields a table from an unsettled edge.
 
 A side state that is needed for its rising edge alone runs the first half only. One that is needed for its falling edge alone runs a rising edge on the fastest slew with its own half window first, and then the falling edge with the half window of its slew. A falling edge always follows a rising edge, because the charge that the rising edge leaves on internal nodes moves the falling delay: FA_X1 run with each falling edge from an operating point with the input high gave falling-input delays up to 5 % apart from those of the full runs, while a rising edge on the fastest slew in place of one on the falling edge's own slew moved them by at most 0.36 % and the half's supply energy by at most 1.0 % (pin A, 48 points at tt, copies of the session). For the same reason every transient starts from its own operating point, and no two points share a transient.
 
-The step was chosen on an earlier form of session.tcl (commit 58f40af), which ran all fixtures of a corner in one transient with the step of the fastest. INV_X1 and sg13g2_inv_1 were run at tt with its step replaced, against a run at a hundredth of the smaller of ramp and time constant. With a tenth of the time constant and `trtol=1`, every delay and slew agreed within 1 %, and the internal energy within 6 % at one point (0.734 ns, 300 fF) and within 1 % elsewhere. With the default truncation error and twice as fine a step, the internal energy at 0.216 ns and 300 fF was 12 % off, and a step of a fiftieth of the larger of ramp and time constant left slews at 2.5 ns up to 6 % off. A step of a hundredth or a two-hundredth of the ramp, where that exceeds the tenth of the time constant, left FA_X1's output slews at 2.5 ns and 1 fF 70 and 19 % off the runs with the tenth (copies of the session at tt), and was not taken.
+The step was chosen on an earlier form of session.tcl (commit 58f40af), which ran all fixtures of a corner in one transient with the step of the fastest. INV_X1 and sg13g2_inv_1 were run at tt with its step replaced, against a run at a hundredth of the smaller of ramp and time constant. With a tenth of the time constant and `trtol=1`, every delay and slew agreed within 1 %, and the internal energy within 6 % at one point (0.734 ns, 300 fF) and within 1 % elsewhere. With the default truncation error and twice as fine a step, the internal energy at 0.216 ns and 300 fF was 12 % off, and a step of a fiftieth of the larger of ramp and time constant left slews at 2.5 ns up to 6 % off. A step of a hundredth or a two-hundredth of the ramp, where that exceeds the tenth of the time constant, left FA_X1's output slews at 2.5 ns and 1 fF 70 and 19 % off the runs with the tenth (copies of the session at tt), and was not taken. A 600th of the ramp was taken later, with seven time constants in place of ten, for time (Time).
 
 ## Side states
 
@@ -142,7 +142,7 @@ Each search steps on a lattice of 1.25 ps. It first runs both ends of a starting
 
 The square-root prediction was chosen from DFF_X1's limits at tt, which grow about as the square root of the slew: it predicted the third and fourth points of its first rows and columns within 8 steps, where a prediction linear in the slew was up to 88 steps off. A bracket whose passing end fails is moved up, its failing end becoming the lower end and its width doubled, and one whose failing end passes is moved down in the same way. A search may widen its bracket 5 times. One that still has not bracketed its limit, or a pulse-width search whose least value passes, prints an error and stops the session. The steps run inside the session in ngspice's control language, and each prints its point, the time at which it judged Q and the three voltages. The Tcl reader repeats every search from these figures and from the limits that it found before, and stops where ngspice stepped, widened or ended elsewhere.
 
-The clock edge of a step is placed from the step's own time x, so that the data edge of a setup step starts after the loading pulse and the captured level of a hold step arrives at least half of each ramp plus 0.4 ns times the slow factor before the clock. The transient ends 10 output time constants plus 0.3 ns times the slow factor plus 0.2 ns after the later of the last edge and the time at which Q is judged. The largest time step of a search is 15 ps, or the clock-to-output runs' own where that is larger, because a search judges only when and where Q crosses. Against the runs' own step (3 ps at tt, 6 ps at ss), 13 of DFF_X1's 80 limits moved at tt, by at most 10 ps and 0.61 ps on average, and 13 of 80 at ss, by at most 10 ps and 0.81 ps on average, each within one final bracket, and DFF_X1 took 14 % less time than with 10 ps (copies of the session at tt and ss, run side by side, on the netlists of commit 28b1c4a).
+The clock edge of a step is placed from the step's own time x, so that the data edge of a setup step starts after the loading pulse and the captured level of a hold step arrives at least half of each ramp plus 0.4 ns times the slow factor before the clock. The transient ends 7 output time constants plus 0.3 ns times the slow factor plus 0.2 ns after the later of the last edge and the time at which Q is judged. The largest time step of a search is 15 ps, or the clock-to-output runs' own where that is larger, because a search judges only when and where Q crosses. Against the runs' own step (3 ps at tt, 6 ps at ss), 13 of DFF_X1's 80 limits moved at tt, by at most 10 ps and 0.61 ps on average, and 13 of 80 at ss, by at most 10 ps and 0.81 ps on average, each within one final bracket, and DFF_X1 took 14 % less time than with 10 ps (copies of the session at tt and ss, run side by side, on the netlists of commit 28b1c4a).
 
 ### Leakage
 
@@ -167,28 +167,35 @@ The Liberty cell holds an `ff (IQ, IQN)` group clocked on CLK with next state D,
 
 ## Time
 
-A corner of the whole library is budgeted at 12 minutes on one core, so that tt and ss side by side and then the kit's points fit the 15 minutes of CI's characterisation step. Each session prints, for every cell, its timing groups, its transients and the seconds from its first to its last run, as ngspice's elapsed time gives them. In the run of `bash .ci/run` on a clean clone of commit f6c2395 (two cores, empty HOME):
+A corner of the whole library is budgeted at 12 minutes on one core, so that tt and ss side by side and then the kit's points fit the 15 minutes of CI's characterisation step. Each session prints, for every cell, its timing groups, its transients and the seconds from its first to its last run, as ngspice's elapsed time gives them. In the run of `bash .ci/run` on a clean clone of commit 70e6e99 (two cores, empty HOME):
 
 | Cell | Groups | Transients at tt | Seconds at tt | Transients at ss | Seconds at ss |
 |---|---|---|---|---|---|
-| INV_X1 | 1 | 25 | 0.9 | 25 | 0.7 |
-| XOR2_X1 | 4 | 100 | 9.2 | 100 | 7.1 |
-| FA_X1 | 15 | 300 | 89.1 | 300 | 67.5 |
-| DFF_X1 | 5 | 436 | 92.8 | 462 | 105.6 |
+| INV_X1 | 1 | 25 | 0.9 | 25 | 0.8 |
+| XOR2_X1 | 4 | 100 | 10.6 | 100 | 9.2 |
+| FA_X1 | 15 | 300 | 87.2 | 300 | 73.6 |
+| DFF_X1 | 5 | 436 | 97.3 | 462 | 116.9 |
 | TAP, FILL | 0 | 0 | 0 | 0 | 0 |
-| leakage operating points | | | 1.8 | | 2.2 |
-| whole session | | 861 | 193.8 | 887 | 183.3 |
+| leakage operating points | | | 2.5 | | 2.4 |
+| whole session | | 861 | 198.7 | 887 | 203.0 |
 
-The session of the kit's cells at tt took 12.9 s: sg13g2_inv_1 1 group and 12 transients in 0.4 s, sg13g2_xor2_1 4 groups and 48 transients in 2.7 s, and sg13g2_dfrbpq_1 3 groups and 41 transients in 8.5 s.
+The session of the kit's cells at tt took 10.8 s: sg13g2_inv_1 1 group and 12 transients in 0.3 s, sg13g2_xor2_1 4 groups and 48 transients in 2.2 s, and sg13g2_dfrbpq_1 3 groups and 41 transients in 7.5 s. The run of commit f6c2395, on the code before the cut below, took 193.8 s at tt and 183.3 s at ss, so this run was no faster. FA_X1 alone on one core, on the code before the cut and on this code in turn, took 75.9, 64.6, 87.5 and 73.2 s: each run on this code was 15 % faster than the one before it, and the machine slowed by 15 % between the pairs.
 
-The budget of the whole library was checked before CMP42_X1 is drawn, on a stand-in made of two FA_X1 netlists from `signoff extract` wired as a 4:2 compressor (tests/cases/char/CMP42_X1_standin.spice, which `make standin` puts behind the extracted FA_X1). Its outputs share their transients, and its pins have 16 side states each, so every state is ranked and a pin keeps 5 to 11 of them for its tables. Its transients start from operating points that needed gmin stepping in three of the four side states tried, so its entry in scripts/char/cells.tcl skips the first Newton pass (`noopiter`), which saved 5 % of its time in two copies of the session run side by side. `make standin` ran the library's cells and the stand-in in one tt session twice on the code of commit f6c2395, first on one core beside the CI run above and then alone:
+The budget of the whole library was checked before CMP42_X1 is drawn, on a stand-in made of two FA_X1 netlists from `signoff extract` wired as a 4:2 compressor (tests/cases/char/CMP42_X1_standin.spice, which `make standin` puts behind the extracted FA_X1). Its outputs share their transients, and its pins have 16 side states each, so every state is ranked and a pin keeps 5 to 11 of them for its tables. Its transients start from operating points that needed gmin stepping in three of the four side states tried, so its entry in scripts/char/cells.tcl skips the first Newton pass (`noopiter`), which saved 5 % of its time in two copies of the session run side by side. Its allowance is 0.5 ns, because its slowest arc takes 0.58 ns at the least slew and load, and with 0.4 ns a copy of the session with five time constants after the falling edge found SUM 0.037 V from its rail at the end of X2's falling half.
 
-| Cell | Groups | Transients | Seconds, beside CI | Seconds, alone |
+On the code of commit f6c2395, with ten time constants and a tenth of a time constant as the step, `make standin` ran the library's cells and the stand-in in one tt session in 692.0 s beside a CI run and in 769.1 s alone, which projected the whole library to 12.4 and 13.7 minutes. About 45 % of FA_X1's time went to the five points with the slowest slews and the least loads, where the ramp is long against the step, and a third of the rest to the time constants after each edge. The windows are now seven time constants long, the allowance is scaled by the corner's slow factor, and the step is a 600th of the ramp where that is longer than a tenth of the time constant. The same session on the code of commit 60ddea8 and on this code ran side by side, beside two reference sessions:
+
+| Cell | Groups | Transients | Seconds, 60ddea8 | Seconds, this code |
 |---|---|---|---|---|
-| INV_X1, XOR2_X1, FA_X1, DFF_X1 and the leakage operating points | 25 | 861 | 224 | 216 |
-| CMP42_X1 stand-in: 160 ranking runs with both edges, 552 table runs with both edges, 184 with the rising edge alone and 207 with the falling edge alone | 37 | 1103 | 467.5 | 553.0 |
-| whole session | 62 | 1964 | 692.0 | 769.1 |
+| INV_X1 | 1 | 25 | 0.6 | 0.6 |
+| XOR2_X1 | 4 | 100 | 7.0 | 5.7 |
+| FA_X1 | 15 | 300 | 83.1 | 61.1 |
+| DFF_X1 | 5 | 436 | 109.7 | 89.2 |
+| CMP42_X1 stand-in: 160 ranking runs with both edges, 552 table runs with both edges, 184 with the rising edge alone and 207 with the falling edge alone | 37 | 1103 | 570.9 | 503.6 |
+| whole session, with the leakage operating points | 62 | 1964 | 784.2 | 674.1 |
 
-The same session took 11 % longer alone than beside CI, and the stand-in 18 % longer, so the machine's speed varies by that much between runs. The cells not drawn yet are estimated from the first run: XNOR2_X1 as XOR2_X1 (100 transients, 11 s), HA_X1 with two pins of two side states each and the time of a transient between XOR2_X1's and FA_X1's (100 transients, 20 s), MAJ3_X1 with three pins of two side states each, ranked, at XOR2_X1's time (at most 150 transients, 16 s), DLY_X1 and BUF_X2 with one group each (25 transients each, 5 s together), and TIE with no arcs. The whole library so comes to about 744 s and 821 s, 12.4 and 13.7 minutes per corner at tt, against the budget of 12. The ss corner runs about 5 % faster, and the kit's session of 13 s runs on the core that ss leaves, so CI's characterisation step would take 12.5 to 13.8 minutes of its 15. The gap to 12 minutes is an open row of signoff/pending.
+`make standin` alone on this code took 642.7 s: INV_X1 0.6 s, XOR2_X1 7.4 s, FA_X1 52.9 s, DFF_X1 103.2 s and the stand-in 464.6 s. The machine's speed varies by 10 to 20 % between runs, so only runs side by side compare; the cut was 14 % of the session, 26 % of FA_X1 and 12 % of the stand-in. The cells not drawn yet are estimated at the rates of the run alone: XNOR2_X1 as XOR2_X1 (100 transients, 7 s), HA_X1 with two pins of two side states each at a rate between XOR2_X1's and FA_X1's (100 transients, 13 s), MAJ3_X1 with three pins of two side states each, ranked, at XOR2_X1's rate (at most 150 transients, 11 s), DLY_X1 and BUF_X2 with one group each (25 transients each, 4 s together), and TIE with no arcs. The whole library so comes to about 678 s alone and 709 s beside the other three sessions, 11.3 and 11.8 minutes per corner at tt, within the budget of 12.
+
+The two reference sessions ran INV_X1, XOR2_X1, FA_X1 and DFF_X1 at tt, one with a quarter of the step and no ramp term, and one with 20 time constants. Against both, every delay, slew and flip-flop limit of this code lay within the larger of 2 % and 1 ps (the largest share of that bound was 0.87, DFF_X1's CLK to Q rise at 0.733 ns and 300 fF), every pin capacitance within 0.4 %, and every pin energy within 1.4 % (0.012 fJ). The internal energy at 300 fF differed by up to 2.5 fJ (12 %) from the quarter step, at DFF_X1's QN fall at 0.733 ns, and the code of commit 60ddea8 differed by the same at the same point: at large loads the internal energy is a small difference between the supply energy and the 432 fJ of the load, and the step sets it to a few fJ.
 
 Before this form, the tt session of the six cells took 704 s and the kit's session 635 s (CI run at 0ba4cf0). The cuts were, in order of their share: the constraint grid of 4 by 4 points with bracketed searches in place of 5 by 5 with 8 fixed steps, and a 15 ps step for the searches (DFF_X1 from 1,038 transients to 436); the kit's cells at their comparison points alone (1,238 transients to 101); a cell's outputs in shared transients and ranking runs that are also points of the tables (FA_X1 from 461 transients to 300); runs with one edge alone for side states kept for that edge; and the flip-flops' leakage from an operating point.

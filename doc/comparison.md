@@ -25,10 +25,10 @@ FO4 delay and energy of each cell beside its kit counterpart are in the cell's d
 
 | Cell | Area (um2) | FO4 delay (ps) | Internal energy per cycle (fJ) |
 |---|---|---|---|
-| INV_X1 | 4.84 | 62.6 | 2.86 |
+| INV_X1 | 4.84 | 62.6 | 2.87 |
 | sg13g2_inv_1 | 5.44 | 61.5 | 3.47 |
-| XOR2_X1 | 11.29 | 230.5 | 14.41 |
-| sg13g2_xor2_1 | 14.52 | 192.5 | 14.83 |
+| XOR2_X1 | 11.29 | 230.5 | 14.38 |
+| sg13g2_xor2_1 | 14.52 | 192.4 | 14.83 |
 
 ## Flip-flop
 
@@ -36,11 +36,11 @@ DFF_X1 stands beside the kit's sg13g2_dfrbpq_1 with RESET_B held high, both from
 
 | Cell | Area (um2) | Clock to Q rise (ps) | Clock to Q fall (ps) | Setup (ps) | Hold (ps) | Toggle energy (fJ) | Clock energy (fJ) |
 |---|---|---|---|---|---|---|---|
-| DFF_X1 | 32.26 | 361.1 | 395.7 | 112.5 | -41.2 | 37.08 | 18.14 |
-| sg13g2_dfrbpq_1 | 48.99 | 254.4 | 258.5 | 245.0 | -108.8 | 45.63 | 21.68 |
+| DFF_X1 | 32.26 | 361.1 | 395.7 | 112.5 | -41.2 | 37.07 | 18.14 |
+| sg13g2_dfrbpq_1 | 48.99 | 254.4 | 258.5 | 245.0 | -108.8 | 45.62 | 21.67 |
 
 DFF_X1 takes 66 % of the kit cell's area and 81 % of its toggle energy, and its clock to Q is 42 % slower on a rising Q and 53 % slower on a falling one. The clock passes two inverters before the slave opens, and the slave's clocked inverter, which drives the Q inverter, is built of 0.30 um devices, so that the gap between the rows holds five wire heights (Row template, Cells on the template). QN is inverted from Q, which keeps both outputs out of the latch loops at the cost of one more stage on QN. Its setup at 516.4 ps is less than half the kit cell's.
 
 The characteriser's sg13g2_dfrbpq_1 agrees with the kit's own Liberty at 18.6 ps and 300 fF, a grid point of both, within 3 % in clock to Q and 0.5 % in slew, and its rise plus fall energy is 8 % lower (tests/test_kit.sh). Its setup and hold are the characteriser's and not the kit's. At 516.4 ps on both pins, a point of both constraint grids, its setup for a rising D is 245.0 ps against the kit's 185.9 ps, and its hold for a rising D -108.8 ps against -140.1 ps, because the characteriser takes the least time at which Q still leaves within 10 % of its settled delay. The kit's Liberty does not say how its own constraints were found.
 
-The clock-to-Q figures come from `make -j2 models` and `tests/test_kit.sh` in the run of `bash .ci/run` on a clean clone of commit 37a0b72, and are unchanged in the run of commit f6c2395, which gives the setup, hold and clock energy.
+The clock-to-Q figures come from `make -j2 models` and `tests/test_kit.sh` in the run of `bash .ci/run` on a clean clone of commit 37a0b72, and are unchanged in the run of commit 70e6e99, which gives the setup, hold and energies.
