@@ -2,8 +2,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON := $(or $(PYTHON_EXE),python3)
 
-CELLS := INV_X1 TAP FILL XOR2_X1 FA_X1 DFF_X1
-KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_dfrbpq_1
+CELLS := INV_X1 TAP FILL XOR2_X1 FA_X1 XNOR2_X1 HA_X1 MAJ3_X1 DFF_X1
+KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_xnor2_1 sg13g2_and2_1 sg13g2_a21oi_1 sg13g2_dfrbpq_1
 # extracted for the test of side-state ranking
 RANK_CELLS := sg13g2_a22oi_1
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef

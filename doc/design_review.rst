@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the review of the first plan, which were fixed in the plan before any cell was drawn. The second holds the cases of the second review of the plan, each of which held for the plan as written. The third holds faults found while building, the fourth the review of the characteriser, and the fifth the review of the macro plan. Each row names the test or run that covers it, or says that none exists yet and why. Open items are also rows of signoff/pending.
+The first table holds the findings of the review of the first plan, which were fixed in the plan before any cell was drawn. The second holds the cases of the second review of the plan, each of which held for the plan as written. The third holds faults found while building, the fourth the review of the characteriser, the fifth the review of the macro plan, and the sixth the review of the side-state groups of MAJ3_X1. Each row names the test or run that covers it, or says that none exists yet and why. Open items are also rows of signoff/pending.
 
 Review of the first plan
 ------------------------
@@ -238,3 +238,34 @@ These findings come from the review of the macro plan in the Design review of th
      - medium
      - Benches switch TEST at P's falling edges. The self test reads m with TEST = 0 first and checks popcount(w ^ m).
      - The encoder bench and the pvtmon_top self test from both initial states of P. None yet.
+
+Review of the side-state groups
+-------------------------------
+
+MAJ3_X1's pins drive Y in one sense from two side states (B&!C and !B&C for A). The plan gives a slow and a fast group only to outputs that are not unate. A first form of the change gave every pin and sense with several side states both groups. A reviewer with no part in it ran copies of the session on the extracted netlists at tt, read the groups' `when` conditions for every pin of sg13g2_a21oi_1, MAJ3_X1, FA_X1 and the CMP42_X1 stand-in, and timed MAJ3_X1 B in OpenSTA against ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Fault and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The first form decided a group's `when` and its fast group by one flag, so a sense of one side state lost its `when`, and the Liberty writer stopped on XOR2_X1 A ("drives Y with both senses, and its positive_unate group has no when"). No Liberty could be written.
+     - high
+     - A group takes a `when` and a fast group where its output is not unate in the pin, or where the cell's entry in scripts/char/cells.tcl asks for fast groups (MAJ3_X1) and the sense has several states.
+     - tests/char.tcl (a sum of one state per sense keeps its `when`; fast_groups splits MAJ3's unate groups, and the same cell without it does not); ``make models``.
+   * - G2
+     - Given to every unate group, fast groups raise the stand-in's CARRY to 16 groups against the plan's 14, COUT from 3 to 6 and FA_X1 from 15 to 18, and the stand-in took 522.4 s against 496.6 s side by side, about 12.3 minutes projected for the library against 12.
+     - medium
+     - Only MAJ3_X1 asks for them. FA_X1 CO, CMP42_X1 COUT and CARRY from X4 and CIN keep the slowest state alone, and the hold optimism that this leaves is a row of signoff/pending.
+     - tests/hand_groups.tcl runs both states of MAJ3_X1 A by hand against its two groups.
+   * - G3
+     - The fast state is the one with the least sum of both edges' delays, so in a group of three or more states the fast table can miss the fastest state of one edge. In the stand-in, X1 to SUM (negative sense, rising input, 63.3 ps and 4.16 fF) reads 524.7 ps where !X2&!X3&X4&!CIN gives 430.5 ps, and X4 to CARRY and X2 to COUT are 9 ps off at 0.734 ns and 72 fF. Hold analysis through these arcs is optimistic by that much.
+     - high
+     - None yet. It is a row of signoff/pending, and belongs to CMP42_X1.
+     - None yet.
+

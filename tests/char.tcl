@@ -656,6 +656,29 @@ case "plan_fixtures: FA_X1 measures S and CO together, four states for each pin"
   }
 }
 
+case "plan_fixtures: a sum of one side state per sense keeps its when, a unate carry has none" {
+  write_file $::work/HA_TEST.spice ".subckt HA_TEST A B S CO VDD VSS\nX0 S sb VSS VSS sg13_lv_nmos w=1u l=0.13u\nX1 CO cob VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+  dict set ::cell_table HA_TEST {function "S = A ^ B, CO = A & B" footprint ha drive 6 inputs {A B} outputs {S {A ^ B} CO {A & B}}}
+  set fixtures [plan_fixtures HA_TEST [dict create HA_TEST $::work/HA_TEST.spice]]
+  same [llength $fixtures] 2
+  foreach fixture $fixtures {
+    same [lmap group [dict get $fixture groups] { list [dict get $group output] [dict get $group sense] [llength [dict get $group states]] [dict get $group both] }] \
+      {{S positive_unate 1 1} {S negative_unate 1 1} {CO positive_unate 1 0}}
+  }
+}
+
+case "plan_fixtures: fast_groups splits a unate group of two side states, and the same cell without it does not" {
+  write_file $::work/MAJ_TEST.spice ".subckt MAJ_TEST A B C Y VDD VSS\nX0 Y n VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+  dict set ::cell_table MAJ_TEST {function "Y = !maj(A, B, C)" footprint maj3 drive 6 fast_groups 1 inputs {A B C} outputs {Y {!((A & B) | (C & (A | B)))}}}
+  foreach fixture [plan_fixtures MAJ_TEST [dict create MAJ_TEST $::work/MAJ_TEST.spice]] {
+    same [lmap group [dict get $fixture groups] { list [dict get $group sense] [llength [dict get $group states]] [dict get $group both] }] {{negative_unate 2 1}}
+  }
+  dict unset ::cell_table MAJ_TEST fast_groups
+  foreach fixture [plan_fixtures MAJ_TEST [dict create MAJ_TEST $::work/MAJ_TEST.spice]] {
+    same [lmap group [dict get $fixture groups] { list [dict get $group sense] [llength [dict get $group states]] [dict get $group both] }] {{negative_unate 2 0}}
+  }
+}
+
 case "output_sets: an output that drives a gate in the cell is measured alone" {
   write_file $::work/DFF_X1.spice ".subckt DFF_X1 D CLK Q QN VDD VSS\nX0 QN Q VSS VSS sg13_lv_nmos w=1u l=0.13u\nX1 Q s VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n"
   same [output_sets DFF_X1 $::work/DFF_X1.spice] {Q QN}

@@ -1,5 +1,5 @@
 #!/bin/bash
-# the testbench of rowblock against a popcount, on the netlist and on a copy with two carries swapped
+# the testbench of rowblock against a popcount, on the netlist and on a copy with a half adder's outputs swapped
 set -u
 cd "$(dirname "$0")/.."
 work=build/tests/rowblock
@@ -16,11 +16,11 @@ if ! simulate good blocks/rowblock/rowblock.v || ! grep -q "^rowblock: 256 words
   echo "the netlist should count every word"; cat "$work/good.txt"; status=1
 fi
 
-sed 's/\.CI(carry_2), \.S(sum_3), \.CO(carry_4)/.CI(carry_2), .S(carry_4), .CO(sum_3)/' blocks/rowblock/rowblock.v > "$work/swapped.v"
+sed 's/\.S(total\[1\]), \.CO(carry_5)/.S(carry_5), .CO(total[1])/' blocks/rowblock/rowblock.v > "$work/swapped.v"
 if cmp -s blocks/rowblock/rowblock.v "$work/swapped.v"; then
-  echo "the copy with swapped carries equals the netlist"; status=1
+  echo "the copy with swapped outputs equals the netlist"; status=1
 elif ! simulate swapped "$work/swapped.v" || ! grep -q "^rowblock: [0-9]* of 256 words failed" "$work/swapped.txt"; then
-  echo "the copy with swapped carries should fail"; cat "$work/swapped.txt"; status=1
+  echo "the copy with swapped outputs should fail"; cat "$work/swapped.txt"; status=1
 fi
 
 exit $status

@@ -17,30 +17,28 @@ module rowblock (clock, data, count);
   DFF_X1 data_reg_7 (.D(data[7]), .CLK(clock), .Q(held[7]), .QN());
 
   // weight 1
-  wire sum_0, sum_1, sum_2;
-  wire carry_0, carry_1, carry_2, carry_3;
+  wire sum_0, sum_1, sum_2, same_01;
+  wire carry_0, carry_1, carry_2, carry_2_n, carry_3;
   FA_X1 add_0 (.A(held[0]), .B(held[1]), .CI(held[2]), .S(sum_0), .CO(carry_0));
   FA_X1 add_1 (.A(held[3]), .B(held[4]), .CI(held[5]), .S(sum_1), .CO(carry_1));
-  FA_X1 add_2 (.A(sum_0), .B(sum_1), .CI(held[6]), .S(sum_2), .CO(carry_2));
 
-  // the library has no half adder, so its carry is maj(a, b, !(a ^ b)), which equals a & b
-  wire same_0;
-  XOR2_X1 half_sum_0 (.A(sum_2), .B(held[7]), .Y(total[0]));
-  INV_X1 half_same_0 (.A(total[0]), .Y(same_0));
-  FA_X1 half_carry_0 (.A(sum_2), .B(held[7]), .CI(same_0), .S(), .CO(carry_3));
+  // the third adder split into its sum and an inverting carry
+  XNOR2_X1 compare_01 (.A(sum_0), .B(sum_1), .Y(same_01));
+  XNOR2_X1 add_2_sum (.A(same_01), .B(held[6]), .Y(sum_2));
+  MAJ3_X1 add_2_carry (.A(sum_0), .B(sum_1), .C(held[6]), .Y(carry_2_n));
+  INV_X1 add_2_carry_inv (.A(carry_2_n), .Y(carry_2));
+  HA_X1 half_0 (.A(sum_2), .B(held[7]), .S(total[0]), .CO(carry_3));
 
   // weight 2
-  wire sum_3, carry_4, carry_5, same_1;
-  FA_X1 add_3 (.A(carry_0), .B(carry_1), .CI(carry_2), .S(sum_3), .CO(carry_4));
-  XOR2_X1 half_sum_1 (.A(sum_3), .B(carry_3), .Y(total[1]));
-  INV_X1 half_same_1 (.A(total[1]), .Y(same_1));
-  FA_X1 half_carry_1 (.A(sum_3), .B(carry_3), .CI(same_1), .S(), .CO(carry_5));
+  wire odd_01, sum_3, carry_4, carry_4_n, carry_5;
+  XOR2_X1 add_3_odd (.A(carry_0), .B(carry_1), .Y(odd_01));
+  XOR2_X1 add_3_sum (.A(odd_01), .B(carry_2), .Y(sum_3));
+  MAJ3_X1 add_3_carry (.A(carry_0), .B(carry_1), .C(carry_2), .Y(carry_4_n));
+  INV_X1 add_3_carry_inv (.A(carry_4_n), .Y(carry_4));
+  HA_X1 half_1 (.A(sum_3), .B(carry_3), .S(total[1]), .CO(carry_5));
 
   // weights 4 and 8
-  wire same_2;
-  XOR2_X1 half_sum_2 (.A(carry_4), .B(carry_5), .Y(total[2]));
-  INV_X1 half_same_2 (.A(total[2]), .Y(same_2));
-  FA_X1 half_carry_2 (.A(carry_4), .B(carry_5), .CI(same_2), .S(), .CO(total[3]));
+  HA_X1 half_2 (.A(carry_4), .B(carry_5), .S(total[2]), .CO(total[3]));
 
   // output registers
   DFF_X1 count_reg_0 (.D(total[0]), .CLK(clock), .Q(count[0]), .QN());

@@ -1,8 +1,11 @@
 # functions in Liberty syntax with ! & | ^ and parentheses
 # drive is the expected output resistance at tt in kohm, which sets the transient length, inner the
 # time in ns that the cell's own stages take beyond it at tt (0.2 where not given), both scaled by the
-# corner's slow factor, and options ngspice
-# options of the cell's own transients
+# corner's slow factor, and options ngspice options of the cell's own transients
+# kit names the kit's nearest cell for the datasheet, or for each output the kit cell that stands in
+# for it
+# fast_groups keeps the fastest side state in a group of its own wherever a pin drives an output in
+# one sense from several, as an output that is not unate always does
 # latches name each latch's storage nodes with their polarity to its content, for the leakage
 # operating point
 set cell_table {
@@ -17,6 +20,18 @@ set cell_table {
   FA_X1 {
     function "S = A ^ B ^ CI, CO = maj(A, B, CI)" footprint fa drive 6
     inputs {A B CI} outputs {S {A ^ B ^ CI} CO {(A & B) | (CI & (A | B))}}
+  }
+  XNOR2_X1 {
+    function "Y = !(A ^ B)" footprint xnor2 drive 6 kit sg13g2_xnor2_1
+    inputs {A B} outputs {Y {!(A ^ B)}}
+  }
+  HA_X1 {
+    function "S = A ^ B, CO = A & B" footprint ha drive 6 kit {S sg13g2_xor2_1 CO sg13g2_and2_1}
+    inputs {A B} outputs {S {A ^ B} CO {A & B}}
+  }
+  MAJ3_X1 {
+    function "Y = !maj(A, B, C)" footprint maj3 drive 6 kit sg13g2_a21oi_1 fast_groups 1
+    inputs {A B C} outputs {Y {!((A & B) | (C & (A | B)))}}
   }
   DFF_X1 {
     function "Q and QN take D at the rising edge of CLK" footprint dff drive 5 kit sg13g2_dfrbpq_1
@@ -61,6 +76,17 @@ set kit_table {
   sg13g2_xnor2_1 {
     function "Y = !(A ^ B)" footprint xnor2 drive 5
     inputs {A B} outputs {Y {!(A ^ B)}}
+    grid {slews {0 1 2} loads {0 1 2 3}}
+  }
+  sg13g2_and2_1 {
+    function "X = A & B" footprint and2 drive 5
+    inputs {A B} outputs {X {A & B}}
+    grid {slews {0 1 2} loads {0 1 2 3}}
+  }
+  sg13g2_a21oi_1 {
+    function "Y = !((A1 & A2) | B1)" footprint a21oi drive 6
+    inputs {A1 A2 B1} outputs {Y {!((A1 & A2) | B1)}}
+    grid {slews {0 1 2} loads {0 1 2 3}}
   }
   sg13g2_dfrbpq_1 {
     function "Q takes D at the rising edge of CLK, RESET_B held high" footprint dfrbpq drive 5

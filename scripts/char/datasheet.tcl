@@ -144,16 +144,31 @@ proc datasheet {cell libraries kit_library} {
     set kit [dict get $info kit]
     set pin [lindex [dict get $info inputs] 0]
     set vdd [dict get [corner_info tt] vdd]
+    # a cell of one output has one kit cell, a cell of several outputs one for each
+    if {[llength $kit] == 1} { set kit [list [lindex [dict keys [dict get $info outputs]] 0] $kit] }
     append text "\n## Against the kit\n\n"
     append text "FO4 at tt: the cell drives four times its own input capacitance, fed with the slew that it makes under that load. The delay is the mean of rise and fall. Energy is per cycle, internal alone and with the load's C V2. Both cells come from the same characteriser.\n\n"
     append text "| Cell | Area (um2) | FO4 load (fF) | FO4 slew (ps) | FO4 delay (ps) | Internal energy (fJ) | Energy with load (fJ) |\n"
     append text "|---|---|---|---|---|---|---|\n"
-    foreach {name library} [list $cell $tt $kit $kit_library] {
-      set fo4 [cell_fo4 $library $name $pin [lindex [dict get [cell_info $name] outputs] 0] $vdd]
-      set row [list $name [format %.2f [lib_attribute [lib_group $library cell $name] area]] \
+    set rows {}
+    set kit_area 0.0
+    dict for {output other} $kit {
+      set label [expr {[dict size $kit] > 1 ? "$cell $output" : $cell}]
+      lappend rows $label $cell $tt $pin $output
+      set other_info [cell_info $other]
+      lappend rows $other $other $kit_library [lindex [dict get $other_info inputs] 0] \
+        [lindex [dict get $other_info outputs] 0]
+      set kit_area [expr {$kit_area + [lib_attribute [lib_group $kit_library cell $other] area]}]
+    }
+    foreach {label name library input output} $rows {
+      set fo4 [cell_fo4 $library $name $input $output $vdd]
+      set row [list $label [format %.2f [lib_attribute [lib_group $library cell $name] area]] \
         [ff [dict get $fo4 load]] [ps [dict get $fo4 slew]] [ps [dict get $fo4 delay]] \
         [fj [dict get $fo4 internal]] [fj [dict get $fo4 total]]]
       append text "| [join $row { | }] |\n"
+    }
+    if {[dict size $kit] > 1} {
+      append text "\nThe kit needs [join [dict values $kit] { and }] together, [format %.2f $kit_area] um2, for what $cell does in [format %.2f $area] um2.\n"
     }
   }
   append text [source_line $tt]

@@ -61,8 +61,9 @@ proc plan_fixtures {cells netlists} {
         foreach key $keys {
           lassign $key output sense
           set other [list $output [expr {$sense eq "positive_unate" ? "negative_unate" : "positive_unate"}]]
+          set several [expr {[dict exists $info fast_groups] && [llength [dict get $members $key]] > 1}]
           lappend groups [dict create name g[incr number] output $output sense $sense \
-            states [dict get $members $key] both [expr {$other in $keys}]]
+            states [dict get $members $key] both [expr {$other in $keys || $several}]]
         }
         lappend fixtures [dict create cell $cell pin $pin id $id outputs $outputs states $states groups $groups]
       }

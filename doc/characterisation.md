@@ -59,6 +59,8 @@ For a cell whose output is not unate in a pin (XOR2_X1, XNOR2_X1, HA_X1 S, FA_X1
 
 The fastest state is the one with the least sum of rising and falling delays at the two ranking points, and the slow group's tables then come from the slowest of the other states for each edge. FA_X1 S has two states per sense, so each of its twelve groups names one state. Late analysis takes the slower table and early analysis the faster one. A single table in the slowest state with a `when` over every state would also serve as the minimum delay, and a hold check on a path through the fast state (for example CMP42_X1 X1 to SUM with X2 to X4 and CIN low, which passes straight through both sum stages) would be reported clean when it is not. The Liberty writer refuses a pin that drives an output with both senses in a group without a `when`.
 
+MAJ3_X1's entry in scripts/char/cells.tcl asks for fast groups (`fast_groups`), so each of its pins, which drive Y in one sense from two side states (B&!C and !B&C for A), gets the same two groups. The other unate outputs keep the slowest state alone, as the plan gives them. Giving fast groups to every unate sense of several states would raise the CMP42_X1 stand-in's CARRY to 16 groups against the plan's 14, and its time past the budget (Design review, G2). A hold check through the faster state of FA_X1 CO or CMP42_X1 COUT is therefore optimistic by the difference between the states, and the fast group of a sense with three or more states can miss the fastest state of one edge, because it keeps the least sum of both edges (Design review, G3). Both are rows of signoff/pending.
+
 ## Measurements
 
 | Figure | Definition |
@@ -87,6 +89,9 @@ The kit's cells are characterised by the same session code, at tt, only at the p
 |---|---|---|---|
 | sg13g2_inv_1 | 0.0186, 0.06333, 0.2156 | 0.001, 0.004162, 0.01732, 0.3 | FO4 (51.9 ps into 12.38 fF), the pin capacitance, tests/test_kit.sh at 0.0186 ns and 0.3 pF |
 | sg13g2_xor2_1 | 0.0186, 0.06333, 0.2156 | 0.001, 0.004162, 0.01732, 0.07208 | FO4 (128 ps into 19.6 fF), the pin capacitance, the toggle bench's slews into four INV_X1 inputs |
+| sg13g2_xnor2_1 | 0.0186, 0.06333, 0.2156 | 0.001, 0.004162, 0.01732, 0.07208 | FO4 against XNOR2_X1, the pin capacitance |
+| sg13g2_and2_1 | 0.0186, 0.06333, 0.2156 | 0.001, 0.004162, 0.01732, 0.07208 | FO4 against HA_X1's CO, the pin capacitance |
+| sg13g2_a21oi_1 | 0.0186, 0.06333, 0.2156 | 0.001, 0.004162, 0.01732, 0.07208 | FO4 against MAJ3_X1, the pin capacitance |
 | sg13g2_dfrbpq_1 | 0.0186, 0.2156 | 0.01732, 0.3 | clock to Q at the middle of the tables and at 0.0186 ns and 0.3 pF; setup and hold at 0.51636 ns on both pins; clock energy and pin capacitance at 0.2156 ns |
 
 ## Checks of the characteriser
@@ -109,7 +114,7 @@ Both were run by `bash .ci/run` on a clean clone of commit 5a4531c, after the tt
 
 The tables read FO4 7 % faster than the chain, because the chain's input edges are not straight ramps and its gate loads are not linear capacitors.
 
-tests/test_groups.sh reads the committed tt Liberty and checks that FA_X1 S has a slow and a fast group for every pin and sense, that each side state lies in exactly one of them, and that their delays differ. tests/test_session.sh runs the side-state ranking itself. It characterises the kit's sg13g2_a22oi_1, whose four pins each have three side states, at tt, and checks that every group kept states of its own. It also characterises two of the kit's sg13g2_xor2_1 in series as a three-input XOR and checks that every pin and sense gets a slow and a fast group with disjoint whens, the fast one with the smaller sum of delays at the ranking points. The Liberty writer must take both results.
+tests/test_groups.sh reads the committed tt Liberty and checks that FA_X1 S has a slow and a fast group for every pin and sense, that each side state lies in exactly one of them, and that their delays differ. It then runs XNOR2_X1's pin A with B low and with B high, and MAJ3_X1's pin A with B high and C low and with B low and C high, at 215.6 ps and 17.32 fF with a rising and then a falling input, from decks set up by hand in tests/cases/groups/, and requires each delay of the matching group in the tt Liberty to lie within 0.5 % of the deck's. The decks and the Liberty agreed within 0.2 % (tests/test_groups.sh in the README's clean-clone run). XNOR2_X1's two side states differ by 17 and 27 % in delay and MAJ3_X1's by 1.0 and 1.7 %, and the rising and falling edges by more. Copies of the Liberty in which the two groups from A of XNOR2_X1, or of MAJ3_X1, carry each other's `when` must fail, as must a missing Liberty. tests/test_session.sh runs the side-state ranking itself. It characterises the kit's sg13g2_a22oi_1, whose four pins each have three side states, at tt, and checks that every group kept states of its own. It also characterises two of the kit's sg13g2_xor2_1 in series as a three-input XOR and checks that every pin and sense gets a slow and a fast group with disjoint whens, the fast one with the smaller sum of delays at the ranking points. The Liberty writer must take both results.
 
 ## Flip-flops
 

@@ -13,27 +13,29 @@ rowblock counts the ones in an eight-bit word. It is placed and routed by OpenRO
 
 ## Logic
 
-Eight DFF_X1 register the inputs (held[7:0]) and four DFF_X1 register the count. Between them, full adders reduce the eight bits weight by weight:
+Eight DFF_X1 register the inputs (held[7:0]) and four DFF_X1 register the count. Between them, adders reduce the eight bits weight by weight:
 
 | Instance | Cell | Inputs | Outputs |
 |---|---|---|---|
 | add_0 | FA_X1 | held[0], held[1], held[2] | sum_0 (weight 1), carry_0 (weight 2) |
 | add_1 | FA_X1 | held[3], held[4], held[5] | sum_1, carry_1 |
-| add_2 | FA_X1 | sum_0, sum_1, held[6] | sum_2, carry_2 |
-| half adder 0 | XOR2_X1, INV_X1, FA_X1 | sum_2, held[7] | total[0], carry_3 (weight 2) |
-| add_3 | FA_X1 | carry_0, carry_1, carry_2 | sum_3 (weight 2), carry_4 (weight 4) |
-| half adder 1 | XOR2_X1, INV_X1, FA_X1 | sum_3, carry_3 | total[1], carry_5 (weight 4) |
-| half adder 2 | XOR2_X1, INV_X1, FA_X1 | carry_4, carry_5 | total[2], total[3] |
+| compare_01, add_2_sum | XNOR2_X1, XNOR2_X1 | sum_0, sum_1, held[6] | same_01, sum_2 |
+| add_2_carry, add_2_carry_inv | MAJ3_X1, INV_X1 | sum_0, sum_1, held[6] | carry_2_n, carry_2 |
+| half_0 | HA_X1 | sum_2, held[7] | total[0], carry_3 (weight 2) |
+| add_3_odd, add_3_sum | XOR2_X1, XOR2_X1 | carry_0, carry_1, carry_2 | odd_01, sum_3 (weight 2) |
+| add_3_carry, add_3_carry_inv | MAJ3_X1, INV_X1 | carry_0, carry_1, carry_2 | carry_4_n, carry_4 (weight 4) |
+| half_1 | HA_X1 | sum_3, carry_3 | total[1], carry_5 (weight 4) |
+| half_2 | HA_X1 | carry_4, carry_5 | total[2], total[3] |
 
-The library has no half adder or AND gate yet. The sum of a and b is therefore XOR2_X1(a, b), and the carry is the CO output of an FA_X1 that takes a, b and the inverted XOR, because maj(a, b, !(a ^ b)) = a & b. The S outputs of these three FA_X1 and the QN outputs of all registers are left open.
+The third adder of weight 1 and the adder of weight 2 are built from two-input gates and an inverting carry. compare_01 is high where sum_0 equals sum_1, so its XNOR with held[6] is the sum of the three. MAJ3_X1 gives the inverted majority of the three, and an INV_X1 restores it. The QN outputs of all registers are left open.
 
-The block holds 12 DFF_X1, 7 FA_X1, 3 XOR2_X1 and 3 INV_X1 (717.70 um2), and the flow adds TAP and FILL.
+The block holds 12 DFF_X1, 2 FA_X1, 3 HA_X1, 2 XOR2_X1, 2 XNOR2_X1, 2 MAJ3_X1 and 2 INV_X1 (366 sites, 590.28 um2), and the flow adds TAP and FILL.
 
-tests/test_rowblock.sh simulates the netlist with Icarus Verilog on the committed models in verilog/. The testbench (blocks/rowblock/rowblock_tb.v) applies all 256 words and compares count with a popcount of each. A copy of the netlist with the outputs of add_3 exchanged must fail.
+tests/test_rowblock.sh simulates the netlist with Icarus Verilog on the committed models in verilog/. The testbench (blocks/rowblock/rowblock_tb.v) applies all 256 words and compares count with a popcount of each. A copy of the netlist with the two outputs of half_1 exchanged must fail.
 
 ## Timing
 
-blocks/rowblock/rowblock.sdc gives one clock of 5.0 ns on clock, and 1.0 ns of input and output delay on the other ports. In the tt Liberty after routing, in the run of `bash .ci/run` on a clean clone of commit 0ba4cf0, the longest path (data_reg_4 through add_1, add_2 and the three half adders to count_reg_3) arrives at 2.31 ns, which leaves 2.55 ns of setup slack, and the shortest leaves 0.43 ns of hold slack. The clock net is not buffered.
+blocks/rowblock/rowblock.sdc gives one clock of 5.0 ns on clock, and 1.0 ns of input and output delay on the other ports. In the tt Liberty after routing, in the run of `make block` on the netlist with HA_X1, XNOR2_X1 and MAJ3_X1, the longest path (data_reg_4 through add_1, compare_01, add_2_sum and the carries of the three half adders to count_reg_2) arrives at 1.31 ns, which leaves 3.54 ns of setup slack, and the shortest (data_reg_7 through half_0 to count_reg_0) leaves 0.41 ns of hold slack. The clock net is not buffered.
 
 ## Platform
 
@@ -51,7 +53,7 @@ blocks/rowblock/rowblock.sdc gives one clock of 5.0 ns on clock, and 1.0 ns of i
 | filler | FILL, whenever the Makefile's CELLS holds it, placed after detailed routing |
 | GDS layer map | the kit platform's sg13g2.lyt and sg13g2.map |
 
-No kit cell is read, so no step can insert one. The core is 9 rows of 66 sites (31.68 x 30.24 um) at (2.40, 3.36) in a die of 36.48 x 36.96 um. The netlist fills 75 % of it, and 81 % with the 18 TAPs at the row ends. The rows are shorter than 36 um, so they hold no other TAP.
+No kit cell is read, so no step can insert one. The core is 9 rows of 54 sites (25.92 x 30.24 um) at (2.40, 3.36) in a die of 30.72 x 36.96 um. The netlist fills 75 % of it, and 83 % with the 18 TAPs at the row ends. The rows are shorter than 36 um, so they hold no other TAP.
 
 Without FILL, detailed placement leaves gaps of two sites, where the NWells of the two neighbours stand 0.48 um apart (NW.b asks 0.62 um) and the row's NWell is cut into pieces without a tie (LU.a). In a run of `make block` with FILL left out of the Makefile's CELLS, signoff's routed check found 14 LU.a and 4 NW.b errors in the block.
 

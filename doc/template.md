@@ -62,6 +62,9 @@ FILL is the filler cell, one site wide (0.48 um). It contains the VDD and VSS ra
 | FILL | 1 | 1.61 | none |
 | XOR2_X1 | 7 | 11.29 | sg13_lv_nmos 0.64/0.13 (NOR2 and N gate) and 0.89/0.13 (A and B in series), sg13_lv_pmos 0.89/0.13 |
 | FA_X1 | 25 | 40.32 | sg13_lv_nmos 0.64/0.13, sg13_lv_pmos 0.64/0.13 (carry and sum stages) and 0.89/0.13 (output inverters) |
+| XNOR2_X1 | 7 | 11.29 | sg13_lv_nmos 0.89/0.13, sg13_lv_pmos 0.64/0.13 (NAND2 and N gate) and 0.89/0.13 (B and A in series) |
+| HA_X1 | 10 | 16.13 | sg13_lv_nmos 0.30/0.13 (NOR2 of A and B), 0.38/0.13 (NAND2) and 0.64/0.13 (outputs), sg13_lv_pmos 0.30/0.13 (NAND2 and NOR2 of A and B) and 0.89/0.13 (outputs) |
+| MAJ3_X1 | 6 | 9.68 | sg13_lv_nmos 0.89/0.13, sg13_lv_pmos 0.89/0.13 |
 | DFF_X1 | 20 | 32.26 | sg13_lv_nmos 0.30/0.13 (latches), 0.42/0.13 (clock inverters) and 0.64/0.13 (outputs), sg13_lv_pmos 0.30/0.13, 0.64/0.13 and 0.89/0.13 |
 
 INV_X1 meets its limit of 4.84 um2 (the kit's sg13g2_inv_1 scaled to the 3.36 um row). Two sites (3.23 um2) cannot hold it under the kit's rules. A vertical gate with a contact on each side needs 0.81 um of Activ, because Cnt.c keeps 0.07 um of Activ around each 0.16 um contact and Cnt.f keeps 0.11 um between a contact and the gate (0.07 + 0.16 + 0.11 + 0.13 + 0.11 + 0.16 + 0.07). Two sites leave 0.75 um once each side keeps 0.105 um, half of Act.b. The 0.05 um enclosure that Cnt.c.digibnd allows inside DigiBnd would still need 0.77 um. Horizontal gates fit in two sites but limit both transistors to about 0.40 um of width, about half of the kit's inverter (0.74 and 1.12 um). The two-site goal is therefore retired.
@@ -73,6 +76,12 @@ The six-site goal (2.88 um) cannot be met with Metal1 alone. Six sites leave 2.6
 FA_X1 is the 28-transistor mirror adder with an inverter on each output. The NMOS network of each stage is the mirror image of its PMOS network, so every gate runs as one poly column through both rows. From left to right the cell holds the input pins, the carry stage (gates A, B, CI, B and A over the PMOS nodes x1, VDD, x1, COB, x2 and VDD), the COB bridge, the CO inverter, the CO bridge, the contact of the sum stage's COB gate, the sum stage (gates COB, A, B, CI, CI, B and A over VDD, x3, SB, x3, SB, x5, x4 and VDD), the SB bridge and the S inverter. The adder transistors are 0.64 um wide, which leaves 1.12 um between the rows for exactly three input wires (A at y = 1.94, CI at 1.60 and B at 1.26, each 0.16 um high) with every gate contact on its own wire. No other Metal1 can cross between the rows there, so COB, SB and CO cross on poly bridges in the diffusion breaks. Each row holds two wire heights over its active, the supply contacts at the outer edge and the node straps and bridge links at the inner edge (y = 0.89 and 2.31), with SB's second strap and the CO link at the outer height where no supply contact is in the way. The S output is the only Metal1 crossing, at the right end beyond the input wires. The sum stage places its COB device at the supply end of the stack (VDD, COB, x3, then A, B and CI in parallel to SB), which computes the same function and brings the COB gate to the edge of its strip. A poly jog just above the NMOS active takes that gate to a contact left of the strip. The Metal1 wire from the COB bridge to that contact (x = 4.16 to 5.86 um, y = 0.89 to 1.05 um) is the only connection from COB to the sum stage's COB gates, because the CO inverter's gate is tied to the COB bridge in poly. The cell is drawn by scripts/fa.tcl, which writes mag/FA_X1.mag.
 
 The 14-site goal (6.72 um, 22.6 um2) is not met, and FA_X1 takes 25 sites. With Metal1 alone, the gap between the rows holds exactly the three input wires, so every other net that changes rows crosses on a poly bridge in a diffusion break of its own (COB, CO and SB), and the sum stage's COB gate needs a contact of its own beside its strip. The goal stays open in signoff/pending.
+
+XNOR2_X1 is the OAI21 of A, B and their NAND2 (N), the dual of XOR2_X1 with the rows exchanged. It keeps XOR2_X1's gate columns (A, B, N, B and A). The NMOS strip holds N, the NAND2's series node, VSS, the pull-down node, Y and the pull-down node again, with the two pull-down contacts joined by a strap under the Y contact, and the PMOS strip holds VDD, N, VDD, Y, the series node and VDD. The A wire runs low between the rows, B in the middle and N high, and Y goes round the right end of the A wire. Its six-site goal fails for the reason that XOR2_X1's does: with five gates in six sites only the two series nodes can go without a contact, that fixes the strips, and both Y contacts then stand left of the fifth gate column, so the input on that gate would have to cross Y in Metal2. The cell is drawn by scripts/xnor2.tcl, which writes mag/XNOR2_X1.mag.
+
+HA_X1 is fourteen transistors: a NAND2 of A and B (N), an inverter that gives CO from N, a NOR2 of A and B (M), and a NOR2 of M and CO that gives S. The NAND2 and the first NOR2 share the A and B gate columns, so each row holds two stacked strips, 0.30 and 0.38 um wide, and those four pairs of transistors are narrow. The output stages have INV_X1's and XOR2_X1's widths. CO crosses the middle of the cell to reach the S gate, and N and M each reach their own gate through a poly bar with a contact at each end, between which CO passes. It meets its ten-site goal. The cell is drawn by scripts/ha.tcl, which writes mag/HA_X1.mag.
+
+MAJ3_X1 is the inverting mirror carry gate, FA_X1's carry stage with all ten transistors at 0.89 um and without an output inverter. Each row is one strip under the gates B, A, A, B and C. The PMOS strip reads VDD, x1, VDD, x2, Y and x1, with no contact on x2, and the NMOS strip mirrors it. The two A gates stand side by side and are joined in poly between the rows, the B wire dips below the A pin to reach the inner B gate, and the x1 and y1 straps change height at the uncontacted x2 and y2 nodes to pass over the Y contact. It meets its six-site goal. The cell is drawn by scripts/maj3.tcl, which writes mag/MAJ3_X1.mag.
 
 DFF_X1 is a static master-slave flip-flop of 28 transistors. Two inverters make CN and CP from CLK, and each latch is a clocked inverter, a forward inverter and a clocked feedback inverter. The master (node MB, output M) is open while CLK is low and the slave (node S, forward output SB) while CLK is high. Q is inverted from S and QN from Q, so neither output is part of a latch loop. From left to right the cell holds the clock inverters, the master strip (gates D, CP/CN, CN/CP, M and MB), the slave strip (gates M, CN/CP, CP/CN, SB and S) and the output inverters, with each clocked gate given as PMOS/NMOS. The latch transistors are 0.30 um wide, so that the gap between the rows holds five heights for 0.16 um contacts, at y = 0.92, 1.26, 1.60, 1.94 and 2.28 um. CP runs at 1.26 and CN at 1.94 from the clock inverters to the slave, the latch nodes reach their gates above and below the clock wires at 2.28 and 0.92, and M returns to the master's feedback gate at 1.60. The two clocked gates that share MB, and the two that share S, take opposite clocks in the two rows, so CN and CP change heights between them, CN on a step of poly and CP in Metal1. Such a pair stands 0.79 um apart instead of 0.51 um. CP reaches its wire from the NMOS row on a poly jumper beside the clock inverters, the two rows of M meet on the poly of the slave's M gate, and S leaves the slave strip in poly under the SB and Q straps. D is pinned at y = 0.84 below the wires, CLK at 2.10, and Q and QN at 1.68. The 13-site goal (6.24 um) is not met, and DFF_X1 takes 20 sites. With Metal1 alone the clock wires and the node connections fill all five heights. The two crossings therefore take 0.79 um each, a gate contacted beside a clock pad at a neighbouring height stands 0.40 um from it instead of 0.31 um, and the four strips leave three breaks. The cell is drawn by scripts/dff.tcl, which writes mag/DFF_X1.mag.
 
