@@ -44,7 +44,7 @@ source [file join $work circuit.sp]
 .endc
 .end
 "
-catch { exec ngspice -b [file join $work run.sp] 2>&1 } output
+catch { exec ngspice -b [file join $work run.sp] 2>@1 } output
 if {![string match *@d* $output]} { fail "ngspice printed no delay: [string range $output 0 400]" }
 
 set measured [dict create]

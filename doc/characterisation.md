@@ -114,7 +114,7 @@ Both were run by `bash .ci/run` on a clean clone of commit 5a4531c, after the tt
 
 The tables read FO4 7 % faster than the chain, because the chain's input edges are not straight ramps and its gate loads are not linear capacitors.
 
-tests/test_groups.sh reads the committed tt Liberty and checks that FA_X1 S has a slow and a fast group for every pin and sense, that each side state lies in exactly one of them, and that their delays differ. It then runs XNOR2_X1's pin A with B low and with B high, and MAJ3_X1's pin A with B high and C low and with B low and C high, at 215.6 ps and 17.32 fF with a rising and then a falling input, from decks set up by hand in tests/cases/groups/, and requires each delay of the matching group in the tt Liberty to lie within 0.5 % of the deck's. The decks and the Liberty agreed within 0.2 % (tests/test_groups.sh in the README's clean-clone run). XNOR2_X1's two side states differ by 17 and 27 % in delay and MAJ3_X1's by 1.0 and 1.7 %, and the rising and falling edges by more. Copies of the Liberty in which the two groups from A of XNOR2_X1, or of MAJ3_X1, carry each other's `when` must fail, as must a missing Liberty. tests/test_session.sh runs the side-state ranking itself. It characterises the kit's sg13g2_a22oi_1, whose four pins each have three side states, at tt, and checks that every group kept states of its own. It also characterises two of the kit's sg13g2_xor2_1 in series as a three-input XOR and checks that every pin and sense gets a slow and a fast group with disjoint whens, the fast one with the smaller sum of delays at the ranking points. The Liberty writer must take both results.
+tests/test_groups.sh reads the committed tt Liberty and checks that FA_X1 S has a slow and a fast group for every pin and sense, that each side state lies in exactly one of them, and that their delays differ. It then runs XNOR2_X1's pin A with B low and with B high, and MAJ3_X1's pin A with B high and C low and with B low and C high, at 215.6 ps and 17.32 fF with a rising and then a falling input, from decks set up by hand in tests/cases/groups/, and requires each delay of the matching group in the tt Liberty to lie within 0.5 % of the deck's. The decks and the Liberty agreed within 0.2 % (tests/test_groups.sh in the run of `bash .ci/run` on a clean clone of commit 39dba12). XNOR2_X1's two side states differ by 17 and 27 % in delay and MAJ3_X1's by 1.0 and 1.7 %, and the rising and falling edges by more. Copies of the Liberty in which the two groups from A of XNOR2_X1, or of MAJ3_X1, carry each other's `when` must fail, as must a missing Liberty. tests/test_session.sh runs the side-state ranking itself. It characterises the kit's sg13g2_a22oi_1, whose four pins each have three side states, at tt, and checks that every group kept states of its own. It also characterises two of the kit's sg13g2_xor2_1 in series as a three-input XOR and checks that every pin and sense gets a slow and a fast group with disjoint whens, the fast one with the smaller sum of delays at the ranking points. The Liberty writer must take both results.
 
 ## Flip-flops
 
@@ -200,6 +200,8 @@ On the code of commit f6c2395, with ten time constants and a tenth of a time con
 | whole session, with the leakage operating points | 62 | 1964 | 784.2 | 674.1 |
 
 `make standin` alone on this code took 642.7 s: INV_X1 0.6 s, XOR2_X1 7.4 s, FA_X1 52.9 s, DFF_X1 103.2 s and the stand-in 464.6 s. The machine's speed varies by 10 to 20 % between runs, so only runs side by side compare; the cut was 14 % of the session, 26 % of FA_X1 and 12 % of the stand-in. The cells not drawn yet are estimated at the rates of the run alone: XNOR2_X1 as XOR2_X1 (100 transients, 7 s), HA_X1 with two pins of two side states each at a rate between XOR2_X1's and FA_X1's (100 transients, 13 s), MAJ3_X1 with three pins of two side states each, ranked, at XOR2_X1's rate (at most 150 transients, 11 s), DLY_X1 and BUF_X2 with one group each (25 transients each, 4 s together), and TIE with no arcs. The whole library so comes to about 678 s alone and 709 s beside the other three sessions, 11.3 and 11.8 minutes per corner at tt, within the budget of 12.
+
+In the run of `bash .ci/run` on a clean clone of commit 39dba12, with XNOR2_X1, HA_X1 and MAJ3_X1 drawn, the tt session took 232.2 s and the ss session 242.1 s. At tt XNOR2_X1 took 100 transients in 9.3 s, HA_X1 150 in 18.9 s and MAJ3_X1, with its fast groups, 150 in 15.0 s, where FA_X1 took 67.7 s against 52.9 s in the run alone above.
 
 The two reference sessions ran INV_X1, XOR2_X1, FA_X1 and DFF_X1 at tt, one with a quarter of the step and no ramp term, and one with 20 time constants. Against both, every delay, slew and flip-flop limit of this code lay within the larger of 2 % and 1 ps (the largest share of that bound was 0.87, DFF_X1's CLK to Q rise at 0.733 ns and 300 fF), every pin capacitance within 0.4 %, and every pin energy within 1.4 % (0.012 fJ). The internal energy at 300 fF differed by up to 2.5 fJ (12 %) from the quarter step, at DFF_X1's QN fall at 0.733 ns, and the code of commit 60ddea8 differed by the same at the same point: at large loads the internal energy is a small difference between the supply energy and the 432 fJ of the load, and the step sets it to a few fJ.
 

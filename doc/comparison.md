@@ -16,7 +16,7 @@ Toggle rate is the highest input frequency at which the output still swings to w
 | DFF_X1 | 32.26 | 2.137 | 1.301 |
 | sg13g2_dfrbpq_1 | 48.99 | 2.668 | 1.678 |
 
-The figures come from `signoff run signoff/retally.toml` in the run of `bash .ci/run` on a clean clone of commit 37a0b72, and those of XNOR2_X1 from `make signoff` on the commit that drew it. XOR2_X1 toggles 23 % slower than the kit's xor2 in 78 % of its area, because its output rises through two PMOS in series (Row template, Cells on the template). XNOR2_X1 toggles 14 % slower than the kit's xnor2 in the same 78 %. DFF_X1 toggles 20 % slower than sg13g2_dfrbpq_1 in 66 % of its area (Flip-flop below).
+The figures come from `signoff run signoff/retally.toml` in the run of `bash .ci/run` on a clean clone of commit 37a0b72, and those of XNOR2_X1 from the run on a clean clone of commit 39dba12. XOR2_X1 toggles 23 % slower than the kit's xor2 in 78 % of its area, because its output rises through two PMOS in series (Row template, Cells on the template). XNOR2_X1 toggles 14 % slower than the kit's xnor2 in the same 78 %. DFF_X1 toggles 20 % slower than sg13g2_dfrbpq_1 in 66 % of its area (Flip-flop below).
 
 tests/test_toggle.sh runs the bench of sg13g2_xor2_1 at tt and compares it with a hand calculation from the characteriser's tt Liberty. Half a period must cover 0.9 of the output's full ramp, and the full ramp is the 20 to 80 % slew over 0.6, so the estimate is 1 / (3 s) for the larger output slew s at the bench's load and input slews. The slower rising output (105.5 ps) gives 3.161 GHz, against 2.768 GHz on the bench (ratio 0.876), because the output's exponential tail is slower than a straight ramp. The test allows 25 %.
 
@@ -38,7 +38,7 @@ FO4 delay and energy of each cell beside its kit counterpart are in the cell's d
 | MAJ3_X1 | 9.68 | 208.3 | 8.38 |
 | sg13g2_a21oi_1 | 9.07 | 126.5 | 6.63 |
 
-XNOR2_X1 is 7 % slower than the kit's xnor2 in 78 % of its area, as XOR2_X1 is against the kit's xor2. HA_X1 does in 68 % of the area what the kit's xor2 and and2 do together, and its narrow NAND2 and NOR2 at the inputs make CO 37 % slower than and2's X. MAJ3_X1 has no counterpart in the kit, whose nearest complex inverting gate, sg13g2_a21oi_1, is a three-input stage with fewer devices in series, so MAJ3_X1 is 65 % slower in 7 % more area. The figures come from `make models` on the netlists of the three new cells' first drawing, and the datasheets repeat them.
+XNOR2_X1 is 7 % slower than the kit's xnor2 in 78 % of its area, as XOR2_X1 is against the kit's xor2. HA_X1 does in 68 % of the area what the kit's xor2 and and2 do together, and its narrow NAND2 and NOR2 at the inputs make CO 37 % slower than and2's X. MAJ3_X1 has no counterpart in the kit, whose nearest complex inverting gate, sg13g2_a21oi_1, is a three-input stage with fewer devices in series, so MAJ3_X1 is 65 % slower in 7 % more area. The figures come from `make -j2 models` in the run of `bash .ci/run` on a clean clone of commit 39dba12, and the datasheets repeat them.
 
 ## Flip-flop
 
