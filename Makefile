@@ -2,7 +2,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON := $(or $(PYTHON_EXE),python3)
 
-CELLS := INV_X1 TAP FILL XOR2_X1 FA_X1 XNOR2_X1 HA_X1 MAJ3_X1 DFF_X1
+CELLS := INV_X1 TAP FILL XOR2_X1 FA_X1 CMP42_X1 XNOR2_X1 HA_X1 MAJ3_X1 DFF_X1
 KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_xnor2_1 sg13g2_and2_1 sg13g2_a21oi_1 sg13g2_dfrbpq_1
 # extracted for the test of side-state ranking
 RANK_CELLS := sg13g2_a22oi_1
@@ -83,7 +83,7 @@ standin: build/extracted/cells.stamp scripts/char/session.tcl $(CHAR) tests/case
 	mkdir -p build/standin/netlists
 	cp $(CELLS:%=build/extracted/%.spice) build/standin/netlists/
 	cat build/extracted/FA_X1.spice tests/cases/char/CMP42_X1_standin.spice > build/standin/netlists/CMP42_X1.spice
-	tclsh scripts/char/session.tcl tt build/standin/run build/standin/netlists $(CELLS) CMP42_X1
+	tclsh scripts/char/session.tcl tt build/standin/run build/standin/netlists $(filter-out CMP42_X1,$(CELLS)) CMP42_X1
 
 build/lib/retally_%.lib: build/char/$$(firstword $$(subst _, ,$$*))/results.tcl $(LEF) scripts/char/liberty.tcl $(CHAR)
 	tclsh scripts/char/liberty.tcl $(firstword $(subst _, ,$*)) $< $@ retally_$* $(LEF) -- $(CELLS)

@@ -261,7 +261,7 @@ MAJ3_X1's pins drive Y in one sense from two side states (B&!C and !B&C for A). 
    * - G2
      - Given to every unate group, fast groups raise the stand-in's CARRY to 16 groups against the plan's 14, COUT from 3 to 6 and FA_X1 from 15 to 18, and the stand-in took 522.4 s against 496.6 s side by side, about 12.3 minutes projected for the library against 12.
      - medium
-     - Only MAJ3_X1 asks for them. FA_X1 CO, CMP42_X1 COUT and CARRY from X4 and CIN keep the slowest state alone, and the hold optimism that this leaves is a row of signoff/pending.
+     - Only the cells whose entries ask for them get them: MAJ3_X1, and CMP42_X1 once it was drawn, whose CARRY then has 16 groups against the plan's 14. FA_X1 CO keeps the slowest state alone, and the hold optimism that this leaves is a row of signoff/pending. The time is that of the drawn CMP42_X1 in the README's run.
      - tests/hand_groups.tcl runs both states of MAJ3_X1 A by hand against its two groups.
    * - G3
      - The fast state is the one with the least sum of both edges' delays, so in a group of three or more states the fast table can miss the fastest state of one edge. In the stand-in, X1 to SUM (negative sense, rising input, 63.3 ps and 4.16 fF) reads 524.7 ps where !X2&!X3&X4&!CIN gives 430.5 ps, and X4 to CARRY and X2 to COUT are 9 ps off at 0.734 ns and 72 fF. Hold analysis through these arcs is optimistic by that much.

@@ -16,25 +16,21 @@ module rowblock (clock, data, count);
   DFF_X1 data_reg_6 (.D(data[6]), .CLK(clock), .Q(held[6]), .QN());
   DFF_X1 data_reg_7 (.D(data[7]), .CLK(clock), .Q(held[7]), .QN());
 
-  // weight 1
-  wire sum_0, sum_1, sum_2, same_01;
-  wire carry_0, carry_1, carry_2, carry_2_n, carry_3;
-  FA_X1 add_0 (.A(held[0]), .B(held[1]), .CI(held[2]), .S(sum_0), .CO(carry_0));
-  FA_X1 add_1 (.A(held[3]), .B(held[4]), .CI(held[5]), .S(sum_1), .CO(carry_1));
-
-  // the third adder split into its sum and an inverting carry
-  XNOR2_X1 compare_01 (.A(sum_0), .B(sum_1), .Y(same_01));
-  XNOR2_X1 add_2_sum (.A(same_01), .B(held[6]), .Y(sum_2));
-  MAJ3_X1 add_2_carry (.A(sum_0), .B(sum_1), .C(held[6]), .Y(carry_2_n));
+  // weight 1: the compressor takes five inputs, and the other three are added to its sum
+  wire sum_0, odd_05, sum_2, sum_2_n, carry_3;
+  wire carry_0, carry_1, carry_2, carry_2_n;
+  CMP42_X1 compress_0 (.X1(held[0]), .X2(held[1]), .X3(held[2]), .X4(held[3]), .CIN(held[4]),
+    .SUM(sum_0), .CARRY(carry_0), .COUT(carry_1));
+  XOR2_X1 add_2_odd (.A(sum_0), .B(held[5]), .Y(odd_05));
+  XNOR2_X1 add_2_sum (.A(odd_05), .B(held[6]), .Y(sum_2_n));
+  INV_X1 add_2_sum_inv (.A(sum_2_n), .Y(sum_2));
+  MAJ3_X1 add_2_carry (.A(sum_0), .B(held[5]), .C(held[6]), .Y(carry_2_n));
   INV_X1 add_2_carry_inv (.A(carry_2_n), .Y(carry_2));
   HA_X1 half_0 (.A(sum_2), .B(held[7]), .S(total[0]), .CO(carry_3));
 
   // weight 2
-  wire odd_01, sum_3, carry_4, carry_4_n, carry_5;
-  XOR2_X1 add_3_odd (.A(carry_0), .B(carry_1), .Y(odd_01));
-  XOR2_X1 add_3_sum (.A(odd_01), .B(carry_2), .Y(sum_3));
-  MAJ3_X1 add_3_carry (.A(carry_0), .B(carry_1), .C(carry_2), .Y(carry_4_n));
-  INV_X1 add_3_carry_inv (.A(carry_4_n), .Y(carry_4));
+  wire sum_3, carry_4, carry_5;
+  FA_X1 add_3 (.A(carry_0), .B(carry_1), .CI(carry_2), .S(sum_3), .CO(carry_4));
   HA_X1 half_1 (.A(sum_3), .B(carry_3), .S(total[1]), .CO(carry_5));
 
   // weights 4 and 8

@@ -39,7 +39,7 @@ set cell_table {
     ff {clock CLK data D state IQ inverse IQN latches {master {m 1 mb 0} slave {s 0 sb 1}}}
   }
   CMP42_X1 {
-    function "X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT), COUT = maj(X1, X2, X3)" footprint cmp42 drive 6 inner 0.5
+    function "X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT), COUT = maj(X1, X2, X3)" footprint cmp42 drive 6 inner 0.5 fast_groups 1
     inputs {X1 X2 X3 X4 CIN}
     outputs {
       SUM {X1 ^ X2 ^ X3 ^ X4 ^ CIN}

@@ -2,7 +2,7 @@
 
 retally is a standard-cell library and a tiled PVT-monitor macro (PVTMON8) for the IHP SG13G2 process at 1.2 V on its sg13_lv devices. Every layout is a Magic `.mag` file drawn by hand with the kit's tech file, every cell has one hand-written CDL schematic, and Tcl scripts drive Magic, Netgen, KLayout and ngspice to write the other views. The Liberty at tt and ss, the Verilog models and the datasheets come from the project's own characteriser, described in the Characterisation page. The cells sit on an eight-track row template of their own, described in the Row template page.
 
-The library so far holds INV_X1, XOR2_X1, XNOR2_X1, HA_X1, FA_X1, MAJ3_X1, DFF_X1, TAP and FILL. Everything else that the library and the macro will hold is listed, with its reason, in signoff/pending.
+The library so far holds INV_X1, XOR2_X1, XNOR2_X1, HA_X1, FA_X1, MAJ3_X1, CMP42_X1, DFF_X1, TAP and FILL. Everything else that the library and the macro will hold is listed, with its reason, in signoff/pending.
 
 ## Setting up
 
@@ -32,7 +32,7 @@ Only a run of `signoff run signoff/retally.toml` whose last line reads SIGNOFF P
 
 `scripts/lvs.sh CELL` runs Netgen on one exported cell against its CDL while drawing. It ties the cell's wells to its rails as a row's TAP cells do, and it cannot judge a cell without devices, such as TAP or FILL. Sign-off LVS is signoff's.
 
-tests/test_fo4.sh, tests/test_kit.sh and tests/test_bisection.sh need `make models` first. The first two compare the FO4 delay of the tables with an inverter chain in ngspice, and the characteriser's sg13g2_inv_1 with the kit's own Liberty (Characterisation, Checks of the characteriser). The third repeats one setup search of DFF_X1 from the tt session and runs the same search on a copy of the circuit that cannot converge, which must stop the reader (Characterisation, Flip-flops). tests/test_groups.sh also needs them: it runs XNOR2_X1 and MAJ3_X1 in ngspice decks set up by hand and compares each side-state group of the built tt Liberty with them (Characterisation, Checks of the characteriser).
+tests/test_fo4.sh, tests/test_kit.sh and tests/test_bisection.sh need `make models` first. The first two compare the FO4 delay of the tables with an inverter chain in ngspice, and the characteriser's sg13g2_inv_1 with the kit's own Liberty (Characterisation, Checks of the characteriser). The third repeats one setup search of DFF_X1 from the tt session and runs the same search on a copy of the circuit that cannot converge, which must stop the reader (Characterisation, Flip-flops). tests/test_groups.sh also needs them: it runs XNOR2_X1 and MAJ3_X1 in ngspice decks set up by hand and compares each side-state group of the built tt Liberty with them (Characterisation, Checks of the characteriser). So does tests/test_cout.sh, which toggles CIN of the extracted CMP42_X1 at tt for all 16 levels of X1 to X4 and requires COUT to stay within 10 % of VDD of maj(X1, X2, X3), and which must fail on a copy of the netlist with X1 and CIN swapped (Row template, Cells on the template).
 
 tests/test_search.sh runs the bracketed search of the flip-flop checks in ngspice on steps that pass from a set point up, with limits inside, just outside and far outside the starting bracket, the last widening allowed and one more, which must stop the session, and checks that the Tcl replay agrees (Characterisation, Searches).
 

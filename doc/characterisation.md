@@ -59,7 +59,7 @@ For a cell whose output is not unate in a pin (XOR2_X1, XNOR2_X1, HA_X1 S, FA_X1
 
 The fastest state is the one with the least sum of rising and falling delays at the two ranking points, and the slow group's tables then come from the slowest of the other states for each edge. FA_X1 S has two states per sense, so each of its twelve groups names one state. Late analysis takes the slower table and early analysis the faster one. A single table in the slowest state with a `when` over every state would also serve as the minimum delay, and a hold check on a path through the fast state (for example CMP42_X1 X1 to SUM with X2 to X4 and CIN low, which passes straight through both sum stages) would be reported clean when it is not. The Liberty writer refuses a pin that drives an output with both senses in a group without a `when`.
 
-MAJ3_X1's entry in scripts/char/cells.tcl asks for fast groups (`fast_groups`), so each of its pins, which drive Y in one sense from two side states (B&!C and !B&C for A), gets the same two groups. The other unate outputs keep the slowest state alone, as the plan gives them. Giving fast groups to every unate sense of several states would raise the CMP42_X1 stand-in's CARRY to 16 groups against the plan's 14, and its time past the budget (Design review, G2). A hold check through the faster state of FA_X1 CO or CMP42_X1 COUT is therefore optimistic by the difference between the states, and the fast group of a sense with three or more states can miss the fastest state of one edge, because it keeps the least sum of both edges (Design review, G3). Both are rows of signoff/pending.
+The entries of MAJ3_X1 and CMP42_X1 in scripts/char/cells.tcl ask for fast groups (`fast_groups`), so every pin and sense of theirs with several side states gets the same two groups, MAJ3_X1's pins, which drive Y in one sense from two side states (B&!C and !B&C for A), among them. CMP42_X1 so has 20 groups on SUM, 16 on CARRY (the plan's 14, and two more for X4 and CIN) and 6 on COUT. FA_X1 CO keeps the slowest state alone, as the plan gives it (Design review, G2). A hold check through its faster state is therefore optimistic by the difference between the states, and the fast group of a sense with three or more states can miss the fastest state of one edge, because it keeps the least sum of both edges (Design review, G3). Both are rows of signoff/pending.
 
 ## Measurements
 

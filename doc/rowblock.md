@@ -13,23 +13,21 @@ rowblock counts the ones in an eight-bit word. It is placed and routed by OpenRO
 
 ## Logic
 
-Eight DFF_X1 register the inputs (held[7:0]) and four DFF_X1 register the count. Between them, adders reduce the eight bits weight by weight:
+Eight DFF_X1 register the inputs (held[7:0]) and four DFF_X1 register the count. Between them, a 4:2 compressor and adders reduce the eight bits weight by weight:
 
 | Instance | Cell | Inputs | Outputs |
 |---|---|---|---|
-| add_0 | FA_X1 | held[0], held[1], held[2] | sum_0 (weight 1), carry_0 (weight 2) |
-| add_1 | FA_X1 | held[3], held[4], held[5] | sum_1, carry_1 |
-| compare_01, add_2_sum | XNOR2_X1, XNOR2_X1 | sum_0, sum_1, held[6] | same_01, sum_2 |
-| add_2_carry, add_2_carry_inv | MAJ3_X1, INV_X1 | sum_0, sum_1, held[6] | carry_2_n, carry_2 |
+| compress_0 | CMP42_X1 | held[0] to held[3], held[4] on CIN | sum_0 (weight 1), carry_0 and carry_1 (weight 2) |
+| add_2_odd, add_2_sum, add_2_sum_inv | XOR2_X1, XNOR2_X1, INV_X1 | sum_0, held[5], held[6] | odd_05, sum_2_n, sum_2 |
+| add_2_carry, add_2_carry_inv | MAJ3_X1, INV_X1 | sum_0, held[5], held[6] | carry_2_n, carry_2 |
 | half_0 | HA_X1 | sum_2, held[7] | total[0], carry_3 (weight 2) |
-| add_3_odd, add_3_sum | XOR2_X1, XOR2_X1 | carry_0, carry_1, carry_2 | odd_01, sum_3 (weight 2) |
-| add_3_carry, add_3_carry_inv | MAJ3_X1, INV_X1 | carry_0, carry_1, carry_2 | carry_4_n, carry_4 (weight 4) |
+| add_3 | FA_X1 | carry_0, carry_1, carry_2 | sum_3 (weight 2), carry_4 (weight 4) |
 | half_1 | HA_X1 | sum_3, carry_3 | total[1], carry_5 (weight 4) |
 | half_2 | HA_X1 | carry_4, carry_5 | total[2], total[3] |
 
-The third adder of weight 1 and the adder of weight 2 are built from two-input gates and an inverting carry. compare_01 is high where sum_0 equals sum_1, so its XNOR with held[6] is the sum of the three. MAJ3_X1 gives the inverted majority of the three, and an INV_X1 restores it. The QN outputs of all registers are left open.
+The compressor adds five of the eight bits. The other three are added to its sum by two-input gates and an inverting carry: add_2_sum compares the parity of sum_0 and held[5] with held[6], so it gives the inverted sum, and MAJ3_X1 gives the inverted majority. Two INV_X1 restore them. The QN outputs of all registers are left open.
 
-The block holds 12 DFF_X1, 2 FA_X1, 3 HA_X1, 2 XOR2_X1, 2 XNOR2_X1, 2 MAJ3_X1 and 2 INV_X1 (366 sites, 590.28 um2), and the flow adds TAP and FILL.
+The block holds 12 DFF_X1, 1 CMP42_X1, 1 FA_X1, 3 HA_X1, 1 XOR2_X1, 1 XNOR2_X1, 1 MAJ3_X1 and 2 INV_X1 (370 sites, 596.74 um2), and the flow adds TAP and FILL.
 
 tests/test_rowblock.sh simulates the netlist with Icarus Verilog on the committed models in verilog/. The testbench (blocks/rowblock/rowblock_tb.v) applies all 256 words and compares count with a popcount of each. A copy of the netlist with the two outputs of half_1 exchanged must fail.
 
@@ -53,7 +51,7 @@ blocks/rowblock/rowblock.sdc gives one clock of 5.0 ns on clock, and 1.0 ns of i
 | filler | FILL, whenever the Makefile's CELLS holds it, placed after detailed routing |
 | GDS layer map | the kit platform's sg13g2.lyt and sg13g2.map |
 
-No kit cell is read, so no step can insert one. The core is 9 rows of 54 sites (25.92 x 30.24 um) at (2.40, 3.36) in a die of 30.72 x 36.96 um. The netlist fills 75 % of it, and 83 % with the 18 TAPs at the row ends. The rows are shorter than 36 um, so they hold no other TAP.
+No kit cell is read, so no step can insert one. The core is 9 rows of 54 sites (25.92 x 30.24 um) at (2.40, 3.36) in a die of 30.72 x 36.96 um. The netlist fills 76 % of it, and 84 % with the 18 TAPs at the row ends. The rows are shorter than 36 um, so they hold no other TAP.
 
 Without FILL, detailed placement leaves gaps of two sites, where the NWells of the two neighbours stand 0.48 um apart (NW.b asks 0.62 um) and the row's NWell is cut into pieces without a tie (LU.a). In a run of `make block` with FILL left out of the Makefile's CELLS, signoff's routed check found 14 LU.a and 4 NW.b errors in the block.
 

@@ -62,6 +62,7 @@ FILL is the filler cell, one site wide (0.48 um). It contains the VDD and VSS ra
 | FILL | 1 | 1.61 | none |
 | XOR2_X1 | 7 | 11.29 | sg13_lv_nmos 0.64/0.13 (NOR2 and N gate) and 0.89/0.13 (A and B in series), sg13_lv_pmos 0.89/0.13 |
 | FA_X1 | 25 | 40.32 | sg13_lv_nmos 0.64/0.13, sg13_lv_pmos 0.64/0.13 (carry and sum stages) and 0.89/0.13 (output inverters) |
+| CMP42_X1 | 49 | 79.03 | FA_X1's, twice |
 | XNOR2_X1 | 7 | 11.29 | sg13_lv_nmos 0.89/0.13, sg13_lv_pmos 0.64/0.13 (NAND2 and N gate) and 0.89/0.13 (B and A in series) |
 | HA_X1 | 10 | 16.13 | sg13_lv_nmos 0.30/0.13 (NOR2 of A and B), 0.38/0.13 (NAND2) and 0.64/0.13 (outputs), sg13_lv_pmos 0.30/0.13 (NAND2 and NOR2 of A and B) and 0.89/0.13 (outputs) |
 | MAJ3_X1 | 6 | 9.68 | sg13_lv_nmos 0.89/0.13, sg13_lv_pmos 0.89/0.13 |
@@ -76,6 +77,8 @@ The six-site goal (2.88 um) cannot be met with Metal1 alone. Six sites leave 2.6
 FA_X1 is the 28-transistor mirror adder with an inverter on each output. The NMOS network of each stage is the mirror image of its PMOS network, so every gate runs as one poly column through both rows. From left to right the cell holds the input pins, the carry stage (gates A, B, CI, B and A over the PMOS nodes x1, VDD, x1, COB, x2 and VDD), the COB bridge, the CO inverter, the CO bridge, the contact of the sum stage's COB gate, the sum stage (gates COB, A, B, CI, CI, B and A over VDD, x3, SB, x3, SB, x5, x4 and VDD), the SB bridge and the S inverter. The adder transistors are 0.64 um wide, which leaves 1.12 um between the rows for exactly three input wires (A at y = 1.94, CI at 1.60 and B at 1.26, each 0.16 um high) with every gate contact on its own wire. No other Metal1 can cross between the rows there, so COB, SB and CO cross on poly bridges in the diffusion breaks. Each row holds two wire heights over its active, the supply contacts at the outer edge and the node straps and bridge links at the inner edge (y = 0.89 and 2.31), with SB's second strap and the CO link at the outer height where no supply contact is in the way. The S output is the only Metal1 crossing, at the right end beyond the input wires. The sum stage places its COB device at the supply end of the stack (VDD, COB, x3, then A, B and CI in parallel to SB), which computes the same function and brings the COB gate to the edge of its strip. A poly jog just above the NMOS active takes that gate to a contact left of the strip. The Metal1 wire from the COB bridge to that contact (x = 4.16 to 5.86 um, y = 0.89 to 1.05 um) is the only connection from COB to the sum stage's COB gates, because the CO inverter's gate is tied to the COB bridge in poly. The cell is drawn by scripts/fa.tcl, which writes mag/FA_X1.mag.
 
 The 14-site goal (6.72 um, 22.6 um2) is not met, and FA_X1 takes 25 sites. With Metal1 alone, the gap between the rows holds exactly the three input wires, so every other net that changes rows crosses on a poly bridge in a diffusion break of its own (COB, CO and SB), and the sum stage's COB gate needs a contact of its own beside its strip. The goal stays open in signoff/pending.
+
+CMP42_X1 is two FA_X1 side by side, 56 transistors. Adder a takes X1, X2 and X3 and gives COUT from its carry, so COUT never depends on X4 or CIN, and adder b adds adder a's sum to X4 and CIN and gives SUM and CARRY. scripts/cmp42.tcl places the two adders 11.52 um apart, one site closer than their width, joins adder a's S to adder b's A with one Metal2 wire on two via1 (x = 11.13 to 12.39 um, y = 1.995 to 2.205 um, an obstruction in the LEF), and flattens the result, so that mag/CMP42_X1.mag holds no FA_X1 instance and its pin labels are its own. The overlap leaves 0.205 um of Metal1 between adder b's CI wire and adder a's S strip, and a second site would put the wire across the strip. The goal of 1.8 times FA_X1 (45 sites, 72.58 um2) is not met, and CMP42_X1 takes 49 sites. Meeting it needs a drawing in which the two adders share their rows.
 
 XNOR2_X1 is the OAI21 of A, B and their NAND2 (N), the dual of XOR2_X1 with the rows exchanged. It keeps XOR2_X1's gate columns (A, B, N, B and A). The NMOS strip holds N, the NAND2's series node, VSS, the pull-down node, Y and the pull-down node again, with the two pull-down contacts joined by a strap under the Y contact, and the PMOS strip holds VDD, N, VDD, Y, the series node and VDD. The A wire runs low between the rows, B in the middle and N high, and Y goes round the right end of the A wire. Its six-site goal fails for the reason that XOR2_X1's does: with five gates in six sites only the two series nodes can go without a contact, that fixes the strips, and both Y contacts then stand left of the fifth gate column, so the input on that gate would have to cross Y in Metal2. The cell is drawn by scripts/xnor2.tcl, which writes mag/XNOR2_X1.mag.
 

@@ -1,0 +1,225 @@
+# CMP42_X1
+
+X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT), COUT = maj(X1, X2, X3). The cell is 49 sites wide, 79.03 um2, with the footprint cmp42.
+
+## Pins
+
+| Pin | Direction | Function | Capacitance at tt (fF) | Capacitance at ss (fF) |
+|---|---|---|---|---|
+| X1 | input | | 11.20 | 10.89 |
+| X2 | input | | 10.75 | 10.49 |
+| X3 | input | | 9.78 | 9.54 |
+| X4 | input | | 10.76 | 10.50 |
+| CIN | input | | 9.82 | 9.58 |
+| SUM | output | X1 ^ X2 ^ X3 ^ X4 ^ CIN | | |
+| CARRY | output | ((X1 ^ X2 ^ X3) & X4) | (CIN & ((X1 ^ X2 ^ X3) | X4)) | | |
+| COUT | output | (X1 & X2) | (X3 & (X1 | X2)) | | |
+
+## SUM
+
+Delays run from 50 % of the input to 50 % of the output, slews from 20 to 80 %. Energy is the internal rise plus fall energy. Each arc is given at the middle of its tables (215.6 ps, 17.32 fF), in the side states that its `when` allows.
+
+| Corner | Pin | When | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |
+|---|---|---|---|---|---|---|---|
+| tt | X1 | (!X2&!X3&!X4&!CIN) | (!X2&X3&!X4&CIN) | (!X2&X3&X4&!CIN) | (X2&!X3&!X4&CIN) | (X2&!X3&X4&!CIN) | (X2&X3&!X4&!CIN) | (X2&X3&X4&CIN) | 687.0 | 675.5 | 100.2 | 88.8 | 89.91 |
+| tt | X1 | !X2&!X3&X4&CIN | 443.7 | 603.5 | 110.1 | 89.9 | 53.22 |
+| tt | X1 | (!X2&!X3&!X4&CIN) | (!X2&!X3&X4&!CIN) | (!X2&X3&!X4&!CIN) | (!X2&X3&X4&CIN) | (X2&!X3&!X4&!CIN) | (X2&X3&!X4&CIN) | (X2&X3&X4&!CIN) | 659.2 | 683.2 | 101.3 | 114.2 | 72.77 |
+| tt | X1 | X2&!X3&X4&CIN | 571.8 | 621.8 | 109.2 | 89.6 | 73.88 |
+| tt | X2 | (!X1&!X3&!X4&!CIN) | (!X1&X3&!X4&CIN) | (!X1&X3&X4&!CIN) | (X1&!X3&!X4&CIN) | (X1&!X3&X4&!CIN) | (X1&X3&!X4&!CIN) | (X1&X3&X4&CIN) | 699.4 | 691.9 | 101.4 | 88.7 | 90.90 |
+| tt | X2 | !X1&!X3&X4&CIN | 437.9 | 602.3 | 109.8 | 89.9 | 52.58 |
+| tt | X2 | (!X1&!X3&!X4&CIN) | (!X1&!X3&X4&!CIN) | (!X1&X3&!X4&!CIN) | (!X1&X3&X4&CIN) | (X1&!X3&!X4&!CIN) | (X1&X3&!X4&CIN) | (X1&X3&X4&!CIN) | 657.9 | 694.6 | 101.4 | 114.2 | 73.07 |
+| tt | X2 | X1&!X3&X4&CIN | 563.7 | 626.3 | 109.6 | 89.8 | 73.47 |
+| tt | X3 | (!X1&!X2&!X4&!CIN) | (!X1&!X2&X4&CIN) | (!X1&X2&!X4&CIN) | (!X1&X2&X4&!CIN) | (X1&!X2&!X4&CIN) | (X1&!X2&X4&!CIN) | (X1&X2&!X4&!CIN) | 687.9 | 665.0 | 100.2 | 88.7 | 89.52 |
+| tt | X3 | X1&X2&X4&CIN | 472.7 | 552.8 | 110.2 | 89.6 | 52.37 |
+| tt | X3 | (!X1&!X2&!X4&CIN) | (!X1&!X2&X4&!CIN) | (!X1&X2&!X4&!CIN) | (!X1&X2&X4&CIN) | (X1&!X2&!X4&!CIN) | (X1&X2&!X4&CIN) | (X1&X2&X4&!CIN) | 659.8 | 684.1 | 101.3 | 114.2 | 72.79 |
+| tt | X3 | X1&!X2&X4&CIN | 556.1 | 616.7 | 109.3 | 89.9 | 72.86 |
+| tt | X4 | (!X1&!X2&X3&CIN) | (!X1&X2&!X3&CIN) | (!X1&X2&X3&!CIN) | (X1&!X2&!X3&CIN) | (X1&!X2&X3&!CIN) | (X1&X2&!X3&!CIN) | (X1&X2&X3&CIN) | 275.4 | 353.6 | 111.0 | 111.5 | 19.19 |
+| tt | X4 | !X1&!X2&!X3&!CIN | 234.0 | 353.7 | 99.8 | 111.5 | 17.09 |
+| tt | X4 | (!X1&!X2&!X3&CIN) | (!X1&X2&!X3&!CIN) | (!X1&X2&X3&CIN) | (X1&!X2&!X3&!CIN) | (X1&!X2&X3&CIN) | (X1&X2&!X3&CIN) | (X1&X2&X3&!CIN) | 392.9 | 388.5 | 101.3 | 90.1 | 38.90 |
+| tt | X4 | !X1&!X2&X3&!CIN | 369.8 | 375.7 | 100.9 | 91.2 | 37.46 |
+| tt | CIN | (!X1&!X2&!X3&!X4) | (!X1&X2&!X3&X4) | (!X1&X2&X3&!X4) | (X1&!X2&!X3&X4) | (X1&!X2&X3&!X4) | (X1&X2&!X3&!X4) | (X1&X2&X3&X4) | 270.0 | 355.3 | 110.6 | 111.6 | 15.78 |
+| tt | CIN | !X1&!X2&X3&X4 | 270.0 | 302.6 | 110.6 | 90.6 | 16.96 |
+| tt | CIN | (!X1&!X2&!X3&X4) | (!X1&!X2&X3&!X4) | (!X1&X2&X3&X4) | (X1&!X2&!X3&!X4) | (X1&!X2&X3&X4) | (X1&X2&!X3&X4) | (X1&X2&X3&!X4) | 365.5 | 378.4 | 100.2 | 89.9 | 37.70 |
+| tt | CIN | !X1&X2&!X3&!X4 | 362.1 | 365.6 | 101.0 | 88.8 | 36.83 |
+| ss | X1 | (!X2&!X3&!X4&!CIN) | (!X2&X3&!X4&CIN) | (!X2&X3&X4&!CIN) | (X2&!X3&!X4&CIN) | (X2&!X3&X4&!CIN) | (X2&X3&!X4&!CIN) | (X2&X3&X4&CIN) | 1075.7 | 1060.2 | 155.9 | 144.6 | 72.85 |
+| ss | X1 | !X2&!X3&X4&CIN | 675.4 | 947.4 | 172.1 | 146.1 | 42.94 |
+| ss | X1 | (!X2&!X3&!X4&CIN) | (!X2&!X3&X4&!CIN) | (!X2&X3&!X4&!CIN) | (!X2&X3&X4&CIN) | (X2&!X3&!X4&!CIN) | (X2&X3&!X4&CIN) | (X2&X3&X4&!CIN) | 1043.3 | 1069.3 | 157.3 | 184.5 | 58.67 |
+| ss | X1 | X2&!X3&X4&CIN | 894.4 | 967.6 | 171.4 | 146.2 | 59.81 |
+| ss | X2 | (!X1&!X3&!X4&!CIN) | (!X1&X3&!X4&CIN) | (!X1&X3&X4&!CIN) | (X1&!X3&!X4&CIN) | (X1&!X3&X4&!CIN) | (X1&X3&!X4&!CIN) | (X1&X3&X4&CIN) | 1097.3 | 1074.6 | 155.5 | 144.9 | 73.55 |
+| ss | X2 | !X1&!X3&X4&CIN | 666.2 | 935.8 | 171.9 | 146.0 | 42.40 |
+| ss | X2 | (!X1&!X3&!X4&CIN) | (!X1&!X3&X4&!CIN) | (!X1&X3&!X4&!CIN) | (!X1&X3&X4&CIN) | (X1&!X3&!X4&!CIN) | (X1&X3&!X4&CIN) | (X1&X3&X4&!CIN) | 1030.1 | 1090.3 | 156.5 | 185.2 | 58.71 |
+| ss | X2 | X1&!X3&X4&CIN | 883.0 | 967.1 | 171.2 | 146.2 | 59.47 |
+| ss | X3 | (!X1&!X2&!X4&!CIN) | (!X1&!X2&X4&CIN) | (!X1&X2&!X4&CIN) | (!X1&X2&X4&!CIN) | (X1&!X2&!X4&CIN) | (X1&!X2&X4&!CIN) | (X1&X2&!X4&!CIN) | 1071.0 | 1030.7 | 155.4 | 144.6 | 72.12 |
+| ss | X3 | X1&X2&X4&CIN | 727.8 | 838.6 | 172.2 | 146.2 | 42.13 |
+| ss | X3 | (!X1&!X2&!X4&CIN) | (!X1&!X2&X4&!CIN) | (!X1&X2&!X4&!CIN) | (!X1&X2&X4&CIN) | (X1&!X2&!X4&!CIN) | (X1&X2&!X4&CIN) | (X1&X2&X4&!CIN) | 1025.5 | 1064.0 | 158.1 | 185.1 | 58.40 |
+| ss | X3 | X1&!X2&X4&CIN | 857.2 | 952.1 | 171.2 | 145.9 | 58.52 |
+| ss | X4 | (!X1&!X2&X3&CIN) | (!X1&X2&!X3&CIN) | (!X1&X2&X3&!CIN) | (X1&!X2&!X3&CIN) | (X1&!X2&X3&!CIN) | (X1&X2&!X3&!CIN) | (X1&X2&X3&CIN) | 411.3 | 540.0 | 173.0 | 181.2 | 15.49 |
+| ss | X4 | !X1&!X2&!X3&!CIN | 331.8 | 540.1 | 155.1 | 181.2 | 14.13 |
+| ss | X4 | (!X1&!X2&!X3&CIN) | (!X1&X2&!X3&!CIN) | (!X1&X2&X3&CIN) | (X1&!X2&!X3&!CIN) | (X1&!X2&X3&CIN) | (X1&X2&!X3&CIN) | (X1&X2&X3&!CIN) | 587.9 | 598.3 | 157.2 | 146.4 | 31.94 |
+| ss | X4 | !X1&!X2&X3&!CIN | 563.9 | 568.6 | 156.7 | 148.4 | 30.75 |
+| ss | CIN | (!X1&!X2&!X3&!X4) | (!X1&X2&!X3&X4) | (!X1&X2&X3&!X4) | (X1&!X2&!X3&X4) | (X1&!X2&X3&!X4) | (X1&X2&!X3&!X4) | (X1&X2&X3&X4) | 395.0 | 533.3 | 172.1 | 180.8 | 12.69 |
+| ss | CIN | !X1&!X2&X3&X4 | 395.0 | 440.3 | 172.1 | 147.7 | 13.80 |
+| ss | CIN | (!X1&!X2&!X3&X4) | (!X1&X2&!X3&!X4) | (!X1&X2&X3&X4) | (X1&!X2&!X3&!X4) | (X1&!X2&X3&X4) | (X1&X2&!X3&X4) | (X1&X2&X3&!X4) | 542.8 | 572.3 | 156.3 | 146.4 | 30.57 |
+| ss | CIN | !X1&!X2&X3&!X4 | 538.0 | 552.4 | 156.9 | 144.7 | 29.81 |
+
+X1 to SUM when (!X2&!X3&!X4&!CIN) | (!X2&X3&!X4&CIN) | (!X2&X3&X4&!CIN) | (X2&!X3&!X4&CIN) | (X2&!X3&X4&!CIN) | (X2&X3&!X4&!CIN) | (X2&X3&X4&CIN) over the grid:
+
+| Corner | Input slew (ps) | Load (fF) | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |
+|---|---|---|---|---|---|---|---|
+| tt | 18.6 | 1.00 | 565.8 | 554.9 | 25.0 | 32.9 | 89.87 |
+| tt | 215.6 | 17.32 | 687.0 | 675.5 | 100.2 | 88.8 | 89.91 |
+| tt | 2500.0 | 300.00 | 1928.6 | 1779.4 | 1514.2 | 1057.3 | 96.62 |
+| ss | 18.6 | 1.00 | 910.2 | 893.2 | 39.7 | 53.1 | 72.24 |
+| ss | 215.6 | 17.32 | 1075.7 | 1060.2 | 155.9 | 144.6 | 72.85 |
+| ss | 2500.0 | 300.00 | 3015.4 | 2793.2 | 2345.0 | 1772.8 | 75.26 |
+
+## CARRY
+
+Delays run from 50 % of the input to 50 % of the output, slews from 20 to 80 %. Energy is the internal rise plus fall energy. Each arc is given at the middle of its tables (215.6 ps, 17.32 fF), in the side states that its `when` allows.
+
+| Corner | Pin | When | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |
+|---|---|---|---|---|---|---|---|
+| tt | X1 | (!X2&!X3&X4&!CIN) | (X2&X3&!X4&CIN) | (X2&X3&X4&!CIN) | 427.3 | 576.0 | 102.9 | 93.3 | 68.82 |
+| tt | X1 | !X2&!X3&!X4&CIN | 398.2 | 576.3 | 102.3 | 93.8 | 69.75 |
+| tt | X1 | (!X2&X3&!X4&CIN) | (!X2&X3&X4&!CIN) | (X2&!X3&X4&!CIN) | 533.6 | 602.0 | 102.8 | 93.5 | 90.45 |
+| tt | X1 | X2&!X3&!X4&CIN | 531.3 | 596.4 | 102.2 | 93.6 | 90.09 |
+| tt | X2 | (!X1&!X3&X4&!CIN) | (X1&X3&!X4&CIN) | (X1&X3&X4&!CIN) | 433.2 | 574.7 | 102.8 | 93.4 | 70.16 |
+| tt | X2 | !X1&!X3&!X4&CIN | 392.5 | 575.0 | 102.4 | 93.8 | 69.10 |
+| tt | X2 | (!X1&X3&!X4&CIN) | (!X1&X3&X4&!CIN) | (X1&!X3&X4&!CIN) | 549.9 | 613.5 | 102.9 | 93.5 | 91.18 |
+| tt | X2 | X1&!X3&!X4&CIN | 523.2 | 600.8 | 102.5 | 93.9 | 89.66 |
+| tt | X3 | (!X1&!X2&!X4&CIN) | (!X1&!X2&X4&!CIN) | (X1&X2&!X4&CIN) | 427.8 | 576.8 | 102.5 | 93.3 | 68.42 |
+| tt | X3 | X1&X2&X4&!CIN | 428.3 | 525.1 | 102.9 | 93.2 | 69.00 |
+| tt | X3 | (!X1&X2&!X4&CIN) | (!X1&X2&X4&!CIN) | (X1&!X2&X4&!CIN) | 523.0 | 603.0 | 102.9 | 93.5 | 89.96 |
+| tt | X3 | X1&!X2&!X4&CIN | 515.6 | 591.3 | 102.3 | 93.9 | 89.00 |
+| tt | X4 | (!X1&!X2&!X3&CIN) | (!X1&X2&!X3&!CIN) | (!X1&X2&X3&CIN) | (X1&!X2&!X3&!CIN) | (X1&!X2&X3&CIN) | (X1&X2&!X3&CIN) | (X1&X2&X3&!CIN) | 237.2 | 312.3 | 103.0 | 93.5 | 37.25 |
+| tt | X4 | !X1&!X2&X3&!CIN | 237.2 | 287.4 | 103.0 | 95.1 | 37.46 |
+| tt | CIN | (!X1&!X2&!X3&X4) | (!X1&X2&!X3&!X4) | (!X1&X2&X3&X4) | (X1&!X2&!X3&!X4) | (X1&!X2&X3&X4) | (X1&X2&!X3&X4) | (X1&X2&X3&!X4) | 227.0 | 286.4 | 104.1 | 93.0 | 37.70 |
+| tt | CIN | !X1&!X2&X3&!X4 | 224.7 | 281.7 | 102.7 | 95.7 | 36.83 |
+| ss | X1 | (!X2&!X3&X4&!CIN) | (X2&X3&!X4&CIN) | (X2&X3&X4&!CIN) | 664.0 | 907.1 | 159.8 | 151.2 | 55.36 |
+| ss | X1 | !X2&!X3&!X4&CIN | 596.9 | 906.9 | 159.7 | 152.0 | 56.37 |
+| ss | X1 | (!X2&X3&!X4&CIN) | (!X2&X3&X4&!CIN) | (X2&!X3&X4&!CIN) | 827.9 | 936.7 | 159.3 | 151.2 | 73.26 |
+| ss | X1 | X2&!X3&!X4&CIN | 824.3 | 929.2 | 159.2 | 152.3 | 73.00 |
+| ss | X2 | (!X1&!X3&X4&!CIN) | (X1&X3&!X4&CIN) | (X1&X3&X4&!CIN) | 666.2 | 895.4 | 159.4 | 150.7 | 56.39 |
+| ss | X2 | !X1&!X3&!X4&CIN | 588.1 | 895.3 | 158.8 | 151.4 | 55.80 |
+| ss | X2 | (!X1&X3&!X4&CIN) | (!X1&X3&X4&!CIN) | (X1&!X3&X4&!CIN) | 842.3 | 958.1 | 160.4 | 151.6 | 73.95 |
+| ss | X2 | X1&!X3&!X4&CIN | 812.8 | 928.6 | 159.8 | 152.3 | 72.65 |
+| ss | X3 | (!X1&!X2&!X4&CIN) | (!X1&!X2&X4&!CIN) | (X1&X2&X4&!CIN) | 651.1 | 889.5 | 160.4 | 150.8 | 55.33 |
+| ss | X3 | X1&X2&!X4&CIN | 650.5 | 798.2 | 159.7 | 152.0 | 55.49 |
+| ss | X3 | (!X1&X2&!X4&CIN) | (!X1&X2&X4&!CIN) | (X1&!X2&X4&!CIN) | 798.4 | 931.8 | 159.6 | 151.6 | 72.53 |
+| ss | X3 | X1&!X2&!X4&CIN | 787.0 | 913.9 | 159.8 | 151.7 | 71.71 |
+| ss | X4 | (!X1&!X2&!X3&CIN) | (!X1&X2&!X3&!CIN) | (!X1&X2&X3&CIN) | (X1&!X2&!X3&!CIN) | (X1&!X2&X3&CIN) | (X1&X2&!X3&CIN) | (X1&X2&X3&!CIN) | 342.9 | 455.0 | 160.1 | 151.6 | 31.94 |
+| ss | X4 | !X1&!X2&X3&!CIN | 337.2 | 426.8 | 160.1 | 154.3 | 30.75 |
+| ss | CIN | (!X1&!X2&!X3&X4) | (!X1&!X2&X3&!X4) | (!X1&X2&!X3&!X4) | (!X1&X2&X3&X4) | (X1&!X2&!X3&!X4) | (X1&!X2&X3&X4) | (X1&X2&!X3&X4) | 322.1 | 412.3 | 160.4 | 150.6 | 30.57 |
+| ss | CIN | X1&X2&X3&!X4 | 317.7 | 406.3 | 158.6 | 154.2 | 29.81 |
+
+X1 to CARRY when (!X2&!X3&X4&!CIN) | (X2&X3&!X4&CIN) | (X2&X3&X4&!CIN) over the grid:
+
+| Corner | Input slew (ps) | Load (fF) | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |
+|---|---|---|---|---|---|---|---|
+| tt | 18.6 | 1.00 | 303.6 | 459.5 | 26.5 | 35.8 | 69.05 |
+| tt | 215.6 | 17.32 | 427.3 | 576.0 | 102.9 | 93.3 | 68.82 |
+| tt | 2500.0 | 300.00 | 1678.9 | 1644.9 | 1513.7 | 1060.4 | 75.84 |
+| ss | 18.6 | 1.00 | 493.1 | 739.3 | 42.1 | 57.6 | 55.50 |
+| ss | 215.6 | 17.32 | 664.0 | 907.1 | 159.8 | 151.2 | 55.36 |
+| ss | 2500.0 | 300.00 | 2610.8 | 2629.6 | 2349.1 | 1771.2 | 58.43 |
+
+## COUT
+
+Delays run from 50 % of the input to 50 % of the output, slews from 20 to 80 %. Energy is the internal rise plus fall energy. Each arc is given at the middle of its tables (215.6 ps, 17.32 fF), in the side states that its `when` allows.
+
+| Corner | Pin | When | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |
+|---|---|---|---|---|---|---|---|
+| tt | X1 | (!X2&X3&!X4&!CIN) | (!X2&X3&!X4&CIN) | (!X2&X3&X4&!CIN) | (!X2&X3&X4&CIN) | (X2&!X3&!X4&!CIN) | (X2&!X3&X4&!CIN) | (X2&!X3&X4&CIN) | 231.1 | 294.8 | 103.2 | 94.0 | 78.65 |
+| tt | X1 | X2&!X3&!X4&CIN | 231.1 | 295.0 | 103.2 | 93.5 | 90.09 |
+| tt | X2 | (!X1&X3&!X4&!CIN) | (!X1&X3&!X4&CIN) | (!X1&X3&X4&!CIN) | (!X1&X3&X4&CIN) | (X1&!X3&!X4&!CIN) | (X1&!X3&!X4&CIN) | (X1&!X3&X4&CIN) | 237.1 | 312.3 | 103.0 | 93.6 | 74.32 |
+| tt | X2 | X1&!X3&X4&!CIN | 237.1 | 287.1 | 103.0 | 94.8 | 89.91 |
+| tt | X3 | (!X1&X2&!X4&!CIN) | (!X1&X2&!X4&CIN) | (!X1&X2&X4&!CIN) | (!X1&X2&X4&CIN) | (X1&!X2&!X4&!CIN) | (X1&!X2&X4&!CIN) | (X1&!X2&X4&CIN) | 227.0 | 286.8 | 104.1 | 93.0 | 73.54 |
+| tt | X3 | X1&!X2&!X4&CIN | 225.1 | 281.5 | 102.9 | 95.6 | 89.00 |
+| ss | X1 | (!X2&X3&!X4&!CIN) | (!X2&X3&!X4&CIN) | (!X2&X3&X4&!CIN) | (!X2&X3&X4&CIN) | (X2&!X3&!X4&!CIN) | (X2&!X3&X4&!CIN) | (X2&!X3&X4&CIN) | 335.2 | 437.3 | 160.1 | 151.6 | 69.71 |
+| ss | X1 | X2&!X3&!X4&CIN | 335.2 | 437.9 | 160.1 | 150.8 | 73.00 |
+| ss | X2 | (!X1&X3&!X4&!CIN) | (!X1&X3&!X4&CIN) | (!X1&X3&X4&!CIN) | (!X1&X3&X4&CIN) | (X1&!X3&!X4&CIN) | (X1&!X3&X4&!CIN) | (X1&!X3&X4&CIN) | 342.8 | 454.7 | 160.1 | 151.7 | 58.90 |
+| ss | X2 | X1&!X3&!X4&!CIN | 336.9 | 426.4 | 160.1 | 153.9 | 58.76 |
+| ss | X3 | (!X1&X2&!X4&!CIN) | (!X1&X2&!X4&CIN) | (!X1&X2&X4&!CIN) | (!X1&X2&X4&CIN) | (X1&!X2&!X4&!CIN) | (X1&!X2&X4&!CIN) | (X1&!X2&X4&CIN) | 322.1 | 413.0 | 160.4 | 150.6 | 59.19 |
+| ss | X3 | X1&!X2&!X4&CIN | 318.8 | 406.3 | 158.7 | 153.9 | 71.71 |
+
+X1 to COUT when (!X2&X3&!X4&!CIN) | (!X2&X3&!X4&CIN) | (!X2&X3&X4&!CIN) | (!X2&X3&X4&CIN) | (X2&!X3&!X4&!CIN) | (X2&!X3&X4&!CIN) | (X2&!X3&X4&CIN) over the grid:
+
+| Corner | Input slew (ps) | Load (fF) | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |
+|---|---|---|---|---|---|---|---|
+| tt | 18.6 | 1.00 | 97.1 | 162.8 | 25.8 | 36.3 | 79.12 |
+| tt | 215.6 | 17.32 | 231.1 | 294.8 | 103.2 | 94.0 | 78.65 |
+| tt | 2500.0 | 300.00 | 1509.2 | 1448.5 | 1517.8 | 1069.0 | 84.72 |
+| ss | 18.6 | 1.00 | 155.6 | 256.4 | 41.0 | 58.5 | 69.34 |
+| ss | 215.6 | 17.32 | 335.2 | 437.3 | 160.1 | 151.6 | 69.71 |
+| ss | 2500.0 | 300.00 | 2317.4 | 2218.2 | 2349.2 | 1770.9 | 72.34 |
+
+## Leakage
+
+| Corner | State | Leakage (pW) |
+|---|---|---|
+| tt | !X1&!X2&!X3&!X4&!CIN | 632.2 |
+| tt | !X1&!X2&!X3&!X4&CIN | 625.4 |
+| tt | !X1&!X2&!X3&X4&!CIN | 608.0 |
+| tt | !X1&!X2&!X3&X4&CIN | 617.3 |
+| tt | !X1&!X2&X3&!X4&!CIN | 622.9 |
+| tt | !X1&!X2&X3&!X4&CIN | 614.8 |
+| tt | !X1&!X2&X3&X4&!CIN | 649.5 |
+| tt | !X1&!X2&X3&X4&CIN | 729.9 |
+| tt | !X1&X2&!X3&!X4&!CIN | 605.5 |
+| tt | !X1&X2&!X3&!X4&CIN | 597.4 |
+| tt | !X1&X2&!X3&X4&!CIN | 632.1 |
+| tt | !X1&X2&!X3&X4&CIN | 712.6 |
+| tt | !X1&X2&X3&!X4&!CIN | 617.3 |
+| tt | !X1&X2&X3&!X4&CIN | 610.5 |
+| tt | !X1&X2&X3&X4&!CIN | 593.1 |
+| tt | !X1&X2&X3&X4&CIN | 602.4 |
+| tt | X1&!X2&!X3&!X4&!CIN | 627.2 |
+| tt | X1&!X2&!X3&!X4&CIN | 619.1 |
+| tt | X1&!X2&!X3&X4&!CIN | 653.8 |
+| tt | X1&!X2&!X3&X4&CIN | 734.3 |
+| tt | X1&!X2&X3&!X4&!CIN | 621.6 |
+| tt | X1&!X2&X3&!X4&CIN | 614.8 |
+| tt | X1&!X2&X3&X4&!CIN | 597.4 |
+| tt | X1&!X2&X3&X4&CIN | 606.7 |
+| tt | X1&X2&!X3&!X4&!CIN | 656.3 |
+| tt | X1&X2&!X3&!X4&CIN | 649.5 |
+| tt | X1&X2&!X3&X4&!CIN | 632.1 |
+| tt | X1&X2&!X3&X4&CIN | 641.4 |
+| tt | X1&X2&X3&!X4&!CIN | 734.3 |
+| tt | X1&X2&X3&!X4&CIN | 726.1 |
+| tt | X1&X2&X3&X4&!CIN | 760.9 |
+| tt | X1&X2&X3&X4&CIN | 841.3 |
+| ss | !X1&!X2&!X3&!X4&!CIN | 2369.2 |
+| ss | !X1&!X2&!X3&!X4&CIN | 2780.2 |
+| ss | !X1&!X2&!X3&X4&!CIN | 2850.3 |
+| ss | !X1&!X2&!X3&X4&CIN | 2418.0 |
+| ss | !X1&!X2&X3&!X4&!CIN | 3374.2 |
+| ss | !X1&!X2&X3&!X4&CIN | 2916.0 |
+| ss | !X1&!X2&X3&X4&!CIN | 3018.3 |
+| ss | !X1&!X2&X3&X4&CIN | 3073.4 |
+| ss | !X1&X2&!X3&!X4&!CIN | 3444.3 |
+| ss | !X1&X2&!X3&!X4&CIN | 2986.1 |
+| ss | !X1&X2&!X3&X4&!CIN | 3088.5 |
+| ss | !X1&X2&!X3&X4&CIN | 3143.6 |
+| ss | !X1&X2&X3&!X4&!CIN | 2418.0 |
+| ss | !X1&X2&X3&!X4&CIN | 2829.1 |
+| ss | !X1&X2&X3&X4&!CIN | 2899.2 |
+| ss | !X1&X2&X3&X4&CIN | 2466.9 |
+| ss | X1&!X2&!X3&!X4&!CIN | 3557.2 |
+| ss | X1&!X2&!X3&!X4&CIN | 3099.0 |
+| ss | X1&!X2&!X3&X4&!CIN | 3201.3 |
+| ss | X1&!X2&!X3&X4&CIN | 3256.4 |
+| ss | X1&!X2&X3&!X4&!CIN | 2505.0 |
+| ss | X1&!X2&X3&!X4&CIN | 2916.0 |
+| ss | X1&!X2&X3&X4&!CIN | 2986.1 |
+| ss | X1&!X2&X3&X4&CIN | 2553.8 |
+| ss | X1&X2&!X3&!X4&!CIN | 2607.3 |
+| ss | X1&X2&!X3&!X4&CIN | 3018.3 |
+| ss | X1&X2&!X3&X4&!CIN | 3088.5 |
+| ss | X1&X2&!X3&X4&CIN | 2656.2 |
+| ss | X1&X2&X3&!X4&!CIN | 3256.4 |
+| ss | X1&X2&X3&!X4&CIN | 2798.2 |
+| ss | X1&X2&X3&X4&!CIN | 2900.6 |
+| ss | X1&X2&X3&X4&CIN | 2955.6 |
+
+Written by scripts/char/datasheet.tcl from the tt and ss Liberty that scripts/char/session.tcl characterised with ngspice-45 on the netlists of `signoff extract`.
