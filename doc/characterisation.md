@@ -203,6 +203,8 @@ On the code of commit f6c2395, with ten time constants and a tenth of a time con
 
 In the run of `bash .ci/run` on a clean clone of commit 39dba12, with XNOR2_X1, HA_X1 and MAJ3_X1 drawn, the tt session took 232.2 s and the ss session 242.1 s. At tt XNOR2_X1 took 100 transients in 9.3 s, HA_X1 150 in 18.9 s and MAJ3_X1, with its fast groups, 150 in 15.0 s, where FA_X1 took 67.7 s against 52.9 s in the run alone above.
 
+With CMP42_X1 drawn and given fast groups (42 groups), `make -j3 models` ran the tt session beside the ss session and the kit's in 667.4 s, 11.1 minutes, of which CMP42_X1 took 1218 transients and 450.3 s. In the run of `bash .ci/run` on a clean clone of commit a81b6c3 the tt session took 776.1 s (CMP42_X1 521.0 s) and the ss session 684.7 s, over the 12 minutes, while a second characterisation ran by mistake on other cores of the same machine, so that run is slower than one alone would be. CI's characterisation step took 794 s of its 15 minutes. The gap is an open row of signoff/pending until a run alone shows the tt session within 12 minutes.
+
 The two reference sessions ran INV_X1, XOR2_X1, FA_X1 and DFF_X1 at tt, one with a quarter of the step and no ramp term, and one with 20 time constants. Against both, every delay, slew and flip-flop limit of this code lay within the larger of 2 % and 1 ps (the largest share of that bound was 0.87, DFF_X1's CLK to Q rise at 0.733 ns and 300 fF), every pin capacitance within 0.4 %, and every pin energy within 1.4 % (0.012 fJ). The internal energy at 300 fF differed by up to 2.5 fJ (12 %) from the quarter step, at DFF_X1's QN fall at 0.733 ns, and the code of commit 60ddea8 differed by the same at the same point: at large loads the internal energy is a small difference between the supply energy and the 432 fJ of the load, and the step sets it to a few fJ.
 
 Before this form, the tt session of the six cells took 704 s and the kit's session 635 s (CI run at 0ba4cf0). The cuts were, in order of their share: the constraint grid of 4 by 4 points with bracketed searches in place of 5 by 5 with 8 fixed steps, and a 15 ps step for the searches (DFF_X1 from 1,038 transients to 436); the kit's cells at their comparison points alone (1,238 transients to 101); a cell's outputs in shared transients and ranking runs that are also points of the tables (FA_X1 from 461 transients to 300); runs with one edge alone for side states kept for that edge; and the flip-flops' leakage from an operating point.

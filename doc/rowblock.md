@@ -33,11 +33,11 @@ tests/test_rowblock.sh simulates the netlist with Icarus Verilog on the committe
 
 ## Timing
 
-blocks/rowblock/rowblock.sdc gives one clock of 5.0 ns on clock, and 1.0 ns of input and output delay on the other ports. In the tt Liberty after routing, in the run of `bash .ci/run` on a clean clone of commit 39dba12, the longest path (data_reg_4 through add_1, compare_01, add_2_sum and the carries of the three half adders to count_reg_2) arrives at 1.31 ns, which leaves 3.54 ns of setup slack, and the shortest (data_reg_7 through half_0 to count_reg_0) leaves 0.41 ns of hold slack. The clock net is not buffered.
+blocks/rowblock/rowblock.sdc gives one clock of 5.0 ns on clock, and 1.0 ns of input and output delay on the other ports. In the tt Liberty after routing, in the run of `bash .ci/run` on a clean clone of commit a81b6c3, the longest path (data_reg_1 through compress_0's SUM, add_2_carry, add_2_carry_inv, add_3's S, half_1's CO and half_2's S to count_reg_2) arrives at 1.70 ns, which leaves 3.16 ns of setup slack, and the shortest (data_reg_7 through half_0 to count_reg_0) leaves 0.39 ns of hold slack. The clock net is not buffered.
 
 ## Platform
 
-`make block` writes the ORFS platform into build/platform/ from platform/ and template/make_tracks.tcl, and links the kit platform's setRC.tcl from `$FLOW_HOME/platforms/ihp-sg13g2`. ORFS then runs on blocks/rowblock/config.mk with its work folders under build/orfs/, and the final database and GDS are copied to build/rowblock/6_final.odb and build/rowblock/6_final.gds. The whole flow took 47 s on two cores in that run, against a budget of 3 minutes.
+`make block` writes the ORFS platform into build/platform/ from platform/ and template/make_tracks.tcl, and links the kit platform's setRC.tcl from `$FLOW_HOME/platforms/ihp-sg13g2`. ORFS then runs on blocks/rowblock/config.mk with its work folders under build/orfs/, and the final database and GDS are copied to build/rowblock/6_final.odb and build/rowblock/6_final.gds. The whole flow took 42 s on two cores in that run, against a budget of 3 minutes.
 
 | Item | Source |
 |---|---|
@@ -76,11 +76,11 @@ The library has no buffer, tie cell or antenna diode yet, and the resizer stops 
 
 ## Checks
 
-The `[routed]` section of signoff/retally.toml names build/rowblock/6_final.odb and build/rowblock/6_final.gds. Signoff's routed check passes when every drawn row cell is in the block as it is now drawn, and the block's GDS has no error in the kit's DRC decks (the main deck with LU.b and the maximal deck with LU.a) and matches its netlist in LVS. The cells that are not drawn yet stand in signoff/pending. In the run of `bash .ci/run` on a clean clone of commit 39dba12 it gave:
+The `[routed]` section of signoff/retally.toml names build/rowblock/6_final.odb and build/rowblock/6_final.gds. Signoff's routed check passes when every drawn row cell is in the block as it is now drawn, and the block's GDS has no error in the kit's DRC decks (the main deck with LU.b and the maximal deck with LU.a) and matches its netlist in LVS. The cells that are not drawn yet stand in signoff/pending. In the run of `bash .ci/run` on a clean clone of commit a81b6c3 it gave:
 
 | Item | Result |
 |---|---|
-| uses/DFF_X1, uses/FA_X1, uses/FILL, uses/HA_X1, uses/INV_X1, uses/MAJ3_X1, uses/TAP, uses/XNOR2_X1, uses/XOR2_X1 | as now drawn |
-| lvs | 498 devices match |
+| uses/CMP42_X1, uses/DFF_X1, uses/FA_X1, uses/FILL, uses/HA_X1, uses/INV_X1, uses/MAJ3_X1, uses/TAP, uses/XNOR2_X1, uses/XOR2_X1 | as now drawn |
+| lvs | 496 devices match |
 | drc/KLayout | no violation |
-| routed_instances | 127, of which 84 FILL and 18 TAP |
+| routed_instances | 120, of which 80 FILL and 18 TAP |
