@@ -29,26 +29,17 @@ if tclsh tests/hand_groups.tcl XNOR2_X1 build/lib/nokit.lib build/tests/groups/m
 fi
 echo "a missing Liberty fails the hand-set runs"
 
-# a copy whose XNOR2_X1 groups carry each other's side states
-awk '/^  cell \(XNOR2_X1\)/ { inside = 1 } /^  cell \(/ && !/XNOR2_X1/ { inside = 0 }
-  inside && /when : "!B";/ { sub(/"!B"/, "\"B\""); print; next }
-  inside && /when : "B";/ { sub(/"B"/, "\"!B\""); print; next }
-  { print }' build/lib/retally_tt_1p20V_25C.lib > build/tests/groups/swapped.lib
-cmp -s build/lib/retally_tt_1p20V_25C.lib build/tests/groups/swapped.lib && { echo "the swapped copy is unchanged"; exit 1; }
-if tclsh tests/hand_groups.tcl XNOR2_X1 build/tests/groups/swapped.lib build/tests/groups/swapped 2> /dev/null; then
-  echo "swapped side states passed the hand-set runs"
-  exit 1
-fi
-echo "swapped side states fail the hand-set runs"
-
-# a copy whose MAJ3_X1 groups from A carry each other's side states
-awk '/^  cell \(MAJ3_X1\)/ { inside = 1 } /^  cell \(/ && !/MAJ3_X1/ { inside = 0 }
-  inside && /when : "B&!C";/ { sub(/"B&!C"/, "\"!B\\&C\""); print; next }
-  inside && /when : "!B&C";/ { sub(/"!B&C"/, "\"B\\&!C\""); print; next }
-  { print }' build/lib/retally_tt_1p20V_25C.lib > build/tests/groups/swapped_maj3.lib
-cmp -s build/lib/retally_tt_1p20V_25C.lib build/tests/groups/swapped_maj3.lib && { echo "the swapped MAJ3_X1 copy is unchanged"; exit 1; }
-if tclsh tests/hand_groups.tcl MAJ3_X1 build/tests/groups/swapped_maj3.lib build/tests/groups/swapped_maj3 2> /dev/null; then
-  echo "swapped MAJ3_X1 side states passed the hand-set runs"
-  exit 1
-fi
-echo "swapped MAJ3_X1 side states fail the hand-set runs"
+# a copy in which a cell's groups from one pin carry each other's side states must fail its hand-set runs
+swapped() {
+  local cell=$1 first=$2 second=$3 copy=build/tests/groups/swapped_$1
+  sed "/^  cell ($cell)/,/^  cell (/{s/when : \"$first\";/when : \"@swap@\";/;s/when : \"$second\";/when : \"${first//&/\\&}\";/;s/when : \"@swap@\";/when : \"${second//&/\\&}\";/}" \
+    build/lib/retally_tt_1p20V_25C.lib > "$copy.lib"
+  cmp -s build/lib/retally_tt_1p20V_25C.lib "$copy.lib" && { echo "the swapped $cell copy is unchanged"; exit 1; }
+  if tclsh tests/hand_groups.tcl "$cell" "$copy.lib" "$copy" 2> /dev/null; then
+    echo "swapped $cell side states passed the hand-set runs"
+    exit 1
+  fi
+  echo "swapped $cell side states fail the hand-set runs"
+}
+swapped XNOR2_X1 '!B' B
+swapped MAJ3_X1 'B&!C' '!B&C'
