@@ -1112,4 +1112,21 @@ case "datasheet: the kit's flip-flop read at its own points" {
   same [lrange [kit_row [ff_sheet {}] sg13g2_dfrbpq_1] 2 5] {200.0 200.0 90.0 -10.0}
 }
 
+case "window: a slow ramp's half lasts until the ramp's end and five time constants" {
+  near [dict get [window INV_X1 A [corner_info tt] 2.5 0.001] t2] 4.41667 1e-5
+}
+
+case "window: a fast ramp's half lasts until 80 % of it, seven time constants and the allowance" {
+  near [dict get [window INV_X1 A [corner_info tt] 0.0186 0.001] t2] 0.4848 1e-5
+}
+
+case "window: CMP42_X1 gives X4 its own allowance, scaled at ss" {
+  near [dict get [window CMP42_X1 X4 [corner_info ss] 0.0186 0.001] t2] 1.1788 1e-5
+  near [dict get [window CMP42_X1 X1 [corner_info ss] 0.0186 0.001] t2] 1.5788 1e-5
+}
+
+fails "window: a pin with no allowance of its own" "no allowance for pin Z*" {
+  window CMP42_X1 Z [corner_info tt] 0.0186 0.001
+}
+
 finish

@@ -1,7 +1,7 @@
 # functions in Liberty syntax with ! & | ^ and parentheses
 # drive is the expected output resistance at tt in kohm, which sets the transient length, inner the
-# time in ns that the cell's own stages take beyond it at tt (0.2 where not given), both scaled by the
-# corner's slow factor, and options ngspice options of the cell's own transients
+# time in ns that the cell's own stages take beyond it at tt (0.2 where not given), a number or one
+# for each input pin, both scaled by the corner's slow factor, and options ngspice options of the cell's own transients
 # kit names the kit's nearest cell for the datasheet, or for each output the kit cell that stands in
 # for it
 # fast_groups keeps the fastest side state in a group of its own wherever a pin drives an output in
@@ -39,7 +39,7 @@ set cell_table {
     ff {clock CLK data D state IQ inverse IQN latches {master {m 1 mb 0} slave {s 0 sb 1}}}
   }
   CMP42_X1 {
-    function "X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT), COUT = maj(X1, X2, X3)" footprint cmp42 drive 6 inner 0.5 fast_groups 1
+    function "X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT), COUT = maj(X1, X2, X3)" footprint cmp42 drive 6 inner {X1 0.5 X2 0.5 X3 0.5 X4 0.3 CIN 0.3} fast_groups 1
     inputs {X1 X2 X3 X4 CIN}
     outputs {
       SUM {X1 ^ X2 ^ X3 ^ X4 ^ CIN}

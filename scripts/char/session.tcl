@@ -170,17 +170,29 @@ proc fixture_circuit {fixture corner netlist ports} {
   lappend lines "xdut [cell_nodes $cell $ports $map] $cell" .end
 }
 
-# window of one transient, in ns; inner is the cell's allowance for its own stages at tt
-proc window {cell corner slew load} {
+# the cell's allowance in ns at tt for its own stages beyond the output time constants, for one pin
+# where cells.tcl gives one for each pin
+proc inner_allowance {info pin} {
+  if {![dict exists $info inner]} { return 0.2 }
+  set inner [dict get $info inner]
+  if {[llength $inner] == 1} { return $inner }
+  if {![dict exists $inner $pin]} { error "no allowance for pin $pin in cells.tcl" }
+  dict get $inner $pin
+}
+
+# window of one transient, in ns: each half lasts until the output has had its allowance and seven
+# time constants after the input has passed 80 % of its ramp, and at least until the ramp's end and
+# five time constants later
+proc window {cell pin corner slew load} {
   global settle_constants
   set info [cell_info $cell]
   set drive [dict get $info drive]
   set slow [dict get $corner slow]
-  set inner [expr {([dict exists $info inner] ? [dict get $info inner] : 0.2) * $slow}]
+  set inner [expr {[inner_allowance $info $pin] * $slow}]
   set constant [expr {$drive * $slow * ($load + 0.005)}]
   set ramp [expr {$slew / 0.6}]
   set t1 0.05
-  set half [expr {$ramp + $settle_constants * $constant + $inner}]
+  set half [expr {max(0.8 * $ramp + $settle_constants * $constant + $inner, $ramp + 5 * $constant + 0.05 * $slow)}]
   set t2 [expr {$t1 + $half}]
   dict create ramp $ramp t1 $t1 t2 $t2 stop [expr {$t2 + $half}] step [time_step $constant $ramp]
 }
@@ -192,13 +204,14 @@ proc window {cell corner slew load} {
 # operating point, where the slew of that rising edge moves it by less than 0.4 %
 proc run_times {fixture corner i j part} {
   set cell [dict get $fixture cell]
+  set pin [dict get $fixture pin]
   set load [lindex [load_index] $j]
-  set window [window $cell $corner [lindex [slew_index] $i] $load]
+  set window [window $cell $pin $corner [lindex [slew_index] $i] $load]
   dict with window {}
   set times [dict create start $t1 middle $t2 end $stop ramp $ramp first $ramp step $step]
   if {$part eq "fall"} {
     # the falling half begins where a run on the fastest slew would begin it
-    set fast [window $cell $corner [lindex [slew_index] 0] $load]
+    set fast [window $cell $pin $corner [lindex [slew_index] 0] $load]
     set middle [dict get $fast t2]
     dict set times middle $middle
     dict set times end [expr {$middle + $stop - $t2}]
@@ -741,7 +754,7 @@ proc arc_table {fixture group plan values results rise_run fall_run} {
     set ending [expr {$edge eq "rise" ? $high_state : $low_state}]
     foreach i [dict get $grid slews] {
       foreach j [dict get $grid loads] {
-        set window [window $cell $corner [lindex [slew_index] $i] [lindex [load_index] $j]]
+        set window [window $cell [dict get $fixture pin] $corner [lindex [slew_index] $i] [lindex [load_index] $j]]
         dict with window {}
         set key "$id.$k.$i.$j"
 
