@@ -7,7 +7,7 @@ Y = A ^ B. The cell is 7 sites wide, 11.29 um2, with the footprint xor2.
 | Pin | Direction | Function | Capacitance at tt (fF) | Capacitance at ss (fF) |
 |---|---|---|---|---|
 | A | input | | 5.35 | 5.18 |
-| B | input | | 5.28 | 5.07 |
+| B | input | | 5.28 | 5.08 |
 | Y | output | A ^ B | | |
 
 ## Y
@@ -16,24 +16,24 @@ Delays run from 50 % of the input to 50 % of the output, slews from 20 to 80 %. 
 
 | Corner | Pin | When | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt | A | !B | 249.8 | 198.8 | 202.1 | 84.5 | 14.49 |
-| tt | A | B | 244.7 | 154.7 | 216.1 | 103.5 | 6.43 |
-| tt | B | !A | 262.8 | 195.0 | 211.5 | 84.1 | 16.66 |
+| tt | A | !B | 249.8 | 198.8 | 202.1 | 84.5 | 14.50 |
+| tt | A | B | 244.7 | 154.7 | 216.1 | 103.5 | 6.42 |
+| tt | B | !A | 262.8 | 194.9 | 211.5 | 84.1 | 16.66 |
 | tt | B | A | 232.8 | 156.7 | 207.7 | 110.6 | 4.88 |
-| ss | A | !B | 374.3 | 286.5 | 315.4 | 135.5 | 11.56 |
-| ss | A | B | 342.8 | 212.3 | 329.5 | 152.5 | 5.27 |
-| ss | B | !A | 391.6 | 288.3 | 329.5 | 135.8 | 13.48 |
-| ss | B | A | 324.6 | 207.4 | 315.3 | 155.8 | 4.00 |
+| ss | A | !B | 374.3 | 286.5 | 315.4 | 135.5 | 11.55 |
+| ss | A | B | 342.8 | 212.3 | 329.5 | 152.5 | 5.26 |
+| ss | B | !A | 391.6 | 288.3 | 329.5 | 135.8 | 13.47 |
+| ss | B | A | 324.6 | 207.4 | 315.3 | 155.8 | 3.99 |
 
 A to Y when !B over the grid:
 
 | Corner | Input slew (ps) | Load (fF) | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |
 |---|---|---|---|---|---|---|---|
-| tt | 18.6 | 1.00 | 72.6 | 86.8 | 39.0 | 27.5 | 15.22 |
-| tt | 215.6 | 17.32 | 249.8 | 198.8 | 202.1 | 84.5 | 14.49 |
-| tt | 2500.0 | 300.00 | 2454.1 | 1189.7 | 3032.4 | 1074.1 | 26.82 |
+| tt | 18.6 | 1.00 | 72.6 | 86.8 | 39.0 | 27.5 | 15.21 |
+| tt | 215.6 | 17.32 | 249.8 | 198.8 | 202.1 | 84.5 | 14.50 |
+| tt | 2500.0 | 300.00 | 2454.1 | 1194.0 | 3032.4 | 1069.7 | 26.88 |
 | ss | 18.6 | 1.00 | 112.6 | 136.2 | 61.2 | 43.9 | 12.42 |
-| ss | 215.6 | 17.32 | 374.3 | 286.5 | 315.4 | 135.5 | 11.56 |
+| ss | 215.6 | 17.32 | 374.3 | 286.5 | 315.4 | 135.5 | 11.55 |
 | ss | 2500.0 | 300.00 | 3841.1 | 1865.0 | 4715.8 | 1782.8 | 15.54 |
 
 ## Leakage
@@ -55,7 +55,7 @@ FO4 at tt: the cell drives four times its own input capacitance, fed with the sl
 
 | Cell | Area (um2) | FO4 load (fF) | FO4 slew (ps) | FO4 delay (ps) | Internal energy (fJ) | Energy with load (fJ) |
 |---|---|---|---|---|---|---|
-| XOR2_X1 | 11.29 | 21.40 | 170.5 | 230.5 | 14.38 | 45.20 |
-| sg13g2_xor2_1 | 14.52 | 19.60 | 128.1 | 192.4 | 14.83 | 43.05 |
+| XOR2_X1 | 11.29 | 21.40 | 170.5 | 230.5 | 14.39 | 45.21 |
+| sg13g2_xor2_1 | 14.52 | 19.59 | 128.1 | 192.4 | 14.83 | 43.04 |
 
 Written by scripts/char/datasheet.tcl from the tt and ss Liberty that scripts/char/session.tcl characterised with ngspice-45 on the netlists of `signoff extract`.
