@@ -61,16 +61,16 @@ tests/placement.tcl places every cell of the Makefile's CELLS from the committed
 
 ## Step times
 
-Measured by `bash .ci/run` on a clean clone of commit a81b6c3, held to two cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-20, while another characterisation ran by mistake on other cores of the machine. The whole run took 29 min 41 s. The signoff step is over its budget, an open row of signoff/pending. The budgets are the plan's, and they leave the macro's 27 minutes free within CI's 60.
+Measured by `bash .ci/run` on a clean clone of commit 8e3b3c7, held to two cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-20, with nothing else running on the machine. The whole run took 20 min 59 s. The budgets are the plan's, and they leave the macro's 27 minutes free within CI's 60.
 
 | Step | Budget on 2 cores | Measured |
 |---|---|---|
-| GDS, LEF, template check (`make views check`) | 2 min | 10 s |
-| extraction and characterisation, tt and ss side by side and then the kit's points (`make -j2 models`) | 15 min | 794 s |
-| rowblock through OpenROAD-flow-scripts (`make block`) | 3 min | 42 s |
-| `signoff run signoff/retally.toml` (`make signoff`) | 8 min | 758 s |
-| project tests (`make test`) | 4 min | 176 s |
+| GDS, LEF, template check (`make views check`) | 2 min | 8 s |
+| extraction and characterisation, tt and ss side by side and then the kit's points (`make -j2 models`) | 15 min | 652 s |
+| rowblock through OpenROAD-flow-scripts (`make block`) | 3 min | 44 s |
+| `signoff run signoff/retally.toml` (`make signoff`) | 8 min | 389 s |
+| project tests (`make test`) | 4 min | 165 s |
 
-Each session is one ngspice process on one core. In that run the tt session (INV_X1, TAP, FILL, XOR2_X1, FA_X1, CMP42_X1, XNOR2_X1, HA_X1, MAJ3_X1 and DFF_X1, 2479 transients) took 776.1 s, the ss session (the same cells, 2436 transients) 684.7 s, and the session of the kit's cells at tt (sg13g2_inv_1, sg13g2_xor2_1, sg13g2_xnor2_1, sg13g2_and2_1, sg13g2_a21oi_1 and sg13g2_dfrbpq_1 at the points that the comparison reads, 214 transients) 27.4 s. The time of each cell and the projection to the whole library are in the Characterisation page, Time.
+Each session is one ngspice process on one core. In that run the tt session (INV_X1, TAP, FILL, XOR2_X1, FA_X1, CMP42_X1, XNOR2_X1, HA_X1, MAJ3_X1 and DFF_X1, 2456 transients) took 635.2 s, within the 12 minutes that the plan gives a corner, the ss session (the same cells, 2436 transients) 610.3 s, and the session of the kit's cells at tt (sg13g2_inv_1, sg13g2_xor2_1, sg13g2_xnor2_1, sg13g2_and2_1, sg13g2_a21oi_1 and sg13g2_dfrbpq_1 at the points that the comparison reads, 214 transients) 17.6 s. In the signoff step the arcs check took 312 s and the four planted faults 75 s. The time of each cell is in the Characterisation page, Time.
 
 The macro is not built yet, so its steps have no time.
