@@ -14,7 +14,7 @@ proc log_points {low high count} {
 proc slew_index {} { log_points 0.0186 2.5 5 }
 proc load_index {} { log_points 0.001 0.3 5 }
 
-# transients last this many expected output time constants past the ramp and the cell's own stages,
+# transients last this many expected output time constants past 80 % of the ramp and the cell's own stages,
 # and step at most a tenth of one, or a 600th of the input ramp where that is longer; against runs at
 # a quarter of the step and with 20 time constants, delays, slews and flip-flop limits stayed within
 # the larger of 2 % and 1 ps (Characterisation, Time)
