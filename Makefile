@@ -2,8 +2,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON := $(or $(PYTHON_EXE),python3)
 
-CELLS := INV_X1 TAP FILL XOR2_X1 FA_X1 CMP42_X1 XNOR2_X1 HA_X1 MAJ3_X1 DFF_X1
-KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_xnor2_1 sg13g2_and2_1 sg13g2_a21oi_1 sg13g2_dfrbpq_1
+CELLS := INV_X1 TAP FILL XOR2_X1 FA_X1 CMP42_X1 XNOR2_X1 HA_X1 MAJ3_X1 DLY_X1 BUF_X2 TIE DFF_X1
+KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1 sg13g2_xnor2_1 sg13g2_and2_1 sg13g2_a21oi_1 sg13g2_dfrbpq_1 sg13g2_buf_2 sg13g2_dlygate4sd3_1
 # extracted for the test of side-state ranking
 RANK_CELLS := sg13g2_a22oi_1
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
@@ -17,7 +17,7 @@ LIB_ss := build/lib/retally_ss_1p08V_125C.lib
 LIBS := $(LIB_tt) $(LIB_ss)
 KIT_LIB := build/kit/retally_kit_tt_1p20V_25C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
-DATASHEETS := $(CELLS:%=build/datasheets/%.md)
+DATASHEETS := $(CELLS:%=build/datasheets/%.md) build/datasheets/comparison.md
 
 BLOCK := rowblock
 BLOCK_RESULTS := build/orfs/results/ihp-sg13g2/$(BLOCK)/base
@@ -96,6 +96,9 @@ build/verilog/%.v: $(LIB_tt) scripts/char/verilog.tcl scripts/char/libread.tcl $
 
 build/datasheets/%.md: $(LIBS) $(KIT_LIB) scripts/char/datasheet.tcl scripts/char/libread.tcl $(CHAR)
 	tclsh scripts/char/datasheet.tcl build/datasheets $(LIBS) $(KIT_LIB) $*
+
+build/datasheets/comparison.md: $(LIB_tt) $(KIT_LIB) scripts/char/comparison.tcl scripts/char/datasheet.tcl scripts/char/libread.tcl $(CHAR)
+	tclsh scripts/char/comparison.tcl $@ $(LIB_tt) $(KIT_LIB) $(CELLS)
 
 block: build/$(BLOCK)/6_final.odb build/$(BLOCK)/6_final.gds
 

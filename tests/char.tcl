@@ -372,6 +372,48 @@ case "cell_fo4: load, slew, delay and energy of fo4.lib" {
   near [dict get $fo4 delay] 0.04475 1e-6
   near [dict get $fo4 internal] 0.0044625 1e-7
   near [dict get $fo4 total] 0.0159825 1e-7
+  near [dict get $fo4 rise] 0.059625 1e-6
+  near [dict get $fo4 fall] 0.029875 1e-6
+}
+
+# a chain of INV_TEST loaded by two A pins and 1 fF: L = 0.005 pF, rise slew (0.02 + 5 L) / 0.8,
+# fall slew (0.01 + 3 L) / 0.8, and the delays from the tables' formulas in fo4.lib
+case "chain_delays: each edge fed with its own slew" {
+  set delays [chain_delays [lib_parse [case_text fo4.lib]] INV_TEST A Y {INV_TEST A INV_TEST A} 0.001]
+  near [dict get $delays load] 0.005
+  near [dict get $delays rise_slew] 0.05625 1e-6
+  near [dict get $delays fall_slew] 0.03125 1e-6
+  near [dict get $delays rise] 0.046875 1e-6
+  near [dict get $delays fall] 0.021125 1e-6
+}
+
+fails "chain_delays: a load pin that the cell does not have" "*0 groups pin (B)*" {
+  chain_delays [lib_parse [case_text fo4.lib]] INV_TEST A Y {INV_TEST B} 0.001
+}
+
+# the comparison with the kit on fo4.lib, the kit's side a copy with its cell renamed
+source $char/comparison.tcl
+set fo4_own [lib_parse [case_text fo4.lib]]
+set fo4_kit [lib_parse [edited [edited [case_text fo4.lib] "cell (INV_TEST)" "cell (INV_KIT)"] "area : 1.0;" "area : 2.0;"]]
+dict set ::cell_table INV_TEST {function "Y = !A" footprint inv drive 5 kit INV_KIT inputs {A} outputs {Y {!A}}}
+dict set ::cell_table INV_ALONE {function "Y = !A" footprint inv drive 5 inputs {A} outputs {Y {!A}}}
+dict set ::kit_table INV_KIT {function "Y = !A" footprint inv drive 5 inputs {A} outputs {Y {!A}}}
+
+case "comparison: a cell and its kit cell, rise and fall in their own columns" {
+  same [comparison_rows INV_TEST $::fo4_own $::fo4_kit 1.2] {{INV_TEST 1.00 59.6 29.9 7.99 12.5} {INV_KIT 2.00 59.6 29.9 7.99 12.5}}
+}
+
+case "comparison: a cell with no kit cell" {
+  set own [lib_parse [edited [case_text fo4.lib] "cell (INV_TEST)" "cell (INV_ALONE)"]]
+  same [comparison_rows INV_ALONE $own $::fo4_kit 1.2] {{INV_ALONE 1.00 59.6 29.9 7.99 12.5} {{no kit cell} - - - - -}}
+}
+
+fails "comparison: a cell without leakage" "*has no cell_leakage_power" {
+  comparison_rows INV_TEST [lib_parse [without_lines [case_text fo4.lib] cell_leakage_power]] $::fo4_kit 1.2
+}
+
+fails "comparison: a kit cell missing from the kit's Liberty" "*0 groups cell (INV_KIT)*" {
+  comparison_rows INV_TEST $::fo4_own $::fo4_own 1.2
 }
 
 # kit_compare.tcl as a command, on copies of kit_inv.lib
@@ -427,6 +469,13 @@ compare_out_of_bounds "energy 1.36 times" [scale_table [scale_table $kit rise_po
 compare_passes "energy 1.34 times" [scale_table [scale_table $kit rise_power 1.34] fall_power 1.34] {^\| energy \|.* \| 1.340 \|$}
 compare_passes "energy 0.75 times" [scale_table [scale_table $kit rise_power 0.75] fall_power 0.75] {^\| energy \|.* \| 0.750 \|$}
 compare_out_of_bounds "energy 0.74 times, below 1/1.35" [scale_table [scale_table $kit rise_power 0.74] fall_power 0.74] 1 energy
+compare_out_of_bounds "leakage 1.31 times" [edited $kit "cell_leakage_power : 63.0032" "cell_leakage_power : 82.534"] 1 leakage
+compare_passes "leakage 1.29 times" [edited $kit "cell_leakage_power : 63.0032" "cell_leakage_power : 81.2741"] {^\| leakage \|.* \| 1.290 \|$}
+compare_passes "leakage 0.77 times" [edited $kit "cell_leakage_power : 63.0032" "cell_leakage_power : 48.5125"] {^\| leakage \|.* \| 0.770 \|$}
+compare_out_of_bounds "leakage 0.76 times, below 1/1.3" [edited $kit "cell_leakage_power : 63.0032" "cell_leakage_power : 47.8824"] 1 leakage
+compare_out_of_bounds "area 1.1 % large" [edited $kit "area : 5.4432" "area : 5.50308"] 1 area
+compare_passes "area 0.9 % small" [edited $kit "area : 5.4432" "area : 5.39421"] {^\| area \|.* \| 0.991 \|$}
+compare_error "no leakage" [without_lines $kit {cell_leakage_power}] "*has no cell_leakage_power*"
 compare_error "a missing cell_fall table" [without_lines $kit {^\s*cell_fall }] "*0 groups cell_fall*"
 compare_error "a missing file" "" "*couldn't open*a_missing_file.lib*"
 
@@ -1080,7 +1129,7 @@ proc ff_sheet {edits} {
   set data [ff_results {}]
   set table [dict create]
   foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-    foreach i {0 2} { foreach j {2 4} { dict set table $name $i $j 0.2 } }
+    foreach i {0 2} { foreach j {1 2 4} { dict set table $name $i $j 0.2 } }
   }
   dict set data arcs [list [dict create output Q pin CLK table $table]]
   dict set data searches [dict create setup {rise {1 {1 0.09}} fall {1 {1 0.08}}} hold {rise {1 {1 -0.02}} fall {1 {1 -0.01}}}]

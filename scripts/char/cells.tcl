@@ -48,6 +48,19 @@ set cell_table {
     }
     options noopiter
   }
+  DLY_X1 {
+    function "Y = A after about 0.44 ns in its chain" footprint dly drive 10 inner 0.4 kit sg13g2_dlygate4sd3_1
+    inputs {A} outputs {Y {A}}
+    chain {pins {DLY_X1 A XOR2_X1 A} wire 0.00026 about "In the delay line of PVTMON8 each DLY_X1 drives the next one, one XOR2_X1 input and 3.36 um of Metal2 (0.26 fF by the area and perimeter capacitance of the kit's Magic extraction rules)."}
+  }
+  BUF_X2 {
+    function "Y = A" footprint buf drive 3 kit sg13g2_buf_2
+    inputs {A} outputs {Y {A}}
+  }
+  TIE {
+    function "HI = 1, LO = 0" footprint tie drive 5
+    inputs {} outputs {HI 1 LO 0}
+  }
   TAP {
     function "Well and substrate ties" footprint tap physical 1
     inputs {} outputs {}
@@ -92,7 +105,17 @@ set kit_table {
     function "Q takes D at the rising edge of CLK, RESET_B held high" footprint dfrbpq drive 5
     inputs {D CLK} outputs {Q IQ}
     ff {clock CLK data D state IQ inverse IQN tied {RESET_B 1} latches {master {net4 1 net6 0} slave {net5 1 net2 0}}}
-    grid {slews {0 2} loads {2 4} constraints {1} widths {}}
+    grid {slews {0 2} loads {1 2 4} constraints {1} widths {}}
+  }
+  sg13g2_buf_2 {
+    function "X = A" footprint buf drive 3
+    inputs {A} outputs {X {A}}
+    grid {slews {0 1 2} loads {0 1 2 3}}
+  }
+  sg13g2_dlygate4sd3_1 {
+    function "X = A" footprint dly drive 30 inner 0.5
+    inputs {A} outputs {X {A}}
+    grid {slews {0 1 2} loads {0 1 2 3}}
   }
   sg13g2_a22oi_1 {
     function "Y = !((A1 & A2) | (B1 & B2))" footprint a22oi drive 6

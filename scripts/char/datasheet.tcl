@@ -55,10 +55,12 @@ proc table_row {tables i j} {
     + [lindex [dict get $tables fall_power values] $i $j]}]]
 }
 
-# the cell driving four copies of its own input, fed by the slew it makes itself
-proc cell_fo4 {library cell pin output vdd} {
+# the cell driving four copies of its own input, fed by the slew it makes itself; a flip-flop
+# drives four copies of its data input
+proc cell_fo4 {library cell pin output vdd {load_pin ""}} {
   set group [lib_group $library cell $cell]
-  set load [expr {4 * [lib_attribute [lib_group $group pin $pin] capacitance]}]
+  if {$load_pin eq ""} { set load_pin $pin }
+  set load [expr {4 * [lib_attribute [lib_group $group pin $load_pin] capacitance]}]
   set tables [timing_tables $library $cell $pin $output]
   set slew [lindex [dict get $tables rise_transition index_1] 0]
   for {set step 0} {$step < 100} {incr step} {
@@ -68,12 +70,36 @@ proc cell_fo4 {library cell pin output vdd} {
     set slew $next
   }
   if {$step == 100} { error "$cell: the FO4 slew did not settle in 100 steps" }
-  set delay [expr {([lib_lookup [dict get $tables cell_rise] $slew $load] \
-    + [lib_lookup [dict get $tables cell_fall] $slew $load]) / 2}]
+  set rise [lib_lookup [dict get $tables cell_rise] $slew $load]
+  set fall [lib_lookup [dict get $tables cell_fall] $slew $load]
+  set delay [expr {($rise + $fall) / 2}]
   set internal [expr {[lib_lookup [dict get $tables rise_power] $slew $load] \
     + [lib_lookup [dict get $tables fall_power] $slew $load]}]
-  dict create load $load slew $slew delay $delay internal $internal \
+  dict create load $load slew $slew rise $rise fall $fall delay $delay internal $internal \
     total [expr {$internal + $load * $vdd * $vdd}]
+}
+
+# a non-inverting cell in a chain of its own kind: the load is the capacitance of the listed pins
+# {cell pin ...} plus a wire, and each edge is fed with the slew that the same edge gives at that load
+proc chain_delays {library cell pin output pins wire} {
+  set load $wire
+  foreach {other other_pin} $pins {
+    set load [expr {$load + [lib_attribute [lib_group [lib_group $library cell $other] pin $other_pin] capacitance]}]
+  }
+  set tables [timing_tables $library $cell $pin $output]
+  set result [dict create load $load]
+  foreach edge {rise fall} {
+    set slew [lindex [dict get $tables ${edge}_transition index_1] 0]
+    for {set step 0} {$step < 100} {incr step} {
+      set next [lib_lookup [dict get $tables ${edge}_transition] $slew $load]
+      if {abs($next - $slew) < 1e-7} break
+      set slew $next
+    }
+    if {$step == 100} { error "$cell: the $edge slew in the chain did not settle in 100 steps" }
+    dict set result ${edge}_slew $slew
+    dict set result $edge [lib_lookup [dict get $tables cell_$edge] $slew $load]
+  }
+  return $result
 }
 
 proc leakage_states {group} {
@@ -112,6 +138,8 @@ proc datasheet {cell libraries kit_library} {
   set loads [load_index]
   set middle 2
   foreach {output function} [dict get $info outputs] {
+    # a constant output has no arcs, and the pins table gives its value
+    if {![llength [timing_groups $tt $cell $output]]} continue
     append text "\n## $output\n\n"
     append text "Delays run from 50 % of the input to 50 % of the output, slews from 20 to 80 %. Energy is the internal rise plus fall energy. Each arc is given at the middle of its tables ([ps [lindex $slews $middle]] ps, [ff [lindex $loads $middle]] fF), in the side states that its `when` allows.\n\n"
     append text "| Corner | Pin | When | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |\n"
@@ -135,6 +163,23 @@ proc datasheet {cell libraries kit_library} {
           append text "| [join [concat $row [table_row [dict get $group tables] $point $point]] { | }] |\n"
         }
       }
+    }
+  }
+
+  if {[dict exists $info chain]} {
+    set chain [dict get $info chain]
+    set pin [lindex [dict get $info inputs] 0]
+    set output [lindex [dict keys [dict get $info outputs]] 0]
+    set pins [dict get $chain pins]
+    set wire [dict get $chain wire]
+    append text "\n## In its chain\n\n"
+    append text "[dict get $chain about] The load is [join [lmap {other other_pin} $pins { string cat "$other $other_pin" }] { and }] and [ff $wire] fF of wire, and each edge is fed with the slew that the same edge of the previous $cell gives into that load.\n\n"
+    append text "| Corner | Load (fF) | Rise slew (ps) | Fall slew (ps) | Rise delay (ps) | Fall delay (ps) | Rise over fall |\n"
+    append text "|---|---|---|---|---|---|---|\n"
+    dict for {corner library} $libraries {
+      set delays [chain_delays $library $cell $pin $output $pins $wire]
+      set ratio [expr {[dict get $delays rise] / [dict get $delays fall]}]
+      append text "| $corner | [ff [dict get $delays load]] | [ps [dict get $delays rise_slew]] | [ps [dict get $delays fall_slew]] | [ps [dict get $delays rise]] | [ps [dict get $delays fall]] | [format %.3f $ratio] |\n"
     }
   }
 
@@ -195,7 +240,7 @@ proc leakage_section {cell libraries} {
   set text "\n## Leakage\n\n| Corner | State | Leakage (pW) |\n|---|---|---|\n"
   dict for {corner library} $libraries {
     foreach {when value} [leakage_states [lib_group $library cell $cell]] {
-      append text "| $corner | $when | [format %.1f $value] |\n"
+      append text "| $corner | [expr {$when eq "" ? "any" : $when}] | [format %.1f $value] |\n"
     }
   }
   return $text

@@ -9,6 +9,11 @@ source [file join $here libread.tcl]
 set delay_bound 0.10
 set energy_factor 1.35
 
+# leakage within a factor of 1.3, which a doubled or halved figure leaves; area within 1 %, because
+# both sides take the kit cell's own outline
+set leakage_factor 1.3
+set area_bound 0.01
+
 proc arc_value {library cell pin output name slew load} {
   set pin_group [lib_group [lib_group $library cell $cell] pin $output]
   set kind [expr {[string match *_power $name] ? "internal_power" : "timing"}]
@@ -44,6 +49,23 @@ proc compare {own kit cell pin output slew load} {
   set ok [expr {$ratio >= 1 / $energy_factor && $ratio <= $energy_factor}]
   if {!$ok} { incr failed }
   lappend rows [list energy $mine $theirs $ratio $ok]
+
+  global leakage_factor area_bound
+  foreach {name attribute} {leakage cell_leakage_power area area} {
+    set values [lmap library [list $own $kit] { lib_attribute [lib_group $library cell $cell] $attribute }]
+    lassign $values mine theirs
+    if {![string is double -strict $mine] || ![string is double -strict $theirs] || $theirs <= 0} {
+      error "$cell: $attribute is '$mine' here and '$theirs' in the kit"
+    }
+    set ratio [expr {$mine / $theirs}]
+    if {$name eq "leakage"} {
+      set ok [expr {$ratio >= 1 / $leakage_factor && $ratio <= $leakage_factor}]
+    } else {
+      set ok [expr {abs($ratio - 1) <= $area_bound}]
+    }
+    if {!$ok} { incr failed }
+    lappend rows [list $name $mine $theirs $ratio $ok]
+  }
   dict create rows $rows failed $failed
 }
 

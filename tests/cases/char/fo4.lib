@@ -25,9 +25,12 @@ library (fo4) {
       delay     0.009 + 0.2 * 0.05875 + 3 * 0.008 = 0.04475 ns
       internal  0.0015 + 0.03 * 0.05875 + 0.15 * 0.008 = 0.0044625 pJ
       total     0.0044625 + 0.008 * 1.2 * 1.2 = 0.0159825 pJ
+      rise      0.01 + 0.3 * 0.05875 + 4 * 0.008 = 0.059625 ns
+      fall      0.008 + 0.1 * 0.05875 + 2 * 0.008 = 0.029875 ns
   */
   cell (INV_TEST) {
     area : 1.0;
+    cell_leakage_power : 12.5;
     pin (A) {
       direction : input;
       capacitance : 0.002;

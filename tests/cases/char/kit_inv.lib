@@ -15,6 +15,7 @@ library (kit_inv) {
   }
   cell (sg13g2_inv_1) {
     area : 5.4432;
+    cell_leakage_power : 63.0032;
     pin (A) {
       direction : input;
       capacitance : 0.0025;

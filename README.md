@@ -2,7 +2,7 @@
 
 retally is a standard-cell library and a tiled PVT-monitor macro (PVTMON8) for the IHP SG13G2 process at 1.2 V on its sg13_lv devices. Every layout is a Magic `.mag` file drawn by hand with the kit's tech file, every cell has one hand-written CDL schematic, and Tcl scripts drive Magic, Netgen, KLayout and ngspice to write the other views. The Liberty at tt and ss, the Verilog models and the datasheets come from the project's own characteriser, described in the Characterisation page. The cells sit on an eight-track row template of their own, described in the Row template page.
 
-The library so far holds INV_X1, XOR2_X1, XNOR2_X1, HA_X1, FA_X1, MAJ3_X1, CMP42_X1, DFF_X1, TAP and FILL. Everything else that the library and the macro will hold is listed, with its reason, in signoff/pending.
+The library so far holds INV_X1, XOR2_X1, XNOR2_X1, HA_X1, FA_X1, MAJ3_X1, CMP42_X1, DLY_X1, BUF_X2, DFF_X1, TIE, TAP and FILL. Everything else that the library and the macro will hold is listed, with its reason, in signoff/pending.
 
 ## Setting up
 

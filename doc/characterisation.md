@@ -77,7 +77,7 @@ Slew and energy come from the same transients as the delay, and the input's char
 
 ## Views
 
-The Liberty follows the kit's header: time in ns, capacitance in pF, leakage in pW, energy in pJ, the kit's thresholds and `slew_derate_from_library` of 1. Templates are `delay_5x5` and `energy_5x5`, and for flip-flops also `constraint_4x4` and `width_4` on the constraint grid below and `energy_slew`. TAP and FILL carry their area, footprint, leakage, `dont_touch` and `dont_use`, and nothing else. Each Verilog model carries a specify block whose rise and fall delays are the tt tables' `cell_rise` and `cell_fall` at the middle point (0.2156 ns, 17.32 fF). Each datasheet gives pins, delays and slews at three grid points at tt and ss, leakage per state and, for a cell with a kit counterpart, the FO4 figures beside the kit cell's from this characteriser.
+The Liberty follows the kit's header: time in ns, capacitance in pF, leakage in pW, energy in pJ, the kit's thresholds and `slew_derate_from_library` of 1. Templates are `delay_5x5` and `energy_5x5`, and for flip-flops also `constraint_4x4` and `width_4` on the constraint grid below and `energy_slew`. TAP and FILL carry their area, footprint, leakage, `dont_touch` and `dont_use`, and nothing else. Each Verilog model carries a specify block whose rise and fall delays are the tt tables' `cell_rise` and `cell_fall` at the middle point (0.2156 ns, 17.32 fF). Each datasheet gives pins, delays and slews at three grid points at tt and ss, leakage per state and, for a cell with a kit counterpart, the FO4 figures beside the kit cell's from this characteriser. The datasheet of TIE has no delay section, because neither of its outputs has an arc.
 
 FO4 is read from the tt tables. The cell drives four times its own input capacitance, fed with the slew that it produces under that load, found by iterating on the mean of the rise and fall slews. The delay is the mean of rise and fall delay, and energy is the internal rise plus fall energy, alone and with the load's C V2.
 
@@ -92,7 +92,9 @@ The kit's cells are characterised by the same session code, at tt, only at the p
 | sg13g2_xnor2_1 | 0.0186, 0.06333, 0.2156 | 0.001, 0.004162, 0.01732, 0.07208 | FO4 against XNOR2_X1, the pin capacitance |
 | sg13g2_and2_1 | 0.0186, 0.06333, 0.2156 | 0.001, 0.004162, 0.01732, 0.07208 | FO4 against HA_X1's CO, the pin capacitance |
 | sg13g2_a21oi_1 | 0.0186, 0.06333, 0.2156 | 0.001, 0.004162, 0.01732, 0.07208 | FO4 against MAJ3_X1, the pin capacitance |
-| sg13g2_dfrbpq_1 | 0.0186, 0.2156 | 0.01732, 0.3 | clock to Q at the middle of the tables and at 0.0186 ns and 0.3 pF; setup and hold at 0.51636 ns on both pins; clock energy and pin capacitance at 0.2156 ns |
+| sg13g2_buf_2 | 0.0186, 0.06333, 0.2156 | 0.001, 0.004162, 0.01732, 0.07208 | FO4 against BUF_X2, the pin capacitance |
+| sg13g2_dlygate4sd3_1 | 0.0186, 0.06333, 0.2156 | 0.001, 0.004162, 0.01732, 0.07208 | FO4 against DLY_X1, the pin capacitance |
+| sg13g2_dfrbpq_1 | 0.0186, 0.2156 | 0.004162, 0.01732, 0.3 | clock to Q at the middle of the tables, at its FO4 point and at 0.0186 ns and 0.3 pF; setup and hold at 0.51636 ns on both pins; clock energy and pin capacitance at 0.2156 ns |
 
 ## Checks of the characteriser
 

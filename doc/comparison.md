@@ -20,25 +20,27 @@ The figures come from `signoff run signoff/retally.toml` in the run of `bash .ci
 
 tests/test_toggle.sh runs the bench of sg13g2_xor2_1 at tt and compares it with a hand calculation from the characteriser's tt Liberty. Half a period must cover 0.9 of the output's full ramp, and the full ramp is the 20 to 80 % slew over 0.6, so the estimate is 1 / (3 s) for the larger output slew s at the bench's load and input slews. The slower rising output (105.5 ps) gives 3.161 GHz, against 2.768 GHz on the bench (ratio 0.876), because the output's exponential tail is slower than a straight ramp. The test allows 25 %.
 
-## FO4
+## Delay, energy and leakage
 
-FO4 delay and energy of each cell beside its kit counterpart are in the cell's datasheet, both from the tt Liberty of the characteriser.
+doc/datasheets/comparison.md puts each logic cell beside the kit's nearest cell at tt, with its area, its FO4 rise and fall delays, its energy per output transition at the FO4 point and its leakage averaged over the input states. scripts/char/comparison.tcl writes it in `make models` from the tt Liberty of the library and that of the kit's cells, so both sides come from this characteriser, and signoff's rebuilt check compares the committed copy with the one just built, as it does the datasheets. At the FO4 point a cell drives four times the capacitance of its first input, fed with the slew that it makes under that load, and a flip-flop drives four copies of its D input from CLK. Each output of a cell with several stands beside the kit cell that does its job (HA_X1's S beside sg13g2_xor2_1, its CO beside sg13g2_and2_1). FA_X1 and CMP42_X1 have no counterpart in the kit, and TIE, which has no arc, is left out.
 
-| Cell | Area (um2) | FO4 delay (ps) | Internal energy per cycle (fJ) |
-|---|---|---|---|
-| INV_X1 | 4.84 | 62.6 | 2.87 |
-| sg13g2_inv_1 | 5.44 | 61.5 | 3.47 |
-| XOR2_X1 | 11.29 | 230.5 | 14.38 |
-| sg13g2_xor2_1 | 14.52 | 192.4 | 14.83 |
-| XNOR2_X1 | 11.29 | 203.8 | 6.62 |
-| sg13g2_xnor2_1 | 14.52 | 191.0 | 8.14 |
-| HA_X1, S from A | 16.13 | 182.6 | 11.70 |
-| HA_X1, CO from A | 16.13 | 133.3 | 18.06 |
-| sg13g2_xor2_1 and sg13g2_and2_1 | 23.59 | 192.4 and 97.6 | 14.83 and 11.63 |
-| MAJ3_X1 | 9.68 | 208.3 | 8.38 |
-| sg13g2_a21oi_1 | 9.07 | 126.5 | 6.63 |
+The ratios of the library's cells to the kit's, from the table that `make -j2 models` wrote on a clone of the branch of this page's commit (the numbers of the committed table):
 
-XNOR2_X1 is 7 % slower than the kit's xnor2 in 78 % of its area, as XOR2_X1 is against the kit's xor2. HA_X1 does in 68 % of the area what the kit's xor2 and and2 do together, and its narrow NAND2 and NOR2 at the inputs make CO 37 % slower than and2's X. MAJ3_X1 has no counterpart in the kit, whose nearest complex inverting gate, sg13g2_a21oi_1, is a three-input stage with fewer devices in series, so MAJ3_X1 is 65 % slower in 7 % more area. The figures come from `make -j2 models` in the run of `bash .ci/run` on a clean clone of commit 39dba12, and the datasheets repeat them.
+| Cell | Kit cell | Area | FO4 rise | FO4 fall | Energy per transition | Leakage |
+|---|---|---|---|---|---|---|
+| INV_X1 | sg13g2_inv_1 | 0.89 | 1.04 | 0.99 | 0.83 | 0.82 |
+| XOR2_X1 | sg13g2_xor2_1 | 0.78 | 1.22 | 1.17 | 1.05 | 0.95 |
+| XNOR2_X1 | sg13g2_xnor2_1 | 0.78 | 1.19 | 0.92 | 1.00 | 0.95 |
+| HA_X1 S | sg13g2_xor2_1 | 1.11 | 0.75 | 1.21 | 0.55 | 0.98 |
+| HA_X1 CO | sg13g2_and2_1 | 1.78 | 1.25 | 1.50 | 1.08 | 1.29 |
+| MAJ3_X1 | sg13g2_a21oi_1 | 1.07 | 1.88 | 1.37 | 1.54 | 1.49 |
+| DLY_X1 | sg13g2_dlygate4sd3_1 | 0.59 | 1.63 | 1.54 | 1.15 | 0.94 |
+| BUF_X2 | sg13g2_buf_2 | 0.89 | 0.93 | 0.94 | 0.84 | 0.86 |
+| DFF_X1 | sg13g2_dfrbpq_1 | 0.66 | 1.59 | 1.70 | 0.80 | 0.51 |
+
+XOR2_X1 and XNOR2_X1 are slower than the kit's gates on a rising output in 78 % of their area, because their outputs rise through two PMOS in series (Row template, Cells on the template). HA_X1 does in one cell what the kit's xor2 and and2 do together, in 68 % of their summed area. MAJ3_X1 has no counterpart, and sg13g2_a21oi_1 has fewer devices in series. DLY_X1 is drawn for its delay of 0.44 ns in the delay line of PVTMON8 and not for speed, and it is 1.6 times as slow as the kit's delay gate at its FO4 point in 59 % of its area. BUF_X2 is 6 to 7 % faster than sg13g2_buf_2 in 89 % of its area, which meets the delay half of its goal; the area half (at most 6.80 um2) is open in signoff/pending. DFF_X1 is compared further below.
+
+The kit's own Liberty is the second source for each kind of figure. tests/test_kit.sh reads the characteriser's sg13g2_inv_1 and sg13g2_dfrbpq_1 against it at 18.6 ps and 300 fF, a grid point of both: delays and slews must agree within 10 %, the rise plus fall energy within a factor of 1.35, the leakage within a factor of 1.3 and the area within 1 %. On the kit Liberty of the same clone, sg13g2_inv_1 gave ratios of 0.987 to 0.998 on delays and slews, 1.334 on energy, 0.921 on leakage and 1.000 on area, and sg13g2_dfrbpq_1 0.974 to 0.998, 0.920, 0.955 and 1.000.
 
 ## Flip-flop
 

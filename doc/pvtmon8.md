@@ -14,9 +14,21 @@ PVTMON8 measures how far an edge travels along eight DLY_X1 taps in one period o
 
 ## Operation
 
-A divider flip-flop P toggles on every rising CLK edge and clocks the eight samplers, the reference flip-flop REF and the COUNT register. The launch flip-flop L toggles on the rising edge of P's complement, so an edge enters the chain every second CLK period and is sampled one CLK period later. Tap i is reached when its sample equals REF. CODE[k] is COUNT[k] XOR COUNT[3] for k = 0 to 2. The count follows the 8-to-3 truth table of Reliability Design of ESD Clamp Circuit and Output Buffer for SoC Applications, section 5.3.3, Table 5.1, with the sense reversed so that the code never grows at the slow corner.
+A divider flip-flop P toggles on every rising CLK edge and clocks the eight samplers and the COUNT register. The launch flip-flop L toggles on the rising edge of P's complement, so an edge enters the chain every second CLK period, rising and falling in turn, and is sampled one CLK period later. Each slice feeds its sampler with tap_i XOR TEST_i XOR NOT L, from an XNOR2_X1 of TEST_i and L and an XOR2_X1 with the tap, so a reached tap samples 1 whichever sense was launched, and the last edge before the sample is always a rising one. L drives only the first DLY_X1 and one BUF_X2, which drives the eight XNOR2_X1. CODE[k] is COUNT[k] XOR COUNT[3] for k = 0 to 2. The count follows the 8-to-3 truth table of Reliability Design of ESD Clamp Circuit and Output Buffer for SoC Applications, section 5.3.3, Table 5.1, with the sense reversed so that the code never grows at the slow corner.
 
 No flip-flop has a reset. COUNT and CODE are valid from the third rising edge of P, which is the sixth CLK edge after power-up. Benches set `.ic` on the storage nodes of every flip-flop and read nothing earlier.
+
+## Delay taps
+
+The taps are DLY_X1. In the line each one drives the next, one XOR2_X1 input and 3.36 um of Metal2, and benches/dly_slice.sp measures the middle of five such taps on the extracted netlists. signoff runs it at tt and ss (rows dly_rise, dly_fall and dly_balance of signoff/retally.toml), and the ff figures come from ngspice on signoff's tt deck of that bench with the ff models, 1.32 V and -40 C. The figures are from `signoff run signoff/retally.toml` on a clone of the commit that drew DLY_X1, and the datasheet of DLY_X1 gives the same delays from the Liberty within 1.2 %.
+
+| Corner | Rise (ns) | Fall (ns) | Rise over fall | Taps reached at 400 MHz, rising and falling launch | COUNT |
+|---|---|---|---|---|---|
+| tt | 0.4392 | 0.4370 | 1.005 | 4.58, 4.58 | 4 |
+| ss | 0.7022 | 0.6990 | 1.005 | 2.48, 2.48 | 2 |
+| ff | 0.2996 | 0.2990 | 1.002 | 7.21, 7.19 | 7 |
+
+The taps reached are the 2.5 ns period less the launch overhead of the plan's timing design (0.49 and 0.50 ns at tt, 0.76 and 0.77 ns at ss, 0.34 and 0.35 ns at ff, for a rising and a falling launch), divided by the tap delay of the same sense. The counts are the plan's, both senses lie at least 0.19 of a tap inside their interval at every corner, and eight taps and the larger overhead take 6.39 ns at ss, under the 6.82 ns of three periods at 440 MHz. The overheads are estimates from the Liberty of DFF_X1 and XOR2_X1, and the flat macro's benches measure the counts themselves.
 
 ## TEST timing
 

@@ -66,6 +66,9 @@ FILL is the filler cell, one site wide (0.48 um). It contains the VDD and VSS ra
 | XNOR2_X1 | 7 | 11.29 | sg13_lv_nmos 0.89/0.13, sg13_lv_pmos 0.64/0.13 (NAND2 and N gate) and 0.89/0.13 (B and A in series) |
 | HA_X1 | 10 | 16.13 | sg13_lv_nmos 0.30/0.13 (NOR2 of A and B), 0.38/0.13 (NAND2) and 0.64/0.13 (outputs), sg13_lv_pmos 0.30/0.13 (NAND2 and NOR2 of A and B) and 0.89/0.13 (outputs) |
 | MAJ3_X1 | 6 | 9.68 | sg13_lv_nmos 0.89/0.13, sg13_lv_pmos 0.89/0.13 |
+| BUF_X2 | 5 | 8.06 | sg13_lv_nmos 0.64/0.13, sg13_lv_pmos 0.89/0.13 |
+| DLY_X1 | 6 | 9.68 | sg13_lv_nmos 0.42/0.48 (stages) and 0.89/0.26 (load on N), sg13_lv_pmos 0.89/0.48 (stages) and 0.89/0.26 (load on N) |
+| TIE | 2 | 3.23 | sg13_lv_nmos 0.30/0.13, sg13_lv_pmos 0.30/0.13 |
 | DFF_X1 | 20 | 32.26 | sg13_lv_nmos 0.30/0.13 (latches), 0.42/0.13 (clock inverters) and 0.64/0.13 (outputs), sg13_lv_pmos 0.30/0.13, 0.64/0.13 and 0.89/0.13 |
 
 INV_X1 meets its limit of 4.84 um2 (the kit's sg13g2_inv_1 scaled to the 3.36 um row). Two sites (3.23 um2) cannot hold it under the kit's rules. A vertical gate with a contact on each side needs 0.81 um of Activ, because Cnt.c keeps 0.07 um of Activ around each 0.16 um contact and Cnt.f keeps 0.11 um between a contact and the gate (0.07 + 0.16 + 0.11 + 0.13 + 0.11 + 0.16 + 0.07). Two sites leave 0.75 um once each side keeps 0.105 um, half of Act.b. The 0.05 um enclosure that Cnt.c.digibnd allows inside DigiBnd would still need 0.77 um. Horizontal gates fit in two sites but limit both transistors to about 0.40 um of width, about half of the kit's inverter (0.74 and 1.12 um). The two-site goal is therefore retired.
@@ -85,6 +88,24 @@ XNOR2_X1 is the OAI21 of A, B and their NAND2 (N), the dual of XOR2_X1 with the 
 HA_X1 is fourteen transistors: a NAND2 of A and B (N), an inverter that gives CO from N, a NOR2 of A and B (M), and a NOR2 of M and CO that gives S. The NAND2 and the first NOR2 share the A and B gate columns, so each row holds two stacked strips, 0.30 and 0.38 um wide, and those four pairs of transistors are narrow. The output stages have INV_X1's and XOR2_X1's widths. CO crosses the middle of the cell to reach the S gate, and N and M each reach their own gate through a poly bar with a contact at each end, between which CO passes. It meets its ten-site goal. The cell is drawn by scripts/ha.tcl, which writes mag/HA_X1.mag.
 
 MAJ3_X1 is the inverting mirror carry gate, FA_X1's carry stage with all ten transistors at 0.89 um and without an output inverter. Each row is one strip under the gates B, A, A, B and C. The PMOS strip reads VDD, x1, VDD, x2, Y and x1, with no contact on x2, and the NMOS strip mirrors it. The two A gates stand side by side and are joined in poly between the rows, the B wire dips below the A pin to reach the inner B gate, and the x1 and y1 straps change height at the uncontacted x2 and y2 nodes to pass over the Y contact. It meets its six-site goal. The cell is drawn by scripts/maj3.tcl, which writes mag/MAJ3_X1.mag.
+
+TIE holds HI at VDD and LO at VSS without a gate on either rail. It is a cross-coupled pair: an NMOS with its gate on HI pulls LO to VSS, and a PMOS with its gate on LO pulls HI to VDD. The only DC path of each output is the channel of its own transistor, so the operating point has HI at VDD and LO at VSS, and a cell that starts in the opposite state is brought back by leakage. Both gates run horizontally across their strips, which is what fits the cell into two sites (0.96 um), because a vertical gate with a contact on each side needs the three sites of INV_X1. One site leaves 0.30 um for GatPoly between the side margins, less than the two end caps alone. Each strip is 0.30 um wide, the width of one contact with its Activ enclosure, and leaves 0.18 um of GatPoly end cap on either side within the 0.09 um side margins. The NMOS strip holds VSS at the bottom and LO at the top, and the PMOS strip HI at the bottom and VDD at the top. The HI gate leaves its strip on the left and is contacted above the NMOS active, and the LO gate leaves on the right and is contacted below the PMOS active. HI comes down the left side from the PMOS drain and LO up the right side from the NMOS drain, with both pins at y = 1.68 um on the two Metal2 columns. The extracted netlist settles to HI = 1.2 V and LO within 0.1 uV of VSS in an operating point at tt, ss and ff. The cell is drawn by scripts/tie.tcl, which writes mag/TIE.mag.
+
+DLY_X1 is the tap of the PVTMON8 delay line, two identical inverters of long-channel devices with the inner node N between them. In the line the second stage drives the next DLY_X1, one XOR2_X1 input and 3.36 um of Metal2, while the first drives only the second stage's gate. Two identical stages give equal rise and fall delays only when they see equal loads, so N also carries the gates of an nmos and a pmos (0.89/0.26 each) whose sources and drains sit on their own rails, about the input of an XOR2_X1. Because that load follows the corner as the XOR2_X1 input does, the ratio of rise to fall stays within 0.5 % of one at tt, ss and ff. Balancing the stages by their PMOS to NMOS ratio alone would save one site, but in schematic runs of that form the ratio moved by 2 % between tt and ss (1.015 to 0.994 with NMOS 0.30/0.50 and PMOS 0.89/0.50). From left to right both rows read Y, the stage 2 gate, the rails, the load gate, the rails, the stage 1 gate and N. The load gate spans the full NMOS height, so the NMOS strip rises from 0.42 to 0.89 um between its two rail contacts. The stage 2 and load gates are joined by a poly bridge over the first rail column, which N reaches on a wire at y = 1.60 to 1.76 um above the A contact on the stage 1 gate. A is pinned at x = 2.16 and y = 1.26, and Y at x = 0.24 and y = 1.68. The cell is drawn by scripts/dly.tcl, which writes mag/DLY_X1.mag.
+
+benches/dly_slice.sp measures the middle of five DLY_X1 in a chain driven by a ramp, each tap loaded as in the line, with the wire as a capacitor of 0.26 fF from the Metal2 area and perimeter capacitances of the kit's Magic extraction rules. The rows dly_rise and dly_fall hold the delay to 0.42 to 0.46 ns at tt, and dly_balance holds the ratio to 0.97 to 1.03 at tt and ss. On the extracted netlists:
+
+| Corner | Rise (ns) | Fall (ns) | Rise over fall |
+|---|---|---|---|
+| tt (1.20 V, 25 C) | 0.439 | 0.437 | 1.005 |
+| ss (1.08 V, 125 C) | 0.702 | 0.699 | 1.004 |
+| ff (1.32 V, -40 C) | 0.300 | 0.299 | 1.002 |
+
+The ff figures come from ngspice on the same deck, because signoff runs the cell configuration at tt and ss only.
+
+BUF_X2 is an inverter of INV_X1's size driving two INV_X1 fingers in parallel, which share the Y drain. Each row is one strip under the gates A, N and N, and reads N, the shared supply, Y and the supply again from left to right. A is contacted just above the NMOS active and pinned at y = 1.26 um, with its pad reaching right under the pin. N rises along the left side of the cell from its two contacts and crosses over the A gate at y = 1.68 um to a contact on the first output gate, and a poly bar under Y joins the second output gate to it. Y is pinned at 1.68 um right of that contact. The shared VSS contact holds a single cut, so that its strap ends 0.18 um below the A pin. The cell is drawn by scripts/buf2.tcl, which writes mag/BUF_X2.mag.
+
+The four-site goal (1.92 um, 6.45 um2) cannot be met, and BUF_X2 takes five sites. The PMOS devices fill the whole PMOS height, so the three gates stand in one strip with four contacted nodes, which needs 1.83 um of Activ (0.07 + 0.16 at each end and 0.51 for each gate with its contact, 0.11 + 0.13 + 0.11 + 0.16). Four sites leave 1.71 um once each side keeps 0.105 um, and the 0.05 um enclosure of Cnt.c.digibnd would still need 1.79 um. The limit lies in the diffusion, so Metal2 would not lift it.
 
 DFF_X1 is a static master-slave flip-flop of 28 transistors. Two inverters make CN and CP from CLK, and each latch is a clocked inverter, a forward inverter and a clocked feedback inverter. The master (node MB, output M) is open while CLK is low and the slave (node S, forward output SB) while CLK is high. Q is inverted from S and QN from Q, so neither output is part of a latch loop. From left to right the cell holds the clock inverters, the master strip (gates D, CP/CN, CN/CP, M and MB), the slave strip (gates M, CN/CP, CP/CN, SB and S) and the output inverters, with each clocked gate given as PMOS/NMOS. The latch transistors are 0.30 um wide, so that the gap between the rows holds five heights for 0.16 um contacts, at y = 0.92, 1.26, 1.60, 1.94 and 2.28 um. CP runs at 1.26 and CN at 1.94 from the clock inverters to the slave, the latch nodes reach their gates above and below the clock wires at 2.28 and 0.92, and M returns to the master's feedback gate at 1.60. The two clocked gates that share MB, and the two that share S, take opposite clocks in the two rows, so CN and CP change heights between them, CN on a step of poly and CP in Metal1. Such a pair stands 0.79 um apart instead of 0.51 um. CP reaches its wire from the NMOS row on a poly jumper beside the clock inverters, the two rows of M meet on the poly of the slave's M gate, and S leaves the slave strip in poly under the SB and Q straps. D is pinned at y = 0.84 below the wires, CLK at 2.10, and Q and QN at 1.68. The 13-site goal (6.24 um) is not met, and DFF_X1 takes 20 sites. With Metal1 alone the clock wires and the node connections fill all five heights. The two crossings therefore take 0.79 um each, a gate contacted beside a clock pad at a neighbouring height stands 0.40 um from it instead of 0.31 um, and the four strips leave three breaks. The cell is drawn by scripts/dff.tcl, which writes mag/DFF_X1.mag.
 
