@@ -12,14 +12,13 @@ export SLOW_LIB_FILES = $(RETALLY_HOME)/build/lib/retally_ss_1p08V_125C.lib
 export FAST_LIB_FILES =
 export LIB_FILES = $(TYP_LIB_FILES)
 export GDS_FILES = $(RETALLY_CELLS:%=$(RETALLY_HOME)/build/gds/%.gds)
-export DONT_USE_CELLS = TAP
+# the delay cell is a buffer by its function, and the resizer must not take it as one
+export DONT_USE_CELLS = TAP DLY_X1
 
 # rows, taps and grid
 export PLACE_SITE = retally_site
 export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl
 export PDN_TCL = $(PLATFORM_DIR)/pdn.tcl
-export PRE_RESIZE_TCL = $(PLATFORM_DIR)/no_buffer.tcl
-export PRE_CTS_TCL = $(PLATFORM_DIR)/no_buffer.tcl
 export FILL_CELLS = $(filter FILL,$(RETALLY_CELLS))
 
 # routing
@@ -28,14 +27,16 @@ export MAX_ROUTING_LAYER = Metal5
 export IO_PLACER_V = Metal2
 export IO_PLACER_H = Metal3
 
-# Only the library's Liberty is read, so no step can place a kit cell. The steps that would
-# buffer, tie or add diodes are still turned off, because the library has no such cell yet.
-export SKIP_REPAIR_TIE_FANOUT = 1
-export REMOVE_ABC_BUFFERS = 1
-export GPL_TIMING_DRIVEN = 0
+# buffers and ties
+export MIN_BUF_CELL_AND_PORTS = BUF_X2 A Y
+export CTS_BUF_LIST = BUF_X2
+export TIEHI_CELL_AND_PORT = TIE HI
+export TIELO_CELL_AND_PORT = TIE LO
+
+# Only the library's Liberty is read, so no step can place a kit cell. The ports are left
+# unbuffered, because the block is sized for its netlist, and the library has no diode, so antenna
+# repair stays off.
 export DONT_BUFFER_PORTS = 1
-export SKIP_CTS_REPAIR_TIMING = 1
-export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_ANTENNA_REPAIR = 1
 export SKIP_ANTENNA_REPAIR_PRE_GRT = 1
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1

@@ -7,7 +7,7 @@ export SDC_FILE = $(DESIGN_DIR)/rowblock.sdc
 export DONT_TOUCH_LIST = $(DESIGN_DIR)/dont_touch.txt
 export PRE_FLOORPLAN_TCL = $(PLATFORM_DIR)/dont_touch.tcl
 
-# nine rows of 54 sites, 76 % of them filled by the netlist before taps
-export DIE_AREA = 0 0 30.72 36.96
-export CORE_AREA = 2.4 3.36 28.32 33.6
+# ten rows of 58 sites
+export DIE_AREA = 0 0 32.64 40.32
+export CORE_AREA = 2.4 3.36 30.24 36.96
 export PLACE_DENSITY = 0.85

@@ -3,9 +3,10 @@ module rowblock_tb;
   reg clock = 0;
   reg [7:0] data = 0;
   wire [3:0] count;
+  wire [1:0] revision;
   integer word, position, ones, errors;
 
-  rowblock dut (.clock(clock), .data(data), .count(count));
+  rowblock dut (.clock(clock), .data(data), .count(count), .revision(revision));
 
   always #5 clock = ~clock;
 
@@ -24,8 +25,9 @@ module rowblock_tb;
       end
       data = word;
     end
-    if (errors == 0) $display("rowblock: 256 words passed");
-    else $display("rowblock: %0d of 256 words failed", errors);
+    if (revision !== 2'b10) $display("revision %b, expected 10", revision);
+    if (errors != 0) $display("rowblock: %0d of 256 words failed", errors);
+    else if (revision === 2'b10) $display("rowblock: 256 words passed");
     $finish;
   end
 endmodule
