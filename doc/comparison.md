@@ -24,7 +24,7 @@ tests/test_toggle.sh runs the bench of sg13g2_xor2_1 at tt and compares it with 
 
 doc/datasheets/comparison.md puts each logic cell beside the kit's nearest cell at tt, with its area, its FO4 rise and fall delays, its energy per output transition at the FO4 point and its leakage averaged over the input states. scripts/char/comparison.tcl writes it in `make models` from the tt Liberty of the library and that of the kit's cells, so both sides come from this characteriser, and signoff's rebuilt check compares the committed copy with the one just built, as it does the datasheets. At the FO4 point a cell drives four times the capacitance of its first input, fed with the slew that it makes under that load, and a flip-flop drives four copies of its D input from CLK. Each output of a cell with several stands beside the kit cell that does its job (HA_X1's S beside sg13g2_xor2_1, its CO beside sg13g2_and2_1). FA_X1 and CMP42_X1 have no counterpart in the kit, and TIE, which has no arc, is left out.
 
-The ratios of the library's cells to the kit's, from the table that `make -j2 models` wrote on a clone of the branch of this page's commit (the numbers of the committed table):
+The ratios of the library's cells to the kit's, from the table that `make -j2 models` wrote in the run of `bash .ci/run` on a clean clone of commit cfc5348:
 
 | Cell | Kit cell | Area | FO4 rise | FO4 fall | Energy per transition | Leakage |
 |---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The ratios of the library's cells to the kit's, from the table that `make -j2 mo
 
 XOR2_X1 and XNOR2_X1 are slower than the kit's gates on a rising output in 78 % of their area, because their outputs rise through two PMOS in series (Row template, Cells on the template). HA_X1 does in one cell what the kit's xor2 and and2 do together, in 68 % of their summed area. MAJ3_X1 has no counterpart, and sg13g2_a21oi_1 has fewer devices in series. DLY_X1 is drawn for its delay of 0.44 ns in the delay line of PVTMON8 and not for speed, and it is 1.6 times as slow as the kit's delay gate at its FO4 point in 59 % of its area. BUF_X2 is 6 to 7 % faster than sg13g2_buf_2 in 89 % of its area, which meets the delay half of its goal; the area half (at most 6.80 um2) is open in signoff/pending. DFF_X1 is compared further below.
 
-The kit's own Liberty is the second source for each kind of figure. tests/test_kit.sh reads the characteriser's sg13g2_inv_1 and sg13g2_dfrbpq_1 against it at 18.6 ps and 300 fF, a grid point of both: delays and slews must agree within 10 %, the rise plus fall energy within a factor of 1.35, the leakage within a factor of 1.3 and the area within 1 %. On the kit Liberty of the same clone, sg13g2_inv_1 gave ratios of 0.987 to 0.998 on delays and slews, 1.334 on energy, 0.921 on leakage and 1.000 on area, and sg13g2_dfrbpq_1 0.974 to 0.998, 0.920, 0.955 and 1.000.
+The kit's own Liberty is the second source for each kind of figure. tests/test_kit.sh reads the characteriser's sg13g2_inv_1 and sg13g2_dfrbpq_1 against it at 18.6 ps and 300 fF, a grid point of both: delays and slews must agree within 10 %, the rise plus fall energy within a factor of 1.35, the leakage within a factor of 1.3 and the area within 1 %. In the same run, sg13g2_inv_1 gave ratios of 0.987 to 0.998 on delays and slews, 1.334 on energy, 0.921 on leakage and 1.000 on area, and sg13g2_dfrbpq_1 0.974 to 0.998, 0.920, 0.955 and 1.000.
 
 ## Flip-flop
 
