@@ -42,7 +42,7 @@ Tables are 5 input slews by 5 loads, spaced logarithmically over 0.0186 to 2.5 n
 | input slew (ns) | 0.0186, 0.06333, 0.2156, 0.7342, 2.5 |
 | load (pF) | 0.001, 0.004162, 0.01732, 0.07208, 0.3 |
 
-A transient starts from the operating point and carries one rising input edge at 0.05 ns and one falling edge half a window later. The input is a straight ramp from rail to rail over the slew divided by 0.6, so that its 20 to 80 % time is the table's slew. The half window lasts until 80 % of the ramp plus seven expected output time constants plus the cell's own allowance, and at least until the end of the ramp plus five time constants plus 0.05 ns, where the time constant is the cell's drive from scripts/char/cells.tcl, times the corner's slow factor from scripts/char/corners.tcl, times the load plus 5 fF, and the allowance and the 0.05 ns are scaled by the same slow factor. The allowance is 0.2 ns, and for CMP42_X1 0.5 ns from X1, X2 and X3, whose paths pass both adders, and 0.3 ns from X4 and CIN, which enter the second adder alone (their slowest arcs take 0.27 ns at the least slew and load, against 0.58 ns from X2). On a slow input the output switches before the input has passed 80 % of its ramp, so the first bound covers the switching and the settling of the output, and the second keeps the input stage, which follows the ramp to its end, inside the half. The maximum time step is a tenth of that time constant, or a 600th of the ramp where that is longer, with `.options trtol=1`. Every output must start and end each half within 1 % of VDD of the rail that its function gives, or the session fails, so a drive set too low stops the run and never yields a table from an unsettled edge.
+A transient starts from the operating point and carries one rising input edge at 0.05 ns and one falling edge half a window later. The input is a straight ramp from rail to rail over the slew divided by 0.6, so that its 20 to 80 % time is the table's slew. The half window lasts until 80 % of the ramp plus seven expected output time constants plus the cell's own allowance, and at least until the end of the ramp plus five time constants plus 0.05 ns, where the time constant is the cell's drive from scripts/char/cells.tcl, times the corner's slow factor from scripts/char/corners.tcl, times the load plus 5 fF, and the allowance and the 0.05 ns are scaled by the same slow factor. The allowance is 0.2 ns, 0.4 ns for DLY_X1, whose two long-channel stages are its delay, and for CMP42_X1 0.5 ns from X1, X2 and X3, whose paths pass both adders, and 0.3 ns from X4 and CIN, which enter the second adder alone (their slowest arcs take 0.27 ns at the least slew and load, against 0.58 ns from X2). On a slow input the output switches before the input has passed 80 % of its ramp, so the first bound covers the switching and the settling of the output, and the second keeps the input stage, which follows the ramp to its end, inside the half. The maximum time step is a tenth of that time constant, or a 600th of the ramp where that is longer, with `.options trtol=1`. Every output must start and end each half within 1 % of VDD of the rail that its function gives, or the session fails, so a drive set too low stops the run and never yields a table from an unsettled edge.
 
 A side state that is needed for its rising edge alone runs the first half only. One that is needed for its falling edge alone runs a rising edge on the fastest slew with its own half window first, and then the falling edge with the half window of its slew. A falling edge always follows a rising edge, because the charge that the rising edge leaves on internal nodes moves the falling delay: FA_X1 run with each falling edge from an operating point with the input high gave falling-input delays up to 5 % apart from those of the full runs, while a rising edge on the fastest slew in place of one on the falling edge's own slew moved them by at most 0.36 % and the half's supply energy by at most 1.0 % (pin A, 48 points at tt, copies of the session). For the same reason every transient starts from its own operating point, and no two points share a transient.
 
@@ -77,7 +77,7 @@ Slew and energy come from the same transients as the delay, and the input's char
 
 ## Views
 
-The Liberty follows the kit's header: time in ns, capacitance in pF, leakage in pW, energy in pJ, the kit's thresholds and `slew_derate_from_library` of 1. Templates are `delay_5x5` and `energy_5x5`, and for flip-flops also `constraint_4x4` and `width_4` on the constraint grid below and `energy_slew`. TAP and FILL carry their area, footprint, leakage, `dont_touch` and `dont_use`, and nothing else. Each Verilog model carries a specify block whose rise and fall delays are the tt tables' `cell_rise` and `cell_fall` at the middle point (0.2156 ns, 17.32 fF). Each datasheet gives pins, delays and slews at three grid points at tt and ss, leakage per state and, for a cell with a kit counterpart, the FO4 figures beside the kit cell's from this characteriser. The datasheet of TIE has no delay section, because neither of its outputs has an arc.
+The Liberty follows the kit's header: time in ns, capacitance in pF, leakage in pW, energy in pJ, the kit's thresholds and `slew_derate_from_library` of 1. Templates are `delay_5x5` and `energy_5x5`, and for flip-flops also `constraint_4x4` and `width_4` on the constraint grid below and `energy_slew`. TAP and FILL carry their area, footprint, leakage, `dont_touch` and `dont_use`, and nothing else. Each Verilog model carries a specify block whose rise and fall delays are the tt tables' `cell_rise` and `cell_fall` at the middle point (0.2156 ns, 17.32 fF). Each datasheet gives pins, delays and slews at three grid points at tt and ss, leakage per state and, for a cell with a kit counterpart, the FO4 figures beside the kit cell's from this characteriser. The datasheet of TIE has no delay section, because neither of its outputs has an arc. The datasheet of DLY_X1 also gives its rise and fall delays in the delay line of PVTMON8 at tt and ss, read from the Liberty with the load of the next DLY_X1, one XOR2_X1 input and 0.26 fF of Metal2 (the `chain` entry in scripts/char/cells.tcl), and each edge fed with the slew that the same edge gives into that load. benches/dly_slice.sp is the second source for those delays, run by signoff on the extracted chain, and the two agree within 1.2 %.
 
 FO4 is read from the tt tables. The cell drives four times its own input capacitance, fed with the slew that it produces under that load, found by iterating on the mean of the rise and fall slews. The delay is the mean of rise and fall delay, and energy is the internal rise plus fall energy, alone and with the load's C V2.
 
