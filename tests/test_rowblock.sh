@@ -17,18 +17,18 @@ if ! simulate good blocks/rowblock/rowblock.v || ! grep -q "^rowblock: 256 words
   echo "the netlist should count every word"; cat "$work/good.txt"; status=1
 fi
 
-sed 's/\.S(total\[1\]), \.CO(carry_5)/.S(carry_5), .CO(total[1])/' blocks/rowblock/rowblock.v > "$work/swapped.v"
-if cmp -s blocks/rowblock/rowblock.v "$work/swapped.v"; then
-  echo "the copy with swapped outputs equals the netlist"; status=1
-elif ! simulate swapped "$work/swapped.v" || ! grep -q "^rowblock: [0-9]* of 256 words failed" "$work/swapped.txt"; then
-  echo "the copy with swapped outputs should fail"; cat "$work/swapped.txt"; status=1
-fi
+# a copy edited by a sed expression must change and must print the given line
+must_fail() {
+  local name=$1 edit=$2 line=$3
+  sed "$edit" blocks/rowblock/rowblock.v > "$work/$name.v"
+  if cmp -s blocks/rowblock/rowblock.v "$work/$name.v"; then
+    echo "the $name copy equals the netlist"; status=1
+  elif ! simulate "$name" "$work/$name.v" || ! grep -q "$line" "$work/$name.txt"; then
+    echo "the $name copy should fail"; cat "$work/$name.txt"; status=1
+  fi
+}
 
-sed 's/\.HI(revision\[1\]), \.LO(revision\[0\])/.HI(revision[0]), .LO(revision[1])/' blocks/rowblock/rowblock.v > "$work/revision.v"
-if cmp -s blocks/rowblock/rowblock.v "$work/revision.v"; then
-  echo "the copy with the tie's outputs exchanged equals the netlist"; status=1
-elif ! simulate revision "$work/revision.v" || ! grep -q "^revision 01, expected 10" "$work/revision.txt"; then
-  echo "the copy with the tie's outputs exchanged should fail"; cat "$work/revision.txt"; status=1
-fi
+must_fail swapped 's/\.S(total\[1\]), \.CO(carry_5)/.S(carry_5), .CO(total[1])/' "^rowblock: [0-9]* of 256 words failed"
+must_fail revision 's/\.HI(revision\[1\]), \.LO(revision\[0\])/.HI(revision[0]), .LO(revision[1])/' "^revision 01, expected 10"
 
 exit $status

@@ -1,7 +1,8 @@
 # functions in Liberty syntax with ! & | ^ and parentheses
 # drive is the expected output resistance at tt in kohm, which sets the transient length, inner the
 # time in ns that the cell's own stages take beyond it at tt (0.2 where not given), a number or one
-# for each input pin, both scaled by the corner's slow factor, and options ngspice options of the cell's own transients
+# for each input pin, both scaled by the corner's slow factor, and options ngspice options of the
+# cell's own transients
 # kit names the kit's nearest cell for the datasheet, or for each output the kit cell that stands in
 # for it
 # fast_groups keeps the fastest side state in a group of its own wherever a pin drives an output in

@@ -2,6 +2,13 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here datasheet.tcl]
 
+# the input that drives the FO4 load and the input whose capacitance sets it, the clock and the
+# data input of a flip-flop
+proc fo4_pins {info} {
+  if {[dict exists $info ff]} { return [list [dict get $info ff clock] [dict get $info ff data]] }
+  list [lindex [dict get $info inputs] 0] ""
+}
+
 # one row of figures at the FO4 point: area, rise and fall delay, energy per output transition
 # (the internal energy of a cycle and the load's C V2, halved) and the mean leakage
 proc fo4_row {label library cell pin output vdd {load_pin ""}} {
@@ -17,31 +24,16 @@ proc comparison_rows {cell library kit_library vdd} {
   set outputs [dict keys [dict get $info outputs]]
   set kit [expr {[dict exists $info kit] ? [dict get $info kit] : ""}]
   if {[llength $kit] == 1} { set kit [list [lindex $outputs 0] $kit] }
-  set load_pin ""
-  set pin [lindex [dict get $info inputs] 0]
-  if {[dict exists $info ff]} {
-    set ff [dict get $info ff]
-    set pin [dict get $ff clock]
-    set load_pin [dict get $ff data]
-    set outputs [lrange $outputs 0 0]
-  } elseif {$kit eq ""} {
-    set outputs [lrange $outputs 0 0]
-  } else {
-    set outputs [dict keys $kit]
-  }
+  lassign [fo4_pins $info] pin load_pin
+  set outputs [expr {$kit eq "" || [dict exists $info ff] ? [lrange $outputs 0 0] : [dict keys $kit]}]
   set rows {}
   foreach output $outputs {
     set label [expr {[llength $outputs] > 1 ? "$cell $output" : $cell}]
-    lappend rows [concat [list $label] [lrange [fo4_row $label $library $cell $pin $output $vdd $load_pin] 1 end]]
+    lappend rows [fo4_row $label $library $cell $pin $output $vdd $load_pin]
     if {[dict exists $kit $output]} {
       set other [dict get $kit $output]
       set other_info [cell_info $other]
-      set other_pin [lindex [dict get $other_info inputs] 0]
-      set other_load ""
-      if {[dict exists $other_info ff]} {
-        set other_pin [dict get [dict get $other_info ff] clock]
-        set other_load [dict get [dict get $other_info ff] data]
-      }
+      lassign [fo4_pins $other_info] other_pin other_load
       lappend rows [fo4_row $other $kit_library $other $other_pin [lindex [dict get $other_info outputs] 0] $vdd $other_load]
     } else {
       lappend rows [list "no kit cell" - - - - -]

@@ -55,6 +55,19 @@ proc table_row {tables i j} {
     + [lindex [dict get $tables fall_power values] $i $j]}]]
 }
 
+# the input slew that equals the mean of the named output slew tables at that slew and load
+proc settled_slew {tables names load what} {
+  set slew [lindex [dict get $tables [lindex $names 0] index_1] 0]
+  for {set step 0} {$step < 100} {incr step} {
+    set sum 0.0
+    foreach name $names { set sum [expr {$sum + [lib_lookup [dict get $tables $name] $slew $load]}] }
+    set next [expr {$sum / [llength $names]}]
+    if {abs($next - $slew) < 1e-7} { return $slew }
+    set slew $next
+  }
+  error "$what did not settle in 100 steps"
+}
+
 # the cell driving four copies of its own input, fed by the slew it makes itself; a flip-flop
 # drives four copies of its data input
 proc cell_fo4 {library cell pin output vdd {load_pin ""}} {
@@ -62,14 +75,7 @@ proc cell_fo4 {library cell pin output vdd {load_pin ""}} {
   if {$load_pin eq ""} { set load_pin $pin }
   set load [expr {4 * [lib_attribute [lib_group $group pin $load_pin] capacitance]}]
   set tables [timing_tables $library $cell $pin $output]
-  set slew [lindex [dict get $tables rise_transition index_1] 0]
-  for {set step 0} {$step < 100} {incr step} {
-    set next [expr {([lib_lookup [dict get $tables rise_transition] $slew $load] \
-      + [lib_lookup [dict get $tables fall_transition] $slew $load]) / 2}]
-    if {abs($next - $slew) < 1e-7} break
-    set slew $next
-  }
-  if {$step == 100} { error "$cell: the FO4 slew did not settle in 100 steps" }
+  set slew [settled_slew $tables {rise_transition fall_transition} $load "$cell: the FO4 slew"]
   set rise [lib_lookup [dict get $tables cell_rise] $slew $load]
   set fall [lib_lookup [dict get $tables cell_fall] $slew $load]
   set delay [expr {($rise + $fall) / 2}]
@@ -89,13 +95,7 @@ proc chain_delays {library cell pin output pins wire} {
   set tables [timing_tables $library $cell $pin $output]
   set result [dict create load $load]
   foreach edge {rise fall} {
-    set slew [lindex [dict get $tables ${edge}_transition index_1] 0]
-    for {set step 0} {$step < 100} {incr step} {
-      set next [lib_lookup [dict get $tables ${edge}_transition] $slew $load]
-      if {abs($next - $slew) < 1e-7} break
-      set slew $next
-    }
-    if {$step == 100} { error "$cell: the $edge slew in the chain did not settle in 100 steps" }
+    set slew [settled_slew $tables ${edge}_transition $load "$cell: the $edge slew in the chain"]
     dict set result ${edge}_slew $slew
     dict set result $edge [lib_lookup [dict get $tables cell_$edge] $slew $load]
   }

@@ -26,7 +26,7 @@ proc arc_value {library cell pin output name slew load} {
 }
 
 proc compare {own kit cell pin output slew load} {
-  global delay_bound energy_factor
+  global delay_bound energy_factor leakage_factor area_bound
   set rows {}
   set failed 0
   foreach name {cell_rise cell_fall rise_transition fall_transition} {
@@ -50,7 +50,6 @@ proc compare {own kit cell pin output slew load} {
   if {!$ok} { incr failed }
   lappend rows [list energy $mine $theirs $ratio $ok]
 
-  global leakage_factor area_bound
   foreach {name attribute} {leakage cell_leakage_power area area} {
     set values [lmap library [list $own $kit] { lib_attribute [lib_group $library cell $cell] $attribute }]
     lassign $values mine theirs
