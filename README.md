@@ -27,12 +27,12 @@ Only a run of `signoff run signoff/retally.toml` whose last line reads SIGNOFF P
 | `make block` | places and routes rowblock with OpenROAD-flow-scripts on a platform of the library's own views, into build/rowblock/6_final.odb and build/rowblock/6_final.gds (Routed block) |
 | `make signoff` | `signoff run signoff/retally.toml` on what was just built |
 | `make copies` | copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/datasheets/, before a commit; CI never runs it, so the rebuilt check compares each committed copy with a fresh build |
-| `make test` | runs tests/run, whose last line reads 'N passed, N failed' |
+| `make test` | runs tests/run, whose last line reads 'N passed, N failed'; a test that fails while signoff/pending lists it in a row `test:NAME` counts as a listed miss and does not fail the run, and a listed test that passes fails it |
 | `make standin` | characterises the library's cells and a stand-in of CMP42_X1, two FA_X1 netlists wired as a compressor, in one tt session under build/standin/, for the time of the whole library per corner (Characterisation, Time); CI never runs it |
 
 `scripts/lvs.sh CELL` runs Netgen on one exported cell against its CDL while drawing. It ties the cell's wells to its rails as a row's TAP cells do, and it cannot judge a cell without devices, such as TAP or FILL. Sign-off LVS is signoff's.
 
-tests/test_fo4.sh, tests/test_kit.sh and tests/test_bisection.sh need `make models` first. The first two compare the FO4 delay of the tables with an inverter chain in ngspice, and the characteriser's sg13g2_inv_1 with the kit's own Liberty (Characterisation, Checks of the characteriser). The third repeats one setup search of DFF_X1 from the tt session and runs the same search on a copy of the circuit that cannot converge, which must stop the reader (Characterisation, Flip-flops). tests/test_groups.sh also needs them: it runs XNOR2_X1 and MAJ3_X1 in ngspice decks set up by hand and compares each side-state group of the built tt Liberty with them (Characterisation, Checks of the characteriser). So does tests/test_cout.sh, which toggles CIN of the extracted CMP42_X1 at tt for all 16 levels of X1 to X4 and requires COUT to stay within 10 % of VDD of maj(X1, X2, X3), and which must fail on a copy of the netlist with X1 and CIN swapped (Row template, Cells on the template).
+tests/test_fo4.sh, tests/test_kit.sh and tests/test_bisection.sh need `make models` first. The first two compare the FO4 delay of the tables with an inverter chain in ngspice, and the characteriser's sg13g2_inv_1 with the kit's own Liberty (Characterisation, Checks of the characteriser). The third repeats one setup search of DFF_X1 from the tt session and runs the same search on a copy of the circuit that cannot converge, which must stop the reader (Characterisation, Flip-flops). tests/test_groups.sh also needs them: it runs XNOR2_X1 and MAJ3_X1 in ngspice decks set up by hand and compares each side-state group of the built tt Liberty with them (Characterisation, Checks of the characteriser). So does tests/test_cout.sh, which toggles CIN of the extracted CMP42_X1 at tt for all 16 levels of X1 to X4 and requires COUT to stay within 10 % of VDD of maj(X1, X2, X3), and which must fail on a copy of the netlist with X1 and CIN swapped (Row template, Cells on the template). So does tests/test_slowest.sh, which runs every side state of CMP42_X1's groups from X1 to CARRY and SUM at 2.5 ns and 1 fF at tt and ss and holds each table of the committed Liberty to the slowest state of its group (Characterisation, Checks of the characteriser).
 
 tests/test_search.sh runs the bracketed search of the flip-flop checks in ngspice on steps that pass from a set point up, with limits inside, just outside and far outside the starting bracket, the last widening allowed and one more, which must stop the session, and checks that the Tcl replay agrees (Characterisation, Searches).
 

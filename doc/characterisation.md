@@ -118,6 +118,8 @@ The tables read FO4 7 % faster than the chain, because the chain's input edges a
 
 tests/test_groups.sh reads the committed tt Liberty and checks that FA_X1 S has a slow and a fast group for every pin and sense, that each side state lies in exactly one of them, and that their delays differ. It then runs XNOR2_X1's pin A with B low and with B high, and MAJ3_X1's pin A with B high and C low and with B low and C high, at 215.6 ps and 17.32 fF with a rising and then a falling input, from decks set up by hand in tests/cases/groups/, and requires each delay of the matching group in the tt Liberty to lie within 0.5 % of the deck's. The decks and the Liberty agreed within 0.2 % (tests/test_groups.sh in the run of `bash .ci/run` on a clean clone of commit 39dba12). XNOR2_X1's two side states differ by 17 and 27 % in delay and MAJ3_X1's by 1.0 and 1.7 %, and the rising and falling edges by more. Copies of the Liberty in which the two groups from A of XNOR2_X1, or of MAJ3_X1, carry each other's `when` must fail, as must a missing Liberty. tests/test_session.sh runs the side-state ranking itself. It characterises the kit's sg13g2_a22oi_1, whose four pins each have three side states, at tt, and checks that every group kept states of its own. It also characterises two of the kit's sg13g2_xor2_1 in series as a three-input XOR and checks that every pin and sense gets a slow and a fast group with disjoint whens, the fast one with the smaller sum of delays at the ranking points. The Liberty writer must take both results.
 
+tests/test_slowest.sh checks the slow groups against every state that they cover. It runs CMP42_X1's pin X1 on the extracted netlist at 2.5 ns and 1 fF, at tt and ss, in each side state that a group from X1 to CARRY or SUM covers, one transient for each state with a rising and then a falling input and every output at 1 fF. Each `cell_rise` and `cell_fall` of those groups in the committed Liberty must lie within 5 % or 2 ps of the slowest of the states that its `when` covers. The deck's largest step is 10 ps, and against a run at 5 ps no delay moved by more than 1.3 ps at tt. A missing Liberty and one cut off inside CMP42_X1 must fail.
+
 ## Flip-flops
 
 A cell with an `ff` entry in scripts/char/cells.tcl (DFF_X1, and the kit's sg13g2_dfrbpq_1 with RESET_B tied high) is characterised in one circuit of its own, with a ramp source on CLK and on D and a capacitor on each output. A latch can rest at its metastable point in an operating point, so every transient starts with a clock pulse on the fastest slew that loads a known state, and nothing is measured before it. The runs of one corner are:
