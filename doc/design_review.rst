@@ -143,6 +143,11 @@ Found while building
      - medium
      - Eight chains, each with its own pins, at 40 % utilisation (Row template, Placement). The check that every row holds a logic cell is kept.
      - tests/test_placement.sh with INV_X1, XOR2_X1 and TAP: the committed LEF passes with 10 to 20 logic cells in every row, and the copies with only SYMMETRY Y for every cell, for INV_X1, for XOR2_X1 and for TAP still fail on the orientation check.
+   * - B5
+     - One side state per input edge, ranked at 63.3 and 734 ps, left CMP42_X1 X1 to CARRY 11 % under its slowest state at 2.5 ns.
+     - high
+     - Candidates from three ranking points, each entry from the slowest.
+     - tests/test_slowest.sh.
 
 Review of the characteriser
 ---------------------------

@@ -579,74 +579,96 @@ source $char/session.tcl
 
 set rank_fixture [dict create id A22_TEST_A]
 
-proc ranked {first second choice_rise choice_fall} {
+# delays of each state at the three ranking points, the same for both input edges, and the choices
+# that ngspice printed
+proc ranked {delays choices} {
   set id A22_TEST_A
-  set values [dict create $id.choice.g1.rise $choice_rise $id.choice.g1.fall $choice_fall]
-  foreach k {0 1} sums [list $first $second] {
-    foreach point $::rank_points value $sums {
+  set values [dict create]
+  foreach {key value} $choices { dict set values $id.choice.g1.$key $value }
+  dict for {k points} $delays {
+    foreach point $::rank_points value $points {
       lassign $point i j
       dict set values $id.$k.$i.$j.Y.drise $value
-      dict set values $id.$k.$i.$j.Y.dfall [expr {$value / 2}]
+      dict set values $id.$k.$i.$j.Y.dfall $value
     }
   }
   return $values
 }
 set rank_group [dict create name g1 output Y states {0 1} both 0]
 
-case "check_choice: the slower state kept, slower second" {
-  same [check_choice $::rank_fixture $::rank_group [ranked {1e-10 2e-10} {2e-10 2e-10} 1 1] rise] 1
+case "check_candidates: the slower state kept, slower second" {
+  same [check_candidates $::rank_fixture $::rank_group [ranked {0 {1 1 1} 1 {2 2 2}} {rise.0 1 rise.1 -1 rise.2 -1}] rise] 1
 }
 
-case "check_choice: the slower state kept, slower first" {
-  same [check_choice $::rank_fixture $::rank_group [ranked {2e-10 2e-10} {1e-10 2e-10} 0 0] rise] 0
+case "check_candidates: the slower state kept, slower first" {
+  same [check_candidates $::rank_fixture $::rank_group [ranked {0 {2 2 2} 1 {1 1 1}} {rise.0 0 rise.1 -1 rise.2 -1}] rise] 0
 }
 
-fails "check_choice: ngspice kept the faster state" "*but state 1 is slower" {
-  check_choice $::rank_fixture $::rank_group [ranked {1e-10 2e-10} {2e-10 2e-10} 0 1] rise
+case "check_candidates: a second state that is slowest at a later point joins" {
+  same [check_candidates $::rank_fixture $::rank_group [ranked {0 {2 1 2} 1 {1 2 1}} {fall.0 0 fall.1 1 fall.2 -1}] fall] {0 1}
 }
 
-fails "check_choice: ngspice kept the faster state on the falling edge" "*input fall, but state 0 is slower" {
-  check_choice $::rank_fixture $::rank_group [ranked {2e-10 2e-10} {1e-10 2e-10} 0 1] fall
+case "check_candidates: a state 1.1 % slower than the candidate joins" {
+  same [check_candidates $::rank_fixture $::rank_group [ranked {0 {2 1 1} 1 {1 1.011 1}} {rise.0 0 rise.1 1 rise.2 -1}] rise] {0 1}
 }
 
-fails "check_choice: a state outside the group" "*kept side state '2', none of 0 1*" {
-  check_choice $::rank_fixture $::rank_group [ranked {1e-10 2e-10} {2e-10 2e-10} 2 2] rise
+case "check_candidates: a state 0.9 % slower than the candidate does not" {
+  same [check_candidates $::rank_fixture $::rank_group [ranked {0 {2 1 1} 1 {1 1.009 1}} {rise.0 0 rise.1 -1 rise.2 -1}] rise] 0
+}
+
+fails "check_candidates: ngspice kept a state 0.9 % slower than the candidate" "*where a candidate kept before comes within 99.0 % of it" {
+  check_candidates $::rank_fixture $::rank_group [ranked {0 {2 1 1} 1 {1 1.009 1}} {rise.0 0 rise.1 1 rise.2 -1}] rise
+}
+
+fails "check_candidates: ngspice kept none where a state is 1.1 % slower than the candidate" "*ngspice kept no candidate for the input rise at ranking point 1, but state 1 is slower*" {
+  check_candidates $::rank_fixture $::rank_group [ranked {0 {2 1 1} 1 {1 1.011 1}} {rise.0 0 rise.1 -1 rise.2 -1}] rise
+}
+
+fails "check_candidates: ngspice kept the faster state" "*at ranking point 0, but state 1 is slower" {
+  check_candidates $::rank_fixture $::rank_group [ranked {0 {1 1 1} 1 {2 2 2}} {rise.0 0 rise.1 -1 rise.2 -1}] rise
+}
+
+fails "check_candidates: ngspice kept the faster state at the last point" "*at ranking point 2, but state 1 is slower" {
+  check_candidates $::rank_fixture $::rank_group [ranked {0 {2 2 1} 1 {1 1 2}} {fall.0 0 fall.1 -1 fall.2 0}] fall
+}
+
+fails "check_candidates: no candidate at the first point" "*kept no candidate for the input rise at ranking point 0*" {
+  check_candidates $::rank_fixture $::rank_group [ranked {0 {2 2 2} 1 {1 1 1}} {rise.0 -1 rise.1 0 rise.2 -1}] rise
+}
+
+fails "check_candidates: a state outside the group" "*kept side state '2', none of 0 1*" {
+  check_candidates $::rank_fixture $::rank_group [ranked {0 {1 1 1} 1 {2 2 2}} {rise.0 2 rise.1 -1 rise.2 -1}] rise
+}
+
+fails "check_candidates: a garbled choice" "*kept side state '1.5'*" {
+  check_candidates $::rank_fixture $::rank_group [ranked {0 {1 1 1} 1 {2 2 2}} {rise.0 1.5 rise.1 -1 rise.2 -1}] rise
 }
 
 # a group of three states, numbered 4, 6 and 7 among the fixture's states
-proc ranked3 {sums choices} {
-  set id A22_TEST_A
-  set values [dict create]
-  foreach {key value} $choices { dict set values $id.choice.g1.$key $value }
-  foreach k {4 6 7} sum $sums {
-    foreach point $::rank_points {
-      lassign $point i j
-      dict set values $id.$k.$i.$j.Y.drise $sum
-      dict set values $id.$k.$i.$j.Y.dfall $sum
-    }
-  }
-  return $values
-}
 set rank3_group [dict create name g1 output Y states {4 6 7} both 1]
 
 case "check_fastest: the least total kept, least first" {
-  same [check_fastest $::rank_fixture $::rank3_group [ranked3 {1e-10 3e-10 2e-10} {fast 4}]] 4
+  same [check_fastest $::rank_fixture $::rank3_group [ranked {4 {1 1 1} 6 {3 3 3} 7 {2 2 2}} {fast 4}]] 4
 }
 
 case "check_fastest: the least total kept, least last" {
-  same [check_fastest $::rank_fixture $::rank3_group [ranked3 {3e-10 2e-10 1e-10} {fast 7}]] 7
+  same [check_fastest $::rank_fixture $::rank3_group [ranked {4 {3 3 3} 6 {2 2 2} 7 {1 1 1}} {fast 7}]] 7
+}
+
+case "check_fastest: the total over the three points, not the first alone" {
+  same [check_fastest $::rank_fixture $::rank3_group [ranked {4 {1 3 3} 6 {2 2 2} 7 {3 3 3}} {fast 6}]] 6
 }
 
 fails "check_fastest: ngspice kept a slower state" "*as the fastest, but state 4 is faster" {
-  check_fastest $::rank_fixture $::rank3_group [ranked3 {1e-10 3e-10 2e-10} {fast 7}]
+  check_fastest $::rank_fixture $::rank3_group [ranked {4 {1 1 1} 6 {3 3 3} 7 {2 2 2}} {fast 7}]
 }
 
-case "check_choice: the slowest of the others when the slowest is the fast group's" {
-  same [check_choice $::rank_fixture $::rank3_group [ranked3 {3e-10 1e-10 2e-10} {rise 7}] rise 4] 7
+case "check_candidates: the slowest of the others when the slowest is the fast group's" {
+  same [check_candidates $::rank_fixture $::rank3_group [ranked {4 {3 3 3} 6 {1 1 1} 7 {2 2 2}} {rise.0 7 rise.1 -1 rise.2 -1}] rise 4] 7
 }
 
-fails "check_choice: the fast group's state kept for the slow group too" "*kept the fastest state 6*" {
-  check_choice $::rank_fixture $::rank3_group [ranked3 {1e-10 3e-10 2e-10} {rise 6}] rise 6
+fails "check_candidates: the fast group's state kept for the slow group too" "*kept the fastest state 6*" {
+  check_candidates $::rank_fixture $::rank3_group [ranked {4 {1 1 1} 6 {3 3 3} 7 {2 2 2}} {rise.0 6 rise.1 -1 rise.2 -1}] rise 6
 }
 
 case "when_of_states: one state alone, and several joined" {
@@ -659,24 +681,39 @@ set keys_plan [dict create expected {a b} searches {} \
   fixtures [list [dict create id G groups [list [dict create name g1 states {0 1} both 0] [dict create name g2 states {2} both 0]]]] \
   conditional [dict create G [dict create 0 {both c0 rise r0 fall f0} 1 {both c1 rise r1 fall f1}]]]
 
+proc choices_text {rise fall} {
+  set text ""
+  foreach edge {rise fall} picks [list $rise $fall] {
+    foreach n {0 1 2} pick $picks { append text "@m G.choice.g1.$edge.$n $pick\n" }
+  }
+  return $text
+}
+
 case "expected_keys: both edges of the one state that both edges kept" {
-  same [expected_keys $::keys_plan "@m G.choice.g1.rise 1\n@m G.choice.g1.fall 1\n"] {a b c1}
+  same [expected_keys $::keys_plan [choices_text {1 -1 -1} {1 -1 -1}]] {a b c1}
 }
 
 case "expected_keys: one edge of each state where the edges kept different ones" {
-  same [expected_keys $::keys_plan "@m G.choice.g1.rise 0\n@m G.choice.g1.fall 1\n"] {a b r0 f1}
+  same [expected_keys $::keys_plan [choices_text {0 -1 -1} {1 -1 -1}]] {a b r0 f1}
 }
 
-fails "expected_keys: no choice in the output" "*has no G.choice.g1.fall" {
-  expected_keys $::keys_plan "@m G.choice.g1.rise 0\n"
+case "expected_keys: a state kept at a later point runs that edge" {
+  same [expected_keys $::keys_plan [choices_text {0 -1 -1} {0 -1 1}]] {a b c0 f1}
+}
+
+fails "expected_keys: no choice in the output" "*has no G.choice.g1.fall.2" {
+  expected_keys $::keys_plan [string map {"@m G.choice.g1.fall.2 -1\n" ""} [choices_text {0 -1 -1} {1 -1 -1}]]
 }
 
 case "needed: a state held alone runs both edges, a ranked one the edges it was kept for" {
   set fixture [lindex [dict get $::keys_plan fixtures] 0]
   same [needed $fixture 2 rise] 1
-  same [needed $fixture 0 fall] {($c_fall_g1 eq 0)}
-  same [needed $fixture 0 rise {g1.rise 0 g1.fall 1}] 1
-  same [needed $fixture 0 fall {g1.rise 0 g1.fall 1}] 0
+  same [needed $fixture 0 fall] {($c_fall_g1_0 eq 0) | ($c_fall_g1_1 eq 0) | ($c_fall_g1_2 eq 0)}
+  set choices {g1.rise.0 0 g1.rise.1 -1 g1.rise.2 -1 g1.fall.0 1 g1.fall.1 -1 g1.fall.2 0}
+  same [needed $fixture 0 rise $choices] 1
+  same [needed $fixture 0 fall $choices] 1
+  same [needed $fixture 1 rise $choices] 0
+  same [needed $fixture 1 fall $choices] 1
 }
 
 case "expected_keys: the steps that a search printed" {

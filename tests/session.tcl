@@ -30,40 +30,52 @@ set results [reduce $plan [read_measures $text [expected_keys $plan $text]]]
 
 proc fail {message} { puts stderr $message; exit 1 }
 
+# the arcs of a cell as timing groups, one for each pin, sense and when; a slow group may hold an arc
+# for each of its candidates
+proc groups_of {arcs} {
+  set groups [dict create]
+  foreach arc $arcs { dict lappend groups [list [dict get $arc pin] [dict get $arc sense] [dict get $arc when]] $arc }
+  return $groups
+}
+
 # a unate pin: one group, tables from states of its own
-set arcs [dict get $results sg13g2_a22oi_1 arcs]
-if {[llength $arcs] != 4} { fail "sg13g2_a22oi_1: [llength $arcs] groups, expected 4" }
-foreach arc $arcs {
-  set states [dict get $arc states]
-  if {[llength $states] != 3} { fail "sg13g2_a22oi_1 [dict get $arc pin]: [llength $states] side states, expected 3" }
-  foreach key {side side_fall} {
-    if {[dict get $arc $key] ni $states} { fail "sg13g2_a22oi_1 [dict get $arc pin]: kept a state outside its group" }
+set groups [groups_of [dict get $results sg13g2_a22oi_1 arcs]]
+if {[dict size $groups] != 4} { fail "sg13g2_a22oi_1: [dict size $groups] groups, expected 4" }
+dict for {key arcs} $groups {
+  lassign $key pin sense when
+  foreach arc $arcs {
+    set states [dict get $arc states]
+    if {[llength $states] != 3} { fail "sg13g2_a22oi_1 $pin: [llength $states] side states, expected 3" }
+    foreach edge {side side_fall} {
+      if {[dict get $arc $edge] ni $states} { fail "sg13g2_a22oi_1 $pin: kept a state outside its group" }
+    }
+    if {$when ne ""} { fail "sg13g2_a22oi_1 $pin: a unate arc with a when" }
+    puts "sg13g2_a22oi_1 $pin: input rise in [when_of [dict get $arc side]], input fall in [when_of [dict get $arc side_fall]]"
   }
-  if {[dict get $arc when] ne ""} { fail "sg13g2_a22oi_1 [dict get $arc pin]: a unate arc with a when" }
-  puts "sg13g2_a22oi_1 [dict get $arc pin]: input rise in [when_of [dict get $arc side]], input fall in [when_of [dict get $arc side_fall]]"
 }
 
 # both senses: a slow and a fast group for each, with disjoint whens
-set arcs [dict get $results XOR3_TEST arcs]
-if {[llength $arcs] != 12} { fail "XOR3_TEST: [llength $arcs] groups, expected 12" }
+set groups [groups_of [dict get $results XOR3_TEST arcs]]
+if {[dict size $groups] != 12} { fail "XOR3_TEST: [dict size $groups] groups, expected 12" }
 foreach pin {A B C} {
   foreach sense {positive_unate negative_unate} {
-    set pair [lmap arc $arcs {
-      if {[dict get $arc pin] ne $pin || [dict get $arc sense] ne $sense} continue
-      set arc
-    }]
-    if {[llength $pair] != 2} { fail "XOR3_TEST $pin $sense: [llength $pair] groups, expected 2" }
-    lassign $pair slow fast
-    if {[llength [dict get $fast states]] != 1 || [dict get $fast states] in [dict get $slow states]} {
+    set pair [dict filter $groups script {key arcs} { expr {[lindex $key 0] eq $pin && [lindex $key 1] eq $sense} }]
+    if {[dict size $pair] != 2} { fail "XOR3_TEST $pin $sense: [dict size $pair] groups, expected 2" }
+    lassign [dict values $pair] slow fast
+    if {[llength $fast] != 1 || [llength [dict get [lindex $fast 0] states]] != 1
+        || [dict get [lindex $fast 0] states] in [dict get [lindex $slow 0] states]} {
       fail "XOR3_TEST $pin $sense: the fast state is not in a group of its own"
     }
-    # ranked by the sum of both edges at the ranking points, so one edge alone may go the other way
+    # ranked by the sum of both edges at the ranking points, so one edge alone may go the other way;
+    # the slow group's entries are the largest of its arcs
     set sums {}
-    foreach arc [list $slow $fast] {
+    foreach arcs [list $slow $fast] {
       set sum 0.0
       foreach point $rank_points {
         lassign $point i j
-        set sum [expr {$sum + [dict get $arc table cell_rise $i $j] + [dict get $arc table cell_fall $i $j]}]
+        foreach table {cell_rise cell_fall} {
+          set sum [expr {$sum + [max_of [lmap arc $arcs { dict get $arc table $table $i $j }]]}]
+        }
       }
       lappend sums $sum
     }
@@ -71,7 +83,7 @@ foreach pin {A B C} {
     if {$fast_sum > $slow_sum} {
       fail "XOR3_TEST $pin $sense: the fast group is slower ($fast_sum against $slow_sum ns)"
     }
-    puts "XOR3_TEST $pin $sense: [dict get $slow when] [format %.1f [expr {$slow_sum * 1000}]] ps, [dict get $fast when] [format %.1f [expr {$fast_sum * 1000}]] ps summed"
+    puts "XOR3_TEST $pin $sense: [dict get [lindex $slow 0] when] [format %.1f [expr {$slow_sum * 1000}]] ps in [llength $slow] arcs, [dict get [lindex $fast 0] when] [format %.1f [expr {$fast_sum * 1000}]] ps summed"
   }
 }
 

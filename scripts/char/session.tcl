@@ -2,8 +2,12 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join [file dirname [file normalize [info script]]] sequential.tcl]
 
-# side states are ranked at these grid points before the tables are run
-set rank_points {{1 1} {3 3}}
+# side states are ranked at these grid points, in this order, before the tables are run
+set rank_points {{1 1} {4 0} {4 4}}
+
+# the slowest state at a ranking point joins its group's candidates unless a candidate kept before
+# gives this share of its delay there
+set candidate_share 0.99
 
 # the output must end within this share of VDD of its rail
 set settle_share 0.01
@@ -343,58 +347,79 @@ proc table_keys {fixture k corner part} {
 }
 
 # ranking: each state of a group with several runs both edges at the ranking points, which are points
-# of its tables too, and then each group's slowest state for either input edge and, where the pin drives
-# the output with both senses, its fastest; sums and choices are shell variables, because vectors made
-# after a transient go with it
+# of its tables too; then each group's fastest state, where the pin drives the output with both
+# senses, and for either input edge its candidates, the slowest state at each ranking point unless
+# a candidate kept before comes within the candidate share of it; delays and choices are shell
+# variables, because vectors made after a transient go with it
 proc rank_lines {fixture corner countVar expectedVar} {
   upvar $countVar count $expectedVar expected
-  global rank_points
+  global rank_points candidate_share
   set id [dict get $fixture id]
   set vdd [dict get $corner vdd]
   set lines {}
   foreach k [ranked_states $fixture] {
     lappend lines {*}[side_lines $fixture $k $vdd]
     set moved [dict get [lindex [dict get $fixture states] $k] moved]
-    set extra [dict create]
-    dict for {output sense} $moved {
-      foreach edge {rise fall} {
-        set sum r_${edge}_${k}_$output
-        lappend lines "set $sum = 0"
-        dict set extra $output.d$edge [list "let t_sum = \$$sum + @m" "set $sum = \"\$&t_sum\""]
+    foreach point $rank_points n [positions $rank_points] {
+      set extra [dict create]
+      dict for {output sense} $moved {
+        foreach edge {rise fall} {
+          dict set extra $output.d$edge [list "set r_${edge}_${k}_${output}_$n = \"\$&@m\""]
+        }
       }
-    }
-    foreach point $rank_points {
       lappend lines {*}[run_lines $fixture $k $corner {*}$point both count $extra]
       lappend expected {*}[run_keys $fixture $k $corner {*}$point both]
     }
   }
+  set points [positions $rank_points]
   foreach group [dict get $fixture groups] {
     set states [dict get $group states]
     if {[llength $states] == 1} continue
     set name [dict get $group name]
     set output [dict get $group output]
     if {[dict get $group both]} {
-      set first [lindex $states 0]
-      lappend lines "set c_fast_$name = $first" "let t_low = \$r_rise_${first}_$output + \$r_fall_${first}_$output"
-      foreach k [lrange $states 1 end] {
-        lappend lines "let t_candidate = \$r_rise_${k}_$output + \$r_fall_${k}_$output" "if t_candidate < t_low" \
-          "set c_fast_$name = $k" "let t_low = t_candidate" end
+      set sums [lmap k $states {
+        join [lmap n $points { string cat "\$r_rise_${k}_${output}_$n + \$r_fall_${k}_${output}_$n" }] " + "
+      }]
+      lappend lines "set c_fast_$name = [lindex $states 0]" "let t_low = [lindex $sums 0]"
+      foreach k [lrange $states 1 end] sum [lrange $sums 1 end] {
+        lappend lines "let t_candidate = $sum" "if t_candidate < t_low" "set c_fast_$name = $k" "let t_low = t_candidate" end
       }
       lappend lines "echo \"@m $id.choice.$name.fast \$c_fast_$name\""
       lappend expected $id.choice.$name.fast
     }
     foreach edge {rise fall} {
-      lappend lines "set c_${edge}_$name = -1" "let t_top = -1e30"
-      foreach k $states {
-        lappend lines "let t_candidate = \$r_${edge}_${k}_$output"
-        if {[dict get $group both]} { lappend lines "if \$c_fast_$name eq $k" "let t_candidate = -1e30" end }
-        lappend lines "if t_candidate > t_top" "set c_${edge}_$name = $k" "let t_top = t_candidate" end
+      foreach n $points {
+        set choice c_${edge}_${name}_$n
+        lappend lines "set $choice = -1" "let t_top = -1e30"
+        foreach k $states {
+          lappend lines "let t_candidate = \$r_${edge}_${k}_${output}_$n"
+          if {[dict get $group both]} { lappend lines "if \$c_fast_$name eq $k" "let t_candidate = -1e30" end }
+          lappend lines "if t_candidate > t_top" "set $choice = $k" "let t_top = t_candidate" end
+        }
+        foreach before [lrange $points 0 [expr {$n - 1}]] {
+          foreach k $states {
+            lappend lines "if \$c_${edge}_${name}_$before eq $k" \
+              "if \$r_${edge}_${k}_${output}_$n >= $candidate_share * t_top" "set $choice = -1" end end
+          }
+        }
+        lappend lines "echo \"@m $id.choice.$name.$edge.$n \$$choice\""
+        lappend expected $id.choice.$name.$edge.$n
       }
-      lappend lines "echo \"@m $id.choice.$name.$edge \$c_${edge}_$name\""
-      lappend expected $id.choice.$name.$edge
     }
   }
   return $lines
+}
+
+# the choices of a group with several states: its fastest state where it has a fast group, and its
+# candidate at each ranking point for either input edge
+proc choice_keys {group} {
+  global rank_points
+  set keys [expr {[dict get $group both] ? "fast" : ""}]
+  foreach edge {rise fall} {
+    foreach n [positions $rank_points] { lappend keys $edge.$n }
+  }
+  return $keys
 }
 
 # whether a state's tables are run for an input edge: where a group holds it alone, or where the
@@ -407,9 +432,11 @@ proc needed {fixture k edge {choices ""}} {
     if {$k ni $states} continue
     if {[llength $states] == 1} { return 1 }
     set name [dict get $group name]
-    foreach key [concat $edge [expr {[dict get $group both] ? "fast" : ""}]] {
+    foreach key [choice_keys $group] {
+      if {$key ne "fast" && ![string match $edge.* $key]} continue
       if {$choices eq ""} {
-        lappend terms "(\$c_${key}_$name eq $k)"
+        set variable [expr {$key eq "fast" ? "c_fast_$name" : "c_${edge}_${name}_[lindex [split $key .] 1]"}]
+        lappend terms "(\$$variable eq $k)"
       } elseif {[dict get $choices $name.$key] == $k} {
         return 1
       }
@@ -541,10 +568,8 @@ proc expected_keys {plan text} {
     set choices [dict create]
     foreach group [dict get $fixture groups] {
       if {[llength [dict get $group states]] == 1} continue
-      set names {rise fall}
-      if {[dict get $group both]} { lappend names fast }
-      foreach name $names {
-        dict set choices [dict get $group name].$name [printed $text $id.choice.[dict get $group name].$name]
+      foreach key [choice_keys $group] {
+        dict set choices [dict get $group name].$key [printed $text $id.choice.[dict get $group name].$key]
       }
     }
     dict for {k parts} [dict get $plan conditional $id] {
@@ -632,27 +657,50 @@ proc kept_state {fixture group values key} {
   set id [dict get $fixture id]
   set states [dict get $group states]
   set choice [dict get $values "$id.choice.[dict get $group name].$key"]
-  if {$choice != int($choice) || int($choice) ni $states} {
-    error "$id [dict get $group name]: ngspice kept side state '$choice', none of $states, for the input $key"
+  if {$choice != int($choice) || (int($choice) ni $states && int($choice) != -1)} {
+    error "$id [dict get $group name]: ngspice kept side state '$choice', none of $states, for $key"
   }
   expr {int($choice)}
 }
 
-# the state that ngspice kept for an input edge must be the slowest by the measured delays,
-# leaving out the state that a group of its own holds
-proc check_choice {fixture group values edge {exclude -1}} {
-  set id "[dict get $fixture id] [dict get $group name]"
+# the candidates that ngspice kept for an input edge, checked point by point against the measured
+# delays: each the slowest state there, leaving out the state that a group of its own holds, unless
+# a candidate kept before gives the candidate share of that delay; ngspice compares six-digit
+# copies, so a near tie may go either way
+proc check_candidates {fixture group values edge {exclude -1}} {
+  global rank_points candidate_share
+  set fixture_id [dict get $fixture id]
+  set id "$fixture_id [dict get $group name]"
   set states [dict get $group states]
-  set sums [rank_sums $fixture $group $values $edge]
-  set choice [kept_state $fixture $group $values $edge]
-  if {$choice == $exclude} { error "$id: ngspice kept the fastest state $choice for the input $edge too" }
-  set others [lmap sum $sums k $states { expr {$k == $exclude ? -1e30 : $sum} }]
-  set slowest [lindex $states [index_of_max $others]]
-  # ngspice compares six-digit copies, so a near tie may go either way
-  if {[lindex $sums [lsearch $states $choice]] < [lindex $sums [lsearch $states $slowest]] * (1 - 1e-5)} {
-    error "$id: ngspice kept side state $choice for the input $edge, but state $slowest is slower"
+  set output [dict get $group output]
+  set tie 1e-5
+  set kept {}
+  foreach point $rank_points n [positions $rank_points] {
+    lassign $point i j
+    set delays [dict create]
+    foreach k $states {
+      if {$k != $exclude} { dict set delays $k [dict get $values "$fixture_id.$k.$i.$j.$output.d$edge"] }
+    }
+    set top [max_of [dict values $delays]]
+    set slowest [lindex [dict keys $delays] [index_of_max [dict values $delays]]]
+    set best_kept [expr {[llength $kept] ? [max_of [lmap k $kept { dict get $delays $k }]] : -1e30}]
+    set choice [kept_state $fixture $group $values $edge.$n]
+    if {$choice == -1} {
+      if {$best_kept < $candidate_share * $top * (1 - $tie)} {
+        error "$id: ngspice kept no candidate for the input $edge at ranking point $n, but state $slowest is slower than every candidate"
+      }
+      continue
+    }
+    if {$choice == $exclude} { error "$id: ngspice kept the fastest state $choice for the input $edge too" }
+    if {[dict get $delays $choice] < $top * (1 - $tie)} {
+      error "$id: ngspice kept side state $choice for the input $edge at ranking point $n, but state $slowest is slower"
+    }
+    if {$best_kept >= $candidate_share * [dict get $delays $choice] * (1 + $tie)} {
+      error "$id: ngspice kept side state $choice for the input $edge at ranking point $n, where a candidate kept before comes within [expr {100 * $candidate_share}] % of it"
+    }
+    if {$choice ni $kept} { lappend kept $choice }
   }
-  return $choice
+  return $kept
 }
 
 proc check_fastest {fixture group values} {
@@ -689,33 +737,41 @@ proc reduce {plan values} {
     foreach group [dict get $fixture groups] {
       set states [dict get $group states]
 
-      # each run is the state of the rising and of the falling input
+      # each run is the state of the rising and of the falling input; a slow group with several
+      # candidates gets an arc for each, and the Liberty writer takes each entry from the slowest
       if {[llength $states] == 1} {
-        set runs [dict create slow [list [lindex $states 0] [lindex $states 0]]]
+        set runs [dict create slow [list [list [lindex $states 0] [lindex $states 0]]]]
         set fastest -1
       } else {
         set fastest [expr {[dict get $group both] ? [check_fastest $fixture $group $values] : -1}]
-        set rise [check_choice $fixture $group $values rise $fastest]
-        set fall [check_choice $fixture $group $values fall $fastest]
-        set runs [dict create slow [list $rise $fall]]
-        if {$fastest >= 0} { dict set runs fast [list $fastest $fastest] }
+        set rises [check_candidates $fixture $group $values rise $fastest]
+        set falls [check_candidates $fixture $group $values fall $fastest]
+        set pairs {}
+        for {set m 0} {$m < max([llength $rises], [llength $falls])} {incr m} {
+          lappend pairs [list [lindex $rises [expr {min($m, [llength $rises] - 1)}]] \
+            [lindex $falls [expr {min($m, [llength $falls] - 1)}]]]
+        }
+        set runs [dict create slow $pairs]
+        if {$fastest >= 0} { dict set runs fast [list [list $fastest $fastest]] }
       }
 
-      dict for {kind run} $runs {
-        lassign $run rise_run fall_run
+      dict for {kind pairs} $runs {
         if {$kind eq "fast"} {
           set allowed [list $fastest]
         } else {
           set allowed [lsearch -all -inline -exact -not $states $fastest]
         }
         set when [expr {[dict get $group both] ? [when_of_states [lmap k $allowed { lindex $sides $k }]] : ""}]
-        set arc [dict create cell $cell output [dict get $group output] pin [dict get $fixture pin] \
-          sense [dict get $group sense] side [lindex $sides $rise_run] side_fall [lindex $sides $fall_run] \
-          states [lmap k $allowed { lindex $sides $k }] when $when \
-          table [arc_table $fixture $group $plan $values $results $rise_run $fall_run]]
-        set arcs [expr {[dict exists $results $cell arcs] ? [dict get $results $cell arcs] : {}}]
-        lappend arcs $arc
-        dict set results $cell arcs $arcs
+        foreach run $pairs {
+          lassign $run rise_run fall_run
+          set arc [dict create cell $cell output [dict get $group output] pin [dict get $fixture pin] \
+            sense [dict get $group sense] side [lindex $sides $rise_run] side_fall [lindex $sides $fall_run] \
+            states [lmap k $allowed { lindex $sides $k }] when $when \
+            table [arc_table $fixture $group $plan $values $results $rise_run $fall_run]]
+          set arcs [expr {[dict exists $results $cell arcs] ? [dict get $results $cell arcs] : {}}]
+          lappend arcs $arc
+          dict set results $cell arcs $arcs
+        }
       }
     }
   }
@@ -806,10 +862,15 @@ proc format_results {results meta} {
   return $text
 }
 
-# timing groups that the Liberty writes for a cell: one per arc, and for a flip-flop its outputs and checks
+# timing groups that the Liberty writes for a cell: one for each output, pin, sense and when, and for a
+# flip-flop its outputs and checks
 proc group_count {cell data} {
   if {[is_physical $cell]} { return 0 }
-  set count [llength [expr {[dict exists $data arcs] ? [dict get $data arcs] : {}}]]
+  set keys {}
+  foreach arc [expr {[dict exists $data arcs] ? [dict get $data arcs] : {}}] {
+    lappend keys [list [dict get $arc output] [dict get $arc pin] [dict get $arc sense] [dict get $arc when]]
+  }
+  set count [llength [lsort -unique $keys]]
   if {[is_sequential $cell]} {
     incr count 2
     if {[llength [dict get [cell_grid $cell] widths]]} { incr count }

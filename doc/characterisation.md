@@ -50,14 +50,24 @@ The step was chosen on an earlier form of session.tcl (commit 58f40af), which ra
 
 ## Side states
 
-A fixture's side states are the vectors of the other inputs in which the pin moves at least one of its outputs. Its groups are the outputs and senses that the pin drives, each with the side states in which it does so. A group with one side state takes its tables from that state. Where a group has several, the session ranks them before it runs the tables. Each state of such a group is run with both edges at two grid points (0.06333 ns with 4.162 fF, and 0.7342 ns with 72.08 fF), which are points of its own tables too, and for each input edge the state with the largest sum of delays is kept. The choice is made inside the session in ngspice's control language, because the tables are run in the same session. A state's tables are then run wherever a group holds it alone or kept it: with both edges where it was kept for both, and with one edge alone where it was kept only for that edge. Each table entry thus comes from the slowest side state of its edge. The Tcl reader checks every choice against the delays that the session printed, and stops where ngspice kept a state that was not the slowest.
+A fixture's side states are the vectors of the other inputs in which the pin moves at least one of its outputs. Its groups are the outputs and senses that the pin drives, each with the side states in which it does so. A group with one side state takes its tables from that state. Where a group has several, the session ranks them before it runs the tables. Each state of such a group is run with both edges at three grid points, which are points of its own tables too:
+
+| Order | Input slew | Load |
+|---|---|---|
+| 1 | 0.06333 ns | 4.162 fF |
+| 2 | 2.5 ns | 1 fF |
+| 3 | 2.5 ns | 300 fF |
+
+For each input edge the group keeps a list of candidates. At each ranking point in turn, the state with the largest delay there joins the list, unless a candidate already on it gives at least 99 % of that delay. Each candidate's tables are run for that edge at every grid point, and every entry of the group's tables (delay, slew and internal energy) is taken from the candidate with the largest delay at that entry, so each table entry comes from the slowest of its edge's candidates. The ranking points sit where the slowest state changes: in CMP42_X1 it depends on the input slew and, at the slowest slews, on the load. The choices are made inside the session in ngspice's control language, because the tables are run in the same session. A state's tables are run wherever a group holds it alone or kept it: with both edges where it was kept for both, and with one edge alone where it was kept only for that edge. The Tcl reader checks every choice against the delays that the session printed, and stops where ngspice kept a state that was not the slowest at its point, or kept or left out a state against the 99 % rule.
+
+Every side state of every group with several (XOR2_X1, XNOR2_X1, HA_X1, FA_X1, MAJ3_X1 and CMP42_X1) was run once at all 25 grid points with both edges, at tt and ss, in decks written with the session's own procedures on the extracted netlists of commit 29c7ce2. Against those runs, every entry of every delay table whose group covers several states lies within 1.03 % of the slowest covered state at tt and 1.62 % at ss, in the Liberty of this form. The slew of an entry is that of the candidate with the largest delay, so where a state within 1 % of a candidate's delay was left out, the slews can differ by more: 17 entries at tt and 11 at ss lie more than 5 % or 2 ps from the slew of the slowest covered state, the largest CMP42_X1 CIN to CARRY rising at 0.7342 ns and 1 fF (54.4 against 47.1 ps at tt).
 
 For a cell whose output is not unate in a pin (XOR2_X1, XNOR2_X1, HA_X1 S, FA_X1 S, CMP42_X1 SUM and CARRY), each related pin gets its timing groups for each sense of the arc, each with a `when`. A sense with one side state (XOR2_X1) gets one group that names it. A sense with several gets two groups:
 
 - the slowest side state, whose `when` covers every side state of that sense except the fastest, and
 - the fastest side state, in a group of its own with a `when` that names that state alone.
 
-The fastest state is the one with the least sum of rising and falling delays at the two ranking points, and the slow group's tables then come from the slowest of the other states for each edge. FA_X1 S has two states per sense, so each of its twelve groups names one state. Late analysis takes the slower table and early analysis the faster one. A single table in the slowest state with a `when` over every state would also serve as the minimum delay, and a hold check on a path through the fast state (for example CMP42_X1 X1 to SUM with X2 to X4 and CIN low, which passes straight through both sum stages) would be reported clean when it is not. The Liberty writer refuses a pin that drives an output with both senses in a group without a `when`.
+The fastest state is the one with the least sum of rising and falling delays at the three ranking points, and the slow group's candidates are then taken from the other states. FA_X1 S has two states per sense, so each of its twelve groups names one state. Late analysis takes the slower table and early analysis the faster one. A single table in the slowest state with a `when` over every state would also serve as the minimum delay, and a hold check on a path through the fast state (for example CMP42_X1 X1 to SUM with X2 to X4 and CIN low, which passes straight through both sum stages) would be reported clean when it is not. The Liberty writer refuses a pin that drives an output with both senses in a group without a `when`.
 
 The entries of MAJ3_X1 and CMP42_X1 in scripts/char/cells.tcl ask for fast groups (`fast_groups`), so every pin and sense of theirs with several side states gets the same two groups, MAJ3_X1's pins, which drive Y in one sense from two side states (B&!C and !B&C for A), among them. CMP42_X1 so has 20 groups on SUM, 16 on CARRY (the plan's 14, and two more for X4 and CIN) and 6 on COUT. FA_X1 CO keeps the slowest state alone, as the plan gives it (Design review, G2). A hold check through its faster state is therefore optimistic by the difference between the states, and the fast group of a sense with three or more states can miss the fastest state of one edge, because it keeps the least sum of both edges (Design review, G3). Both are rows of signoff/pending.
 
