@@ -94,8 +94,8 @@ $(KIT_LIB): build/char/kit/results.tcl scripts/char/liberty.tcl $(CHAR)
 build/verilog/%.v: $(LIB_tt) scripts/char/verilog.tcl scripts/char/libread.tcl $(CHAR)
 	tclsh scripts/char/verilog.tcl $(LIB_tt) build/verilog $*
 
-build/datasheets/%.md: $(LIBS) $(KIT_LIB) scripts/char/datasheet.tcl scripts/char/libread.tcl $(CHAR)
-	tclsh scripts/char/datasheet.tcl build/datasheets $(LIBS) $(KIT_LIB) $*
+build/datasheets/%.md: $(LIBS) $(KIT_LIB) build/extracted/cells.stamp scripts/char/datasheet.tcl scripts/char/libread.tcl $(CHAR)
+	tclsh scripts/char/datasheet.tcl build/datasheets $(LIBS) $(KIT_LIB) build/extracted $*
 
 build/datasheets/comparison.md: $(LIB_tt) $(KIT_LIB) scripts/char/comparison.tcl scripts/char/datasheet.tcl scripts/char/libread.tcl $(CHAR)
 	tclsh scripts/char/comparison.tcl $@ $(LIB_tt) $(KIT_LIB) $(CELLS)

@@ -1160,7 +1160,7 @@ case "verilog: QN follows the inverse of the state" {
 }
 
 # the kit's flip-flop with clock-to-output tables at two slews and two loads and its checks at one point
-proc ff_sheet {edits} {
+proc ff_sheet {edits {gated {}}} {
   set libraries [dict create tt [ff_library $edits] ss [ff_library {}]]
   write_file $::work/kit.lef "MACRO sg13g2_dfrbpq_1\n  SIZE 12.96 BY 3.78 ;\nEND sg13g2_dfrbpq_1\n"
   set data [ff_results {}]
@@ -1172,7 +1172,7 @@ proc ff_sheet {edits} {
   dict set data searches [dict create setup {rise {1 {1 0.09}} fall {1 {1 0.08}}} hold {rise {1 {1 -0.02}} fall {1 {1 -0.01}}}]
   set results [dict create "" [dict create simulator ngspice-45] sg13g2_dfrbpq_1 $data]
   set kit [lib_parse [library_text kit_test tt $results sg13g2_dfrbpq_1 [list $::work/kit.lef]]]
-  datasheet DFF_X1 $libraries $kit
+  datasheet DFF_X1 $libraries $kit $gated
 }
 
 proc kit_row {text cell} {
@@ -1196,6 +1196,22 @@ case "datasheet: the hold against the kit is the larger of two negative entries"
 
 case "datasheet: the kit's flip-flop read at its own points" {
   same [lrange [kit_row [ff_sheet {}] sg13g2_dfrbpq_1] 2 5] {200.0 200.0 90.0 -10.0}
+}
+
+case "gated_note: an output taken with a gate-driving output at the least load" {
+  same [gated_note S {CO}] "The S tables are taken with CO at 1 fF, and a load on CO slows S, which the Liberty cannot show."
+  same [gated_note Y {A B}] "The Y tables are taken with A and B at 1 fF, and a load on A and B slows Y, which the Liberty cannot show."
+}
+
+case "gated_note: none for the gate-driving output itself, nor where no output drives a gate" {
+  same [gated_note CO {CO}] ""
+  same [gated_note Y {}] ""
+}
+
+case "datasheet: a flip-flop whose Q drives a gate says so of QN, and one whose outputs drive none does not" {
+  set sentence "The QN tables are taken with Q at 1 fF*"
+  if {![string match "*\n$sentence" [ff_sheet {} {Q}]]} { error "no sentence on QN" }
+  if {[string match "*$sentence" [ff_sheet {}]]} { error "a sentence on QN without a gated Q" }
 }
 
 case "window: a slow ramp's half lasts until the ramp's end and five time constants" {

@@ -1,4 +1,4 @@
-# usage: tclsh scripts/char/datasheet.tcl OUT_DIR TT_LIBERTY SS_LIBERTY KIT_LIBERTY CELL...
+# usage: tclsh scripts/char/datasheet.tcl OUT_DIR TT_LIBERTY SS_LIBERTY KIT_LIBERTY NETLIST_DIR CELL...
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib.tcl]
 source [file join $here libread.tcl]
@@ -13,6 +13,16 @@ proc optional_attribute {group name} {
 }
 
 # timing groups of an output, each as related pin, when and its tables
+# the sentence for an output whose tables were taken with the outputs that drive gates inside the
+# cell at the least load, because a load on those moves its delay
+proc gated_note {output gated} {
+  set others [lsearch -all -inline -exact -not $gated $output]
+  if {![llength $others]} { return "" }
+  set names [join $others " and "]
+  set least [format %g [expr {[lindex [load_index] 0] * 1000}]]
+  return "The $output tables are taken with $names at $least fF, and a load on $names slows $output, which the Liberty cannot show."
+}
+
 proc timing_groups {library cell output} {
   set pin_group [lib_group [lib_group $library cell $cell] pin $output]
   set powers [lib_groups $pin_group internal_power]
@@ -110,7 +120,8 @@ proc leakage_states {group} {
   return $states
 }
 
-proc datasheet {cell libraries kit_library} {
+# gated names the outputs that drive a gate inside the cell
+proc datasheet {cell libraries kit_library {gated {}}} {
   set info [cell_info $cell]
   set tt [dict get $libraries tt]
   set group [lib_group $tt cell $cell]
@@ -128,7 +139,7 @@ proc datasheet {cell libraries kit_library} {
     return "$text[source_line $tt]"
   }
 
-  if {[dict exists $info ff]} { return "$text[ff_datasheet $cell $libraries $kit_library]" }
+  if {[dict exists $info ff]} { return "$text[ff_datasheet $cell $libraries $kit_library $gated]" }
 
   set roles [dict create]
   foreach {output function} [dict get $info outputs] { dict set roles $output $function }
@@ -142,6 +153,8 @@ proc datasheet {cell libraries kit_library} {
     if {![llength [timing_groups $tt $cell $output]]} continue
     append text "\n## $output\n\n"
     append text "Delays run from 50 % of the input to 50 % of the output, slews from 20 to 80 %. Energy is the internal rise plus fall energy. Each arc is given at the middle of its tables ([ps [lindex $slews $middle]] ps, [ff [lindex $loads $middle]] fF), in the side states that its `when` allows.\n\n"
+    set note [gated_note $output $gated]
+    if {$note ne ""} { append text "$note\n\n" }
     append text "| Corner | Pin | When | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |\n"
     append text "|---|---|---|---|---|---|---|---|\n"
     dict for {corner library} $libraries {
@@ -265,7 +278,7 @@ proc pin_energy {library cell pin when slew} {
   error "$cell: no internal power on $pin when '$when'"
 }
 
-proc ff_datasheet {cell libraries kit_library} {
+proc ff_datasheet {cell libraries kit_library {gated {}}} {
   set info [cell_info $cell]
   set ff [dict get $info ff]
   set clock [dict get $ff clock]
@@ -283,6 +296,10 @@ proc ff_datasheet {cell libraries kit_library} {
 
   append text "\n## Clock to output\n\n"
   append text "Delays run from 50 % of the rising $clock edge to 50 % of the output, slews from 20 to 80 %. Energy is the internal energy of a rising and a falling output, each with its $clock edge.\n\n"
+  foreach output [dict keys [dict get $info outputs]] {
+    set note [gated_note $output $gated]
+    if {$note ne ""} { append text "$note\n\n" }
+  }
   append text "| Corner | Output | $clock slew (ps) | Load (fF) | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |\n"
   append text "|---|---|---|---|---|---|---|---|---|\n"
   dict for {corner library} $libraries {
@@ -346,14 +363,21 @@ proc source_line {library} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-  if {[llength $argv] < 5} {
-    puts stderr "usage: tclsh scripts/char/datasheet.tcl OUT_DIR TT_LIBERTY SS_LIBERTY KIT_LIBERTY CELL..."
+  if {[llength $argv] < 6} {
+    puts stderr "usage: tclsh scripts/char/datasheet.tcl OUT_DIR TT_LIBERTY SS_LIBERTY KIT_LIBERTY NETLIST_DIR CELL..."
     exit 2
   }
-  set cells [lassign $argv out_dir tt_path ss_path kit_path]
+  set cells [lassign $argv out_dir tt_path ss_path kit_path netlist_dir]
   set libraries [dict create tt [lib_parse [read_file $tt_path]] ss [lib_parse [read_file $ss_path]]]
   set kit_library [lib_parse [read_file $kit_path]]
   foreach cell $cells {
-    write_file [file join $out_dir $cell.md] [datasheet $cell $libraries $kit_library]
+    set gated {}
+    if {![is_physical $cell]} {
+      set netlist [file join $netlist_dir $cell.spice]
+      if {![file exists $netlist]} { error "no extracted netlist $netlist" }
+      set outputs [dict keys [dict get [cell_info $cell] outputs]]
+      set gated [lmap port [gated_ports [netlist_subckts $netlist] $cell] { expr {$port in $outputs ? $port : [continue]} }]
+    }
+    write_file [file join $out_dir $cell.md] [datasheet $cell $libraries $kit_library $gated]
   }
 }

@@ -33,7 +33,7 @@ Each corner is one ngspice session in its own run folder (build/char/CORNER), wi
 - One circuit for each fixture, a fixture being a related pin and the outputs that are measured together. It holds the cell with a ramp on the pin, a dc source on every side pin and a capacitor on every output.
 - One circuit for each flip-flop, described under Flip-flops below.
 
-Every output of a cell is measured in the same transient, each loaded with the table's load, so a cell with several outputs pays once for each side state. The exception is a cell in which an output drives a transistor gate inside the cell, found in the extracted netlist through any subcircuits, because the load on that output would change the delay of the other. Such a cell gets a fixture for each output, with the other outputs at 1 fF. Of the present cells this is DFF_X1, whose QN is inverted from Q.
+Every output of a cell is measured in the same transient, each loaded with the table's load, so a cell with several outputs pays once for each side state. The exception is a cell in which an output drives a transistor gate inside the cell, found in the extracted netlist through any subcircuits, because the load on that output would change the delay of the other. Such a cell gets a fixture for each output, with the other outputs at 1 fF. Of the present cells these are HA_X1, whose CO drives the gates of the S stage, and DFF_X1, whose QN is inverted from Q.
 
 Tables are 5 input slews by 5 loads, spaced logarithmically over 0.0186 to 2.5 ns and 1 to 300 fF:
 
@@ -87,7 +87,7 @@ Slew and energy come from the same transients as the delay, and the input's char
 
 ## Views
 
-The Liberty follows the kit's header: time in ns, capacitance in pF, leakage in pW, energy in pJ, the kit's thresholds and `slew_derate_from_library` of 1. Templates are `delay_5x5` and `energy_5x5`, and for flip-flops also `constraint_4x4` and `width_4` on the constraint grid below and `energy_slew`. TAP and FILL carry their area, footprint, leakage, `dont_touch` and `dont_use`, and nothing else. Each Verilog model carries a specify block whose rise and fall delays are the tt tables' `cell_rise` and `cell_fall` at the middle point (0.2156 ns, 17.32 fF). Each datasheet gives pins, delays and slews at three grid points at tt and ss, leakage per state and, for a cell with a kit counterpart, the FO4 figures beside the kit cell's from this characteriser. The datasheet of TIE has no delay section, because neither of its outputs has an arc. The datasheet of DLY_X1 also gives its rise and fall delays in the delay line of PVTMON8 at tt and ss, read from the Liberty with the load of the next DLY_X1, one XOR2_X1 input and 0.26 fF of Metal2 (the `chain` entry in scripts/char/cells.tcl), and each edge fed with the slew that the same edge gives into that load. benches/dly_slice.sp is the second source for those delays, run by signoff on the extracted chain, and the two agree within 1.2 % at tt and 1.7 % at ss (the rising delay, 690.2 ps from the Liberty against 702.2 ps on the bench).
+The Liberty follows the kit's header: time in ns, capacitance in pF, leakage in pW, energy in pJ, the kit's thresholds and `slew_derate_from_library` of 1. Templates are `delay_5x5` and `energy_5x5`, and for flip-flops also `constraint_4x4` and `width_4` on the constraint grid below and `energy_slew`. TAP and FILL carry their area, footprint, leakage, `dont_touch` and `dont_use`, and nothing else. Each Verilog model carries a specify block whose rise and fall delays are the tt tables' `cell_rise` and `cell_fall` at the middle point (0.2156 ns, 17.32 fF). Each datasheet gives pins, delays and slews at three grid points at tt and ss, leakage per state and, for a cell with a kit counterpart, the FO4 figures beside the kit cell's from this characteriser. Where an output drives a gate inside the cell, found in the extracted netlist, the datasheet says of each other output that its tables are taken with that output at 1 fF. The datasheet of TIE has no delay section, because neither of its outputs has an arc. The datasheet of DLY_X1 also gives its rise and fall delays in the delay line of PVTMON8 at tt and ss, read from the Liberty with the load of the next DLY_X1, one XOR2_X1 input and 0.26 fF of Metal2 (the `chain` entry in scripts/char/cells.tcl), and each edge fed with the slew that the same edge gives into that load. benches/dly_slice.sp is the second source for those delays, run by signoff on the extracted chain, and the two agree within 1.2 % at tt and 1.7 % at ss (the rising delay, 690.2 ps from the Liberty against 702.2 ps on the bench).
 
 FO4 is read from the tt tables. The cell drives four times its own input capacitance, fed with the slew that it produces under that load, found by iterating on the mean of the rise and fall slews. The delay is the mean of rise and fall delay, and energy is the internal rise plus fall energy, alone and with the load's C V2.
 

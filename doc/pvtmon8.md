@@ -20,7 +20,7 @@ No flip-flop has a reset. COUNT and CODE are valid from the third rising edge of
 
 ## Delay taps
 
-The taps are DLY_X1. In the line each one drives the next, one XOR2_X1 input and 3.36 um of Metal2, and benches/dly_slice.sp measures the middle of five such taps on the extracted netlists. signoff runs it at tt and ss (rows dly_rise, dly_fall and dly_balance of signoff/retally.toml), and its tt deck was run again with the ff models at 1.32 V and -40 C. The tt and ss figures are from the run of `bash .ci/run` on a clean clone of commit cfc5348, the ff figures from ngspice on the tt deck of that run with the ff models, and the datasheet of DLY_X1 gives the same delays from the Liberty within 1.2 % at tt and 1.7 % at ss.
+The taps are DLY_X1. In the line each one drives the next, one XOR2_X1 input and 3.36 um of Metal2, and benches/dly_slice.sp measures the middle of five such taps on the extracted netlists, with input B of every XOR2_X1 held low. In the line B is the XNOR of TEST_i and L, so it is high while a falling edge runs, and with B at the line's levels the ratio of rise to fall is further from one than in the table below. signoff runs it at tt and ss (rows dly_rise, dly_fall and dly_balance of signoff/retally.toml), and its tt deck was run again with the ff models at 1.32 V and -40 C. The tt and ss figures are from the run of `bash .ci/run` on a clean clone of commit cfc5348, the ff figures from ngspice on the tt deck of that run with the ff models, and the datasheet of DLY_X1 gives the same delays from the Liberty within 1.2 % at tt and 1.7 % at ss.
 
 | Corner | Rise (ns) | Fall (ns) | Rise over fall | Taps reached at 400 MHz, rising and falling launch | COUNT |
 |---|---|---|---|---|---|

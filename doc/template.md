@@ -91,9 +91,9 @@ MAJ3_X1 is the inverting mirror carry gate, FA_X1's carry stage with all ten tra
 
 TIE holds HI at VDD and LO at VSS without a gate on either rail. It is a cross-coupled pair: an NMOS with its gate on HI pulls LO to VSS, and a PMOS with its gate on LO pulls HI to VDD. The only DC path of each output is the channel of its own transistor, so the operating point has HI at VDD and LO at VSS, and a cell that starts in the opposite state is brought back by leakage. Both gates run horizontally across their strips, which is what fits the cell into two sites (0.96 um), because a vertical gate with a contact on each side needs the three sites of INV_X1. One site leaves 0.30 um for GatPoly between the side margins, less than the two end caps alone. Each strip is 0.30 um wide, the width of one contact with its Activ enclosure, and leaves 0.18 um of GatPoly end cap on either side within the 0.09 um side margins. The NMOS strip holds VSS at the bottom and LO at the top, and the PMOS strip HI at the bottom and VDD at the top. The HI gate leaves its strip on the left and is contacted above the NMOS active, and the LO gate leaves on the right and is contacted below the PMOS active. HI comes down the left side from the PMOS drain and LO up the right side from the NMOS drain, with both pins at y = 1.68 um on the two Metal2 columns. The extracted netlist settles to HI = 1.2 V and LO within 0.1 uV of VSS in an operating point at tt, ss and ff. The cell is drawn by scripts/tie.tcl, which writes mag/TIE.mag.
 
-DLY_X1 is the tap of the PVTMON8 delay line, two identical inverters of long-channel devices with the inner node N between them. In the line the second stage drives the next DLY_X1, one XOR2_X1 input and 3.36 um of Metal2, while the first drives only the second stage's gate. Two identical stages give equal rise and fall delays only when they see equal loads, so N also carries the gates of an nmos and a pmos (0.89/0.26 each) whose sources and drains sit on their own rails, about the input of an XOR2_X1. Because that load follows the corner as the XOR2_X1 input does, the ratio of rise to fall stays within 0.5 % of one at tt, ss and ff. Balancing the stages by their PMOS to NMOS ratio alone would save one site, but in schematic runs of that form the ratio moved by 2 % between tt and ss (1.015 to 0.994 with NMOS 0.30/0.50 and PMOS 0.89/0.50). From left to right both rows read Y, the stage 2 gate, the rails, the load gate, the rails, the stage 1 gate and N. The load gate spans the full NMOS height, so the NMOS strip rises from 0.42 to 0.89 um between its two rail contacts. The stage 2 and load gates are joined by a poly bridge over the first rail column, which N reaches on a wire at y = 1.60 to 1.76 um above the A contact on the stage 1 gate. A is pinned at x = 2.16 and y = 1.26, and Y at x = 0.24 and y = 1.68. The cell is drawn by scripts/dly.tcl, which writes mag/DLY_X1.mag.
+DLY_X1 is the tap of the PVTMON8 delay line, two identical inverters of long-channel devices with the inner node N between them. In the line the second stage drives the next DLY_X1, one XOR2_X1 input and 3.36 um of Metal2, while the first drives only the second stage's gate. Two identical stages give equal rise and fall delays only when they see equal loads, so N also carries the gates of an nmos and a pmos (0.89/0.26 each) whose sources and drains sit on their own rails, about the input of an XOR2_X1. Because that load follows the corner as the XOR2_X1 input does, the ratio of rise to fall stays within 0.5 % of one at tt, ss and ff in benches/dly_slice.sp, which holds input B of every XOR2_X1 low. In the line B is the XNOR of TEST_i and L, so it is high while a falling edge runs, and with B at the line's levels the ratio is further from one. Balancing the stages by their PMOS to NMOS ratio alone would save one site, but in schematic runs of that form the ratio moved by 2 % between tt and ss (1.015 to 0.994 with NMOS 0.30/0.50 and PMOS 0.89/0.50). From left to right both rows read Y, the stage 2 gate, the rails, the load gate, the rails, the stage 1 gate and N. The load gate spans the full NMOS height, so the NMOS strip rises from 0.42 to 0.89 um between its two rail contacts. The stage 2 and load gates are joined by a poly bridge over the first rail column, which N reaches on a wire at y = 1.60 to 1.76 um above the A contact on the stage 1 gate. A is pinned at x = 2.16 and y = 1.26, and Y at x = 0.24 and y = 1.68. The cell is drawn by scripts/dly.tcl, which writes mag/DLY_X1.mag.
 
-benches/dly_slice.sp measures the middle of five DLY_X1 in a chain driven by a ramp, each tap loaded as in the line, with the wire as a capacitor of 0.26 fF from the Metal2 area and perimeter capacitances of the kit's Magic extraction rules. The rows dly_rise and dly_fall hold the delay to 0.42 to 0.46 ns at tt, and dly_balance holds the ratio to 0.97 to 1.03 at tt and ss. On the extracted netlists:
+benches/dly_slice.sp measures the middle of five DLY_X1 in a chain driven by a ramp, each tap loaded by the next DLY_X1, input A of an XOR2_X1 whose B is held low, and the wire as a capacitor of 0.26 fF from the Metal2 area and perimeter capacitances of the kit's Magic extraction rules. The rows dly_rise and dly_fall hold the delay to 0.42 to 0.46 ns at tt, and dly_balance holds the ratio to 0.97 to 1.03 at tt and ss. On the extracted netlists:
 
 | Corner | Rise (ns) | Fall (ns) | Rise over fall |
 |---|---|---|---|

@@ -15,6 +15,8 @@ Q and QN take D at the rising edge of CLK. The cell is 20 sites wide, 32.26 um2,
 
 Delays run from 50 % of the rising CLK edge to 50 % of the output, slews from 20 to 80 %. Energy is the internal energy of a rising and a falling output, each with its CLK edge.
 
+The QN tables are taken with Q at 1 fF, and a load on Q slows QN, which the Liberty cannot show.
+
 | Corner | Output | CLK slew (ps) | Load (fF) | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
 | tt | Q | 18.6 | 1.00 | 208.9 | 235.4 | 45.7 | 65.9 | 37.25 |

@@ -15,6 +15,8 @@ S = A ^ B, CO = A & B. The cell is 10 sites wide, 16.13 um2, with the footprint 
 
 Delays run from 50 % of the input to 50 % of the output, slews from 20 to 80 %. Energy is the internal rise plus fall energy. Each arc is given at the middle of its tables (215.6 ps, 17.32 fF), in the side states that its `when` allows.
 
+The S tables are taken with CO at 1 fF, and a load on CO slows S, which the Liberty cannot show.
+
 | Corner | Pin | When | Rise delay (ps) | Fall delay (ps) | Rise slew (ps) | Fall slew (ps) | Energy (fJ) |
 |---|---|---|---|---|---|---|---|
 | tt | A | !B | 276.9 | 277.1 | 196.3 | 94.3 | 11.79 |
