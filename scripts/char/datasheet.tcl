@@ -12,7 +12,6 @@ proc optional_attribute {group name} {
   return $value
 }
 
-# timing groups of an output, each as related pin, when and its tables
 # the sentence for an output whose tables were taken with the outputs that drive gates inside the
 # cell at the least load, because a load on those moves its delay
 proc gated_note {output gated} {
@@ -23,6 +22,7 @@ proc gated_note {output gated} {
   return "The $output tables are taken with $names at $least fF, and a load on $names slows $output, which the Liberty cannot show."
 }
 
+# timing groups of an output, each as related pin, when and its tables
 proc timing_groups {library cell output} {
   set pin_group [lib_group [lib_group $library cell $cell] pin $output]
   set powers [lib_groups $pin_group internal_power]
