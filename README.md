@@ -61,16 +61,16 @@ tests/placement.tcl places every cell of the Makefile's CELLS from the committed
 
 ## Step times
 
-Measured by `bash .ci/run` on a clean clone of commit e3ffc6f, held to two cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-21, with nothing else running on the machine. The whole run took 28 min 2 s. The budgets are the plan's, and they leave the macro's 27 minutes free within CI's 60.
+Measured by `bash .ci/run` on a clean clone of commit 46c3591, held to two cores with `taskset -c 0,1` and run with an empty HOME, on 2026-12-21, with nothing else running on the machine. The whole run took 26 min 6 s. The budgets are the plan's, and they leave the macro's 27 minutes free within CI's 60.
 
 | Step | Budget on 2 cores | Measured |
 |---|---|---|
-| GDS, LEF, template check (`make views check`) | 2 min | 13 s |
-| extraction and characterisation, tt and ss side by side and then the kit's points (`make -j2 models`) | 15 min | 931 s, over |
-| rowblock through OpenROAD-flow-scripts (`make block`) | 3 min | 56 s |
-| `signoff run signoff/retally.toml` (`make signoff`) | 8 min | 508 s, over |
-| project tests (`make test`) | 4 min | 174 s |
+| GDS, LEF, template check (`make views check`) | 2 min | 12 s |
+| extraction and characterisation, tt and ss side by side and then the kit's points (`make -j2 models`) | 15 min | 810 s |
+| rowblock through OpenROAD-flow-scripts (`make block`) | 3 min | 48 s |
+| `signoff run signoff/retally.toml` (`make signoff`) | 8 min | 517 s, over |
+| project tests (`make test`) | 4 min | 178 s |
 
-Each session is one ngspice process on one core. In that run the tt session (all thirteen row cells, 2585 transients) took 891.5 s, over the 12 minutes that the plan gives a corner, the ss session (2633 transients) 824.5 s, and the session of the kit's cells at tt (sg13g2_inv_1, sg13g2_xor2_1, sg13g2_xnor2_1, sg13g2_and2_1, sg13g2_a21oi_1, sg13g2_dfrbpq_1, sg13g2_buf_2 and sg13g2_dlygate4sd3_1 at the points that the comparison reads, 254 transients) 27.6 s. In the signoff step the arcs check took 413 s over 1361 items and the four planted faults 94 s. The run on a clean clone of commit 3ac713e on the same day, with the same characterisation code, took 997.6 s for the tt session, 1036 s for the characterisation step and 612 s for the signoff step. The ranking of side states at three grid points (Characterisation, Side states) costs 11 % of the tt session: side by side on one machine, the tt session of commit e370c38 took 855.6 s and that of 3ac713e 950.1 s. The run on a clean clone of commit cb85374, on 2026-12-20 and with the session code of e370c38, had taken 706.1 s for the tt session and 497 s for the signoff step, so the machine's speed varies by 10 to 20 % between runs and by more between days. Both budgets are open rows of signoff/pending. The time of each cell is in the Characterisation page, Time.
+Each session is one ngspice process on one core. In that run the tt session (all thirteen row cells, 2585 transients) took 777.1 s, over the 12 minutes that the plan gives a corner, the ss session (2633 transients) 743.7 s, and the session of the kit's cells at tt (sg13g2_inv_1, sg13g2_xor2_1, sg13g2_xnor2_1, sg13g2_and2_1, sg13g2_a21oi_1, sg13g2_dfrbpq_1, sg13g2_buf_2 and sg13g2_dlygate4sd3_1 at the points that the comparison reads, 254 transients) 23.0 s. In the signoff step the arcs check took 408 s over 1361 items and the four planted faults 108 s. The runs on clean clones of commits e3ffc6f and 3ac713e earlier that day, with the same characterisation code, took 891.5 and 997.6 s for the tt session, 931 and 1036 s for the characterisation step, and 508 and 612 s for the signoff step. The ranking of side states at three grid points (Characterisation, Side states) costs 11 % of the tt session: side by side on one machine, the tt session of commit e370c38 took 855.6 s and that of 3ac713e 950.1 s. The run on a clean clone of commit cb85374, on 2026-12-20 and with the session code of e370c38, had taken 706.1 s for the tt session and 497 s for the signoff step. The three runs of the present code on one day differ by 28 % at tt, so only runs side by side compare. Both budgets are open rows of signoff/pending. The time of each cell is in the Characterisation page, Time.
 
 The macro is not built yet, so its steps have no time.

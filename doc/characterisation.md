@@ -219,7 +219,7 @@ In the run of `bash .ci/run` on a clean clone of commit 39dba12, with XNOR2_X1, 
 
 With CMP42_X1 drawn and given fast groups (42 groups), `make -j3 models` ran the tt session beside the ss session and the kit's in 667.4 s, 11.1 minutes, of which CMP42_X1 took 1218 transients and 450.3 s. In the run of `bash .ci/run` on a clean clone of commit a81b6c3 the tt session took 776.1 s (CMP42_X1 521.0 s) and the ss session 684.7 s, over the 12 minutes, while a second characterisation ran by mistake on other cores of the same machine, so that run is slower than one alone would be. CI's characterisation step took 794 s of its 15 minutes. The windows were cut for that reason.
 
-The windows were then cut to their present form: each half ends at 80 % of the ramp plus the time constants and the allowance, and no earlier than the ramp's end plus five time constants, and X4 and CIN of CMP42_X1 got an allowance of 0.3 ns. Decks of one side state's 25 grid points, written with the session's own procedures at tt, ran with the old windows, the new ones and a quarter of the step: INV_X1 A, XOR2_X1 A, XNOR2_X1 A, FA_X1 A and HA_X1 A in their first side state, MAJ3_X1 A in its second, and CMP42_X1 X1 in its first and X2 in its tenth. Against the quarter step, the worst delay or slew of each deck took the same share of the larger of 2 % and 1 ps with either window, within 0.02 (largest 0.63, MAJ3_X1 A to Y rising at 63.3 ps and 72.1 fF), and the supply energy of each half lay within 1.2 fJ of it with the new windows and within 1.2 fJ with the old (the largest differences at 300 fF, where a half's supply energy is over 400 fJ). The new windows took 7 to 8 % fewer time points, and with an allowance of 0.3 ns the decks of CMP42_X1 X4 (sixth side state) and CIN (first) took 9 % fewer again, with the same worst share as at 0.5 ns (0.45 and 0.49). The tt session of commit 1c1cdf3 and of this code then ran side by side, one core each, beside a run of signoff on two other cores: 874.4 and 806.2 s, CMP42_X1 624.8 and 565.6 s (1218 and 1195 transients: ten of its choices kept another state whose sum of ranking delays differs by less than 0.1 %, mostly states that differ only in inputs that the group's output does not depend on, such as X4 and CIN for COUT), FA_X1 75.8 and 68.5 s, and DFF_X1, whose windows are its own, 104.1 and 109.6 s. Both are slower than the same code alone, so only the share compares: 7.8 % of the session. Outside CMP42_X1, whose kept states moved, every delay and slew of the two Liberty files lay within 0.71 of the bound, and every internal energy entry within 1.2 fJ (HA_X1 CO from B falling, at 2.5 ns and 300 fF). In the run of `bash .ci/run` on a clean clone of commit 8e3b3c7, alone on the machine, the tt session took 635.2 s (CMP42_X1 1195 transients in 438.0 s, FA_X1 68.4 s, DFF_X1 81.0 s) and the ss session 610.3 s, within the 12 minutes, and CI's characterisation step 652 s of its 15 minutes. In the run on a clean clone of commit cfc5348, with DLY_X1 (25 transients, 1.9 s), BUF_X2 (25, 2.4 s) and TIE (no arcs) added and the code unchanged, the tt session took 770.1 s (CMP42_X1 505.6 s, DFF_X1 123.7 s) and the ss session 696.6 s, and the characterisation step 791 s. That is 21 % more time for 2 % more transients, the machine's speed between the two runs, and it puts the tt session over the 12 minutes again. The run on a clean clone of commit cb85374, with the same build, took 706.1 s at tt (CMP42_X1 481.7 s, DFF_X1 97.2 s) and 650.1 s at ss. The ranking of the present form (Side states) runs 79 more transients at tt, all in CMP42_X1. The tt session of commit e370c38 and of commit 3ac713e, which added it, ran side by side, one core each: 855.6 and 950.1 s, CMP42_X1 593.3 and 675.2 s (1195 and 1274 transients), so the ranking costs 11 % of the session, and the same code took 21 % longer on that machine than in the run of cb85374. In the run of `bash .ci/run` on a clean clone of commit 3ac713e the tt session took 997.6 s (CMP42_X1 701.4 s, DFF_X1 143.4 s), the ss session 927.4 s, and CI's characterisation step 1036 s, over its 15 minutes, and in the run on a clean clone of commit e3ffc6f, with the same code, 891.5 s (CMP42_X1 649.3 s, DFF_X1 118.3 s), 824.5 s and 931 s. The budget stays an open row of signoff/pending until the library is inside it with a margin for the machine.
+The windows were then cut to their present form: each half ends at 80 % of the ramp plus the time constants and the allowance, and no earlier than the ramp's end plus five time constants, and X4 and CIN of CMP42_X1 got an allowance of 0.3 ns. Decks of one side state's 25 grid points, written with the session's own procedures at tt, ran with the old windows, the new ones and a quarter of the step: INV_X1 A, XOR2_X1 A, XNOR2_X1 A, FA_X1 A and HA_X1 A in their first side state, MAJ3_X1 A in its second, and CMP42_X1 X1 in its first and X2 in its tenth. Against the quarter step, the worst delay or slew of each deck took the same share of the larger of 2 % and 1 ps with either window, within 0.02 (largest 0.63, MAJ3_X1 A to Y rising at 63.3 ps and 72.1 fF), and the supply energy of each half lay within 1.2 fJ of it with the new windows and within 1.2 fJ with the old (the largest differences at 300 fF, where a half's supply energy is over 400 fJ). The new windows took 7 to 8 % fewer time points, and with an allowance of 0.3 ns the decks of CMP42_X1 X4 (sixth side state) and CIN (first) took 9 % fewer again, with the same worst share as at 0.5 ns (0.45 and 0.49). The tt session of commit 1c1cdf3 and of this code then ran side by side, one core each, beside a run of signoff on two other cores: 874.4 and 806.2 s, CMP42_X1 624.8 and 565.6 s (1218 and 1195 transients: ten of its choices kept another state whose sum of ranking delays differs by less than 0.1 %, mostly states that differ only in inputs that the group's output does not depend on, such as X4 and CIN for COUT), FA_X1 75.8 and 68.5 s, and DFF_X1, whose windows are its own, 104.1 and 109.6 s. Both are slower than the same code alone, so only the share compares: 7.8 % of the session. Outside CMP42_X1, whose kept states moved, every delay and slew of the two Liberty files lay within 0.71 of the bound, and every internal energy entry within 1.2 fJ (HA_X1 CO from B falling, at 2.5 ns and 300 fF). In the run of `bash .ci/run` on a clean clone of commit 8e3b3c7, alone on the machine, the tt session took 635.2 s (CMP42_X1 1195 transients in 438.0 s, FA_X1 68.4 s, DFF_X1 81.0 s) and the ss session 610.3 s, within the 12 minutes, and CI's characterisation step 652 s of its 15 minutes. In the run on a clean clone of commit cfc5348, with DLY_X1 (25 transients, 1.9 s), BUF_X2 (25, 2.4 s) and TIE (no arcs) added and the code unchanged, the tt session took 770.1 s (CMP42_X1 505.6 s, DFF_X1 123.7 s) and the ss session 696.6 s, and the characterisation step 791 s. That is 21 % more time for 2 % more transients, the machine's speed between the two runs, and it puts the tt session over the 12 minutes again. The run on a clean clone of commit cb85374, with the same build, took 706.1 s at tt (CMP42_X1 481.7 s, DFF_X1 97.2 s) and 650.1 s at ss. The ranking of the present form (Side states) runs 79 more transients at tt, all in CMP42_X1. The tt session of commit e370c38 and of commit 3ac713e, which added it, ran side by side, one core each: 855.6 and 950.1 s, CMP42_X1 593.3 and 675.2 s (1195 and 1274 transients), so the ranking costs 11 % of the session, and the same code took 21 % longer on that machine than in the run of cb85374. In the run of `bash .ci/run` on a clean clone of commit 3ac713e the tt session took 997.6 s (CMP42_X1 701.4 s, DFF_X1 143.4 s), the ss session 927.4 s, and CI's characterisation step 1036 s, over its 15 minutes, in the run on a clean clone of commit e3ffc6f, with the same code, 891.5 s (CMP42_X1 649.3 s, DFF_X1 118.3 s), 824.5 s and 931 s, and in the run on a clean clone of commit 46c3591 777.1 s (CMP42_X1 565.2 s, DFF_X1 94.3 s), 743.7 s and 810 s. The budget stays an open row of signoff/pending until the library is inside it with a margin for the machine.
 
 The two reference sessions ran INV_X1, XOR2_X1, FA_X1 and DFF_X1 at tt, one with a quarter of the step and no ramp term, and one with 20 time constants. Against both, every delay, slew and flip-flop limit of this code lay within the larger of 2 % and 1 ps (the largest share of that bound was 0.87, DFF_X1's CLK to Q rise at 0.733 ns and 300 fF), every pin capacitance within 0.4 %, and every pin energy within 1.4 % (0.012 fJ). The internal energy at 300 fF differed by up to 2.5 fJ (12 %) from the quarter step, at DFF_X1's QN fall at 0.733 ns, and the code of commit 60ddea8 differed by the same at the same point: at large loads the internal energy is a small difference between the supply energy and the 432 fJ of the load, and the step sets it to a few fJ.
 
