@@ -708,7 +708,7 @@ fails "expected_keys: no choice in the output" "*has no G.choice.g1.fall.2" {
 case "needed: a state held alone runs both edges, a ranked one the edges it was kept for" {
   set fixture [lindex [dict get $::keys_plan fixtures] 0]
   same [needed $fixture 2 rise] 1
-  same [needed $fixture 0 fall] {($c_fall_g1_0 eq 0) | ($c_fall_g1_1 eq 0) | ($c_fall_g1_2 eq 0)}
+  same [needed $fixture 0 fall] {($c_g1_fall_0 eq 0) | ($c_g1_fall_1 eq 0) | ($c_g1_fall_2 eq 0)}
   set choices {g1.rise.0 0 g1.rise.1 -1 g1.rise.2 -1 g1.fall.0 1 g1.fall.1 -1 g1.fall.2 0}
   same [needed $fixture 0 rise $choices] 1
   same [needed $fixture 0 fall $choices] 1

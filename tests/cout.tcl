@@ -1,6 +1,7 @@
 # COUT of CMP42_X1 must hold maj(X1, X2, X3) while CIN toggles, for every level of X1 to X4, at tt
 set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/scripts/char/lib.tcl
+source $root/tests/control.tcl
 
 proc fail {message} { puts stderr $message; exit 1 }
 
@@ -38,17 +39,7 @@ foreach x4 {0 1} {
       "echo \"@c [join $levels {}]$x4 \$&top \$&bottom \$&edges_seen\"" "destroy all"
   }
 }
-write_file [file join $work run.sp] "* COUT against CIN
-.control
-pre_set num_threads=1
-pre_osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-source [file join $work circuit.sp]
-[join $lines \n]
-quit
-.endc
-.end
-"
-catch { exec ngspice -b [file join $work run.sp] 2>@1 } output
+set output [run_control $work "COUT against CIN" $lines]
 
 set count 0
 foreach line [split $output \n] {

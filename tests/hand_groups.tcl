@@ -4,6 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/scripts/char/lib.tcl
 source $root/scripts/char/libread.tcl
 source $root/scripts/char/datasheet.tcl
+source $root/tests/control.tcl
 
 proc fail {message} { puts stderr $message; exit 1 }
 
@@ -36,15 +37,7 @@ if {![file exists [file join $netlists $cell.spice]]} { fail "no extracted netli
 
 file mkdir $work
 write_file [file join $work circuit.sp] [string map [list \{PDK_ROOT\} $env(PDK_ROOT) \{NETLISTS\} $netlists] [read_file $deck]]
-write_file [file join $work run.sp] "* hand-set groups of $cell
-.control
-pre_set num_threads=1
-pre_osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-source [file join $work circuit.sp]
-.endc
-.end
-"
-catch { exec ngspice -b [file join $work run.sp] 2>@1 } output
+set output [run_control $work "hand-set groups of $cell" {}]
 if {![string match *@d* $output]} { fail "ngspice printed no delay: [string range $output 0 400]" }
 
 set measured [dict create]

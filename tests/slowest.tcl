@@ -4,6 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/scripts/char/lib.tcl
 source $root/scripts/char/libread.tcl
 source $root/scripts/char/datasheet.tcl
+source $root/tests/control.tcl
 
 set tolerance_share 0.05
 set tolerance_ns 0.002
@@ -58,6 +59,9 @@ proc covered_states {function pin inputs group} {
 }
 
 proc fail {message} { puts stderr $message; exit 1 }
+
+# a side state as a name that ngspice echoes as one word
+proc state_name {side} { string map {& _ ! n} [when_of $side] }
 
 if {[lindex $argv 0] eq "judge"} {
   source $root/tests/runner.tcl
@@ -148,7 +152,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
   set control {}
   set threshold [expr {$middle * $vdd}]
   foreach side $states {
-    set name [string map {& _ ! n} [when_of $side]]
+    set name [state_name $side]
     foreach {input value} $side { lappend control "alter v$input dc = [expr {$value * $vdd}]" }
     lappend control "tran 10p ${stop}n 0 10p"
     foreach output $outputs {
@@ -162,17 +166,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     lappend control "destroy all"
   }
-  write_file [file join $work run.sp] "* $cell $pin side states one by one
-.control
-pre_set num_threads=1
-pre_osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-source [file join $work circuit.sp]
-[join $control \n]
-quit
-.endc
-.end
-"
-  catch { exec ngspice -b [file join $work run.sp] 2>@1 } output
+  set output [run_control $work "$cell $pin side states one by one" $control]
   write_file [file join $work run.out] $output
 
   set measured [dict create]
@@ -185,7 +179,7 @@ quit
 
   # every output ends each half at the level that its function gives
   foreach side $states {
-    set name [string map {& _ ! n} [when_of $side]]
+    set name [state_name $side]
     foreach output $outputs {
       foreach at [list $t2 $stop] level {1 0} {
         if {![dict exists $measured v $name $output $at]} { fail "$cell $name: ngspice printed no level of $output" }
@@ -206,7 +200,7 @@ quit
       set edge [expr {($table eq "cell_rise") == $positive ? "rise" : "fall"}]
       set delays {}
       foreach side [dict get $group states] {
-        set name [string map {& _ ! n} [when_of $side]]
+        set name [state_name $side]
         if {![dict exists $measured d $name $output $edge]} { fail "$cell $name: ngspice printed no delay of $output" }
         lappend delays [expr {[dict get $measured d $name $output $edge] * 1e9}]
       }

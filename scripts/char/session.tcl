@@ -381,25 +381,26 @@ proc rank_lines {fixture corner countVar expectedVar} {
       set sums [lmap k $states {
         join [lmap n $points { string cat "\$r_rise_${k}_${output}_$n + \$r_fall_${k}_${output}_$n" }] " + "
       }]
-      lappend lines "set c_fast_$name = [lindex $states 0]" "let t_low = [lindex $sums 0]"
+      set fast [choice_variable $name fast]
+      lappend lines "set $fast = [lindex $states 0]" "let t_low = [lindex $sums 0]"
       foreach k [lrange $states 1 end] sum [lrange $sums 1 end] {
-        lappend lines "let t_candidate = $sum" "if t_candidate < t_low" "set c_fast_$name = $k" "let t_low = t_candidate" end
+        lappend lines "let t_candidate = $sum" "if t_candidate < t_low" "set $fast = $k" "let t_low = t_candidate" end
       }
-      lappend lines "echo \"@m $id.choice.$name.fast \$c_fast_$name\""
+      lappend lines "echo \"@m $id.choice.$name.fast \$$fast\""
       lappend expected $id.choice.$name.fast
     }
     foreach edge {rise fall} {
       foreach n $points {
-        set choice c_${edge}_${name}_$n
+        set choice [choice_variable $name $edge.$n]
         lappend lines "set $choice = -1" "let t_top = -1e30"
         foreach k $states {
           lappend lines "let t_candidate = \$r_${edge}_${k}_${output}_$n"
-          if {[dict get $group both]} { lappend lines "if \$c_fast_$name eq $k" "let t_candidate = -1e30" end }
+          if {[dict get $group both]} { lappend lines "if \$[choice_variable $name fast] eq $k" "let t_candidate = -1e30" end }
           lappend lines "if t_candidate > t_top" "set $choice = $k" "let t_top = t_candidate" end
         }
         foreach before [lrange $points 0 [expr {$n - 1}]] {
           foreach k $states {
-            lappend lines "if \$c_${edge}_${name}_$before eq $k" \
+            lappend lines "if \$[choice_variable $name $edge.$before] eq $k" \
               "if \$r_${edge}_${k}_${output}_$n >= $candidate_share * t_top" "set $choice = -1" end end
           }
         }
@@ -412,7 +413,9 @@ proc rank_lines {fixture corner countVar expectedVar} {
 }
 
 # the choices of a group with several states: its fastest state where it has a fast group, and its
-# candidate at each ranking point for either input edge
+# candidate at each ranking point for either input edge, each a shell variable of the session
+proc choice_variable {name key} { string cat c_${name}_ [string map {. _} $key] }
+
 proc choice_keys {group} {
   global rank_points
   set keys [expr {[dict get $group both] ? "fast" : ""}]
@@ -435,8 +438,7 @@ proc needed {fixture k edge {choices ""}} {
     foreach key [choice_keys $group] {
       if {$key ne "fast" && ![string match $edge.* $key]} continue
       if {$choices eq ""} {
-        set variable [expr {$key eq "fast" ? "c_fast_$name" : "c_${edge}_${name}_[lindex [split $key .] 1]"}]
-        lappend terms "(\$$variable eq $k)"
+        lappend terms "(\$[choice_variable $name $key] eq $k)"
       } elseif {[dict get $choices $name.$key] == $k} {
         return 1
       }
