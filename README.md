@@ -27,7 +27,7 @@ Only a run of `signoff run signoff/retally.toml` whose last line reads SIGNOFF P
 | `make block` | places and routes rowblock with OpenROAD-flow-scripts on a platform of the library's own views, into build/rowblock/6_final.odb and build/rowblock/6_final.gds (Routed block) |
 | `make signoff` | `signoff run signoff/retally.toml` on what was just built |
 | `make copies` | copies the built LEF, Liberty, Verilog and datasheets into lef/, lib/, verilog/ and doc/datasheets/, before a commit; CI never runs it, so the rebuilt check compares each committed copy with a fresh build |
-| `make test` | runs tests/run, whose last line reads 'N passed, N failed'; a test that fails while signoff/pending lists it in a row `test:NAME` counts as a listed miss and does not fail the run, and a listed test that passes fails it |
+| `make test` | runs tests/run, two tests at a time, whose last line reads 'N passed, N failed'; a test that fails while signoff/pending lists it in a row `test:NAME` counts as a listed miss and does not fail the run, and a listed test that passes fails it |
 | `make standin` | characterises the library's cells and a stand-in of CMP42_X1, two FA_X1 netlists wired as a compressor, in one tt session under build/standin/, for the time of the whole library per corner (Characterisation, Time); CI never runs it |
 
 `scripts/lvs.sh CELL` runs Netgen on one exported cell against its CDL while drawing. It ties the cell's wells to its rails as a row's TAP cells do, and it cannot judge a cell without devices, such as TAP or FILL. Sign-off LVS is signoff's.
